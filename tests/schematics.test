@@ -1,0 +1,39 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+set out [file join $root build tests schematics]
+file delete -force $out
+file mkdir $out
+exec tclsh [file join $root schematic leaves.tcl] $out
+
+proc lines_of {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    split [string trim $text] \n
+}
+
+# the committed views are the generator's
+foreach path [lsort [glob -directory $out *.spice]] {
+    set name [file tail $path]
+    test current-$name "schematic/$name is what leaves.tcl writes" -body {
+        expr {[lines_of $path] eq [lines_of [file join $root schematic $name]]}
+    } -result 1
+}
+
+# one instance a unit, nothing multiplied
+foreach {cell units} {hbt_pair 128 hbt_pair_n4 8 gilbert_quad 8 gilbert_quad_m1 4 gilbert_quad_m4 16} {
+    test units-$cell "$cell has $units unit instances" -body {
+        set count 0
+        set multiplied 0
+        foreach line [lines_of [file join $root schematic $cell.spice]] {
+            if {[string match X* $line]} {
+                incr count
+                if {[regexp -nocase {\m(m|mult)\s*=} $line]} { incr multiplied }
+            }
+        }
+        list $count $multiplied
+    } -result [list $units 0]
+}
+
+cleanupTests

@@ -1,0 +1,36 @@
+# SG13G2 RF cell library
+
+A Magic layout library for the IHP SG13G2 BiCMOS process and the RF blocks built from it. The leaf cells are drawn by Tcl generators from parameters: an npn13G2 differential pair, a cross-coupled Gilbert quad, an sg13_lv_nmos common-centroid mirror with dummies, an rppd resistor array, a cap_cmim bank and a substrate guard ring. Matched devices are placed in two-dimensional common-centroid orders, and every unit is its own instance in layout and schematic, so that the kit's mismatch models draw each unit separately.
+
+The first block is the up-conversion Gilbert mixer of the Bluetooth transmitter described in Bluetooth Transmitter Design for IoT Nodes (sections 3.2 and 5.1). It moves the baseband IF to the 2.400 to 2.485 GHz band from a 3.3 V supply, and is signed off over four corners and mismatch after extraction against the specification in signoff/mixer.limits.toml. An LNA and a class-E driver follow.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 | draws the leaf cells with the kit's ihp-sg13g2.magicrc |
+| KLayout with the kit's decks | draws the npn13G2 device views from the kit's PCells, runs the kit's DRC and LVS decks |
+| ngspice | simulates the benches with the kit's models |
+| netgen | layout against schematic |
+| tclsh with tcllib | generators, schematics, tests |
+| signoff | the sign-off command |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from the kit is copied into the repository.
+
+## Use
+
+`make` builds the device views, every leaf layout (build/gds/ and build/mag/) and the leaf schematics from source.
+
+`make check` is the test command. It runs every test suite and the sign-off, `signoff run signoff/mixer.toml`, then prints signoff/pending. The last line of the sign-off decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| layout/lib | the Tcl package sg13rf: order procs, drawing helpers and the generators |
+| layout/cells | one build script per cell |
+| layout/devices | the KLayout script that draws the npn13G2 units |
+| schematic | SPICE views of every cell, written apart from the layout |
+| signoff | the sign-off configuration, the locked limits and the open list |
+| tests | tcltest suites, with cases/ for inputs written here and fixtures/ for files from elsewhere |
+| doc | library reference, design review table, CI budget |
