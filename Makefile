@@ -14,6 +14,8 @@ LIBRARY := $(wildcard layout/lib/*.tcl) layout/build.tcl
 DEVICES := build/devices/npn13g2.gds
 
 .PHONY: all devices layouts schematics check test signoff pending clean
+
+include checks/kit_lvs.mk
 .DELETE_ON_ERROR:
 
 all: layouts schematics
@@ -49,9 +51,10 @@ SUITES := \
 	"tclsh tests/schematics.test" \
 	"tclsh tests/devices.test" \
 	"tclsh tests/runner.test" \
+	"bash tests/kit_lvs.test" \
 	"env TEST=tests/generators.test $(MAGIC) tests/in_magic.tcl"
 
-test: $(DEVICES)
+test: $(DEVICES) layouts
 	@mkdir -p build/check
 	tclsh tests/run.tcl $(SUITES) | tee build/check/tests.txt; exit $${PIPESTATUS[0]}
 
@@ -69,6 +72,9 @@ pending:
 check: all
 	@rm -rf build/check
 	$(MAKE) test
+	$(MAKE) --no-print-directory kit-lvs | tee build/check/kit_lvs.log; exit $${PIPESTATUS[0]}
+	@echo "kit_lvs: $$(grep -c ': match$$' build/check/kit_lvs.log) passed, $$(grep -c 'MISMATCH' build/check/kit_lvs.log) failed" \
+		> build/check/kit_lvs.txt
 	$(MAKE) signoff
 	$(MAKE) pending
 	@cat build/check/*.txt | awk '/^[a-z_]+: [0-9]+ passed, [0-9]+ failed$$/ \

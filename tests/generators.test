@@ -68,6 +68,19 @@ test write-pair "a small pair is written" -body {
     written
 } -result {gds/small_pair.gds mag/small_pair.mag}
 
+test write-bare "a quad without its ring has no substrate contact" -body {
+    sg13rf::generate gilbert_quad bare_quad -units 1 -nx 1 -ring 0
+    set contacts {}
+    foreach cell {small_pair bare_quad} {
+        load $cell
+        box values -1000 -1000 1000 1000
+        select area psc
+        lappend contacts [llength [lindex [what -list] 0]]
+        select clear
+    }
+    list [lsort [written]] $contacts
+} -result {{gds/bare_quad.gds gds/small_pair.gds mag/bare_quad.mag mag/small_pair.mag} {1 0}}
+
 test write-existing "a second cell of the same name is refused" -body {
     list [catch {sg13rf::generate hbt_pair small_pair -units 2} result] $result
 } -result {1 {cell small_pair exists already in this session}}

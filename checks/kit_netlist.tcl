@@ -1,0 +1,136 @@
+#!/usr/bin/env tclsh
+
+namespace eval kit_netlist {
+    variable models {
+        npn13g2  npn13G2
+        npn13g2l npn13G2l
+        npn13g2v npn13G2v
+    }
+    variable terminals 4
+
+    # the deck ignores parameters it does not know, so a misspelt one would
+    # fall back to its default without notice
+    variable parameters {nx le we m}
+}
+
+proc kit_netlist::fail {message} {
+    puts stderr "kit_netlist: $message"
+    exit 1
+}
+
+proc kit_netlist::read_lines {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # join continuation lines, keeping the number of the first one
+    set lines {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set line [string trim $line]
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                fail "$path:$lineNumber: continuation without a line to continue"
+            }
+            lassign [lindex $lines end] first previous
+            lset lines end [list $first "$previous [string range $line 1 end]"]
+            continue
+        }
+        lappend lines [list $lineNumber $line]
+    }
+    return $lines
+}
+
+proc kit_netlist::defined_circuits {lines} {
+    set names {}
+    foreach entry $lines {
+        set fields [regexp -all -inline {\S+} [lindex $entry 1]]
+        if {[string tolower [lindex $fields 0]] eq ".subckt" && [llength $fields] > 1} {
+            lappend names [string tolower [lindex $fields 1]]
+        }
+    }
+    return $names
+}
+
+proc kit_netlist::device_line {where fields circuits} {
+    variable models
+    variable terminals
+    variable parameters
+
+    set name [lindex $fields 0]
+    set first [lsearch -glob $fields *=*]
+    if {$first < 0} {
+        set first [llength $fields]
+    }
+    if {$first < 3} {
+        fail "$where: cannot parse '[join $fields]'"
+    }
+    set nodes [lrange $fields 1 $first-2]
+    set model [lindex $fields $first-1]
+    set settings [lrange $fields $first end]
+
+    if {[string tolower $model] in $circuits} {
+        return [join $fields]
+    }
+    if {![dict exists $models [string tolower $model]]} {
+        fail "$where: unknown device '$model' in $name"
+    }
+    if {[llength $nodes] != $terminals} {
+        fail "$where: $name has [llength $nodes] nodes, $model needs $terminals"
+    }
+    foreach setting $settings {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $setting -> key value]} {
+            fail "$where: cannot parse parameter '$setting' of $name"
+        }
+        if {[string tolower $key] ni $parameters} {
+            fail "$where: unknown parameter '$key' of $name"
+        }
+    }
+
+    # the deck reads an X call of npn13G2 as an empty black box, and builds
+    # the device only from a Q line
+    set element Q[string range $name 1 end]
+    return [join [list $element {*}$nodes [dict get $models [string tolower $model]] {*}$settings]]
+}
+
+proc kit_netlist::convert {path} {
+    set lines [read_lines $path]
+    set circuits [defined_circuits $lines]
+    if {[llength $circuits] == 0} {
+        fail "$path: no .subckt found"
+    }
+
+    set output {}
+    foreach entry $lines {
+        lassign $entry lineNumber line
+        set where $path:$lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $fields 0]]
+
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            lappend output $line
+        } elseif {$keyword in {.subckt .ends .end}} {
+            lappend output $line
+        } elseif {[string index $keyword 0] eq "x"} {
+            lappend output [device_line $where $fields $circuits]
+        } else {
+            fail "$where: cannot parse '$line'"
+        }
+    }
+    return [string trimright [join $output \n]]
+}
+
+if {$argc != 2} {
+    kit_netlist::fail "usage: tclsh checks/kit_netlist.tcl SCHEMATIC OUTPUT"
+}
+lassign $argv source target
+
+set text [kit_netlist::convert $source]
+file mkdir [file dirname $target]
+set channel [open $target w]
+puts $channel $text
+close $channel

@@ -1,0 +1,111 @@
+Design review of the mixer
+==========================
+
+The mixer plan was read against its specification before design work began, and the findings below were folded into the plan. A finding stays open until the test or run named for it exists and passes. Findings S1 to S4 come from a second reading of the plan, and each of them held when checked against the plan's own numbers. None of S1 to S4 has been simulated yet, because the mixer schematic does not exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The quad's largest V_CE plus largest V_BC is the collector swing plus the LO ride of the emitter node plus V_BE, whatever VCC and the LO bias are. With the first-cut values the quad reaches 1.55 V at the nominal drive at fast.
+     - high
+     - The breakdown row is judged at every instant at the rated -10 dBm IF drive, with about 0.3 V peak of LO at the bases, the load node held near 2.3 V and a small gain spread across corners.
+     - hbt_vce_max_v at every corner, and a headroom table in the datasheet
+     - open
+   * - R2
+     - With 280 ohm loads the gain at slow lands near 7.5 dB after extraction, under the 8 dB row.
+     - high
+     - Aim for 9 dB at slow and 2.485 GHz on the schematic, taken from lower degeneration and a tail bias that holds gm R_L steady.
+     - conversion_gain_db at every corner, schematic then extracted
+     - open
+   * - R3
+     - A DFT read at the nearest bin mistakes the neighbouring sideband for the LO, because the LO is off-bin in a 100 ns window.
+     - medium
+     - Tones are read by a DFT at their exact frequency.
+     - synthetic waveforms with off-bin tones, a DC offset and a 2f_LO tone, each read within 0.1 %
+     - open
+   * - R4
+     - If every HBT leaf keeps its own ring, removing the mixer's ring leaves each device ringed and the fault is never caught.
+     - high
+     - HBT leaves have a ring switch (done in hbt_pair and gilbert_quad). The mixer places ringless leaves in one core ring, and the guard-ring check proves that one closed VSS ring encloses every npn13G2.
+     - guard_ring_missing fault, and check cases for a gap, a ring off VSS, a device one grid step too far and an unreadable GDS
+     - open
+   * - R5
+     - Without mismatch the LO line is numerical noise, so comparing the short and long forms there compares noise.
+     - medium
+     - Both forms run with a known 1.6 mV differential IF offset, which is also the hand check of LO feedthrough.
+     - long-form run at typical, recorded in the datasheet
+     - open
+   * - R6
+     - One instance with m=64 draws one mismatch sample for the whole side, about -22 dBc of LO.
+     - high
+     - About 64 Nx=1 units a side in a two-dimensional common centroid, each its own instance. The pair leaf and its schematic are built this way (tests/schematics.test counts the instances).
+     - lo_feedthrough_dbc over 40 samples with margin, and an offset histogram
+     - open
+   * - R7
+     - An emitter-area error leaves the pair currents equal and reaches f_LO only through capacitance and transit time, so it may not fail its row.
+     - high
+     - The fault changes Nx of one quad unit in both views and is simulated on the schematic at every corner first. If it cannot fail the row, the entry stays and the miss is listed. The design is not weakened to catch it.
+     - quad_emitter_shrunk fault and the schematic sweep of one quad device's area
+     - open
+   * - R8
+     - About 150 transients of the extracted mixer may take 56 to 190 minutes on two cores.
+     - high
+     - One transient of a flat netlist at the real unit count is timed first and the plan is budgeted from it (doc/ci_budget.rst).
+     - timing of one extracted transient, and the CI time of every landing
+     - open
+   * - R9
+     - The worst case for breakdown (ss, wcs, 3.6 V, -40 C) was neither a corner nor a crossing.
+     - high
+     - The locked specification has the corner cold_high.
+     - every row at cold_high
+     - open
+   * - R10
+     - A resistor reference moves the tail about 24 % at fast, leaving 5 % of room under the 6 mA row.
+     - medium
+     - A reference that follows neither VCC - V_GS nor the sheet resistance as strongly, with about 4.4 mA at typical.
+     - supply_current_ma at every corner
+     - open
+   * - R11
+     - Without an on-chip termination the LO doubles at the bases and so does the emitter-node ride of R1.
+     - medium
+     - The LO port is terminated on chip for about 0.3 V peak differential at the bases.
+     - LO amplitude at the bases printed by the conversion bench
+     - open
+   * - R12
+     - The hand gain formula without the switching loss of a tanh pair is 2.2 dB above the simulation, so a 1.5 dB check fails on correct numbers.
+     - medium
+     - The hand formula includes the switching efficiency at the LO amplitude on the bases.
+     - gain against the hand formula within 1.5 dB at typical
+     - open
+   * - S1
+     - The crossings run only the feedthrough bench, so supply current and gain are never judged there. With a reference proportional to T/R the current at ff, bcs, 125 C is about 6.5 mA, over the 6 mA row, and that combination is neither a corner nor a crossing.
+     - high
+     - Every crossing runs the conversion, feedthrough and compression benches and judges every binding electrical row. The crossing ff, bcs, 3.6 V, 125 C is added, and every crossing names its temperature.
+     - the crossing runs, listed under crossing:* in signoff/pending until they pass
+     - open (not built yet)
+   * - S2
+     - Every bench starts from a settled operating point, so a self-biased reference stuck at zero current passes every row.
+     - high
+     - A reference with a zero-current state gets a start-up circuit. A bench ramps VCC from 0 V with every node discharged, at every corner, and checks the tail current, the load node and the LO bias at the end of the ramp.
+     - the start-up bench, listed under cell:mixer in signoff/pending until it exists
+     - open (not built yet)
+   * - S3
+     - The only MOS leaf is the 1.2 V sg13_lv_nmos, while the block runs from up to 3.6 V. A mirror leg that sets a bias node from VCC can hold 2.35 V across a low-voltage device, and no row sees it.
+     - high
+     - Wherever a low-voltage limit could be exceeded a thick-oxide device or a cascode is used. The benches print the largest V_GS, V_GD and V_DS of every MOS, at power-up too, against the limits of SG13G2 Process Specification Rev. 1.2.
+     - a MOS voltage table from the conversion and start-up benches, listed under cell:nmos_mirror and cell:mixer until it exists
+     - open (not built yet)
+   * - S4
+     - With the quad emitters at 1.5 V and the load node at 2.3 V, the collectors fall below the emitters at rated drive and V_BC reaches about 0.9 V.
+     - high
+     - The quad emitters sit near 0.8 V with the LO bias lowered to match, and the load node stays near 2.3 V. The feedthrough bench prints the largest quad V_BC at rated drive, held to 0.3 V.
+     - largest quad V_BC at every corner, listed under cell:mixer until the bench exists
+     - open (not built yet)

@@ -1,0 +1,23 @@
+Gilbert up-conversion mixer
+===========================
+
+The mixer is a double-balanced Gilbert cell of npn13G2 transistors with resistive loads, running from 3.3 V (3.0 to 3.6 V) over -40 to 125 C. It moves the baseband IF of the transmitter in Bluetooth Transmitter Design for IoT Nodes (sections 3.2 and 5.1) to the 2.400 to 2.485 GHz band. The IF pair of about 64 units a side, with rppd emitter degeneration, drives a cross-coupled quad. The loads hang from a common node held near 2.3 V. The LO is terminated on chip and reaches the quad bases through cap_cmim coupling at about 0.3 V peak differential. The tail is an sg13_lv_nmos mirror from a MOS reference. The specification is signoff/mixer.limits.toml.
+
+The schematic, benches and layout are not built yet. The requirements below bind them in addition to the specification.
+
+Bias and start-up
+-----------------
+
+The quad emitter node sits near 0.8 V, with the LO bias lowered to match, and the load common node stays near 2.3 V at every supply. The largest V_BC of any quad transistor at the rated -10 dBm IF drive must stay at or below 0.3 V at every corner, and the feedthrough bench prints it.
+
+A bias reference that has a stable zero-current state must have a start-up circuit. A start-up bench ramps VCC from 0 V with every node discharged, at every corner, and checks the tail current, the load common node and the LO bias at the end of the ramp.
+
+MOS voltages
+------------
+
+A low-voltage MOS device must never see more than the limits of SG13G2 Process Specification Rev. 1.2 between any two terminals, in operation or during the supply ramp. Where a node would put more across an sg13_lv_nmos, a thick-oxide device or a cascode is used. The conversion and start-up benches print the largest V_GS, V_GD and V_DS of every MOS device.
+
+Crossings
+---------
+
+Besides the four locked corners, the block is run at the crossings of the operating range: slow and cold (ss, wcs, 3.0 V, -40 C), fast and hot at both supplies (ff, bcs, 3.0 V and 3.6 V, 125 C), and resistors and capacitors at wcs against HBT and MOS at bcs and ff, and the reverse, each at 3.0 V and 3.6 V and at both -40 C and 125 C. Every crossing runs the conversion, feedthrough and compression benches and is held to every binding electrical row. A crossing that fails is mended and kept as a corner, or listed in signoff/pending.
