@@ -125,6 +125,7 @@ proc sg13rf::Devices {} {
 }
 
 proc sg13rf::RequireCell {name} {
+    Devices
     if {[lsearch -exact [cellname list allcells] $name] < 0} {
         error "no device view $name in $sg13rf::devices"
     }
@@ -142,7 +143,6 @@ proc sg13rf::generate {type name args} {
     if {[info exists ::env(SG13RF_OUT)]} { set out $::env(SG13RF_OUT) }
     set params [${type}_check [Options $type $args]]
     RequireKit
-    Devices
 
     # load reopens a saved .mag, so the old views go first
     file delete -force [file join $out mag $name.mag] [file join $out gds $name.gds]
@@ -157,6 +157,11 @@ proc sg13rf::generate {type name args} {
     file mkdir [file join $out mag] [file join $out gds]
     cif *hier write disable
     gds write [file join $out gds $name.gds]
+
+    # a type may mend what Magic leaves out of the GDS
+    if {[info commands ${type}_gds] ne {}} {
+        ${type}_gds [file join $out gds $name.gds] $name $params
+    }
 
     # save names the cell after its path, so it is written from its folder
     set here [pwd]
