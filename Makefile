@@ -13,9 +13,11 @@ CELLS := $(sort $(basename $(notdir $(wildcard layout/cells/*.tcl))))
 LIBRARY := $(wildcard layout/lib/*.tcl) layout/build.tcl
 DEVICES := build/devices/npn13g2.gds
 
-.PHONY: all devices layouts schematics check test signoff pending clean
+.PHONY: all devices layouts schematics check test ring-check leaf-values leaf-table signoff pending clean
 
+KIT_LVS_CELLS := $(CELLS)
 include checks/kit_lvs.mk
+include bench/timing/timing.mk
 .DELETE_ON_ERROR:
 
 all: layouts schematics
@@ -41,8 +43,10 @@ build/gds/%.gds: layout/cells/%.tcl $(LIBRARY) $(DEVICES)
 
 # schematics are committed; this writes them again from their generator
 
+SCHEMATIC_GENERATORS := schematic/leaves.tcl schematic/rppd_array.tcl schematic/cmim_bank.tcl
+
 schematics:
-	tclsh schematic/leaves.tcl schematic
+	for generator in $(SCHEMATIC_GENERATORS); do tclsh $$generator schematic || exit 1; done
 
 # tests and sign-off
 
@@ -52,11 +56,50 @@ SUITES := \
 	"tclsh tests/devices.test" \
 	"tclsh tests/runner.test" \
 	"bash tests/kit_lvs.test" \
-	"env TEST=tests/generators.test $(MAGIC) tests/in_magic.tcl"
+	"tclsh tests/ring_check.test" \
+	"env TEST=tests/generators.test $(MAGIC) tests/in_magic.tcl" \
+	"env TEST=tests/rppd_array.test $(MAGIC) tests/in_magic.tcl" \
+	"env TEST=tests/cmim_bank.test $(MAGIC) tests/in_magic.tcl" \
+	"tclsh tests/hand_check.test" \
+	"tclsh tests/timing_tones.test"
 
 test: $(DEVICES) layouts
 	@mkdir -p build/check
 	tclsh tests/run.tcl $(SUITES) | tee build/check/tests.txt; exit $${PIPESTATUS[0]}
+
+# every ringed leaf holds one closed ring tied to VSS
+RING_CELLS := $(filter-out cmim_bank cmim_bank_lo cmim_bank_r1c1 rppd_array_n4_bare,$(CELLS))
+
+ring-check: layouts
+	@mkdir -p build/check
+	@passed=0; failed=0; \
+	for cell in $(RING_CELLS); do \
+		if $${PYTHON_EXE:-python3} checks/ring_check.py build/gds/$$cell.gds $$cell; then \
+			passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
+	echo "ring_check: $$passed passed, $$failed failed" | tee build/check/ring_check.txt; \
+	test $$failed -eq 0
+
+# leaf values at the typical corner on the extracted netlists, each against
+# its hand value
+LEAF_DECKS := nmos_mirror rppd_value cmim_value
+LEAF_CELLS := nmos_mirror rppd_array rppd_array_degen cmim_bank cmim_bank_lo
+
+leaf-values: layouts
+	@mkdir -p build/leaf build/check
+	signoff extract signoff/mixer.toml $(LEAF_CELLS)
+	@rm -f build/leaf/figures.txt
+	@for deck in $(LEAF_DECKS); do \
+		mkdir -p build/leaf/$$deck; \
+		cp $(PDK_ROOT)/$(KIT)/libs.tech/ngspice/.spiceinit build/leaf/$$deck/; \
+		(cd build/leaf/$$deck && PDK=$(KIT) OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/bench/leaf/$$deck.cir > run.log 2>&1) \
+			|| { echo "leaf-values: $$deck failed, see build/leaf/$$deck/run.log"; exit 1; }; \
+		grep -E '^[a-z_0-9]+\.[a-z_0-9]+ = ' build/leaf/$$deck/run.log >> build/leaf/figures.txt; \
+	done
+	@cat build/leaf/figures.txt
+	tclsh bench/leaf/hand_check.tcl build/leaf/figures.txt 0.02 nmos_mirror rppd_array rppd_array_degen cmim_bank \
+		| tee build/leaf/hand_check.txt; exit $${PIPESTATUS[0]}
+	@tail -n 1 build/leaf/hand_check.txt > build/check/hand_check.txt
 
 # only SIGNOFF PASS is signed off; OPEN means that all that fails is pending
 signoff: layouts
@@ -69,12 +112,17 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending
 
+# doc/leaves.rst from the last check
+leaf-table:
+	$${PYTHON_EXE:-python3} doc/leaf_table.py > doc/leaves.rst
+
 check: all
 	@rm -rf build/check
 	$(MAKE) test
 	$(MAKE) --no-print-directory kit-lvs | tee build/check/kit_lvs.log; exit $${PIPESTATUS[0]}
-	@echo "kit_lvs: $$(grep -c ': match$$' build/check/kit_lvs.log) passed, $$(grep -c 'MISMATCH' build/check/kit_lvs.log) failed" \
-		> build/check/kit_lvs.txt
+	@tail -n 1 build/check/kit_lvs.log | sed 's/, [0-9]* pending$$//' > build/check/kit_lvs.txt
+	$(MAKE) --no-print-directory ring-check
+	$(MAKE) --no-print-directory leaf-values
 	$(MAKE) signoff
 	$(MAKE) pending
 	@cat build/check/*.txt | awk '/^[a-z_]+: [0-9]+ passed, [0-9]+ failed$$/ \

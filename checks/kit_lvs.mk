@@ -29,21 +29,19 @@ KIT_LVS_COVERED = awk -v name="kit_lvs:$$cell" ' \
 
 # one deck run at a time, and every cell is run before the target fails
 kit-lvs:
-	@failed=0; \
+	@passed=0; pending=0; failed=0; \
 	for cell in $(KIT_LVS_CELLS); do \
 		if bash checks/kit_lvs.sh $$cell; then \
-			continue; \
-		fi; \
-		if [ -f $(KIT_LVS_PENDING) ] && $(KIT_LVS_COVERED); then \
+			passed=$$((passed + 1)); \
+		elif [ -f $(KIT_LVS_PENDING) ] && $(KIT_LVS_COVERED); then \
 			echo "kit_lvs $$cell: miss is pending in $(KIT_LVS_PENDING)"; \
+			pending=$$((pending + 1)); \
 		else \
 			failed=$$((failed + 1)); \
 		fi; \
 	done; \
-	if [ $$failed -ne 0 ]; then \
-		echo "kit_lvs: $$failed of $(words $(KIT_LVS_CELLS)) cells failed"; \
-		exit 1; \
-	fi
+	echo "kit_lvs: $$passed passed, $$failed failed, $$pending pending"; \
+	test $$failed -eq 0
 
 kit-lvs-test:
 	bash tests/kit_lvs.test

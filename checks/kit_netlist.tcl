@@ -11,6 +11,21 @@ namespace eval kit_netlist {
     # the deck ignores parameters it does not know, so a misspelt one would
     # fall back to its default without notice
     variable parameters {nx le we m}
+
+    # the deck builds a MIM only from a C line, top plate first
+    variable capacitors {
+        cap_cmim {w l m}
+    }
+
+    # poly resistors: an R line with the substrate node third
+    variable resistors {
+        rppd {w l m b ps}
+    }
+
+    # MOS devices: an M line, drain gate source bulk
+    variable mosfets {
+        sg13_lv_nmos {w l ng m}
+    }
 }
 
 proc kit_netlist::fail {message} {
@@ -56,10 +71,24 @@ proc kit_netlist::defined_circuits {lines} {
     return $names
 }
 
+proc kit_netlist::check_settings {where name settings known} {
+    foreach setting $settings {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $setting -> key value]} {
+            fail "$where: cannot parse parameter '$setting' of $name"
+        }
+        if {[string tolower $key] ni $known} {
+            fail "$where: unknown parameter '$key' of $name"
+        }
+    }
+}
+
 proc kit_netlist::device_line {where fields circuits} {
     variable models
     variable terminals
     variable parameters
+    variable capacitors
+    variable resistors
+    variable mosfets
 
     set name [lindex $fields 0]
     set first [lsearch -glob $fields *=*]
@@ -76,20 +105,43 @@ proc kit_netlist::device_line {where fields circuits} {
     if {[string tolower $model] in $circuits} {
         return [join $fields]
     }
+    if {[dict exists $capacitors [string tolower $model]]} {
+        if {[llength $nodes] != 2} {
+            fail "$where: $name has [llength $nodes] nodes, $model needs 2"
+        }
+        check_settings $where $name $settings [dict get $capacitors [string tolower $model]]
+        set element C[string range $name 1 end]
+        return [join [list $element {*}$nodes [string tolower $model] {*}$settings]]
+    }
+    if {[dict exists $resistors [string tolower $model]]} {
+        if {[llength $nodes] != 3} {
+            fail "$where: $name has [llength $nodes] nodes, $model needs 3"
+        }
+        check_settings $where $name $settings [dict get $resistors [string tolower $model]]
+
+        # the deck purges a resistor whose ends and body share one net from
+        # the layout, so a dummy tied that way leaves the schematic too
+        if {[llength [lsort -unique -nocase $nodes]] == 1} {
+            return "* $name: dummy on [lindex $nodes 0] alone, left out as the deck leaves it out of the layout"
+        }
+        set element R[string range $name 1 end]
+        return [join [list $element {*}$nodes [string tolower $model] {*}$settings]]
+    }
+    if {[dict exists $mosfets [string tolower $model]]} {
+        if {[llength $nodes] != 4} {
+            fail "$where: $name has [llength $nodes] nodes, $model needs 4"
+        }
+        check_settings $where $name $settings [dict get $mosfets [string tolower $model]]
+        set element M[string range $name 1 end]
+        return [join [list $element {*}$nodes [string tolower $model] {*}$settings]]
+    }
     if {![dict exists $models [string tolower $model]]} {
         fail "$where: unknown device '$model' in $name"
     }
     if {[llength $nodes] != $terminals} {
         fail "$where: $name has [llength $nodes] nodes, $model needs $terminals"
     }
-    foreach setting $settings {
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $setting -> key value]} {
-            fail "$where: cannot parse parameter '$setting' of $name"
-        }
-        if {[string tolower $key] ni $parameters} {
-            fail "$where: unknown parameter '$key' of $name"
-        }
-    }
+    check_settings $where $name $settings $parameters
 
     # the deck reads an X call of npn13G2 as an empty black box, and builds
     # the device only from a Q line

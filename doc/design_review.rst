@@ -58,9 +58,9 @@ The mixer plan was read against its specification before design work began, and 
    * - R8
      - About 150 transients of the extracted mixer may take 56 to 190 minutes on two cores.
      - high
-     - One transient of a flat netlist at the real unit count is timed first and the plan is budgeted from it (doc/ci_budget.rst).
+     - One transient of a flat netlist at the real unit count is timed first and the plan is budgeted from it. On the schematic-level netlist of doc/ci_budget.rst a 20 MHz, 10 ps transient took 22 to 40 CPU seconds, which puts 110 to 150 transients at 20 to 50 minutes on two cores before extraction.
      - timing of one extracted transient, and the CI time of every landing
-     - open
+     - open (schematic timing measured, extraction not yet)
    * - R9
      - The worst case for breakdown (ss, wcs, 3.6 V, -40 C) was neither a corner nor a crossing.
      - high
@@ -106,6 +106,6 @@ The mixer plan was read against its specification before design work began, and 
    * - S4
      - With the quad emitters at 1.5 V and the load node at 2.3 V, the collectors fall below the emitters at rated drive and V_BC reaches about 0.9 V.
      - high
-     - The quad emitters sit near 0.8 V with the LO bias lowered to match, and the load node stays near 2.3 V. The feedthrough bench prints the largest quad V_BC at rated drive, held to 0.3 V.
-     - largest quad V_BC at every corner, listed under cell:mixer until the bench exists
+     - The quad emitters sit near 0.8 V with the LO bias lowered to match, and the load node stays near 2.3 V. The feedthrough bench prints the largest quad V_BC at rated drive, held to 0.3 V. Note that the timing netlist of doc/ci_budget.rst, built this way, puts the IF pair collectors 0.40 V below the 1.2 V IF common mode, so the pair's own base-collector junctions are forward biased at rest. The bench must print the IF pair's V_BC too, and the IF bias, the quad emitter level and the load node have to be chosen together.
+     - largest quad and IF pair V_BC at every corner, listed under cell:mixer until the bench exists
      - open (not built yet)

@@ -201,74 +201,278 @@ The order procedures are plain Tcl in the namespace ``sg13rf::order`` and need n
      - the number of the device's units
      -
 
+rppd_array
+----------
+
+Two or more matched rppd resistors of ``units`` units each. The units are drawn by the kit's Magic rppd generator with ``bar 0`` and no guard ring, and are flattened into the cell, so the saved .mag stands alone. They stand in one row on a pitch of w + 0.8 um, with a dummy unit at each end. The row is built from blocks of two units a resistor, each block a common centroid from ``sg13rf::order::centroid``, and the resistor indices rotate by one from block to block. Every resistor has its centroid on the row centre, and when units/2 is a multiple of the resistor count every resistor also has the same spread along the row. One centroid over the whole row puts one resistor's units further out, and through the track resistance the two resistors of rppd_array_degen then differ by 0.45 %, against 0.035 % with blocks (both from Magic's "rc" extraction of the two orders).
+
+Each unit's ends come up on Metal2 stubs of one length that cross every track. Each resistor has one Metal3 track above the row and one below, as wide as a stub (w - 0.14 um), joined to its own units by Via2. With parallel grouping the units of a resistor join on its two tracks. With series grouping they are chained in row order, bottom and top ends in turn, on pieces of the same two tracks. Each piece fills its track up to a 0.6 um cut, so every resistor carries the same metal. The A port ends a top track at the left of the row, and the B port ends the bottom (parallel) or top (series) track at the right.
+
+The dummies have both ends shorted by Metal2 over the unit. With the ring they are also tied to VSS on its Metal1, so all their terminals are on VSS. signoff's LVS drops such a dummy and the kit's deck purges it from the layout, so checks/kit_netlist.tcl leaves it out of the schematic it converts. Without the ring each dummy is shorted on a net of its own and is matched like any unit. The schematic lists both dummies in either case. With ring 0 the substrate carries no label and the schematic puts the bodies on an internal net.
+
+Magic writes rppd without EXTBlock (111/0), which the kit's DRC deck (Rppd.d) needs around every resistor body. After the GDS is written, layout/devices/extblock.py is run through ``klayout -zz`` and draws EXTBlock over each body's SalBlock and pSD, as the kit's rppd PCell does. The GDS is then searched for a 111/0 layer record. If KLayout cannot be run, the script is missing or fails, or the layer is still absent, the GDS is deleted and generate stops with an error.
+
+A unit at the typical corner measures
+
+.. code-block:: none
+
+    R = 260 ohm * l / (w + 0.012 um) + 2 * 35 ohm um / w
+
+where 0.012 um is the width offset of the kit's rppd subcircuit and of its r3_cmc model together. Each unit is one instance in the schematic, in the kit's three-terminal form with the body node last, for example ``XR1_1 A1 B1 VSS rppd w=2u l=3.8u``.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - units
+     - 2
+     - even, at least 2
+     - units a resistor
+   * - w
+     - 2.0
+     - at least the kit's wmin (0.5 um), a multiple of 0.01 um
+     - unit width in um
+   * - l
+     - 4.0
+     - at least the kit's lmin (0.5 um), a multiple of 0.01 um
+     - unit length in um
+   * - grouping
+     - parallel
+     - series or parallel
+     - how the units of one resistor are joined
+   * - resistors
+     - 2
+     - at least 2
+     - number of matched resistors
+   * - ring
+     - 1
+     - 0 or 1
+     - p+ substrate ring around the array, tied to VSS
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Meaning
+   * - A1, B1, A2, B2, ...
+     - Metal3
+     - ends of resistor k, A at the left end of the row and B at the right
+   * - VSS
+     - Metal1
+     - ring, substrate and dummies (only with ring 1)
+
+.. list-table:: rppd_array errors
+   :header-rows: 1
+
+   * - Condition
+     - Error
+   * - units or resistors not a whole number
+     - ``rppd_array: units must be a whole number, got 'V'``
+   * - units under 1
+     - ``rppd_array: units must be at least 1, got V``
+   * - resistors under 2
+     - ``rppd_array: resistors must be at least 2, got V``
+   * - units that no one-row centroid holds (odd)
+     - ``rppd_array: U units a resistor have no one-row common centroid (...)``
+   * - w or l not a plain number
+     - ``rppd_array: w must be a length in um, got 'V'``
+   * - w or l under the kit's minimum
+     - ``rppd_array: w must be at least 0.5 um (the kit's minimum), got V``
+   * - w or l off the 0.01 um step
+     - ``rppd_array: w must be a multiple of 0.01 um, got V``
+   * - unknown grouping
+     - ``rppd_array: grouping must be series or parallel, got 'V'``
+   * - ring not 0 or 1
+     - ``rppd_array: ring must be 0 or 1, got 'V'``
+   * - the kit's rppd generator not loaded
+     - ``rppd_array: the kit's rppd generator is not loaded (start Magic with the ihp-sg13g2 magicrc)``
+   * - no EXTBlock script
+     - ``rppd_array: no EXTBlock script at PATH``
+   * - KLayout cannot be run, or the script fails
+     - ``rppd_array: cannot add EXTBlock to GDS: REASON``
+   * - the script ran and added no EXTBlock
+     - ``rppd_array: GDS has no EXTBlock (111/0) after SCRIPT ran``
+
+The kit's mismatch model gives rppd_array_degen 0.18 % sigma between its two resistors, which is 0.10 mV of offset sigma at 2 mA a side (bench/leaf/rppd_mismatch.tcl, 200 copies, seed 1, against 0.181 % from the model's coefficients by hand). The capacitance-only extraction of signoff leaves out the track resistance, which adds about 4 ohm to each degeneration resistor in Magic's "rc" extraction.
+
+cmim_bank
+---------
+
+One capacitor of ``rows`` x ``columns`` cap_cmim units, drawn flat by the kit's Magic generator ``sg13g2::cap_cmim_draw`` with ``guard 0``, because ``guard 1`` turns every unit into a cap_rfcmim. Each unit is a MIM plate of w x l um over a Metal5 bottom plate that is 0.6 um larger on every side. The units sit on a pitch of w + 1.8 um across and l + 1.8 um up. Within a column the kit joins the top plates with a 1.64 um TopMetal1 strap and the bottom plates with a 1.0 um Metal5 tab. A 2 um TopMetal1 rail 1 um above the array joins the column straps into TOP, and a 2 um Metal5 rail 1 um below it joins the column tabs into BOT. In the schematic the top plate is the first terminal of every unit, as both LVS decks require.
+
+The kit's model gives 1.5 fF/um2 of area and 0.04 fF/um of perimeter capacitance at the typical corner, so a bank is rows x columns x (1.5 w l + 0.08 (w + l)) fF plus a few fF of wiring between the rails.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - rows
+     - 2
+     - whole, at least 1
+     - units in each column
+   * - columns
+     - 2
+     - whole, at least 1
+     - units in each row
+   * - w
+     - 18
+     - 2 to 30, in steps of 0.01
+     - unit width in um
+   * - l
+     - 18
+     - 2 to 30, in steps of 0.01
+     - unit length in um
+   * - ring
+     - 0
+     - 0 or 1
+     - p+ substrate ring tied to VSS around the bank
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Meaning
+   * - TOP
+     - TopMetal1
+     - top plates, rail above the array
+   * - BOT
+     - Metal5
+     - bottom plates, rail below the array
+   * - VSS
+     - Metal1
+     - ring and substrate (only with ring 1)
+
+Neither LVS needs the ring, because cap_cmim has no substrate terminal. The cells used in the mixer are drawn with ``ring 0`` and rely on the block's substrate ties. BOT carries the larger substrate capacitance (16.1 fF against 6.9 fF on TOP in cmim_bank, from its extracted netlist), so a coupling capacitor should have BOT on its driven side.
+
+.. list-table:: cmim_bank errors
+   :header-rows: 1
+
+   * - Condition
+     - Error
+   * - rows or columns not a whole number
+     - ``cmim_bank: rows must be a whole number, got 'X'``
+   * - rows or columns below 1
+     - ``cmim_bank: rows must be at least 1, got X``
+   * - w or l not a plain decimal number
+     - ``cmim_bank: w must be a number in um, got 'X'``
+   * - w or l below the kit's minimum
+     - ``cmim_bank: w must be at least 2 um, got X``
+   * - w or l above the kit's maximum
+     - ``cmim_bank: w must be at most 30 um, got X``
+   * - w or l not in 10 nm steps
+     - ``cmim_bank: w must be a multiple of 0.01 um, got X``
+   * - ring not 0 or 1
+     - ``cmim_bank: ring must be 0 or 1, got 'X'``
+   * - the kit's generator is not loaded
+     - ``cmim_bank: the kit's cap_cmim generator is not loaded``
+   * - the kit's generator drew another pitch
+     - ``cmim_bank: the kit's cap_cmim array is X um wide, expected Y um``
+
+nmos_mirror
+-----------
+
+A reference and one or more outputs of sg13_lv_nmos units. The units are drawn by the kit's Magic generator (``sg13g2::sg13_lv_nmos`` with one gate contact row on top and no guard ring) and placed by ``order::mirror``: every device has its centroid on the array centre, and one ring of dummy units surrounds the core. Each output has ``ratio`` times as many units as the reference, so the drawn current ratio is ``ratio`` exactly. The tail mirror of the mixer is ``ref 2 ratio 10``, 22 units in 2 rows of 11 inside 30 dummies.
+
+The wiring is the same for every unit. A Metal1 stub takes the gate row up to one of two Metal2 buses above the row (G, or S for a dummy), and a stub from each source and drain strip goes down to one of the buses below it (S, DREF, D1 and so on). A dummy has its gate, drain and source on S, so it is a shorted device that the sign-off LVS drops and the schematic leaves out. The buses run to 2 um Metal3 straps at the left, one a net, with the port labels at their lower ends.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - ref
+     - 2
+     - at least 1
+     - reference units
+   * - ratio
+     - 10
+     - at least 1
+     - output units per reference unit
+   * - outputs
+     - 1
+     - 1 to 8
+     - output devices
+   * - w
+     - 2.5
+     - at least 0.15, 5 nm grid
+     - finger width in um
+   * - l
+     - 0.5
+     - at least 0.13, 5 nm grid
+     - gate length in um
+   * - nf
+     - 2
+     - 1 to 20
+     - fingers a unit
+   * - ring
+     - 1
+     - 0 or 1
+     - substrate ring around the array
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Meaning
+   * - G
+     - Metal3
+     - common gate; the reference is diode-connected outside the cell by joining DREF to G
+   * - S
+     - Metal3
+     - common source, and every dummy terminal
+   * - DREF
+     - Metal3
+     - reference drain
+   * - D1 ... Dn
+     - Metal3
+     - output drains
+   * - VSS
+     - Metal1
+     - ring and substrate (only with ring 1)
+
+A set of counts that has no common centroid is refused before anything is drawn: two or more odd counts (``ref 3 ratio 3``, ``ref 1 ratio 1 outputs 2``), because only one device can take the centre cell. Lengths off the 5 nm grid, under the kit's minimum (w 0.15 um, l 0.13 um) or not numbers are refused, as are counts outside their ranges and unknown options.
+
+The unit's strips are found from the kit generator's own labels in the saved unit cell (``NAME_unit``), so a change in the kit's unit geometry moves the wiring with it.
+
+guard_ring
+----------
+
+A closed p+ substrate ring drawn by ``Ring`` as a cell of its own, centred on the origin. Its inner edge is ``width`` x ``height``.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - width
+     - 20
+     - at least 1.0, 5 nm grid
+     - inner width in um
+   * - height
+     - 20
+     - at least 1.0, 5 nm grid
+     - inner height in um
+   * - ring
+     - 1.0
+     - at least 1.0, 5 nm grid
+     - ring width in um
+
+The only port is VSS on Metal1. A ring has no devices, so neither signoff's LVS nor the kit's LVS deck can compare it (both are listed in signoff/pending). checks/ring_check.py stands in for them on every ringed cell in ``make check``: it finds the one Activ and pSD loop that carries contacts, and requires contacts and Metal1 on each of its four sides and the VSS label on that Metal1.
+
 Cells
 -----
 
-Each cell has a build script in layout/cells and a schematic in schematic/, which schematic/leaves.tcl writes from the circuit alone, one instance a unit. The cells below are listed in signoff/mixer.toml, and each passes signoff's DRC, LVS and extraction in ``make check``. Areas and wiring capacitances are the figures of that run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Type
-     - Units
-     - Emitters
-     - Array
-     - Area (um2)
-     - Wiring (fF)
-   * - hbt_pair
-     - hbt_pair
-     - 64 a side
-     - 1
-     - 8 x 16
-     - 7755
-     - 794
-   * - hbt_pair_n4
-     - hbt_pair
-     - 4 a side
-     - 1
-     - 2 x 4
-     - 857
-     - 61
-   * - hbt_pair_n16_nx2
-     - hbt_pair
-     - 16 a side
-     - 2
-     - 8 x 4
-     - 3307
-     - 298
-   * - hbt_pair_n36
-     - hbt_pair
-     - 36 a side
-     - 1
-     - 8 x 9
-     - 4897
-     - 470
-   * - gilbert_quad
-     - gilbert_quad
-     - 2 each
-     - 2
-     - 4 x 2
-     - 1208
-     - 87
-   * - gilbert_quad_m1
-     - gilbert_quad
-     - 1 each
-     - 2
-     - 2 x 2
-     - 679
-     - 44
-   * - gilbert_quad_m4
-     - gilbert_quad
-     - 4 each
-     - 1
-     - 4 x 4
-     - 1523
-     - 120
-   * - gilbert_quad_m2_nx3
-     - gilbert_quad
-     - 2 each
-     - 3
-     - 4 x 2
-     - 1328
-     - 100
+Each cell has a build script in layout/cells and a schematic in schematic/, written by schematic/leaves.tcl, schematic/rppd_array.tcl or schematic/cmim_bank.tcl from the circuit alone, one instance a unit. Every cell is listed in signoff/mixer.toml and passes signoff's DRC and extraction in ``make check``. Every cell with devices passes signoff's LVS and the kit's KLayout LVS deck, and every ringed cell passes checks/ring_check.py. Outlines, areas, wiring capacitances and the typical values of the mixer's sizes are in doc/leaves.rst, which doc/leaf_table.py writes from that run.

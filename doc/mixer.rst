@@ -10,6 +10,8 @@ Bias and start-up
 
 The quad emitter node sits near 0.8 V, with the LO bias lowered to match, and the load common node stays near 2.3 V at every supply. The largest V_BC of any quad transistor at the rated -10 dBm IF drive must stay at or below 0.3 V at every corner, and the feedthrough bench prints it.
 
+The quad emitter node is also the collector node of the IF pair. With the emitters at 0.8 V and the IF common mode at 1.2 V, the pair's base-collector junctions are forward biased by 0.40 V at rest (operating point of tran_if10m_tmax4p in doc/ci_budget.rst). The feedthrough bench therefore prints the largest V_BC of the IF pair as well, held to the same 0.3 V, and the IF common mode seen by the pair, the quad emitter level and the load node are chosen together in the schematic step.
+
 A bias reference that has a stable zero-current state must have a start-up circuit. A start-up bench ramps VCC from 0 V with every node discharged, at every corner, and checks the tail current, the load common node and the LO bias at the end of the ramp.
 
 MOS voltages

@@ -24,6 +24,7 @@ foreach {name call message} {
     pair-negative     {hbt_pair t1 -units -4}     "hbt_pair: units must be at least 1, got -4"
     pair-fraction     {hbt_pair t2 -units 2.5}    "hbt_pair: units must be a whole number, got '2.5'"
     pair-word         {hbt_pair t3 -units many}   "hbt_pair: units must be a whole number, got 'many'"
+    pair-hex          {hbt_pair t60 -units 0x2}   "hbt_pair: units must be a whole number, got '0x2'"
     pair-odd          {hbt_pair t4 -units 3}      "hbt_pair: units must be even for a common centroid, got 3"
     pair-nx-zero      {hbt_pair t5 -nx 0}         "hbt_pair: nx must be at least 1, got 0"
     pair-nx-over      {hbt_pair t6 -nx 11}        "hbt_pair: nx must be at most 10, got 11"
@@ -39,6 +40,28 @@ foreach {name call message} {
     quad-nx-zero      {gilbert_quad t16 -nx 0}    "gilbert_quad: nx must be at least 1, got 0"
     quad-ring         {gilbert_quad t17 -ring yes} "gilbert_quad: ring must be 0 or 1, got 'yes'"
     quad-option       {gilbert_quad t18 -lo 1}    "gilbert_quad: unknown option -lo (known: -units -nx -ring)"
+    ring-width-narrow {guard_ring t30 -ring 0.9}  "guard_ring: ring must be at least 1.0 um, got 0.9"
+    ring-inner-zero   {guard_ring t31 -width 0}   "guard_ring: width must be at least 1.0 um, got 0"
+    ring-inner-word   {guard_ring t32 -height tall} "guard_ring: height must be a length in um, got 'tall'"
+    ring-off-grid     {guard_ring t33 -width 10.001} "guard_ring: width must lie on the 5 nm grid, got 10.001"
+    ring-option       {guard_ring t34 -layer m1}  "guard_ring: unknown option -layer (known: -width -height -ring)"
+    mirror-ref-zero   {nmos_mirror t40 -ref 0}    "nmos_mirror: ref must be at least 1, got 0"
+    mirror-ref-negative {nmos_mirror t41 -ref -2} "nmos_mirror: ref must be at least 1, got -2"
+    mirror-ref-fraction {nmos_mirror t42 -ref 1.5} "nmos_mirror: ref must be a whole number, got '1.5'"
+    mirror-ratio-zero {nmos_mirror t43 -ratio 0}  "nmos_mirror: ratio must be at least 1, got 0"
+    mirror-outputs-zero {nmos_mirror t44 -outputs 0} "nmos_mirror: outputs must be at least 1, got 0"
+    mirror-outputs-over {nmos_mirror t45 -outputs 9} "nmos_mirror: outputs must be at most 8, got 9"
+    mirror-nf-zero    {nmos_mirror t46 -nf 0}     "nmos_mirror: nf must be at least 1, got 0"
+    mirror-w-small    {nmos_mirror t47 -w 0.145}  "nmos_mirror: w must be at least 0.15 um, got 0.145"
+    mirror-l-small    {nmos_mirror t48 -l 0.125}  "nmos_mirror: l must be at least 0.13 um, got 0.125"
+    mirror-w-word     {nmos_mirror t49 -w wide}   "nmos_mirror: w must be a length in um, got 'wide'"
+    mirror-w-infinite {nmos_mirror t61 -w Inf}   "nmos_mirror: w must be a length in um, got 'Inf'"
+    mirror-l-negative {nmos_mirror t62 -l -0.5}  "nmos_mirror: l must be a length in um, got '-0.5'"
+    mirror-l-grid     {nmos_mirror t50 -l 0.5002} "nmos_mirror: l must lie on the 5 nm grid, got 0.5002"
+    mirror-ring       {nmos_mirror t51 -ring on}  "nmos_mirror: ring must be 0 or 1, got 'on'"
+    mirror-option     {nmos_mirror t52 -fingers 2} "nmos_mirror: unknown option -fingers (known: -ref -ratio -outputs -w -l -nf -ring)"
+    mirror-two-odd    {nmos_mirror t53 -ref 3 -ratio 3} "nmos_mirror: ref 3 at ratio 3 has no common centroid (counts {3 9} cannot be placed point-symmetric in a 3 x 4 array)"
+    mirror-three-odd  {nmos_mirror t54 -ref 1 -ratio 1 -outputs 2} "nmos_mirror: ref 1 at ratio 1 has no common centroid (counts {1 1 1} cannot be placed point-symmetric in a 1 x 3 array)"
     type-unknown      {hbt_triple t19}            "unknown cell type hbt_triple"
     name-bad          {hbt_pair 9lives -units 2}  "bad cell name '9lives'"
 } {
@@ -81,9 +104,20 @@ test write-bare "a quad without its ring has no substrate contact" -body {
     list [lsort [written]] $contacts
 } -result {{gds/bare_quad.gds gds/small_pair.gds mag/bare_quad.mag mag/small_pair.mag} {1 0}}
 
-test write-existing "a second cell of the same name is refused" -body {
-    list [catch {sg13rf::generate hbt_pair small_pair -units 2} result] $result
-} -result {1 {cell small_pair exists already in this session}}
+test write-mirror "a small mirror is written, its unit beside it" -body {
+    sg13rf::generate nmos_mirror small_mirror -ref 1 -ratio 2 -w 0.5 -l 0.13 -nf 1
+    lsearch -all -inline -glob [written] *small_mirror*
+} -result {gds/small_mirror.gds mag/small_mirror.mag mag/small_mirror_unit.mag}
+
+test write-ring "a guard ring is written" -body {
+    sg13rf::generate guard_ring small_ring -width 5 -height 5
+    lsearch -all -inline -glob [written] *small_ring*
+} -result {gds/small_ring.gds mag/small_ring.mag}
+
+test write-existing "a second cell of the same name is refused and the first is kept" -body {
+    list [catch {sg13rf::generate hbt_pair small_pair -units 2} result] $result \
+        [lsearch -all -inline -glob [written] *small_pair*]
+} -result {1 {cell small_pair exists already in this session} {gds/small_pair.gds mag/small_pair.mag}}
 
 cleanupTests
 exit [expr {$::tcltest::numTests(Failed) > 0}]

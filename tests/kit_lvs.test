@@ -49,6 +49,60 @@ lvs_reports() {
     esac
 }
 
+converts_mim() {
+    tclsh checks/kit_netlist.tcl "$cases/cmim.spice" "$scratch/cmim.spice" &&
+        diff -u "$cases/cmim.expected" "$scratch/cmim.spice"
+}
+
+# the same for a MIM bank
+mim_reports() {
+    local expected=$1 schematic=$2 output
+    output=$(KIT_LVS_SCHEMATIC=$schematic KIT_LVS_RUN_DIR=$scratch/mim \
+        bash checks/kit_lvs.sh cmim_bank_lo)
+    local status=$?
+    echo "  $output"
+    case $expected in
+        match) [[ $status -eq 0 && $output == "kit_lvs cmim_bank_lo: match" ]] ;;
+        *) [[ $status -ne 0 && $output == "kit_lvs cmim_bank_lo: MISMATCH ("*")" ]] ;;
+    esac
+}
+
+converts_rppd() {
+    tclsh checks/kit_netlist.tcl "$cases/rppd.spice" "$scratch/rppd.spice" &&
+        diff -u "$cases/rppd.expected" "$scratch/rppd.spice"
+}
+
+# the same for an rppd array
+rppd_reports() {
+    local expected=$1 schematic=$2 output
+    output=$(KIT_LVS_SCHEMATIC=$schematic KIT_LVS_RUN_DIR=$scratch/rppd \
+        bash checks/kit_lvs.sh rppd_array_bias)
+    local status=$?
+    echo "  $output"
+    case $expected in
+        match) [[ $status -eq 0 && $output == "kit_lvs rppd_array_bias: match" ]] ;;
+        *) [[ $status -ne 0 && $output == "kit_lvs rppd_array_bias: MISMATCH ("*")" ]] ;;
+    esac
+}
+
+converts_mos() {
+    tclsh checks/kit_netlist.tcl "$cases/mos.spice" "$scratch/mos.spice" &&
+        diff -u "$cases/mos.expected" "$scratch/mos.spice"
+}
+
+# the same for a mirror
+mos_reports() {
+    local expected=$1 schematic=$2 output
+    output=$(KIT_LVS_SCHEMATIC=$schematic KIT_LVS_RUN_DIR=$scratch/mos \
+        bash checks/kit_lvs.sh nmos_mirror_small)
+    local status=$?
+    echo "  $output"
+    case $expected in
+        match) [[ $status -eq 0 && $output == "kit_lvs nmos_mirror_small: match" ]] ;;
+        *) [[ $status -ne 0 && $output == "kit_lvs nmos_mirror_small: MISMATCH ("*")" ]] ;;
+    esac
+}
+
 wrong_kit() {
     local output
     output=$(KIT_LVS_PDK=nokit bash checks/kit_lvs.sh hbt_pair_n4) && return 1
@@ -60,6 +114,13 @@ check "good netlist converts" converts
 check "garbled line is refused" rejects "$cases/garbled.spice" "garbled.spice:3: cannot parse"
 check "unknown device is refused" rejects "$cases/unknown.spice" "unknown device 'pnpMPA'"
 check "missing file is refused" rejects "$cases/missing.spice" "cannot read"
+check "rppd converts to R lines, dummy on one net left out" converts_rppd
+check "rppd with two nodes is refused" rejects "$cases/rppd_nodes.spice" "XR1 has 2 nodes, rppd needs 3"
+check "rppd with an unknown parameter is refused" rejects "$cases/rppd_parameter.spice" "unknown parameter 'r' of XR1"
+check "cap_cmim converts to C lines" converts_mim
+check "cap_cmim with three nodes is refused" rejects "$cases/cmim_nodes.spice" "XC1 has 3 nodes, cap_cmim needs 2"
+check "sg13_lv_nmos converts to M lines" converts_mos
+check "sg13_lv_nmos with three nodes is refused" rejects "$cases/mos_nodes.spice" "XM1 has 3 nodes, sg13_lv_nmos needs 4"
 
 # deck runs
 sed '0,/Nx=1/s//Nx=2/' schematic/hbt_pair_n4.spice > "$scratch/nx.spice"
@@ -67,6 +128,21 @@ check "schematic copy has one Nx changed" \
     test "$(diff schematic/hbt_pair_n4.spice "$scratch/nx.spice" | grep -c '^>')" -eq 1
 check "unchanged hbt_pair_n4 matches" lvs_reports match schematic/hbt_pair_n4.spice
 check "changed Nx is a mismatch" lvs_reports mismatch "$scratch/nx.spice"
+sed '0,/TOP BOT cap_cmim/s//BOT TOP cap_cmim/' schematic/cmim_bank_lo.spice > "$scratch/plates.spice"
+check "schematic copy has one MIM turned round" \
+    test "$(diff schematic/cmim_bank_lo.spice "$scratch/plates.spice" | grep -c '^>')" -eq 1
+check "unchanged cmim_bank_lo matches" mim_reports match schematic/cmim_bank_lo.spice
+check "MIM turned round is a mismatch" mim_reports mismatch "$scratch/plates.spice"
+sed '0,/N1_1 N1_2 VSS rppd/s//N1_1 N2_2 VSS rppd/' schematic/rppd_array_bias.spice > "$scratch/chain.spice"
+check "schematic copy has one rppd moved to the other chain" \
+    test "$(diff schematic/rppd_array_bias.spice "$scratch/chain.spice" | grep -c '^>')" -eq 1
+check "unchanged rppd_array_bias matches" rppd_reports match schematic/rppd_array_bias.spice
+check "rppd moved to the other chain is a mismatch" rppd_reports mismatch "$scratch/chain.spice"
+sed '0,/XMDUMMY_1 S S S VSS/s//XMDUMMY_1 S G S VSS/' schematic/nmos_mirror_small.spice > "$scratch/dummy.spice"
+check "schematic copy has one dummy gate on G" \
+    test "$(diff schematic/nmos_mirror_small.spice "$scratch/dummy.spice" | grep -c '^>')" -eq 1
+check "unchanged nmos_mirror_small matches" mos_reports match schematic/nmos_mirror_small.spice
+check "dummy gate on G is a mismatch" mos_reports mismatch "$scratch/dummy.spice"
 check "wrong kit name fails" wrong_kit
 
 echo "$passed passed, $failed failed"

@@ -124,6 +124,45 @@ test centroid-dummies-outside "dummies take the corners" -body {
     list [lindex $grid 0 0] [lindex $grid 2 3] [holds $grid {4 4}]
 } -result {-1 -1 ok}
 
+# mirrors: unequal counts in both orders, a ring of dummies around them
+
+proc ringed {grid} {
+    set rows [llength $grid]
+    set cols [llength [lindex $grid 0]]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            set edge [expr {$row == 0 || $col == 0 || $row == $rows - 1 || $col == $cols - 1}]
+            if {$edge && [lindex $grid $row $col] != -1} { return "unit on the edge at $row $col" }
+            if {!$edge && [lindex $grid $row $col] == -1} { return "dummy inside at $row $col" }
+        }
+    }
+    return ok
+}
+
+foreach counts {{2 20} {20 2} {1 10} {10 1} {2 8 8} {8 8 2} {3 6} {6 3}} {
+    test mirror-[join $counts -] "mirror of counts {$counts}" -body {
+        set grid [sg13rf::order::mirror $counts 3.0 2.0]
+        list [ringed $grid] [holds $grid $counts]
+    } -result {ok ok}
+}
+
+test mirror-tail-shape "the tail mirror core is 2 x 11 inside its dummies" -body {
+    set grid [sg13rf::order::mirror {2 20} 2.5 7.7]
+    list [llength $grid] [llength [lindex $grid 0]]
+} -result {4 13}
+
+test refuse-mirror-two-odd "two odd counts cannot share a centre" -body {
+    sg13rf::order::mirror {3 9}
+} -returnCodes error -match glob -result "*cannot be placed point-symmetric*"
+
+test refuse-mirror-three-odd "three single units" -body {
+    sg13rf::order::mirror {1 1 1}
+} -returnCodes error -match glob -result "*cannot be placed point-symmetric*"
+
+test refuse-mirror-alone "a reference without output" -body {
+    sg13rf::order::mirror {4}
+} -returnCodes error -result "a mirror needs a reference and at least one output, got {4}"
+
 # the shape is the squarest outline; pitches in both orders
 
 test shape-wide-pitch "wide units stack in more rows" -body {

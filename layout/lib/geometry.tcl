@@ -27,7 +27,8 @@ proc sg13rf::Port {name layer x0 y0 x1 y1 index} {
 }
 
 # closed p+ substrate ring: psd of the given width with a 0.6 um contact
-# strip and Metal1 down its middle, tied to net
+# strip down its middle and Metal1 over all of it, tied to net. Metal1 as
+# wide as the ring keeps the corner contacts inside the M1.c1 endcap.
 proc sg13rf::Ring {x0 y0 x1 y1 width net index} {
     set inset [expr {($width - 0.6) / 2.0}]
     if {$inset < 0.2} {
@@ -39,6 +40,7 @@ proc sg13rf::Ring {x0 y0 x1 y1 width net index} {
             $x0 $y0 [expr {$x0 + $width}] $y1 \
             [expr {$x1 - $width}] $y0 $x1 $y1] {
         Paint psd $a $b $c $d
+        Paint m1 $a $b $c $d
     }
     set i0 [expr {$x0 + $inset}]
     set j0 [expr {$y0 + $inset}]
@@ -50,7 +52,6 @@ proc sg13rf::Ring {x0 y0 x1 y1 width net index} {
             $i0 $j0 [expr {$i0 + 0.6}] $j1 \
             [expr {$i1 - 0.6}] $j0 $i1 $j1] {
         Paint psc $a $b $c $d
-        Paint m1 $a $b $c $d
     }
     Port $net m1 $i0 $j0 [expr {$i0 + 0.6}] [expr {$j0 + 0.6}] $index
 }
@@ -73,7 +74,7 @@ proc sg13rf::Options {type arguments} {
 }
 
 proc sg13rf::Whole {type name value least {most {}}} {
-    if {![string is entier -strict $value]} {
+    if {![regexp {^-?[0-9]+$} $value]} {
         error "$type: $name must be a whole number, got '$value'"
     }
     if {$value < $least} {
@@ -144,11 +145,12 @@ proc sg13rf::generate {type name args} {
     set params [${type}_check [Options $type $args]]
     RequireKit
 
-    # load reopens a saved .mag, so the old views go first
-    file delete -force [file join $out mag $name.mag] [file join $out gds $name.gds]
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         error "cell $name exists already in this session"
     }
+
+    # load reopens a saved .mag, so the old views go first
+    file delete -force [file join $out mag $name.mag] [file join $out gds $name.gds]
     load $name -silent
     snap internal
     ${type}_draw $params

@@ -3,7 +3,7 @@
 # indices (0 for the first device) or -1 for a dummy.
 
 namespace eval sg13rf::order {
-    namespace export shape centroid matched pair quad centre_of units_of
+    namespace export shape centroid matched pair quad mirror centre_of units_of
 }
 
 proc sg13rf::order::Count {name value {least 1}} {
@@ -176,6 +176,25 @@ proc sg13rf::order::quad {units {pitch_x 1.0} {pitch_y 1.0}} {
         return {{0 1} {3 2}}
     }
     matched [lrepeat 4 $units] $pitch_x $pitch_y
+}
+
+# devices of any counts in the squarest core, inside one ring of dummies
+proc sg13rf::order::mirror {counts {pitch_x 1.0} {pitch_y 1.0}} {
+    if {[llength $counts] < 2} {
+        error "a mirror needs a reference and at least one output, got {$counts}"
+    }
+    set total 0
+    foreach count $counts {
+        incr total [Count "unit count" $count]
+    }
+    lassign [shape $total $pitch_x $pitch_y] rows cols
+    set core [centroid $counts $rows $cols]
+    set grid [list [lrepeat [expr {$cols + 2}] -1]]
+    foreach line $core {
+        lappend grid [list -1 {*}$line -1]
+    }
+    lappend grid [lrepeat [expr {$cols + 2}] -1]
+    return $grid
 }
 
 # mean position of a device's units, in units of the pitch

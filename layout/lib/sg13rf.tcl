@@ -11,5 +11,9 @@ namespace eval sg13rf {
 source [file join $sg13rf::here order.tcl]
 source [file join $sg13rf::here geometry.tcl]
 source [file join $sg13rf::here hbt.tcl]
+source [file join $sg13rf::here rppd.tcl]
+source [file join $sg13rf::here ring.tcl]
+source [file join $sg13rf::here mos.tcl]
+source [file join $sg13rf::here cmim.tcl]
 
 package provide sg13rf 0.1

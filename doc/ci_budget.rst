@@ -1,0 +1,363 @@
+CI time budget
+==============
+
+The CI time of the mixer is set by its transient benches, because each of
+them simulates about 150 HBT instances over thousands of time points. This
+page gives the time of one such transient, measured on a flat schematic
+netlist of the whole Gilbert cell at the unit count of the layout, and the CI
+time of the planned benches that follows from it. The plan and its targets are
+given in Gilbert up-conversion mixer and SG13G2 RF cell library (section
+Budgets, CI time) and in Design review of the mixer plan (finding R8).
+
+Timing netlist
+--------------
+
+``bench/timing/gilbert_flat.tcl`` writes ``gilbert_flat.spice`` into the
+folder given on its command line (``build/timing`` by default). The netlist is
+flat. Every HBT unit, resistor and MOS unit is its own instance of a kit
+device and no instance carries a multiplier, so the simulator sees the device
+count of the mixer schematic.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Size
+     - Value at typical
+   * - IF pair
+     - 2 x 64 npn13G2
+     - Nx=1, le=0.9u, we=0.07u
+     - 30 uA per unit
+   * - Emitter degeneration
+     - 2 x 4 rppd, each to a group of 16 units
+     - w=4u, l=1.4u
+     - 108 ohm each, 27 ohm per side
+   * - Tail mirror
+     - 11 sg13_lv_nmos, one reference and 10 output units
+     - w=40u, l=1u, ng=8
+     - 0.4 mA reference, 3.88 mA tail
+   * - Switching quad
+     - 4 npn13G2, one unit each
+     - Nx=2, le=0.9u, we=0.07u
+     - 0.97 mA per transistor at rest
+   * - Loads
+     - 2 rppd
+     - w=4u, l=3.8u
+     - 264 ohm per side
+   * - LO termination
+     - 2 rppd, each from an LO pad to VSS
+     - w=10u, l=0.75u
+     - 26.5 ohm each
+   * - LO coupling
+     - 2 cap_cmim
+     - w=l=25.8u
+     - 1.00 pF
+   * - LO base bias
+     - 2 rppd
+     - w=1u, l=7.4u
+     - 1.97 kohm
+   * - Output load
+     - 2 ideal capacitors
+     -
+     - 100 fF to VSS
+
+The kit's typical sections are used (``hbt_typ``, ``mos_tt``, ``res_typ`` and
+``cap_typ``) at 27 C with VCC at 3.3 V, loaded through the kit's ngspice
+``.spiceinit``, which is copied into the run folder. The operating point below
+is the initial transient solution of ``tran_if10m_tmax4p``, and the LO
+amplitude is the ``lo_base_peak_v`` figure of the same run.
+
+.. list-table:: Operating point
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Quad emitter nodes (qep, qen)
+     - 0.797 V
+   * - LO bias node
+     - 1.645 V
+   * - Load common node
+     - 2.300 V
+   * - Outputs (outp, outn)
+     - 1.788 V
+   * - Tail node
+     - 0.391 V
+   * - Current through the loads
+     - 3.88 mA
+   * - LO at the quad bases
+     - 0.300 V peak differential
+
+The quad has 0.99 V of V_CE at rest. Note that the IF pair collectors are
+0.40 V below the IF common mode, so the base-collector junctions of the pair
+are forward biased by 0.40 V at rest. The pair draws 2.5 uA of base current
+per side in the same solution, a current gain near 770, so it is not
+saturated at typical.
+The margin shrinks at the rated IF drive, with the LO ride of the emitter node
+and at 125 C, which the schematic corners must cover.
+
+Some parts are idealised:
+
+- The load common node is held at 2.3 V by an ideal voltage source, because
+  the circuit that holds it at every supply is not designed yet.
+- The LO bias node is an ideal 1.645 V source.
+- The tail reference is an ideal 0.4 mA current source from VCC in place of
+  the MOS reference.
+- The decoupling banks, the guard ring, the substrate network, the wiring and
+  mismatch are left out.
+
+This is acceptable for a timing figure. The time of a transient is its number
+of time points times the cost of one point. In every run below the step stayed
+at tmax from the first point to the last with no rejected point, so the number
+of points is the simulated time over tmax and is not set by the circuit. The
+cost of a point is dominated by the 132 HBTs, each a VBIC model with
+self-heating and a substrate network, and by the 11 PSP transistors, which are
+all present. The idealised parts stand for a few devices among 159 subcircuit
+instances and about 300 nodes. The gain and feedthrough figures show that the netlist
+works as a mixer at the planned operating point. They are not design results.
+
+Benches
+-------
+
+The three decks in ``bench/timing`` differ only in the IF, the LO, the
+simulated time and tmax. They share these settings:
+
+- The IF is driven by ideal sources at the pair bases with a common mode of
+  1.2 V and 10.0 mV peak differential, which is -30 dBm (1 uW into 50 ohm).
+  A differential offset of 1.6 mV is added (0.8 mV on each base).
+- The LO is two sources of 0.447 V peak in antiphase, each behind 50 ohm. This
+  is 0.894 V peak open-circuit differential, or 0 dBm available from 100 ohm
+  differential, and the 53 ohm differential termination brings 0.30 V peak
+  differential to the bases.
+- The transient starts from the DC operating point with the IF at its offset
+  and the LO at zero, settles for 20 ns and saves only the window after it.
+  ``linearize`` puts the window on a uniform 10 ps grid, which is finer than
+  1/(40 f_LO) (10.10 ps at 2.475 GHz and 10.14 ps at 2.465 GHz). ``wrdata``
+  writes time, output, IF at the pair bases and LO at the quad bases, all
+  differential, with 11 significant digits.
+- Every run uses one thread (``set num_threads=1`` and ``OMP_NUM_THREADS=1``),
+  ``.options seed=1`` and the ngspice default tolerances. No source is random.
+
+ngspice prints one warning that its temperature limiting function received a
+NaN during the first search for the operating point. It then falls back to
+gmin stepping, which converges.
+
+``tclsh bench/timing/tones.tcl FILE F_IF F_LO`` takes the last IF period of
+the file and evaluates a DFT at exactly f_IF, f_LO and f_LO + f_IF, not at the
+nearest bin. It prints these figures as ``name = number``:
+
+.. list-table:: Figures of the post step
+   :header-rows: 1
+
+   * - Name
+     - Meaning
+   * - conversion_gain_db
+     - wanted sideband (f_LO + f_IF) at the output over the IF at the pair
+       bases, both differential
+   * - lo_feedthrough_dbc
+     - LO tone at the output over the wanted sideband
+   * - if_peak_v
+     - IF at the pair bases, peak differential
+   * - lo_base_peak_v
+     - LO at the quad bases, peak differential
+
+It exits non-zero and prints no figure on a missing, empty or garbled file, on
+a non-uniform time grid and on a window shorter than one IF period.
+``tests/timing_tones.test`` covers these cases, a synthetic waveform with
+off-bin tones, DC and a 2f_LO tone read within 0.1 %, and two tones of unequal
+amplitude given in both orders. All 8 cases passed on this machine with
+``make -f bench/timing/timing.mk timing-test``.
+
+Runs
+----
+
+The runs were made on this machine (``nproc`` 8) with ngspice-45, which is
+built with KLU but ran with its default Sparse 1.3 solver. Each set of runs
+was made with ``make -f bench/timing/timing.mk timing PDK_ROOT=/opt/pdk`` from
+the repository root, which runs the decks one at a time. For each deck it
+runs::
+
+   cd build/timing && PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+       /usr/bin/time -v -o DECK.time ngspice -b REPOSITORY/bench/timing/DECK.cir
+   tclsh bench/timing/tones.tcl build/timing/DECK.dat F_IF F_LO
+
+The wall time is the elapsed time of ``/usr/bin/time -v`` and the CPU time is
+its user plus system time. The table gives the last of four sets, which was
+made with the final files.
+
+.. list-table:: Runs at typical, set 4
+   :header-rows: 1
+
+   * - Deck
+     - tmax
+     - IF
+     - LO
+     - Window
+     - Time points
+     - Wall s
+     - CPU s
+     - Gain dB
+     - LO feedthrough dBc
+   * - tran_if10m_tmax4p
+     - 4 ps
+     - 10 MHz
+     - 2.475 GHz
+     - 100 ns
+     - 30007
+     - 80.6
+     - 80.6
+     - 10.850
+     - -9.887
+   * - tran_if10m_tmax10p
+     - 10 ps
+     - 10 MHz
+     - 2.475 GHz
+     - 100 ns
+     - 12008
+     - 36.9
+     - 36.9
+     - 10.827
+     - -9.887
+   * - tran_if20m_tmax10p
+     - 10 ps
+     - 20 MHz
+     - 2.465 GHz
+     - 50 ns
+     - 7008
+     - 22.2
+     - 22.2
+     - 10.809
+     - -9.854
+
+The wanted output is at 2.485 GHz in every run, and every run settles for
+20 ns before its window. The time points are the accepted points of the whole
+transient as reported by ``rusage``, and no point was rejected.
+
+Other designers share the machine, and their jobs changed the run time more
+than the step did. Every set is therefore given with what else ran during it.
+The figures were the same in every set to every printed digit. Set 1 used an
+earlier output of the generator that also wrote ``m=1``, the default, on every
+instance.
+
+.. list-table:: Wall and CPU seconds of every set
+   :header-rows: 1
+
+   * - Set
+     - Other jobs on the machine
+     - tran_if10m_tmax4p
+     - tran_if10m_tmax10p
+     - tran_if20m_tmax10p
+   * - 1
+     - none busy at two checks
+     - 99.2 / 99.1
+     - 43.6 / 43.6
+     - 23.0 / 23.0
+   * - 2
+     - KLayout LVS at two checks
+     - 133.6 / 132.9
+     - 67.0 / 65.9
+     - 39.9 / 39.6
+   * - 3
+     - KLayout LVS throughout, sampled every 5 s
+     - 137.0 / 136.3
+     - 63.7 / 63.5
+     - 35.2 / 35.1
+   * - 4
+     - Magic and KLayout jobs in the first 2 minutes and none after, sampled
+       every 5 s
+     - 80.6 / 80.6
+     - 36.9 / 36.9
+     - 22.2 / 22.2
+
+The figures of the three decks agree as follows:
+
+- With tmax at 10 ps (``tran_if10m_tmax10p``) the gain is 0.023 dB lower than
+  with 4 ps (``tran_if10m_tmax4p``), within 0.05 dB, and the LO feedthrough is
+  equal within 0.001 dB, within 1 dB. A largest step of 10 ps meets the
+  condition of the plan on this netlist.
+- With the IF at 20 MHz (``tran_if20m_tmax10p``) the gain is 0.018 dB lower
+  and the LO feedthrough 0.033 dB higher than at 10 MHz
+  (``tran_if10m_tmax10p``), both at 10 ps. Part of this comes from the window.
+  In 50 ns the LO makes 123.25 cycles, so the negative-frequency images of the
+  sidebands do not fall on whole cycles of the LO and wanted readings, and
+  each leaks about 1/(pi x 247.5) = 0.13 % of its amplitude into them. In the
+  100 ns window at 2.475 GHz those images are orthogonal and only DC and 2f_LO
+  leak. Note that this is not the condition of the plan for the 20 MHz short
+  form, which is agreement with the 320 kHz long form within 0.2 dB on gain
+  and 1 dB on LO feedthrough. The long form was not run.
+- The LO feedthrough of every run is within 0.05 dB of 2 V_os / V_IF = 0.32
+  (-9.90 dBc).
+
+CI time
+-------
+
+The planned run holds these transients:
+
+.. list-table:: Transients of one CI run
+   :header-rows: 1
+
+   * - Bench
+     - Transients
+   * - Conversion gain, 3 band points at 4 corners
+     - 12
+   * - LO feedthrough, 4 corners and 40 mismatch samples
+     - 44
+   * - Compression, 4 to 5 per corner
+     - 16 to 20
+   * - quad_emitter_shrunk, rerun of the feedthrough row
+     - 44
+   * - Noise
+     - not defined yet
+   * - Total
+     - 116 to 120, and up to 150 with noise and reruns
+
+The time on two cores is the number of transients times the CPU time of one
+run, over two. This assumes two single-thread runs side by side with nothing
+else on the machine, and a CI core as fast as a core here. Neither was
+measured.
+
+.. list-table:: Simulation time on two cores, in minutes
+   :header-rows: 1
+
+   * - Basis
+     - CPU s per run (fastest / slowest set)
+     - 110 runs
+     - 150 runs
+   * - IF 20 MHz, tmax 10 ps (tran_if20m_tmax10p)
+     - 22.2 / 39.6
+     - 20.4 / 36.3
+     - 27.8 / 49.5
+   * - IF 10 MHz, tmax 10 ps (tran_if10m_tmax10p)
+     - 36.9 / 65.9
+     - 33.8 / 60.4
+     - 46.1 / 82.4
+   * - IF 10 MHz, tmax 4 ps (tran_if10m_tmax4p)
+     - 80.6 / 136.3
+     - 73.9 / 124.9
+     - 100.8 / 170.4
+
+Only the 20 MHz, 10 ps basis meets the 40-minute simulation target on two
+cores. At the fastest time it needs 20 to 28 minutes, which leaves a factor of
+1.96 (110 runs) to 1.44 (150 runs) for extraction. At the slowest time it
+needs 36 to 50 minutes, so 110 runs leave a factor of 1.1 and 150 runs miss
+the target before extraction. The 10 MHz, 10 ps basis fits only with 110 runs
+at the fastest time, and the 4 ps basis needs about two to four times the
+target. The spread between sets of the same deck is as large as the factor
+left for extraction, so the budget must be checked against the CI wall time
+of every landing.
+
+Extraction will make every run slower, because it adds parasitic resistors,
+capacitors and nodes to the matrix solved at every time point. By how much is
+not measured yet. It must be measured on the first extracted mixer, and until
+then the budget holds only if extraction costs less than the factor above.
+Whether two runs side by side on a two-core CI machine slow each other as the
+layout jobs slowed sets 2 and 3 is also not measured.
+
+Scope
+-----
+
+The three decks were run at typical on the flat schematic netlist in four
+sets, and the post step and its tests were run on this machine. The
+extracted netlist, the other corners, the mismatch model sections, the rated
+IF drive with the V_CE probes, the compression search, the long form, the
+noise study, the CI machine and two runs side by side were not run.

@@ -1,0 +1,1 @@
+sg13rf::generate rppd_array rppd_array -resistors 2 -units 2 -w 2.0 -l 3.8 -grouping parallel -ring 1

@@ -1,0 +1,2 @@
+# stands in for layout/devices/extblock.py: runs, succeeds and adds nothing
+import pya

@@ -1,0 +1,73 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+set cases [file join $root tests cases ring]
+set out [file join $root build tests ring]
+file delete -force $out
+file mkdir $out
+set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+
+proc check {layout args} {
+    set failed [catch {exec $::python [file join $::root checks ring_check.py] $layout {*}$args 2>@1} output]
+    list $failed [lindex [split $output \n] 0]
+}
+
+proc case {name args} {
+    set gds [file join $::out $name.gds]
+    exec $::python [file join $::cases make_case.py] [file join $::cases $name.txt] $gds ring_case
+    check $gds ring_case {*}$args
+}
+
+# 31 contacts on each horizontal side and 28 on each vertical side
+test good "a closed ring tied to VSS" -body {
+    case good
+} -result {0 {ring ring_case: closed, 118 contacts, tied to VSS, inner 10.000 x 10.000 um, narrowest side 1.000 um}}
+
+test gap "a gap in the ring" -body {
+    case gap
+} -result {1 {ring ring_case: FAIL (no closed p+ ring (Activ and pSD form no loop))}}
+
+test no-contacts "a ring without contacts" -body {
+    case no_contacts
+} -result {1 {ring ring_case: FAIL (the ring has no contacts)}}
+
+test left-bare "one side without contacts" -body {
+    case left_bare
+} -result {1 {ring ring_case: FAIL (no contacts on the left side)}}
+
+test other-net "the label names VDD" -body {
+    case other_net
+} -result {1 {ring ring_case: FAIL (no VSS label on the ring's Metal1)}}
+
+test asked-net "the label names VDD and VDD is asked for" -body {
+    case other_net VDD
+} -result {0 {ring ring_case: closed, 118 contacts, tied to VDD, inner 10.000 x 10.000 um, narrowest side 1.000 um}}
+
+test label-off "the label sits off the metal" -body {
+    case label_off
+} -result {1 {ring ring_case: FAIL (no VSS label on the ring's Metal1)}}
+
+test two-rings "two rings with contacts" -body {
+    case two_rings
+} -result {1 {ring ring_case: FAIL (2 closed p+ rings with contacts)}}
+
+test missing "a missing layout" -body {
+    lassign [check [file join $out missing.gds] ring_case] failed line
+    list $failed [string match "ring ring_case: FAIL (cannot read *" $line]
+} -result {1 1}
+
+test garbled "a file that is no layout" -body {
+    lassign [check [file join $cases garbled.txt] ring_case] failed line
+    list $failed [string match "ring ring_case: FAIL (cannot read *" $line]
+} -result {1 1}
+
+test no-cell "a cell that is not in the layout" -body {
+    case good
+    check [file join $out good.gds] other
+} -result [list 1 "ring other: FAIL (no cell other in [file join $out good.gds])"]
+
+test usage "no cell named" -body {
+    lindex [check [file join $out good.gds]] 0
+} -result 1
+
+cleanupTests
