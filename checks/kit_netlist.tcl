@@ -1,30 +1,17 @@
 #!/usr/bin/env tclsh
 
 namespace eval kit_netlist {
-    variable models {
-        npn13g2  npn13G2
-        npn13g2l npn13G2l
-        npn13g2v npn13G2v
-    }
-    variable terminals 4
-
-    # the deck ignores parameters it does not know, so a misspelt one would
-    # fall back to its default without notice
-    variable parameters {nx le we m}
-
-    # the deck builds a MIM only from a C line, top plate first
-    variable capacitors {
-        cap_cmim {w l m}
-    }
-
-    # poly resistors: an R line with the substrate node third
-    variable resistors {
-        rppd {w l m b ps}
-    }
-
-    # MOS devices: an M line, drain gate source bulk
-    variable mosfets {
-        sg13_lv_nmos {w l ng m}
+    # model: the element letter the deck builds it from, its node count,
+    # the parameters it knows and the name it expects. The deck reads an X
+    # call of any of these as an empty black box, and it ignores parameters
+    # it does not know, so a misspelt one would fall back to its default.
+    variable devices {
+        npn13g2      {Q 4 {nx le we m} npn13G2}
+        npn13g2l     {Q 4 {nx le we m} npn13G2l}
+        npn13g2v     {Q 4 {nx le we m} npn13G2v}
+        cap_cmim     {C 2 {w l m} cap_cmim}
+        rppd         {R 3 {w l m b ps} rppd}
+        sg13_lv_nmos {M 4 {w l ng m} sg13_lv_nmos}
     }
 }
 
@@ -83,12 +70,7 @@ proc kit_netlist::check_settings {where name settings known} {
 }
 
 proc kit_netlist::device_line {where fields circuits} {
-    variable models
-    variable terminals
-    variable parameters
-    variable capacitors
-    variable resistors
-    variable mosfets
+    variable devices
 
     set name [lindex $fields 0]
     set first [lsearch -glob $fields *=*]
@@ -105,48 +87,21 @@ proc kit_netlist::device_line {where fields circuits} {
     if {[string tolower $model] in $circuits} {
         return [join $fields]
     }
-    if {[dict exists $capacitors [string tolower $model]]} {
-        if {[llength $nodes] != 2} {
-            fail "$where: $name has [llength $nodes] nodes, $model needs 2"
-        }
-        check_settings $where $name $settings [dict get $capacitors [string tolower $model]]
-        set element C[string range $name 1 end]
-        return [join [list $element {*}$nodes [string tolower $model] {*}$settings]]
-    }
-    if {[dict exists $resistors [string tolower $model]]} {
-        if {[llength $nodes] != 3} {
-            fail "$where: $name has [llength $nodes] nodes, $model needs 3"
-        }
-        check_settings $where $name $settings [dict get $resistors [string tolower $model]]
-
-        # the deck purges a resistor whose ends and body share one net from
-        # the layout, so a dummy tied that way leaves the schematic too
-        if {[llength [lsort -unique -nocase $nodes]] == 1} {
-            return "* $name: dummy on [lindex $nodes 0] alone, left out as the deck leaves it out of the layout"
-        }
-        set element R[string range $name 1 end]
-        return [join [list $element {*}$nodes [string tolower $model] {*}$settings]]
-    }
-    if {[dict exists $mosfets [string tolower $model]]} {
-        if {[llength $nodes] != 4} {
-            fail "$where: $name has [llength $nodes] nodes, $model needs 4"
-        }
-        check_settings $where $name $settings [dict get $mosfets [string tolower $model]]
-        set element M[string range $name 1 end]
-        return [join [list $element {*}$nodes [string tolower $model] {*}$settings]]
-    }
-    if {![dict exists $models [string tolower $model]]} {
+    if {![dict exists $devices [string tolower $model]]} {
         fail "$where: unknown device '$model' in $name"
     }
-    if {[llength $nodes] != $terminals} {
-        fail "$where: $name has [llength $nodes] nodes, $model needs $terminals"
+    lassign [dict get $devices [string tolower $model]] letter count known kit_name
+    if {[llength $nodes] != $count} {
+        fail "$where: $name has [llength $nodes] nodes, $model needs $count"
     }
-    check_settings $where $name $settings $parameters
+    check_settings $where $name $settings $known
 
-    # the deck reads an X call of npn13G2 as an empty black box, and builds
-    # the device only from a Q line
-    set element Q[string range $name 1 end]
-    return [join [list $element {*}$nodes [dict get $models [string tolower $model]] {*}$settings]]
+    # the deck purges a resistor whose ends and body share one net from
+    # the layout, so a dummy tied that way leaves the schematic too
+    if {$letter eq "R" && [llength [lsort -unique -nocase $nodes]] == 1} {
+        return "* $name: dummy on [lindex $nodes 0] alone, left out as the deck leaves it out of the layout"
+    }
+    return [join [list $letter[string range $name 1 end] {*}$nodes $kit_name {*}$settings]]
 }
 
 proc kit_netlist::convert {path} {

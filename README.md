@@ -21,7 +21,9 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 
 `make` builds the device views, every leaf layout (build/gds/ and build/mag/) and the leaf schematics from source.
 
-`make check` is the test command. It runs every test suite and the sign-off, `signoff run signoff/mixer.toml`, then prints signoff/pending. The last line of the sign-off decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
+`make check` is the test command. It runs every test suite, the kit's KLayout LVS deck on every leaf, the ring check, the leaf benches against their hand values and the sign-off, `signoff run signoff/mixer.toml`, then prints signoff/pending and a last line `check: N passed, N failed`. The last line of the sign-off decides what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that everything that fails is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
+
+`make timing` runs the three transients of the CI time study (doc/ci_budget.rst), one at a time with one ngspice thread. It takes a few minutes and is not part of `make check`.
 
 ## Layout
 
@@ -31,6 +33,8 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 | layout/cells | one build script per cell |
 | layout/devices | the KLayout script that draws the npn13G2 units |
 | schematic | SPICE views of every cell, written apart from the layout |
+| bench | ngspice decks: leaf values (leaf/) and the CI time study (timing/) |
+| checks | the kit LVS wrapper and its netlist converter, the ring check |
 | signoff | the sign-off configuration, the locked limits and the open list |
 | tests | tcltest suites, with cases/ for inputs written here and fixtures/ for files from elsewhere |
-| doc | library reference, design review table, CI budget |
+| doc | library reference, leaf characterisation, mixer requirements, design review table, CI budget |
