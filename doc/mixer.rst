@@ -23,3 +23,31 @@ Crossings
 ---------
 
 Besides the four locked corners, the block is run at the crossings of the operating range: slow and cold (ss, wcs, 3.0 V, -40 C), fast and hot at both supplies (ff, bcs, 3.0 V and 3.6 V, 125 C), and resistors and capacitors at wcs against HBT and MOS at bcs and ff, and the reverse, each at 3.0 V and 3.6 V and at both -40 C and 125 C. Every crossing runs the conversion, feedthrough and compression benches and is held to every binding electrical row. A crossing that fails is mended and kept as a corner, or listed in signoff/pending.
+
+Headroom at rest
+----------------
+
+The bias plan is bounded by the V_BE of the units at their planned currents. The table gives the operating points of ``tclsh bench/study/vbe.tcl``, one diode-connected unit of each kind at each locked corner.
+
+.. list-table:: V_BE at the planned currents
+   :header-rows: 1
+
+   * - Corner
+     - Quad unit, Nx=2 at 1 mA (V)
+     - IF unit, Nx=1 at 31.25 uA (V)
+   * - typical
+     - 0.844
+     - 0.757
+   * - slow
+     - 0.773
+     - 0.657
+   * - fast
+     - 0.889
+     - 0.823
+   * - cold_high
+     - 0.909
+     - 0.834
+
+With the IF common mode at 1.2 V, the IF pair emitters rest at 1.2 V less the unit V_BE, and the tail node 55 mV lower again across 27.6 ohm of degeneration at 2 mA. That is 0.31 V at cold_high, which the tail mirror output must work across.
+
+The quad collectors must stay within a window at every instant. Its floor is set by V_BC of 0.3 V at the LO peak (the quad bases plus 0.15 V less 0.3 V) and its ceiling by V_CE of 1.4 V from the lowest emitter node (about 0.1 V of LO ride below rest). Both edges move with the quad emitter node, so the window is 1.45 V less the quad V_BE, whatever the bias levels: 0.61 V at typical and 0.54 V at cold_high. The per-side collector swing at the rated drive, about 0.63 V peak-to-peak at 10 dB of gain, does not fit at cold_high. The gain at cold_high must therefore stay near 9 dB, while the 8 dB row holds at slow, so the gain spread across corners must be under about 1 dB. The emitter node itself must rest at 1.05 V or more, so that the IF pair's V_BC stays within 0.3 V with 50 mV of IF peak on each base and the LO ride.
