@@ -50,4 +50,4 @@ The bias plan is bounded by the V_BE of the units at their planned currents. The
 
 With the IF common mode at 1.2 V, the IF pair emitters rest at 1.2 V less the unit V_BE, and the tail node 55 mV lower again across 27.6 ohm of degeneration at 2 mA. That is 0.31 V at cold_high, which the tail mirror output must work across.
 
-The quad collectors must stay within a window at every instant. Its floor is set by V_BC of 0.3 V at the LO peak (the quad bases plus 0.15 V less 0.3 V) and its ceiling by V_CE of 1.4 V from the lowest emitter node (about 0.1 V of LO ride below rest). Both edges move with the quad emitter node, so the window is 1.45 V less the quad V_BE, whatever the bias levels: 0.61 V at typical and 0.54 V at cold_high. The per-side collector swing at the rated drive, about 0.63 V peak-to-peak at 10 dB of gain, does not fit at cold_high. The gain at cold_high must therefore stay near 9 dB, while the 8 dB row holds at slow, so the gain spread across corners must be under about 1 dB. The emitter node itself must rest at 1.05 V or more, so that the IF pair's V_BC stays within 0.3 V with 50 mV of IF peak on each base and the LO ride.
+The quad collectors must stay within a window at every instant. Its floor is set by V_BC of 0.3 V at the LO peak (the quad bases plus 0.15 V less 0.3 V) and its ceiling by V_CE of 1.4 V from the lowest emitter node (about 0.1 V of LO ride below rest). Both edges move with the quad emitter node, so the window is 1.45 V less the quad V_BE, whatever the bias levels: 0.61 V at typical and 0.54 V at cold_high. The per-side collector swing at the rated drive is about 0.2 V times the gain in volts per volt, peak-to-peak, so 0.63 V at 10 dB does not fit at cold_high. With 0.3 V peak differential of LO at the bases and 0.1 V of ride, the gain at cold_high must stay at or below about 8.6 dB while the 8 dB row holds at every corner, so the gain spread across corners must be under about 0.6 dB. Less LO ride or LO amplitude widens the window one for one. The emitter node itself must rest at 1.05 V or more, so that the IF pair's V_BC stays within 0.3 V with 50 mV of IF peak on each base and the LO ride.
