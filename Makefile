@@ -61,7 +61,8 @@ SUITES := \
 	"env TEST=tests/rppd_array.test $(MAGIC) tests/in_magic.tcl" \
 	"env TEST=tests/cmim_bank.test $(MAGIC) tests/in_magic.tcl" \
 	"tclsh tests/hand_check.test" \
-	"tclsh tests/timing_tones.test"
+	"tclsh tests/timing_tones.test" \
+	"tclsh tests/measure.test"
 
 test: $(DEVICES) layouts
 	@mkdir -p build/check

@@ -161,8 +161,12 @@ nearest bin. It prints these figures as ``name = number``:
    * - lo_base_peak_v
      - LO at the quad bases, peak differential
 
-It exits non-zero and prints no figure on a missing, empty or garbled file, on
-a non-uniform time grid and on a window shorter than one IF period.
+The tones are read by the measurement package of bench/measure, which fits
+the window mean and the LO and both sidebands together by least squares, so
+DC and the images of the listed tones stay out of every reading. A
+non-uniform time grid is resampled on a uniform one. It exits non-zero and
+prints no figure on a missing, empty or garbled file and on a window shorter
+than one IF period.
 ``tests/timing_tones.test`` covers these cases, a synthetic waveform with
 off-bin tones, DC and a 2f_LO tone read within 0.1 %, and two tones of unequal
 amplitude given in both orders. All 8 cases passed on this machine with
@@ -182,8 +186,9 @@ runs::
    tclsh bench/timing/tones.tcl build/timing/DECK.dat F_IF F_LO
 
 The wall time is the elapsed time of ``/usr/bin/time -v`` and the CPU time is
-its user plus system time. The table gives the last of four sets, which was
-made with the final files.
+its user plus system time. The table gives the last of four sets. Its figures were
+read again with the final post step (``tclsh bench/timing/tones.tcl`` on the
+set's waveform files), which changed only the 20 MHz run.
 
 .. list-table:: Runs at typical, set 4
    :header-rows: 1
@@ -226,8 +231,8 @@ made with the final files.
      - 7008
      - 22.2
      - 22.2
-     - 10.809
-     - -9.854
+     - 10.821
+     - -9.874
 
 The wanted output is at 2.485 GHz in every run, and every run settles for
 20 ns before its window. The time points are the accepted points of the whole
@@ -275,14 +280,13 @@ The figures of the three decks agree as follows:
   with 4 ps (``tran_if10m_tmax4p``), within 0.05 dB, and the LO feedthrough is
   equal within 0.001 dB, within 1 dB. A largest step of 10 ps meets the
   condition of the plan on this netlist.
-- With the IF at 20 MHz (``tran_if20m_tmax10p``) the gain is 0.018 dB lower
-  and the LO feedthrough 0.033 dB higher than at 10 MHz
-  (``tran_if10m_tmax10p``), both at 10 ps. Part of this comes from the window.
-  In 50 ns the LO makes 123.25 cycles, so the negative-frequency images of the
-  sidebands do not fall on whole cycles of the LO and wanted readings, and
-  each leaks about 1/(pi x 247.5) = 0.13 % of its amplitude into them. In the
-  100 ns window at 2.475 GHz those images are orthogonal and only DC and 2f_LO
-  leak. Note that this is not the condition of the plan for the 20 MHz short
+- With the IF at 20 MHz (``tran_if20m_tmax10p``) the gain is 0.006 dB lower
+  and the LO feedthrough 0.013 dB higher than at 10 MHz
+  (``tran_if10m_tmax10p``), both at 10 ps. In 50 ns the LO makes 123.25
+  cycles, so the images of the sidebands are not orthogonal to the LO and
+  wanted readings. A plain DFT at the exact frequencies gave 10.809 dB and
+  -9.854 dBc for this run; the joint fit of the post step keeps those images
+  out. Note that this is not the condition of the plan for the 20 MHz short
   form, which is agreement with the 320 kHz long form within 0.2 dB on gain
   and 1 dB on LO feedthrough. The long form was not run.
 - The LO feedthrough of every run is within 0.05 dB of 2 V_os / V_IF = 0.32

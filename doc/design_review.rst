@@ -29,8 +29,8 @@ The mixer plan was read against its specification before design work began, and 
      - A DFT read at the nearest bin mistakes the neighbouring sideband for the LO, because the LO is off-bin in a 100 ns window.
      - medium
      - Tones are read by a DFT at their exact frequency.
-     - synthetic waveforms with off-bin tones, a DC offset and a 2f_LO tone, each read within 0.1 %
-     - open
+     - synthetic waveforms with off-bin tones, a DC offset and a 2f_LO tone, each read within 0.1 % (tests/measure.test, which passes). The tones are read by a joint least-squares fit of the LO and both sidebands, because a plain DFT at the exact frequencies misreads the LO at the 2.4425 GHz band point and with a 20 MHz IF (doc/measure.rst).
+     - met
    * - R4
      - If every HBT leaf keeps its own ring, removing the mixer's ring leaves each device ringed and the fault is never caught.
      - high

@@ -53,8 +53,8 @@ proc close_to {value expected tolerance} {
 }
 
 # off-bin tones, DC and 2f_LO
-# the LO makes 247.5 cycles in the window, and DC and 2f_LO leak 0.26 % and
-# 0.13 % of their own amplitude into its reading, so both are kept small
+# the LO makes 247.5 cycles in the window, and 2f_LO leaks 0.13 % of its own
+# amplitude into the LO reading, so it is kept small
 set ifFrequency 10e6
 set loFrequency 2.475e9
 set offBin [write_wave off_bin.dat 10e-12 12001 [list \
@@ -67,18 +67,21 @@ set offBin [write_wave off_bin.dat 10e-12 12001 [list \
     [list 2 $ifFrequency 0.010 0.4]]]
 
 test tones-1.1 {off-bin tones read within 0.1 %} -body {
-    lassign [tones::last_period [tones::read_wave $offBin] $ifFrequency] rows step
+    set wave [mixmeas::waveform $offBin]
+    set start [expr {[lindex [mixmeas::column $wave time] end] - 1.0 / $ifFrequency}]
+    set window [mixmeas::window $wave $start [expr {1.0 / $ifFrequency}] $ifFrequency \
+        [expr {1.0 / (40.0 * $loFrequency)}]]
     set errors {}
     foreach {column frequency amplitude} [list \
-            1 [expr {$loFrequency + $ifFrequency}] 0.040 \
-            1 $loFrequency 0.012 \
-            2 $ifFrequency 0.010] {
-        set reading [tones::amplitude $rows $column $step $frequency]
+            out [expr {$loFrequency + $ifFrequency}] 0.040 \
+            out $loFrequency 0.012 \
+            ifd $ifFrequency 0.010] {
+        set reading [lindex [mixmeas::tone $window $column $frequency] 0]
         if {abs($reading / $amplitude - 1) > 1e-3} {
             lappend errors "$frequency Hz: $reading, expected $amplitude"
         }
     }
-    list [llength $rows] $errors
+    list [dict get $window count] $errors
 } -result {10000 {}}
 
 test tones-1.2 {figures from the off-bin waveform} -body {

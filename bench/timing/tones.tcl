@@ -1,122 +1,34 @@
 #!/usr/bin/env tclsh
 
-namespace eval tones {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] measure]
+package require mixmeas
 
-proc tones::read_wave {path} {
-    variable number
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+namespace eval tones {}
 
-    set rows {}
-    set columns 0
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-
-        # wrdata with wr_vecnames puts one name line first
-        if {$columns == 0 && ![regexp $number [lindex $fields 0]]} {
-            set columns [llength $fields]
-            continue
-        }
-
-        foreach field $fields {
-            if {![regexp $number $field] || abs(double($field)) > 1e300} {
-                error "$path line $lineNumber: '$field' is not a number"
-            }
-        }
-        if {$columns == 0} {
-            set columns [llength $fields]
-        }
-        if {[llength $fields] != $columns} {
-            error "$path line $lineNumber: [llength $fields] fields, expected $columns"
-        }
-        lappend rows $fields
-    }
-
-    if {[llength $rows] == 0} {
-        error "$path holds no samples"
-    }
-    if {$columns < 3} {
-        error "$path needs time, output and IF columns, found $columns"
-    }
-    return $rows
-}
-
-# the step is taken from the whole span, because wrdata rounds each time value
-proc tones::last_period {rows ifFrequency} {
-    set count [llength $rows]
-    if {$count < 2} {
-        error "one sample is not a window"
-    }
-    set start [lindex $rows 0 0]
-    set stop [lindex $rows end 0]
-    set step [expr {($stop - $start) / ($count - 1)}]
-    if {$step <= 0} {
-        error "time does not increase"
-    }
-
-    set index 0
-    foreach row $rows {
-        if {abs([lindex $row 0] - $start - $index * $step) > 0.01 * $step} {
-            error "time grid is not uniform near [lindex $row 0] s"
-        }
-        incr index
-    }
-
-    set period [expr {1.0 / $ifFrequency}]
-    set samples [expr {round($period / $step)}]
-    if {abs($samples * $step - $period) > 0.01 * $step} {
-        error "step $step s does not divide the IF period $period s"
-    }
-    if {$count < $samples} {
-        error [format "window of %.4g s is shorter than one IF period (%.4g s)" [expr {$count * $step}] $period]
-    }
-    return [list [lrange $rows end-[expr {$samples - 1}] end] $step]
-}
-
-# peak amplitude at the exact tone frequency
-proc tones::amplitude {rows column step frequency} {
-    set real 0.0
-    set imaginary 0.0
-    set index 0
-    foreach row $rows {
-        set phase [expr {2.0 * acos(-1) * $frequency * $index * $step}]
-        set value [lindex $row $column]
-        set real [expr {$real + $value * cos($phase)}]
-        set imaginary [expr {$imaginary - $value * sin($phase)}]
-        incr index
-    }
-    return [expr {2.0 * hypot($real, $imaginary) / $index}]
-}
-
+# the last IF period of the file, on a grid of at most 1/(40 f_LO)
 proc tones::measure {path ifFrequency loFrequency} {
-    lassign [last_period [read_wave $path] $ifFrequency] rows step
-
-    set wanted [amplitude $rows 1 $step [expr {$loFrequency + $ifFrequency}]]
-    set lo [amplitude $rows 1 $step $loFrequency]
-    set ifTone [amplitude $rows 2 $step $ifFrequency]
-    foreach {name value} [list "wanted sideband" $wanted "LO tone" $lo "IF tone" $ifTone] {
-        if {$value <= 0.0} {
-            error "$name is zero"
+    foreach {name value} [list IF $ifFrequency LO $loFrequency] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "$name frequency '$value' is not a positive number"
         }
     }
+    set wave [mixmeas::waveform $path]
+    set period [expr {1.0 / $ifFrequency}]
+    set step [expr {1.0 / (40.0 * $loFrequency)}]
+    set start [expr {[lindex [mixmeas::column $wave time] end] - $period}]
+    set window [mixmeas::window $wave $start $period $ifFrequency $step]
 
+    set sidebands [list [expr {$loFrequency - $ifFrequency}] $loFrequency [expr {$loFrequency + $ifFrequency}]]
+    lassign [mixmeas::tones $window out $sidebands] - lo wanted
+    set lo [lindex $lo 0]
+    set wanted [lindex $wanted 0]
+    set ifTone [lindex [mixmeas::tone $window ifd $ifFrequency] 0]
     set figures [list \
-        conversion_gain_db [expr {20.0 * log10($wanted / $ifTone)}] \
-        lo_feedthrough_dbc [expr {20.0 * log10($lo / $wanted)}] \
+        conversion_gain_db [mixmeas::gain $wanted $ifTone] \
+        lo_feedthrough_dbc [mixmeas::feedthrough $lo $wanted] \
         if_peak_v $ifTone]
-    if {[llength [lindex $rows 0]] > 3} {
-        lappend figures lo_base_peak_v [amplitude $rows 3 $step $loFrequency]
+    if {[dict exists $wave lobase]} {
+        lappend figures lo_base_peak_v [lindex [mixmeas::tone $window lobase $loFrequency] 0]
     }
     return $figures
 }
@@ -126,15 +38,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh tones.tcl WAVEFORM IF_HZ LO_HZ"
         exit 2
     }
-    lassign $argv path ifFrequency loFrequency
-    foreach value [list $ifFrequency $loFrequency] {
-        if {![regexp $tones::number $value] || $value <= 0} {
-            puts stderr "tones: frequency '$value' is not a positive number"
-            exit 2
-        }
-    }
-
-    if {[catch {tones::measure $path $ifFrequency $loFrequency} figures]} {
+    if {[catch {tones::measure {*}$argv} figures]} {
         puts stderr "tones: $figures"
         exit 1
     }

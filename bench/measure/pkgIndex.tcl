@@ -1,0 +1,1 @@
+package ifneeded mixmeas 0.1 [list source [file join $dir mixmeas.tcl]]

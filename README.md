@@ -33,8 +33,8 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 | layout/cells | one build script per cell |
 | layout/devices | the KLayout script that draws the npn13G2 units |
 | schematic | SPICE views of every cell, written apart from the layout |
-| bench | ngspice decks: leaf values (leaf/) and the CI time study (timing/) |
+| bench | ngspice decks and the Tcl measurement package (measure/): leaf values (leaf/), studies (study/) and the CI time study (timing/) |
 | checks | the kit LVS wrapper and its netlist converter, the ring check |
 | signoff | the sign-off configuration, the locked limits and the open list |
 | tests | tcltest suites, with cases/ for inputs written here and fixtures/ for files from elsewhere |
-| doc | library reference, leaf characterisation, mixer requirements, design review table, CI budget |
+| doc | library reference, leaf characterisation, measurement package, mixer requirements, design review table, CI budget |
