@@ -68,14 +68,19 @@ test: $(DEVICES) layouts
 	@mkdir -p build/check
 	tclsh tests/run.tcl $(SUITES) | tee build/check/tests.txt; exit $${PIPESTATUS[0]}
 
-# every ringed leaf holds one closed ring tied to VSS
+# every ringed leaf holds one closed ring tied to VSS, and the ring of an
+# HBT leaf holds every emitter within RING_REACH_UM of it
 RING_CELLS := $(filter-out cmim_bank cmim_bank_lo cmim_bank_r1c1 rppd_array_n4_bare,$(CELLS))
+HBT_CELLS := $(filter hbt_pair% gilbert_quad%,$(CELLS))
+RING_REACH_UM := 30
 
 ring-check: layouts
 	@mkdir -p build/check
 	@passed=0; failed=0; \
 	for cell in $(RING_CELLS); do \
-		if $${PYTHON_EXE:-python3} checks/ring_check.py build/gds/$$cell.gds $$cell; then \
+		reach=; \
+		case " $(HBT_CELLS) " in *" $$cell "*) reach="--within $(RING_REACH_UM)";; esac; \
+		if $${PYTHON_EXE:-python3} checks/ring_check.py build/gds/$$cell.gds $$cell $$reach; then \
 			passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	done; \
 	echo "ring_check: $$passed passed, $$failed failed" | tee build/check/ring_check.txt; \

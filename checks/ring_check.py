@@ -1,13 +1,16 @@
 """Checks that a cell holds one closed p+ substrate ring tied to a net.
 
-    $PYTHON_EXE checks/ring_check.py LAYOUT.gds CELL [NET]
+    $PYTHON_EXE checks/ring_check.py LAYOUT.gds CELL [NET] [--within UM]
 
 The ring is where Activ and pSD overlap. It must be one piece with a hole,
 carry contacts and Metal1 all the way round, and the net's label (Metal1
-label or pin layer) must sit on that Metal1. Prints one line and exits 0
-only when every condition holds.
+label or pin layer) must sit on that Metal1. With --within, every npn13G2
+emitter window (EmWind) of the cell must lie inside the ring's hole and no
+further than UM from the ring. Prints one line and exits 0 only when every
+condition holds.
 """
 
+import argparse
 import sys
 
 import klayout.db as db
@@ -17,6 +20,7 @@ PSD = (14, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 LABELS = ((8, 25), (8, 2), (8, 0))
+EMITTER = (33, 0)
 
 
 def fail(cell, reason):
@@ -32,11 +36,15 @@ def region(layout, cell, layer):
 
 
 def main(arguments):
-    if len(arguments) not in (2, 3):
-        print("usage: ring_check.py LAYOUT.gds CELL [NET]", file=sys.stderr)
-        return 2
-    path, name = arguments[0], arguments[1]
-    net = arguments[2] if len(arguments) == 3 else "VSS"
+    parser = argparse.ArgumentParser(prog="ring_check.py")
+    parser.add_argument("layout")
+    parser.add_argument("cell")
+    parser.add_argument("net", nargs="?", default="VSS")
+    parser.add_argument("--within", type=float, metavar="UM")
+    options = parser.parse_args(arguments)
+    path, name, net = options.layout, options.cell, options.net
+    if options.within is not None and not options.within > 0:
+        parser.error("--within must be a positive distance in um")
 
     layout = db.Layout()
     try:
@@ -97,8 +105,31 @@ def main(arguments):
 
     width = min(box.left - outer.left, outer.right - box.right,
                 box.bottom - outer.bottom, outer.top - box.top) * layout.dbu
-    print("ring %s: closed, %d contacts, tied to %s, inner %.3f x %.3f um, narrowest side %.3f um"
-          % (name, contacts.count(), net, box.width() * layout.dbu, box.height() * layout.dbu, width))
+    line = "ring %s: closed, %d contacts, tied to %s, inner %.3f x %.3f um, narrowest side %.3f um" % (
+        name, contacts.count(), net, box.width() * layout.dbu, box.height() * layout.dbu, width)
+
+    # every emitter inside the hole and near the ring
+    if options.within is not None:
+        hole = db.Region(db.Polygon(list(rings[0].each_point_hole(0))))
+        emitters = region(layout, cell, EMITTER)
+        if emitters.is_empty():
+            fail(name, "no npn13G2 emitter (EmWind) to enclose")
+        reach = int(round(options.within / layout.dbu))
+        farthest = 0.0
+        for emitter in emitters.each():
+            piece = db.Region(emitter)
+            centre = emitter.bbox().center()
+            where = "(%.3f, %.3f)" % (centre.x * layout.dbu, centre.y * layout.dbu)
+            if not (piece - hole).is_empty():
+                fail(name, "the emitter at %s is not inside the ring" % where)
+            if piece.sized(reach).interacting(loop).is_empty():
+                fail(name, "the emitter at %s is more than %g um from the ring" % (where, options.within))
+            box = emitter.bbox()
+            gap = min(box.left - hole.bbox().left, hole.bbox().right - box.right,
+                      box.bottom - hole.bbox().bottom, hole.bbox().top - box.top) * layout.dbu
+            farthest = max(farthest, gap)
+        line += ", %d emitters within %g um (farthest %.3f um)" % (emitters.count(), options.within, farthest)
+    print(line)
     return 0
 
 

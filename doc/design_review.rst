@@ -35,8 +35,8 @@ The mixer plan was read against its specification before design work began, and 
      - If every HBT leaf keeps its own ring, removing the mixer's ring leaves each device ringed and the fault is never caught.
      - high
      - HBT leaves have a ring switch (done in hbt_pair and gilbert_quad). The mixer places ringless leaves in one core ring, and the guard-ring check proves that one closed VSS ring encloses every npn13G2.
-     - guard_ring_missing fault, and check cases for a gap, a ring off VSS, a device one grid step too far and an unreadable GDS
-     - open
+     - guard_ring_missing fault, and check cases for a gap, a ring off VSS, a device one grid step too far and an unreadable GDS. The check (checks/ring_check.py with ``--within``) and those cases (tests/ring_check.test) exist and pass, and every HBT leaf passes at 30 um. The fault needs the mixer layout.
+     - open (check built, fault not yet)
    * - R5
      - Without mismatch the LO line is numerical noise, so comparing the short and long forms there compares noise.
      - medium

@@ -470,7 +470,7 @@ A closed p+ substrate ring drawn by ``Ring`` as a cell of its own, centred on th
      - at least 1.0, 5 nm grid
      - ring width in um
 
-The only port is VSS on Metal1. A ring has no devices, so neither signoff's LVS nor the kit's LVS deck can compare it (both are listed in signoff/pending). checks/ring_check.py stands in for them on every ringed cell in ``make check``: it finds the one Activ and pSD loop that carries contacts, and requires contacts and Metal1 on each of its four sides and the VSS label on that Metal1.
+The only port is VSS on Metal1. A ring has no devices, so neither signoff's LVS nor the kit's LVS deck can compare it (both are listed in signoff/pending). checks/ring_check.py stands in for them on every ringed cell in ``make check``. It finds the one Activ and pSD loop that carries contacts, and requires contacts and Metal1 on each of its four sides and the VSS label on that Metal1. With ``--within UM`` it also requires every npn13G2 emitter window (EmWind) to lie inside the ring's hole and within UM of the ring. ``make check`` holds every HBT leaf to 30 um, a distance chosen here so that no unit of the mixer's core sits further from a substrate tie than the middle of the 8-row pair does (25.7 um).
 
 Cells
 -----

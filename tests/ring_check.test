@@ -70,4 +70,35 @@ test usage "no cell named" -body {
     lindex [check [file join $out good.gds]] 0
 } -result 1
 
+# emitters: the window at the centre is 4.55 um from the ring (5 um less
+# half its 0.9 um length)
+
+test within-exact "an emitter exactly at the distance" -body {
+    case enclosed --within 4.55
+} -result {0 {ring ring_case: closed, 118 contacts, tied to VSS, inner 10.000 x 10.000 um, narrowest side 1.000 um, 1 emitters within 4.55 um (farthest 4.550 um)}}
+
+test within-one-step "an emitter one 5 nm step past the distance" -body {
+    case enclosed --within 4.545
+} -result {1 {ring ring_case: FAIL (the emitter at (0.000, 0.000) is more than 4.545 um from the ring)}}
+
+test within-outside "an emitter outside the ring" -body {
+    case outside --within 50
+} -result {1 {ring ring_case: FAIL (the emitter at (8.000, 0.000) is not inside the ring)}}
+
+test within-none "no emitter to enclose" -body {
+    case good --within 50
+} -result {1 {ring ring_case: FAIL (no npn13G2 emitter (EmWind) to enclose)}}
+
+test within-gap "an emitter inside a ring with a gap" -body {
+    case gap_enclosed --within 50
+} -result {1 {ring ring_case: FAIL (no closed p+ ring (Activ and pSD form no loop))}}
+
+test within-other-net "an emitter inside a ring on VDD" -body {
+    case other_net_enclosed --within 50
+} -result {1 {ring ring_case: FAIL (no VSS label on the ring's Metal1)}}
+
+test within-zero "a distance that is not positive" -body {
+    lindex [case enclosed --within 0] 0
+} -result 1
+
 cleanupTests
