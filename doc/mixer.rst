@@ -53,3 +53,5 @@ With the IF common mode at 1.2 V, the IF pair emitters rest at 1.2 V less the un
 The quad collectors must stay within a window at every instant. Its floor is set by V_BC of 0.3 V at the LO peak (the quad bases plus 0.15 V less 0.3 V) and its ceiling by V_CE of 1.4 V from the lowest emitter node (about 0.1 V of LO ride below rest). Both edges move with the quad emitter node, so the window is 1.45 V less the quad V_BE, whatever the bias levels: 0.61 V at typical and 0.54 V at cold_high. The per-side collector swing at the rated drive is about 0.2 V times the gain in volts per volt, peak-to-peak, so 0.63 V at 10 dB does not fit at cold_high. With 0.3 V peak differential of LO at the bases and 0.1 V of ride, the gain at cold_high must stay at or below about 8.6 dB while the 8 dB row holds at every corner, so the gain spread across corners must be under about 0.6 dB. Less LO ride or LO amplitude widens the window one for one. The emitter node itself must rest at 1.05 V or more, so that the IF pair's V_BC stays within 0.3 V with 50 mV of IF peak on each base and the LO ride.
 
 The collectors rest best in the middle of the window, about V_QE + (V_BE + 1.15 V) / 2 with V_QE the emitter node. With the emitter node at 1.05 to 1.2 V and 2 mA through about 230 ohm, the load common node then sits near 2.5 V, higher than the first cut's 2.3 V. That level cannot come from a follower on VCC at 3.0 V, because an NPN or NMOS follower needs its control node near 3.3 V. The load node therefore needs a PMOS pass device from VCC driven by an error amplifier, and a thick-oxide one, because its gate can swing over the whole 3.6 V supply. These are hand estimates from the V_BE table above and have not been simulated.
+
+The emitter node must also stay nearly flat over temperature. Its floor of about 1.05 V is fixed by the IF common mode, while the V_BE of the IF units falls by 0.18 V from cold_high to slow. A V_BE multiplier for the LO bias alone would move the emitter node by roughly -2.8 mV/K, about 0.46 V over the range. That movement would push the IF pair towards saturation at 125 C. The LO bias is therefore a temperature-stable level plus one quad V_BE. The stable level comes from a bandgap-type reference, which can also set the load node. This too is a hand estimate that has not been simulated.
