@@ -15,6 +15,10 @@ DEVICES := build/devices/npn13g2.gds
 
 .PHONY: all devices layouts schematics check test ring-check leaf-values leaf-table signoff pending clean
 
+# the included files hold rules of their own, and plain make must still build
+# the library
+.DEFAULT_GOAL := all
+
 KIT_LVS_CELLS := $(CELLS)
 include checks/kit_lvs.mk
 include bench/timing/timing.mk
@@ -62,7 +66,8 @@ SUITES := \
 	"env TEST=tests/cmim_bank.test $(MAGIC) tests/in_magic.tcl" \
 	"tclsh tests/hand_check.test" \
 	"tclsh tests/timing_tones.test" \
-	"tclsh tests/measure.test"
+	"tclsh tests/measure.test" \
+	"bash tests/default_goal.test"
 
 test: $(DEVICES) layouts
 	@mkdir -p build/check
