@@ -13,7 +13,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard layout/cells/*.tcl))))
 LIBRARY := $(wildcard layout/lib/*.tcl) layout/build.tcl
 DEVICES := build/devices/npn13g2.gds
 
-.PHONY: all devices layouts schematics check test ring-check leaf-values leaf-table signoff pending clean
+.PHONY: all devices layouts schematics check test ring-check leaf-values leaf-table signoff mixer-hand mixer-plots pending clean
 
 # the included files hold rules of their own, and plain make must still build
 # the library
@@ -47,7 +47,7 @@ build/gds/%.gds: layout/cells/%.tcl $(LIBRARY) $(DEVICES)
 
 # schematics are committed; this writes them again from their generator
 
-SCHEMATIC_GENERATORS := schematic/leaves.tcl schematic/rppd_array.tcl schematic/cmim_bank.tcl
+SCHEMATIC_GENERATORS := schematic/leaves.tcl schematic/rppd_array.tcl schematic/cmim_bank.tcl schematic/mixer.tcl
 
 schematics:
 	for generator in $(SCHEMATIC_GENERATORS); do tclsh $$generator schematic || exit 1; done
@@ -67,6 +67,8 @@ SUITES := \
 	"tclsh tests/hand_check.test" \
 	"tclsh tests/timing_tones.test" \
 	"tclsh tests/measure.test" \
+	"tclsh tests/mixer_benches.test" \
+	"tclsh tests/mixer_hand.test" \
 	"bash tests/default_goal.test"
 
 test: $(DEVICES) layouts
@@ -119,6 +121,19 @@ signoff: layouts
 	@tail -n 1 build/check/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' \
 		&& echo "signoff: 1 passed, 0 failed" > build/check/signoff.txt
 
+# the mixer's typical figures of the sign-off run against hand values
+mixer-hand:
+	@mkdir -p build/check
+	signoff sim signoff/mixer.toml output_pole --schematic --corner typical --samples 0
+	tclsh bench/mixer/hand_check.tcl build/signoff/mixer/spec schematic build/signoff/mixer.sim.output_pole/spec \
+		| tee build/check/mixer_hand.log; exit $${PIPESTATUS[0]}
+	@tail -n 1 build/check/mixer_hand.log > build/check/mixer_hand.txt
+
+# doc/mixer_gain.png and doc/mixer_compression.png from the last sign-off run
+# (needs gnuplot; not part of make check)
+mixer-plots:
+	tclsh bench/mixer/plot.tcl build/signoff/mixer/spec doc
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending
@@ -135,6 +150,7 @@ check: all
 	$(MAKE) --no-print-directory ring-check
 	$(MAKE) --no-print-directory leaf-values
 	$(MAKE) signoff
+	$(MAKE) --no-print-directory mixer-hand
 	$(MAKE) pending
 	@cat build/check/*.txt | awk '/^[a-z_]+: [0-9]+ passed, [0-9]+ failed$$/ \
 		{ passed += $$2; failed += $$4 } END { printf "check: %d passed, %d failed\n", passed, failed; exit failed > 0 }'

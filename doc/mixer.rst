@@ -1,33 +1,174 @@
 Gilbert up-conversion mixer
 ===========================
 
-The mixer is a double-balanced Gilbert cell of npn13G2 transistors with resistive loads, running from 3.3 V (3.0 to 3.6 V) over -40 to 125 C. It moves the baseband IF of the transmitter in Bluetooth Transmitter Design for IoT Nodes (sections 3.2 and 5.1) to the 2.400 to 2.485 GHz band. The IF pair of about 64 units a side, with rppd emitter degeneration, drives a cross-coupled quad. The loads hang from a common node held near 2.3 V. The LO is terminated on chip and reaches the quad bases through cap_cmim coupling at about 0.3 V peak differential. The tail is an sg13_lv_nmos mirror from a MOS reference. The specification is signoff/mixer.limits.toml.
+The mixer is a double-balanced Gilbert cell of npn13G2 transistors with resistive loads. It runs from 3.3 V (3.0 to 3.6 V) over -40 to 125 C and moves the baseband IF of the transmitter in Bluetooth Transmitter Design for IoT Nodes (sections 3.2 and 5.1) to the 2.400 to 2.485 GHz band. An IF pair of 64 units a side with rppd emitter degeneration drives a cross-coupled quad. The loads hang from a common node that a thick-oxide PMOS pass device and an error amplifier hold at the middle of the quad's collector window. The LO is terminated on chip and reaches the quad bases through cap_cmim coupling capacitors. The tail current is proportional to T/R, from a V_T ln 8 core over an rppd resistor, so the gain holds across temperature. The specification is signoff/mixer.limits.toml.
 
-The schematic, benches and layout are not built yet. The requirements below bind them in addition to the specification.
+The schematic is schematic/mixer.spice, written by schematic/mixer.tcl from the leaf cells and the kit devices of the bias. The layout is not drawn yet, so every figure on this page is from the schematic.
 
-Bias and start-up
------------------
+Ports
+-----
 
-The quad emitter node sits near 0.8 V, with the LO bias lowered to match, and the load common node stays near 2.3 V at every supply. The largest V_BC of any quad transistor at the rated -10 dBm IF drive must stay at or below 0.3 V at every corner, and the feedthrough bench prints it.
+.. list-table::
+   :header-rows: 1
 
-The quad emitter node is also the collector node of the IF pair. With the emitters at 0.8 V and the IF common mode at 1.2 V, the pair's base-collector junctions are forward biased by 0.40 V at rest (operating point of tran_if10m_tmax4p in doc/ci_budget.rst). The feedthrough bench therefore prints the largest V_BC of the IF pair as well, held to the same 0.3 V, and the IF common mode seen by the pair, the quad emitter level and the load node are chosen together in the schematic step.
+   * - Port
+     - Direction
+     - Description
+   * - VCC
+     - supply
+     - 3.0 to 3.6 V
+   * - VSS
+     - ground
+     - ground and substrate
+   * - IFP, IFN
+     - input
+     - baseband IF, DC-coupled, common mode 1.2 V, rated up to -10 dBm (100 mV peak differential)
+   * - LOP, LON
+     - input
+     - LO, 0 dBm available from a 100 ohm differential source, AC-coupled and terminated on chip
+   * - OUTP, OUTN
+     - output
+     - RF output, DC level set by the load node regulator, 100 fF to VSS on each side in every testbench
 
-A bias reference that has a stable zero-current state must have a start-up circuit. A start-up bench ramps VCC from 0 V with every node discharged, at every corner, and checks the tail current, the load common node and the LO bias at the end of the ramp.
+The block has no bias pin. Every bias level is made inside it.
 
-MOS voltages
-------------
+Circuit
+-------
 
-A low-voltage MOS device must never see more than the limits of SG13G2 Process Specification Rev. 1.2 between any two terminals, in operation or during the supply ramp. Where a node would put more across an sg13_lv_nmos, a thick-oxide device or a cascode is used. The conversion and start-up benches print the largest V_GS, V_GD and V_DS of every MOS device.
+.. list-table:: Signal path
+   :header-rows: 1
+
+   * - Part
+     - Cell or device
+     - Size
+     - Value at typical
+   * - IF pair
+     - hbt_pair
+     - 2 x 64 npn13G2, Nx=1
+     - 1.6 mA a side
+   * - Degeneration
+     - rppd_array_degen
+     - 20 units in parallel a side
+     - 27.6 ohm a side
+   * - Tail mirror
+     - nmos_mirror_tail
+     - sg13_lv_nmos, 2 reference and 40 output units, w=10u, l=0.5u, 30 dummies
+     - ratio 20
+   * - Switching quad
+     - gilbert_quad
+     - 4 x 2 npn13G2, Nx=2
+     -
+   * - Loads
+     - rppd_array
+     - 2 units in parallel a side
+     - 263 ohm a side
+   * - LO termination
+     - rppd_array_term
+     - 26 units in parallel a side, LOP and LON to VSS
+     - 21.2 ohm a side
+   * - LO coupling
+     - cmim_bank_lo
+     - 2 x 18 um x 18 um a side, top plate on the base
+     - 1 pF a side
+   * - LO base bias
+     - rppd_array_bias
+     - 4 units in series a side
+     - 4.7 kohm a side
+
+The bias circuits are drawn from kit devices: npn13G2, rppd, cap_cmim, sg13_hv_pmos and sg13_hv_nmos, and sg13_lv_nmos where no terminal can see more than 1.2 V.
+
+- **Core.** Two npn13G2 units (CORE_A) and 16 units (CORE_C), both diode-connected, are held at equal emitter-side voltages by a pair of thick-oxide NMOS devices under a PMOS mirror. The 8:1 density ratio puts V_T ln 8 across XRCORE (rppd, w=1u, l=8.8u, 2.33 kohm), so the core current is 23.1 uA at 27 C and proportional to T/R. Every other bias current is a PMOS copy of it.
+- **Start-up.** A weak PMOS (w=0.5u, l=20u) pulls START high and XMSTART pulls the core's PMOS gates low until the core conducts. CORE_N then turns XMSTARTOFF on, which pulls START to VSS.
+- **Reference level.** One core current into XRREF (l=54u) and a diode-connected unit gives REF, 1.06 V at typical. The length of XRREF is chosen for the least drift of REF over temperature, because the V_BE of npn13G2 falls only about 1 mV/K at these currents.
+- **Tail.** Seven core currents feed the reference side of the tail mirror, so the tail is 140 core currents, 3.23 mA at typical by hand. Being proportional to T/R, it keeps r_e proportional to the resistors, so R_L / (R_E + r_e) does not move with temperature.
+- **LO bias amplifier.** A thick-oxide NMOS pair compares REF with the mean of the two quad emitter nodes (QE_SENSE, through 5.2 kohm from each) and drives LOBIAS through an npn13G2 emitter follower (XQLB). The follower's collector sits on the load node, so that its V_CE stays near 0.6 V. The quad emitter node is therefore held at REF on average over the LO period, and its lowest level is some 70 mV lower.
+- **Load node regulator.** A second thick-oxide pair compares a divided output common mode (OUT_SENSE, 78 kohm from each output and 38 kohm to VSS) with LOAD_TARGET, a divider between REF and the V_BE of a diode-connected unit (VBE). It drives the gate of 40 sg13_hv_pmos units (w=20u, l=0.5u) from VCC to LOAD, with a 1 pF Miller capacitor from gate to drain and 3.9 pF of decoupling on LOAD. The dividers set the output common mode at 1.53 REF plus half a V_BE, which is the quad emitter node plus half a quad V_BE plus a fixed part, the middle of the collector window.
+
+The regulator takes its target from REF and VBE, not from the quad emitter node or LOBIAS. An earlier version took it from those nodes, and every mismatch sample of the feedthrough bench settled into a second operating point with the load node at 0.55 V, the follower saturated and the quad off, because with the load node low all of those nodes are low too.
+
+Levels
+------
+
+These are the bias levels of the block, stated here once. The operating points are the ``op`` of the conversion bench, with the LO and IF at rest, in RUN_NAME.
+
+LEVELS_TABLE
+
+The quad emitter node rides up by about 70 mV on average with the LO applied, so the lowest instantaneous level is its rest level. The largest IF pair V_BC, from the feedthrough bench at rated drive, is in the headroom table below.
+
+Specification on the schematic
+------------------------------
+
+Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and its leaf schematics, in RUN_NAME. Conversion gain and flatness are at an IF of -30 dBm, feedthrough and V_CE at the rated -10 dBm, compression at 2.4425 GHz. lo_feedthrough_dbc is judged over 40 mismatch samples at typical as well as at the four corners.
+
+SPEC_TABLE
+
+The area row waits for the layout. The noise figure row has no bench yet (study:noise_figure in signoff/pending).
+
+.. figure:: mixer_gain.png
+
+   Conversion gain at the three band points, IF at -30 dBm, each corner (written by ``make mixer-plots``, bench/mixer/plot.tcl, from RUN_NAME).
+
+.. figure:: mixer_compression.png
+
+   Conversion gain against output power at 2.4425 GHz, the four sweep runs and the confirming run at each corner, with the fitted 1-dB output power in the key (same generator and run).
+
+Headroom
+--------
+
+The table gives the largest instantaneous V_CE and V_BC of each HBT group over the whole feedthrough run at the rated -10 dBm drive, settling included, in RUN_NAME. The bias group holds the core, reference, V_BE replica and LO bias follower units. The breakdown row holds V_CE to 1.4 V. V_BC of the quad and of the IF pair is held to 0.3 V here, so that neither saturates.
+
+HEADROOM_TABLE
+
+LO feedthrough under mismatch
+-----------------------------
+
+MISMATCH_TEXT
+
+Hand checks
+-----------
+
+HAND_TEXT
+
+Testbenches
+-----------
+
+The testbenches are in bench/mixer. Each deck drives the IF from ideal sources with a common mode of 1.2 V and the LO from two 0.447 V sources in antiphase behind 50 ohm each, loads each output with 100 fF, starts from the operating point, settles for 20 ns and keeps one IF period of 100 ns with a largest step of 10 ps. The post scripts read the waveforms with the measurement package (doc/measure.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Figures
+   * - conversion
+     - IF 10 mV peak differential; LO at 2.390, 2.4325 and 2.475 GHz
+     - gain at each band point, gain_min_db, gain_flatness_db, supply_ma (mean VCC current over the window at 2.4425 GHz), lo_base_peak_v, and the rest levels of the table above
+   * - feedthrough
+     - IF 100 mV peak differential; LO at 2.475 GHz
+     - lo_feedthrough_dbc, gain_db, vce_max_v over every HBT and by group, vbc_quad_max_v, vbc_pair_max_v
+   * - compression
+     - four runs at -6, -4, -2 and +1 dB about the expected 1-dB input (0.15 V peak differential), a quadratic fit of gain against drive squared inside ngspice, and a confirming run at the fitted 1-dB input; LO at 2.4325 GHz
+     - op1db_dbm, ip1db_v, small_signal_db, vce_max_v over the sweep up to the confirming run
+   * - output_pole
+     - AC, a differential current into the outputs at 2.4425 GHz, LO and IF at rest
+     - r_ohm and c_ff of the output half circuit, pole_ghz
+
+The V_CE and V_BC probe pairs are listed in one ``set`` line of each deck, the quad first, then the IF pair, then the bias units.
 
 Crossings
 ---------
 
-Besides the four locked corners, the block is run at the crossings of the operating range: slow and cold (ss, wcs, 3.0 V, -40 C), fast and hot at both supplies (ff, bcs, 3.0 V and 3.6 V, 125 C), and resistors and capacitors at wcs against HBT and MOS at bcs and ff, and the reverse, each at 3.0 V and 3.6 V and at both -40 C and 125 C. Every crossing runs the conversion, feedthrough and compression benches and is held to every binding electrical row. A crossing that fails is mended and kept as a corner, or listed in signoff/pending.
+Besides the four locked corners, the block is run at the crossings of the operating range: slow and cold (ss, wcs, 3.0 V, -40 C), fast and hot at both supplies (ff, bcs, 3.0 V and 3.6 V, 125 C), and resistors and capacitors at wcs against HBT and MOS at bcs and ff, and the reverse, each at 3.0 V and 3.6 V and at both -40 C and 125 C. Every crossing runs the conversion, feedthrough and compression benches and is held to every binding electrical row. A crossing that fails is mended and kept as a corner, or listed in signoff/pending. None has been run.
+
+Start-up and MOS voltages
+-------------------------
+
+The core has a zero-current state, and it has the start-up circuit above. A start-up bench that ramps VCC from 0 V with every node discharged at every corner, and checks the tail current, the load node and LOBIAS at the end of the ramp and the largest V_CE of every HBT during it, does not exist yet. Nor does the table of the largest V_GS, V_GD and V_DS of every MOS device against the limits of SG13G2 Process Specification Rev. 1.2. Both stay under cell:mixer in signoff/pending. Every MOS device whose terminals can reach VCC is thick-oxide by construction. The sg13_lv_nmos devices are the tail mirror and the amplifier tails, whose drains sit below 0.6 V at every corner in the operating points above, and the amplifier bias diode.
 
 Headroom at rest
 ----------------
 
-The bias plan is bounded by the V_BE of the units at their planned currents. The table gives the operating points of ``tclsh bench/study/vbe.tcl``, one diode-connected unit of each kind at each locked corner.
+The bias plan was sized from the V_BE of the units at their planned currents. The table gives the operating points of ``tclsh bench/study/vbe.tcl``, one diode-connected unit of each kind at each locked corner.
 
 .. list-table:: V_BE at the planned currents
    :header-rows: 1
@@ -48,10 +189,4 @@ The bias plan is bounded by the V_BE of the units at their planned currents. The
      - 0.909
      - 0.834
 
-With the IF common mode at 1.2 V, the IF pair emitters rest at 1.2 V less the unit V_BE, and the tail node 55 mV lower again across 27.6 ohm of degeneration at 2 mA. That is 0.31 V at cold_high, which the tail mirror output must work across.
-
-The quad collectors must stay within a window at every instant. Its floor is set by V_BC of 0.3 V at the LO peak (the quad bases plus 0.15 V less 0.3 V) and its ceiling by V_CE of 1.4 V from the lowest emitter node (about 0.1 V of LO ride below rest). Both edges move with the quad emitter node, so the window is 1.45 V less the quad V_BE, whatever the bias levels: 0.61 V at typical and 0.54 V at cold_high. The per-side collector swing at the rated drive is about 0.2 V times the gain in volts per volt, peak-to-peak, so 0.63 V at 10 dB does not fit at cold_high. With 0.3 V peak differential of LO at the bases and 0.1 V of ride, the gain at cold_high must stay at or below about 8.6 dB while the 8 dB row holds at every corner, so the gain spread across corners must be under about 0.6 dB. Less LO ride or LO amplitude widens the window one for one. The emitter node itself must rest at 1.05 V or more, so that the IF pair's V_BC stays within 0.3 V with 50 mV of IF peak on each base and the LO ride.
-
-The collectors rest best in the middle of the window, about V_QE + (V_BE + 1.15 V) / 2 with V_QE the emitter node. With the emitter node at 1.05 to 1.2 V and 2 mA through about 230 ohm, the load common node then sits near 2.5 V, higher than the first cut's 2.3 V. That level cannot come from a follower on VCC at 3.0 V, because an NPN or NMOS follower needs its control node near 3.3 V. The load node therefore needs a PMOS pass device from VCC driven by an error amplifier, and a thick-oxide one, because its gate can swing over the whole 3.6 V supply. These are hand estimates from the V_BE table above and have not been simulated.
-
-The emitter node must also stay nearly flat over temperature. Its floor of about 1.05 V is fixed by the IF common mode, while the V_BE of the IF units falls by 0.18 V from cold_high to slow. A V_BE multiplier for the LO bias alone would move the emitter node by roughly -2.8 mV/K, about 0.46 V over the range. That movement would push the IF pair towards saturation at 125 C. The LO bias is therefore a temperature-stable level plus one quad V_BE. The stable level comes from a bandgap-type reference, which can also set the load node. This too is a hand estimate that has not been simulated.
+The quad collectors must stay within a window at every instant. Its floor is set by V_BC of 0.3 V at the LO peak and its ceiling by V_CE of 1.4 V from the lowest emitter level. Both edges move with the quad emitter node, so the window is about 1.55 V less the quad V_BE and half the LO at the bases, whatever the bias levels. The per-side collector swing at the rated drive is about 0.2 V times the gain in volts per volt, peak to peak. The gain spread across corners therefore has to stay small, and the collectors have to rest at the middle of the window at every corner, which is what the load node regulator does.

@@ -4,7 +4,7 @@ set root [file normalize [file join [file dirname [file normalize [info script]]
 set out [file join $root build tests schematics]
 file delete -force $out
 file mkdir $out
-foreach generator {leaves.tcl rppd_array.tcl cmim_bank.tcl} {
+foreach generator {leaves.tcl rppd_array.tcl cmim_bank.tcl mixer.tcl} {
     exec tclsh [file join $root schematic $generator] $out
 }
 
@@ -27,6 +27,7 @@ foreach path [lsort [glob -directory $out *.spice]] {
 foreach {cell units} {
     hbt_pair 128 hbt_pair_n4 8 gilbert_quad 8 gilbert_quad_m1 4 gilbert_quad_m4 16
     nmos_mirror 52 nmos_mirror_2out 40 rppd_array_degen 42 cmim_bank 4
+    nmos_mirror_tail 72 rppd_array_term 54 mixer 112
 } {
     test units-$cell "$cell has $units unit instances" -body {
         set count 0
@@ -42,5 +43,29 @@ foreach {cell units} {
         list $count $multiplied
     } -result [list $units 0]
 }
+
+# the mixer takes its leaves by name, and every other device is a kit device
+test mixer-devices "every mixer instance is a leaf cell or a kit device" -body {
+    set leaves [lmap path [glob -directory [file join $root schematic] *.spice] {file rootname [file tail $path]}]
+    set kit {npn13G2 rppd cap_cmim sg13_lv_nmos sg13_hv_nmos sg13_hv_pmos}
+    set unknown {}
+    foreach line [lines_of [file join $root schematic mixer.spice]] {
+        if {![string match X* $line]} continue
+        set model {}
+        foreach word [lrange $line 1 end] {
+            if {[string first = $word] >= 0} break
+            set model $word
+        }
+        if {$model ni $kit && ($model ni $leaves || $model eq "mixer")} {
+            lappend unknown "[lindex $line 0] $model"
+        }
+    }
+    set unknown
+} -result {}
+
+test mixer-sizes "the size names of schematic/mixer.tcl are checked" -body {
+    list [catch {exec tclsh [file join $root schematic mixer.tcl] $out unknown_l=1 2>@1} message] \
+        [lindex [split $message \n] 0]
+} -result {1 {mixer.tcl: 'unknown_l=1' is not name=value for one of core_l out_bottom_l out_sense_l pass_units reference_l sense_l tail_units target_ref_l target_vbe_l}}
 
 cleanupTests

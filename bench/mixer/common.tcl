@@ -1,0 +1,84 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] measure]
+package require mixmeas
+
+namespace eval mixbench {
+    variable settle 20e-9
+}
+
+# runs script in the caller, with the file named in any error it raises
+proc mixbench::named {path script} {
+    if {[catch {uplevel 1 $script} result]} {
+        if {[string first $path $result] < 0} {
+            set result "[file tail $path]: $result"
+        }
+        return -code error $result
+    }
+    return $result
+}
+
+# the last IF period of the run, which must start after the settling time
+proc mixbench::window {wave ifFrequency loFrequency} {
+    variable settle
+    set period [expr {1.0 / $ifFrequency}]
+    set times [mixmeas::column $wave time]
+    set start [expr {[lindex $times end] - $period}]
+    if {$start < $settle * (1.0 - 1e-6)} {
+        error [format "the run ends at %.6g s, which leaves less than one IF period (%.6g s) after %.6g s of settling" \
+            [lindex $times end] $period $settle]
+    }
+    mixmeas::window $wave $start $period $ifFrequency [expr {1.0 / (40.0 * $loFrequency)}]
+}
+
+# LO and both sidebands read together, the IF at the pair bases
+proc mixbench::sidebands {window ifFrequency loFrequency} {
+    set frequencies [list [expr {$loFrequency - $ifFrequency}] $loFrequency [expr {$loFrequency + $ifFrequency}]]
+    lassign [mixmeas::tones $window out $frequencies] - lo wanted
+    set input [lindex [mixmeas::tone $window ifd $ifFrequency] 0]
+    list [lindex $lo 0] [lindex $wanted 0] $input
+}
+
+# the deck writes the nets of each probe pair as PREFIX0 PREFIX1, PREFIX2 PREFIX3, ...
+proc mixbench::pairs {wave prefix} {
+    set indices {}
+    foreach name [dict keys $wave] {
+        if {[regexp "^${prefix}(\[0-9\]+)\$" $name -> index]} {
+            lappend indices [scan $index %d]
+        }
+    }
+    set indices [lsort -integer $indices]
+    set count [llength $indices]
+    if {$count == 0} {
+        error "no $prefix probe columns in the waveform"
+    }
+    if {$count % 2 || $indices ne [Sequence $count]} {
+        error "the $prefix probe columns are not whole pairs numbered from 0 (found [join $indices {, }])"
+    }
+    set pairs {}
+    for {set index 0} {$index < $count} {incr index 2} {
+        lappend pairs [list $prefix$index $prefix[expr {$index + 1}]]
+    }
+    return $pairs
+}
+
+proc mixbench::Sequence {count} {
+    set numbers {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend numbers $index
+    }
+    return $numbers
+}
+
+proc mixbench::main {name measure} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        puts stderr "$name: SIGNOFF_DIR is not set; it must name the run folder"
+        exit 2
+    }
+    if {[catch {$measure $env(SIGNOFF_DIR)} figures]} {
+        puts stderr "$name: $figures"
+        exit 1
+    }
+    foreach {figure value} $figures {
+        puts [format "%s = %.6g" $figure $value]
+    }
+}

@@ -1,0 +1,50 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+namespace eval conversion {
+    variable ifFrequency 10e6
+    # wanted output of each run in MHz, as in the file name, and its LO in Hz
+    variable bands {2400 2.39e9 2442 2.4325e9 2485 2.475e9}
+    variable middle 2442
+}
+
+proc conversion::measure {folder} {
+    variable ifFrequency
+    variable bands
+    variable middle
+
+    set figures {}
+    set gains {}
+    foreach {band loFrequency} $bands {
+        set path [file join $folder conversion_$band.dat]
+        mixbench::named $path {
+            set wave [mixmeas::waveform $path]
+            set window [mixbench::window $wave $ifFrequency $loFrequency]
+            lassign [mixbench::sidebands $window $ifFrequency $loFrequency] - wanted input
+            set gain [mixmeas::gain $wanted $input]
+            lappend figures gain_${band}_db $gain
+            lappend gains $gain
+
+            # supply and LO drive at the middle of the band
+            if {$band == $middle} {
+                set supply [expr {1e3 * [mixmeas::mean $wave supply [dict get $window start] [dict get $window span]]}]
+                if {!($supply > 0)} {
+                    error [format "mean VCC current of %.6g mA: the cell draws no current from VCC" $supply]
+                }
+                set loBase [lindex [mixmeas::tone $window lobase $loFrequency] 0]
+            }
+        }
+    }
+
+    lappend figures \
+        gain_min_db [mixmeas::least $gains] \
+        gain_flatness_db [mixmeas::flatness $gains] \
+        supply_ma $supply \
+        lo_base_peak_v $loBase
+    return $figures
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    mixbench::main conversion conversion::measure
+}

@@ -1,0 +1,143 @@
+# Compares the typical-corner figures of the mixer benches with hand values
+# taken from the schematic's sizes:
+#   tclsh bench/mixer/hand_check.tcl [spec folder] [schematic folder] [pole folder]
+# The spec folder holds signoff's run folders (BENCH/typical); the default is
+# that of make check. The output_pole bench feeds no row, so signoff run
+# leaves it out, and make check runs it with signoff sim into the pole folder.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here hand.tcl]
+source [file join $here conversion.tcl]
+source [file join $here compression.tcl]
+
+set root [file dirname [file dirname $here]]
+set runs [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build signoff mixer spec]}]
+set schematics [expr {$argc > 1 ? [lindex $argv 1] : [file join $root schematic]}]
+set poles [expr {$argc > 2 ? [lindex $argv 2] : $runs}]
+
+# limits of the comparison
+set gainLimit 1.5
+set compressionLimit 1.5
+set supplyLimit 0.05
+set temperature 27
+set frequency 2.4425
+
+# output common mode taken for the sense divider's current
+set outputCommon 2.0
+
+proc lines_of {path} {
+    if {[catch {open $path} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    split $text \n
+}
+
+proc parameter {line name path} {
+    if {![regexp -nocase "\\m$name=(\[0-9.eE+-\]+)u\\M" $line -> value]} {
+        error "$path: no $name in '$line'"
+    }
+    return $value
+}
+
+# one X line of a netlist by its instance name
+proc instance {path name} {
+    foreach line [lines_of $path] {
+        if {[lindex $line 0] eq $name} {
+            return $line
+        }
+    }
+    error "$path: no instance $name"
+}
+
+proc count {path pattern} {
+    set count 0
+    foreach line [lines_of $path] {
+        if {[regexp -nocase $pattern $line]} {
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "$path: nothing matches $pattern"
+    }
+    return $count
+}
+
+# parallel units of resistor 1 of an rppd array leaf
+proc array_resistance {path} {
+    set lines [lsearch -all -inline -regexp [lines_of $path] {^XR1_}]
+    if {$lines eq {}} {
+        error "$path: no units of resistor 1"
+    }
+    set first [lindex $lines 0]
+    set unit [hand::rppd [parameter $first w $path] [parameter $first l $path]]
+    expr {$unit / [llength $lines]}
+}
+
+proc figure_of {path name} {
+    foreach line [lines_of $path] {
+        if {[regexp "^$name = (\\S+)\$" $line -> value] && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    error "$path: no figure $name"
+}
+
+if {[catch {
+    # hand values from the netlists
+    set mixer [file join $schematics mixer.spice]
+    set core [instance $mixer XRCORE]
+    set coreResistance [hand::rppd [parameter $core w $mixer] [parameter $core l $mixer]]
+    set coreCurrent [expr {[hand::thermal $temperature] * log(8.0) / $coreResistance}]
+    set tailUnits [count $mixer {^XMTAIL_[0-9]+ TAIL_REF CORE_P }]
+    set branchUnits [count $mixer { CORE_P VCC VCC sg13_hv_pmos }]
+    set mirror [file join $schematics nmos_mirror_tail.spice]
+    set ratio [expr {double([count $mirror {^XMD1_}]) / [count $mirror {^XMREF_}]}]
+    set tail [expr {$tailUnits * $coreCurrent * $ratio}]
+    set load [array_resistance [file join $schematics rppd_array.spice]]
+    set degeneration [array_resistance [file join $schematics rppd_array_degen.spice]]
+
+    # amplifier tails against their bias diode, by width
+    set diode [parameter [instance $mixer XMAMPN] w $mixer]
+    set amplifiers [expr {([parameter [instance $mixer XMLBT] w $mixer] + [parameter [instance $mixer XMLNT] w $mixer]) / $diode}]
+    set sense [expr {[hand::rppd 0.5 [parameter [instance $mixer XROUTP] l $mixer]] / 2.0 \
+        + [hand::rppd 0.5 [parameter [instance $mixer XROUTB] l $mixer]]}]
+    set supplyHand [expr {1e3 * ($coreCurrent * ($branchUnits + $amplifiers + $tailUnits * $ratio) + $outputCommon / $sense)}]
+
+    # simulated figures at typical
+    set conversion [conversion::measure [file join $runs conversion typical]]
+    set gain [dict get $conversion gain_2442_db]
+    set amplitude [dict get $conversion lo_base_peak_v]
+    set supply [dict get $conversion supply_ma]
+    set pole [figure_of [file join $poles output_pole typical run.log] pole_ghz]
+    set compression [compression::measure [file join $runs compression typical]]
+    set outputCompression [dict get $compression op1db_dbm]
+
+    set gainHand [hand::gain $load $degeneration $tail $amplitude $temperature $pole $frequency]
+    lassign [hand::p1db $degeneration $tail $temperature $gainHand] - compressionHand
+} message]} {
+    puts stderr "hand_check: $message"
+    exit 1
+}
+
+puts [format "hand inputs: R_L %.1f ohm, R_E %.2f ohm, tail %.3f mA, LO %.3f V peak, pole %.3f GHz" \
+    $load $degeneration [expr {1e3 * $tail}] $amplitude $pole]
+
+set passed 0
+set failed 0
+foreach {name simulated expected limit unit kind} [list \
+    gain_2442_db $gain $gainHand $gainLimit dB difference \
+    op1db_dbm $outputCompression $compressionHand $compressionLimit dB difference \
+    supply_ma $supply $supplyHand $supplyLimit {} ratio] {
+    lassign [hand::judge $simulated $expected $limit $kind $unit] good text
+    if {!$good} {
+        puts "$name: FAIL ($text, limit $limit)"
+        incr failed
+    } else {
+        puts "$name: $text"
+        incr passed
+    }
+}
+puts "mixer_hand: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

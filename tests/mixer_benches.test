@@ -1,0 +1,424 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set benches [file join $root bench mixer]
+set cases [file join $root tests cases mixer]
+foreach bench {conversion feedthrough compression} {
+    source [file join $benches $bench.tcl]
+}
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] mixer_benches.[pid]]
+file mkdir $scratch
+
+set pi [expr {acos(-1)}]
+set ifFrequency 10e6
+
+# synthetic waveforms
+
+# a term is {frequency amplitude phase}, frequency 0 for DC, or
+# {pulse time width height}, a triangle that peaks on a sample
+proc signal {terms time} {
+    set value 0.0
+    foreach term $terms {
+        if {[lindex $term 0] eq "pulse"} {
+            lassign $term - center width height
+            set value [expr {$value + $height * max(0.0, 1.0 - abs($time - $center) / $width)}]
+        } else {
+            lassign $term frequency amplitude phase
+            set value [expr {$value + $amplitude * cos(2.0 * $::pi * $frequency * $time + $phase)}]
+        }
+    }
+    return $value
+}
+
+# 0 to 120 ns on 10 ps as the decks write it, with columns a dict of name and terms
+proc write_wave {path columns {count 12001}} {
+    set channel [open $path w]
+    puts $channel " time [join [dict keys $columns]]"
+    for {set point 0} {$point < $count} {incr point} {
+        set time [expr {$point * 10e-12}]
+        set row [format " %.10e" $time]
+        dict for {column terms} $columns {
+            append row [format " %.10e" [signal $terms $time]]
+        }
+        puts $channel $row
+    }
+    close $channel
+    return $path
+}
+
+proc folder {name} {
+    set path [file join $::scratch $name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
+# copy of a folder with one file replaced by a case file, or left out
+proc variant {name from file {replacement {}}} {
+    set path [folder $name]
+    foreach source [glob -directory $from *.dat] {
+        file copy $source $path
+    }
+    file delete [file join $path $file]
+    if {$replacement ne ""} {
+        file copy $replacement [file join $path $file]
+    }
+    return $path
+}
+
+# a run that ends one 10 ps step before a whole IF period after settling
+proc truncated {source target} {
+    set channel [open $source r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set channel [open $target w]
+    puts $channel [join [lrange $lines 0 end-1] \n]
+    close $channel
+}
+
+# post step from the command line, as signoff runs it
+proc run_post {bench folder} {
+    global env
+    set saved [array get env SIGNOFF_DIR]
+    unset -nocomplain env(SIGNOFF_DIR)
+    if {$folder ne ""} {
+        set env(SIGNOFF_DIR) $folder
+    }
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $::benches $bench.tcl] 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    unset -nocomplain env(SIGNOFF_DIR)
+    array set env $saved
+    return [list $status $output]
+}
+
+# the figures of an output in which every line is one, else the offending line
+proc figures {output} {
+    set figures {}
+    foreach line [split $output \n] {
+        if {![regexp {^([a-z_0-9]+) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)$} $line -> name value]} {
+            return [list not_a_figure $line]
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc has_figure {output} {
+    regexp -line {^\S+ = \S+$} $output
+}
+
+# empty when value lies within tolerance of expected
+proc off {value expected tolerance} {
+    if {![string is double -strict $value] || abs($value - $expected) > $tolerance} {
+        return "got $value, expected $expected"
+    }
+    return {}
+}
+
+proc db {ratio} {
+    expr {20.0 * log10($ratio)}
+}
+
+# conversion
+
+set bands {2400 2.39e9 2442 2.4325e9 2485 2.475e9}
+
+# supply and LO drive differ from band to band, and only the middle band's count
+proc write_conversion {folder gains {middleSupply 4.4e-3}} {
+    set supplies [list 4.0e-3 $middleSupply 4.8e-3]
+    set loBases {0.28 0.29 0.30}
+    foreach {band lo} $::bands gain $gains supply $supplies loBase $loBases {
+        set ripple [expr {$supply == 0 ? 0.0 : 1.0}]
+        set wanted [expr {0.010 * 10 ** ($gain / 20.0)}]
+        write_wave [file join $folder conversion_$band.dat] [dict create \
+            out [list {0 0.004 0} [list [expr {$lo - $::ifFrequency}] 0.028 1.1] [list $lo 0.0015 2.0] \
+                [list [expr {$lo + $::ifFrequency}] $wanted 0.3] [list [expr {2 * $lo}] 0.001 0.7]] \
+            ifd [list {0 0.0005 0} [list $::ifFrequency 0.010 0.4]] \
+            lobase [list [list $lo $loBase -1.5] [list [expr {2 * $lo}] 0.01 0.3]] \
+            supply [list [list 0 $supply 0] [list $::ifFrequency [expr {$ripple * 1e-3}] 0.5] \
+                [list $lo [expr {$ripple * 0.5e-3}] 0.1]]]
+    }
+    return $folder
+}
+
+set conversionGood [write_conversion [folder conversion_good] {9.2 10.1 8.7}]
+
+test conversion-1.1 {figures of known tones} -body {
+    lassign [run_post conversion $conversionGood] status output
+    set figures [figures $output]
+    list $status [dict keys $figures] \
+        [off [dict get $figures gain_2400_db] 9.2 0.002] \
+        [off [dict get $figures gain_2442_db] 10.1 0.002] \
+        [off [dict get $figures gain_2485_db] 8.7 0.002] \
+        [off [dict get $figures gain_min_db] 8.7 0.002] \
+        [off [dict get $figures gain_flatness_db] 1.4 0.004] \
+        [off [dict get $figures supply_ma] 4.4 0.001] \
+        [off [dict get $figures lo_base_peak_v] 0.29 0.0003]
+} -result {0 {gain_2400_db gain_2442_db gain_2485_db gain_min_db gain_flatness_db supply_ma lo_base_peak_v} {} {} {} {} {} {} {}}
+
+# least and flatness with the three gains in every order
+foreach gains {{9.2 8.7 10.1} {10.1 9.2 8.7} {10.1 8.7 9.2} {8.7 9.2 10.1} {8.7 10.1 9.2}} {
+    test conversion-2.[join $gains _] "least and flatness of $gains" -body {
+        set figures [conversion::measure [write_conversion [folder conversion_order] $gains]]
+        list [off [dict get $figures gain_min_db] 8.7 0.002] [off [dict get $figures gain_flatness_db] 1.4 0.004]
+    } -result {{} {}}
+}
+
+# a cell that draws nothing from VCC, and one that returns 1 uA to it under the ripple
+foreach {name supply} {none 0.0 reverse -1e-6} {
+    test conversion-3.$name "mean VCC current of $supply A fails without a figure" -body {
+        lassign [run_post conversion [write_conversion [folder conversion_no_supply] {9.2 10.1 8.7} $supply]] status output
+        list [expr {$status != 0}] [has_figure $output] [string match "*conversion_2442.dat: *draws no current from VCC*" $output]
+    } -result {1 0 1}
+}
+
+# feedthrough
+
+set feedLo 2.475e9
+
+# the LO sits at -30 dBc, and 2f_LO is kept small because it leaks 0.13 % of
+# itself into the LO reading
+# each probe pair is {high low}, and the largest of each kind is placed first or last
+proc write_feedthrough {path largest {ordinary 6}} {
+    set lo $::feedLo
+    set vce {}
+    for {set pair 0} {$pair < $ordinary} {incr pair} {
+        lappend vce [list [list {0 2.0 0} [list $lo 0.05 [expr {0.3 * $pair}]]] {{0 0.9 0}}]
+    }
+    set vceLargest {{{0 2.0 0} {pulse 5e-9 1e-9 0.501}} {{0 1.1 0}}}
+    set quad {}
+    for {set pair 0} {$pair < 3} {incr pair} {
+        lappend quad [list [list {0 1.85 0} [list $lo 0.15 0]] [list {0 2.0 0} [list $lo 0.1 $::pi]]]
+    }
+    set quadLargest {{{0 1.85 0} {pulse 8e-9 1e-9 0.101}} {{0 1.65 0}}}
+    set ifPair [list [list [list {0 1.2 0} [list $::ifFrequency 0.05 0]] {{0 1.05 0}}]]
+    set ifLargest {{{0 1.2 0} {pulse 3e-9 1e-9 0.051}} {{0 1.0 0}}}
+    if {$largest eq "first"} {
+        set vce [linsert $vce 0 $vceLargest]
+        set quad [linsert $quad 0 $quadLargest]
+        set ifPair [linsert $ifPair 0 $ifLargest]
+    } else {
+        lappend vce $vceLargest
+        lappend quad $quadLargest
+        lappend ifPair $ifLargest
+    }
+
+    set columns [dict create \
+        out [list {0 0.003 0} [list [expr {$lo - $::ifFrequency}] 0.03 1.1] [list $lo 0.0009 2.0] \
+            [list [expr {$lo + $::ifFrequency}] 0.03 0.3] [list [expr {2 * $lo}] 0.0003 0.7]] \
+        ifd [list [list $::ifFrequency 0.1 0.4]]]
+    foreach prefix {ce bcq bcp} pairs [list $vce $quad $ifPair] {
+        set index 0
+        foreach pair $pairs {
+            foreach terms $pair {
+                dict set columns $prefix$index $terms
+                incr index
+            }
+        }
+    }
+    write_wave $path $columns
+}
+
+set feedFirst [folder feedthrough_first]
+write_feedthrough [file join $feedFirst feedthrough.dat] first
+set feedLast [folder feedthrough_last]
+write_feedthrough [file join $feedLast feedthrough.dat] last
+
+# the largest V_CE, 1 mV past 1.4 V, and each largest V_BC fall in the settling time
+test feedthrough-1.1 {figures of known tones and probe voltages} -body {
+    lassign [run_post feedthrough $feedFirst] status output
+    set figures [figures $output]
+    list $status [dict keys $figures] \
+        [off [dict get $figures lo_feedthrough_dbc] [db [expr {0.0009 / 0.03}]] 0.005] \
+        [off [dict get $figures gain_db] [db 0.3] 0.002] \
+        [off [dict get $figures vce_max_v] 1.401 1e-6] \
+        [expr {[dict get $figures vce_max_v] > 1.4}] \
+        [off [dict get $figures vbc_quad_max_v] 0.301 1e-6] \
+        [off [dict get $figures vbc_pair_max_v] 0.251 1e-6] \
+        [off [dict get $figures vce_quad_max_v] 1.401 1e-6] \
+        [off [dict get $figures vce_pair_max_v] 1.15 1e-6] \
+        [off [dict get $figures vce_bias_max_v] 1.15 1e-6]
+} -result {0 {lo_feedthrough_dbc gain_db vce_max_v vce_quad_max_v vce_pair_max_v vce_bias_max_v vbc_quad_max_v vbc_pair_max_v} {} {} {} 1 {} {} {} {} {}}
+
+test feedthrough-1.2 {the largest probe pair last, among the bias devices} -body {
+    set figures [feedthrough::measure $feedLast]
+    list \
+        [off [dict get $figures vce_max_v] 1.401 1e-6] \
+        [off [dict get $figures vbc_quad_max_v] 0.301 1e-6] \
+        [off [dict get $figures vbc_pair_max_v] 0.251 1e-6] \
+        [off [dict get $figures vce_quad_max_v] 1.15 1e-6] \
+        [off [dict get $figures vce_pair_max_v] 1.15 1e-6] \
+        [off [dict get $figures vce_bias_max_v] 1.401 1e-6]
+} -result {{} {} {} {} {} {}}
+
+test feedthrough-1.3 {six probe pairs leave no bias device and fail without a figure} -body {
+    set path [folder feedthrough_six]
+    write_feedthrough [file join $path feedthrough.dat] first 5
+    lassign [run_post feedthrough $path] status output
+    list [expr {$status != 0}] [has_figure $output] [string match "*6 V_CE probe pairs*" $output]
+} -result {1 0 1}
+
+test feedthrough-2 {probe columns that are not whole pairs fail without a figure} -body {
+    set path [folder feedthrough_odd]
+    set channel [open [file join $feedFirst feedthrough.dat] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $path feedthrough.dat] w]
+    puts -nonewline $channel [regsub -line -all {^([ \t]*\S+[ \t]+\S+[ \t]+\S+[ \t]+\S+)[ \t]+\S+} $text {\1}]
+    close $channel
+    lassign [run_post feedthrough $path] status output
+    list [expr {$status != 0}] [has_figure $output] [string match "*ce probe columns are not whole pairs*" $output]
+} -result {1 0 1}
+
+# compression of a tanh pair, gain ratio 1 + 4 / X^2 sum (1 - c / sqrt(c^2 + X^2)
+# - X^2 / 2c^2) over c = (k - 1/2) pi, as in the measurement package's tests
+proc tanh_gain {x} {
+    set sum 0.0
+    for {set k 4000} {$k >= 1} {incr k -1} {
+        set c [expr {($k - 0.5) * $::pi}]
+        set sum [expr {$sum + (1.0 - $c / sqrt($c * $c + $x * $x) - $x * $x / (2.0 * $c * $c))}]
+    }
+    expr {1.0 + 4.0 * $sum / ($x * $x)}
+}
+
+set low 0.1
+set high 3.0
+for {set step 0} {$step < 60} {incr step} {
+    set middle [expr {0.5 * ($low + $high)}]
+    if {[db [tanh_gain $middle]] > -1.0} {
+        set low $middle
+    } else {
+        set high $middle
+    }
+}
+set onset $low
+set compressed 0.14
+set smallSignal 10.4
+set compressedOutput [mixmeas::dbm [expr {$compressed * 10 ** (($smallSignal - 1) / 20.0)}]]
+set compLo 2.4325e9
+
+proc tanh_run {drive} {
+    expr {$::smallSignal + [db [tanh_gain [expr {$::onset * $drive / $::compressed}]]]}
+}
+
+# two probe pairs, the second with a peak of vce volts at 5 ns
+proc write_compression {path drive vce} {
+    set lo $::compLo
+    set wanted [expr {$drive * 10 ** ([tanh_run $drive] / 20.0)}]
+    write_wave $path [dict create \
+        out [list {0 0.003 0} [list [expr {$lo - $::ifFrequency}] $wanted 1.1] [list $lo 0.002 2.0] \
+            [list [expr {$lo + $::ifFrequency}] $wanted 0.3] [list [expr {2 * $lo}] 0.001 0.7]] \
+        ifd [list [list $::ifFrequency $drive 0.4]] \
+        ce0 [list {0 2.0 0} [list $lo 0.05 0.2]] \
+        ce1 {{0 0.9 0}} \
+        ce2 [list {0 2.0 0} [list pulse 5e-9 1e-9 [expr {$vce - 0.9}]]] \
+        ce3 {{0 1.1 0}}]
+}
+
+set offsets {-6 -4 -2 1}
+set sweep {}
+foreach offset $offsets {
+    set drive [expr {$compressed * 10 ** ($offset / 20.0)}]
+    lappend sweep [list $drive [tanh_run $drive]]
+}
+set fit [mixmeas::compression $sweep]
+set fitted [dict get $fit input]
+
+# the sweep's largest V_CE in its first run, or in the confirming run
+proc write_sweep {folder {confirmOffset 0} {vce {1.46 1.3 1.3 1.3 1.2}}} {
+    set index 0
+    foreach run {1 2 3 4} {
+        write_compression [file join $folder compression_$run.dat] [lindex $::sweep $index 0] [lindex $vce $index]
+        incr index
+    }
+    write_compression [file join $folder compression_confirm.dat] \
+        [expr {$::fitted * 10 ** ($confirmOffset / 20.0)}] [lindex $vce end]
+    return $folder
+}
+
+set compressionGood [write_sweep [folder compression_good]]
+
+test compression-1.1 {figures of a tanh pair} -body {
+    lassign [run_post compression $compressionGood] status output
+    set figures [figures $output]
+    list $status [dict keys $figures] \
+        [off [db [expr {[dict get $figures ip1db_v] / $fitted}]] 0.0 0.002] \
+        [off [dict get $figures op1db_dbm] [dict get $fit output_dbm] 0.002] \
+        [off [dict get $figures small_signal_db] [dict get $fit small_signal_db] 0.002] \
+        [off [dict get $figures vce_max_v] 1.46 1e-6]
+} -result {0 {op1db_dbm ip1db_v small_signal_db vce_max_v} {} {} {} {}}
+
+test compression-1.2 {the fit against the exact 1-dB point of the pair} -body {
+    set figures [compression::measure $compressionGood]
+    list \
+        [off [db [expr {[dict get $figures ip1db_v] / $compressed}]] 0.0 0.1] \
+        [off [dict get $figures op1db_dbm] $compressedOutput 0.1] \
+        [off [dict get $figures small_signal_db] $smallSignal 0.05]
+} -result {{} {} {}}
+
+test compression-2.1 {the largest V_CE in the confirming run} -body {
+    set folder [write_sweep [folder compression_last] 0 {1.2 1.3 1.3 1.3 1.46}]
+    off [dict get [compression::measure $folder] vce_max_v] 1.46 1e-6
+} -result {}
+
+test compression-2.2 {the run past the 1-dB point is left out of V_CE} -body {
+    set folder [write_sweep [folder compression_past] 0 {1.2 1.3 1.35 1.5 1.25}]
+    off [dict get [compression::measure $folder] vce_max_v] 1.35 1e-6
+} -result {}
+
+test compression-3.1 {a confirming run 0.08 dB from the fitted input} -body {
+    set folder [write_sweep [folder compression_near] 0.08]
+    off [dict get [compression::measure $folder] ip1db_v] $fitted [expr {0.002 * $fitted}]
+} -result {}
+
+test compression-3.2 {a confirming run 0.12 dB from the fitted input fails without a figure} -body {
+    lassign [run_post compression [write_sweep [folder compression_far] 0.12]] status output
+    list [expr {$status != 0}] [has_figure $output] [string match "*from the fitted 1-dB input*" $output]
+} -result {1 0 1}
+
+test compression-4 {a sweep that never reaches 1 dB fails without a figure} -body {
+    set folder [folder compression_mild]
+    foreach run {1 2 3 4} offset {-14 -12 -10 -8} {
+        write_compression [file join $folder compression_$run.dat] [expr {$compressed * 10 ** ($offset / 20.0)}] 1.2
+    }
+    write_compression [file join $folder compression_confirm.dat] $compressed 1.2
+    lassign [run_post compression $folder] status output
+    list [expr {$status != 0}] [has_figure $output] [string match "*never reaches 1 dB*" $output]
+} -result {1 0 1}
+
+# inputs that cannot be read
+set short [file join $scratch short_run.dat]
+truncated [file join $conversionGood conversion_2400.dat] $short
+foreach {bench good file} [list \
+        conversion $conversionGood conversion_2400.dat \
+        feedthrough $feedFirst feedthrough.dat \
+        compression $compressionGood compression_1.dat] {
+    foreach {name replacement} [list \
+            missing {} \
+            empty [file join $cases empty.dat] \
+            garbled [file join $cases garbled.dat] \
+            short [file join $cases short.dat] \
+            one_step_short $short] {
+        test $bench-bad-$name "$name $file fails without a figure" -body {
+            lassign [run_post $bench [variant bad $good $file $replacement]] status output
+            list [expr {$status != 0}] [has_figure $output] [string match "$bench: *$file*" $output]
+        } -result {1 0 1}
+    }
+    test $bench-bad-no_folder "SIGNOFF_DIR unset fails without a figure" -body {
+        lassign [run_post $bench {}] status output
+        list [expr {$status != 0}] [has_figure $output] [string match "*SIGNOFF_DIR is not set*" $output]
+    } -result {1 0 1}
+}
+
+file delete -force $scratch
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

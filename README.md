@@ -14,6 +14,7 @@ The first block is the up-conversion Gilbert mixer of the Bluetooth transmitter 
 | netgen | layout against schematic |
 | tclsh with tcllib | generators, schematics, tests |
 | signoff | the sign-off command |
+| gnuplot | draws the mixer plots of doc/mixer.rst (`make mixer-plots` only) |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from the kit is copied into the repository.
 
@@ -21,7 +22,9 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 
 `make` builds the device views, every leaf layout (build/gds/ and build/mag/) and the leaf schematics from source.
 
-`make check` is the test command. It runs every test suite, the kit's KLayout LVS deck on every leaf, the ring check, the leaf benches against their hand values and the sign-off, `signoff run signoff/mixer.toml`, then prints signoff/pending and a last line `check: N passed, N failed`. The last line of the sign-off decides what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that everything that fails is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
+`make check` is the test command. It runs every test suite, the kit's KLayout LVS deck on every leaf, the ring check, the leaf benches against their hand values and the sign-off, `signoff run signoff/mixer.toml`, which runs the mixer testbenches on the schematic at every corner. It then compares the mixer's typical figures with their hand values, prints signoff/pending and a last line `check: N passed, N failed`. The last line of the sign-off decides what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that everything that fails is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
+
+`make mixer-plots` draws the gain and compression plots of doc/mixer.rst from the last sign-off run.
 
 `make timing` runs the three transients of the CI time study (doc/ci_budget.rst), one at a time with one ngspice thread. It takes a few minutes and is not part of `make check`.
 
@@ -32,8 +35,8 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 | layout/lib | the Tcl package sg13rf: order procs, drawing helpers and the generators |
 | layout/cells | one build script per cell |
 | layout/devices | the KLayout script that draws the npn13G2 units |
-| schematic | SPICE views of every cell, written apart from the layout |
-| bench | ngspice decks and the Tcl measurement package (measure/): leaf values (leaf/), studies (study/) and the CI time study (timing/) |
+| schematic | SPICE views of every cell and of the mixer, written apart from the layout |
+| bench | ngspice decks and the Tcl measurement package (measure/): mixer testbenches, their post scripts and hand checks (mixer/), leaf values (leaf/), studies (study/) and the CI time study (timing/) |
 | checks | the kit LVS wrapper and its netlist converter, the ring check |
 | signoff | the sign-off configuration, the locked limits and the open list |
 | tests | tcltest suites, with cases/ for inputs written here and fixtures/ for files from elsewhere |
