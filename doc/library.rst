@@ -379,7 +379,7 @@ Neither LVS needs the ring, because cap_cmim has no substrate terminal. The cell
 nmos_mirror
 -----------
 
-A reference and one or more outputs of sg13_lv_nmos units. The units are drawn by the kit's Magic generator (``sg13g2::sg13_lv_nmos`` with one gate contact row on top and no guard ring) and placed by ``order::mirror``: every device has its centroid on the array centre, and one ring of dummy units surrounds the core. Each output has ``ratio`` times as many units as the reference, so the drawn current ratio is ``ratio`` exactly. The tail mirror of the mixer is nmos_mirror_tail, ``ref 2 ratio 20 w 2.5 l 0.5 nf 4``, 42 units of 10 um inside 30 dummies. nmos_mirror itself (``ref 2 ratio 10``) is the library's default size.
+A reference and one or more outputs of sg13_lv_nmos units. The units are drawn by the kit's Magic generator (``sg13g2::sg13_lv_nmos`` with one gate contact row on top and no guard ring) and placed by ``order::mirror``: every device has its centroid on the array centre, and one ring of dummy units surrounds the core. Each output has ``ratio`` times as many units as the reference, so the drawn current ratio is ``ratio`` exactly. The tail mirror of the mixer is nmos_mirror_tail, ``ref 2 ratio 20 w 2.5 l 0.3 nf 2``, 42 units of 5 um inside 38 dummies. A larger unit (nf 4) put the middle of the array more than 20 um from the ring and failed the kit rule LU.b. nmos_mirror itself (``ref 2 ratio 10``) is the library's default size.
 
 The wiring is the same for every unit. A Metal1 stub takes the gate row up to one of two Metal2 buses above the row (G, or S for a dummy), and a stub from each source and drain strip goes down to one of the buses below it (S, DREF, D1 and so on). A dummy has its gate, drain and source on S, so it is a shorted device that the sign-off LVS drops and the schematic leaves out. The buses run to 2 um Metal3 straps at the left, one a net, with the port labels at their lower ends.
 

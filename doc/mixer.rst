@@ -52,7 +52,7 @@ Circuit
      - 27.6 ohm a side
    * - Tail mirror
      - nmos_mirror_tail
-     - sg13_lv_nmos, 2 reference and 40 output units, w=10u, l=0.5u, 30 dummies
+     - sg13_lv_nmos, 2 reference and 40 output units, w=5u in 2 fingers, l=0.3u, 38 dummies
      - ratio 20
    * - Switching quad
      - gilbert_quad

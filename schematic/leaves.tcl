@@ -42,7 +42,7 @@ set mirrors {
     nmos_mirror_small  {1 2  1 1.0 0.5  2 12}
     nmos_mirror_2out   {2 4  2 1.0 1.0  4 22}
     nmos_mirror_odd    {3 2  1 0.5 0.13 1 24}
-    nmos_mirror_tail   {2 20 1 2.5 0.5  4 30}
+    nmos_mirror_tail   {2 20 1 2.5 0.3  2 38}
 }
 
 proc mos_line {name drain nf w l {gate G}} {

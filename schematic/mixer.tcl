@@ -44,6 +44,16 @@ proc rppd {name a b width length} {
     line X$name $a $b VSS rppd w=${width}u l=${length}u b=0
 }
 
+# thick-oxide nmos pair under a pmos mirror, output at the drain of the
+# device whose gate is minus
+proc amplifier {prefix plus minus output} {
+    line XM${prefix}T ${prefix}_TAIL AMP_BIAS VSS VSS sg13_lv_nmos w=2u l=2u
+    line XM${prefix}X ${prefix}_X $plus ${prefix}_TAIL VSS sg13_hv_nmos w=20u l=1u
+    line XM${prefix}Y $output $minus ${prefix}_TAIL VSS sg13_hv_nmos w=20u l=1u
+    line XM${prefix}PX ${prefix}_X ${prefix}_X VCC VCC sg13_hv_pmos $::pmos
+    line XM${prefix}PY $output ${prefix}_X VCC VCC sg13_hv_pmos $::pmos
+}
+
 # signal path
 line XPAIR QEP QEN IFP IFN EP EN VSS hbt_pair
 line XQUAD OUTP OUTN LOBP LOBN QEP QEN VSS gilbert_quad
@@ -89,11 +99,7 @@ line XMAMPN AMP_BIAS AMP_BIAS VSS VSS sg13_lv_nmos w=8u l=2u
 # lo bias amplifier: holds the mean quad emitter node at REF
 rppd RSENSEP QEP QE_SENSE 0.5 $size(sense_l)
 rppd RSENSEN QEN QE_SENSE 0.5 $size(sense_l)
-line XMLBT LB_TAIL AMP_BIAS VSS VSS sg13_lv_nmos w=2u l=2u
-line XMLBX LB_X REF LB_TAIL VSS sg13_hv_nmos w=20u l=1u
-line XMLBY LB_OUT QE_SENSE LB_TAIL VSS sg13_hv_nmos w=20u l=1u
-line XMLBPX LB_X LB_X VCC VCC sg13_hv_pmos $pmos
-line XMLBPY LB_OUT LB_X VCC VCC sg13_hv_pmos $pmos
+amplifier LB REF QE_SENSE LB_OUT
 line XCLB LB_OUT VSS cmim_bank
 line XQLB LOAD LB_OUT LOBIAS VSS npn13G2 Nx=1 $hbt
 
@@ -106,11 +112,7 @@ rppd ROUTN OUTN OUT_SENSE 0.5 $size(out_sense_l)
 rppd ROUTB OUT_SENSE VSS 0.5 $size(out_bottom_l)
 rppd RTARGETR REF LOAD_TARGET 0.5 $size(target_ref_l)
 rppd RTARGETV VBE LOAD_TARGET 0.5 $size(target_vbe_l)
-line XMLNT LN_TAIL AMP_BIAS VSS VSS sg13_lv_nmos w=2u l=2u
-line XMLNX LN_X OUT_SENSE LN_TAIL VSS sg13_hv_nmos w=20u l=1u
-line XMLNY PASS_GATE LOAD_TARGET LN_TAIL VSS sg13_hv_nmos w=20u l=1u
-line XMLNPX LN_X LN_X VCC VCC sg13_hv_pmos $pmos
-line XMLNPY PASS_GATE LN_X VCC VCC sg13_hv_pmos $pmos
+amplifier LN OUT_SENSE LOAD_TARGET PASS_GATE
 units MPASS $size(pass_units) LOAD PASS_GATE VCC VCC sg13_hv_pmos w=20u l=0.5u
 line XCMILLER PASS_GATE LOAD cmim_bank_lo
 line XDECLOAD1 LOAD VSS cmim_bank
