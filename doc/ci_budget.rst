@@ -357,11 +357,27 @@ then the budget holds only if extraction costs less than the factor above.
 Whether two runs side by side on a two-core CI machine slow each other as the
 layout jobs slowed sets 2 and 3 is also not measured.
 
+Schematic testbenches
+---------------------
+
+``make check`` now runs the mixer's testbenches on schematic/mixer.spice through ``signoff run``, with the whole bias circuit in place of the ideal sources above. Each transient is the short form at 10 MHz with a largest step of 10 ps. The table gives the ngspice analysis time of every transient in the ``make check`` of commit CI2_COMMIT on a clean clone on this machine (8 cores), where signoff ran up to eight simulations side by side.
+
+CI2_TIME_TABLE
+
+The sign-off step of that run took CI2_SPEC_WALL of wall time, and the whole ``.ci/run`` CI2_WALL with CI2_CPU of CPU time. During design a transient took 110 to 133 CPU seconds with two to four runs side by side, against 37 to 66 seconds for the timing netlist, because the schematic adds the bias devices, 121 rppd instances, each with its own thermal node, and the decoupling and coupling banks.
+
+On two cores the simulation alone needs about half of the CPU minutes above, which is well over the 40 minutes of the plan, and the whole ``.ci/run`` would come near the 120 minutes that CI allows. This is listed in signoff/pending as study:ci_budget. Two changes are known to cut it:
+
+- The 20 MHz short form halves the window. It waits for the long form (study:long_form). With the known 1.6 mV IF offset at typical, the 20 MHz and 10 MHz short forms agree within 0.007 dB of gain and 0.013 dB of LO feedthrough (``signoff sim signoff/mixer.toml short_form_20m`` and ``short_form_10m``, both ``--schematic --corner typical --samples 0``: 9.424 dB and -30.354 dBc, 9.431 dB and -30.367 dBc). The long form at 320 kHz (bench long_form, the same deck with one IF period of 3.125 us) was started once and stopped unfinished after 25 minutes, so that comparison has not been made.
+- ngspice's KLU solver took 112 CPU seconds against 133 for its default solver on the typical feedthrough run, with every printed figure equal, on the schematic of commit 58cce06. The kit's own ngspice settings warn that KLU does not work for every simulation, so it is not used yet.
+
+A half-step run of the feedthrough bench on mismatch sample 4 at typical (schematic of commit 58cce06, largest step 5 ps against 10 ps) gave 9.349 against 9.333 dB of gain and -38.872 against -38.854 dBc of LO feedthrough, within the 0.05 dB and 1 dB that allow the 10 ps step.
+
 Scope
 -----
 
-The three decks were run at typical on the flat schematic netlist in four
-sets, and the post step and its tests were run on this machine. The
-extracted netlist, the other corners, the mismatch model sections, the rated
-IF drive with the V_CE probes, the compression search, the long form, the
-noise study, the CI machine and two runs side by side were not run.
+The three decks of bench/timing were run at typical on the flat schematic netlist in four
+sets, and the post step and its tests were run on this machine. The mixer
+testbenches were run on the schematic at the four corners and over 40
+mismatch samples in ``make check``. The extracted netlist, the noise study
+and a two-core CI machine were not run.

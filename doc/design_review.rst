@@ -16,7 +16,7 @@ The mixer plan was read against its specification before design work began, and 
    * - R1
      - The quad's largest V_CE plus largest V_BC is the collector swing plus the LO ride of the emitter node plus V_BE, whatever VCC and the LO bias are. With the first-cut values the quad reaches 1.55 V at the nominal drive at fast.
      - high
-     - The breakdown row is judged at every instant at the rated -10 dBm IF drive, with about 0.3 V peak of LO at the bases, the load node held near 2.3 V and a small gain spread across corners.
+     - The breakdown row is judged at every instant at the rated -10 dBm IF drive, with about 0.3 V peak of LO at the bases, the load node held near 2.3 V and a small gain spread across corners. The plan's revised bias replaces the fixed 2.3 V with a load node that follows the quad emitter node.
      - hbt_vce_max_v at every corner, and a headroom table in the datasheet. On the schematic the largest V_CE of any HBT at rated drive is R1_VCE (doc/mixer.rst, Headroom).
      - met on the schematic; extraction open
    * - R2
@@ -107,5 +107,5 @@ The mixer plan was read against its specification before design work began, and 
      - With the quad emitters at 1.5 V and the load node at 2.3 V, the collectors fall below the emitters at rated drive and V_BC reaches about 0.9 V.
      - high
      - The quad emitters sit near 0.8 V with the LO bias lowered to match, and the load node stays near 2.3 V. The feedthrough bench prints the largest quad V_BC at rated drive, held to 0.3 V. Note that the timing netlist of doc/ci_budget.rst, built this way, puts the IF pair collectors 0.40 V below the 1.2 V IF common mode, so the pair's own base-collector junctions are forward biased at rest. The bench must print the IF pair's V_BC too, and the IF bias, the quad emitter level and the load node have to be chosen together.
-     - largest quad and IF pair V_BC at every corner, listed under cell:mixer until the bench exists
-     - open (not built yet)
+     - largest quad and IF pair V_BC at every corner. The feedthrough bench prints both (doc/mixer.rst, Headroom), and the levels follow the plan's revised bias: the quad emitter node at REF, about 1.06 V, and the collectors at the middle of their window. The 0.3 V bound is not yet a row of signoff/mixer.toml.
+     - printed on the schematic; row open

@@ -417,6 +417,30 @@ foreach {bench good file} [list \
 
 file delete -force $scratch
 
+# long and short forms with a known offset
+
+source [file join $root bench study offset.tcl]
+
+# 20 MHz IF: window 20 to 70 ns, LO at 2.465 GHz, wanted at 2.485 GHz
+set offsetFolder [folder offset]
+write_wave [file join $offsetFolder offset.dat] [dict create \
+    out [list {0 0.002 0} [list 2.445e9 0.2 0.4] [list 2.465e9 0.00632 1.0] [list 2.485e9 0.2 2.1]] \
+    ifd [list [list 20e6 0.1 0.3]]] 7001
+
+test offset-1 {gain and LO feedthrough of the 20 MHz short form} -body {
+    set figures [offset::measure $offsetFolder 20e6]
+    list [off [dict get $figures gain_db] [db 2.0] 0.002] \
+        [off [dict get $figures lo_feedthrough_dbc] [db [expr {0.00632 / 0.2}]] 0.01]
+} -result {{} {}}
+
+test offset-2 {a wrong IF frequency fails} -body {
+    offset::measure $offsetFolder 0
+} -returnCodes error -result "IF frequency '0' is not a positive number"
+
+test offset-3 {a missing waveform fails} -body {
+    offset::measure [folder offset_missing] 20e6
+} -returnCodes error -match glob -result "*cannot read waveform*"
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
