@@ -366,7 +366,7 @@ CI2_TIME_TABLE
 
 The sign-off step of that run took CI2_SPEC_WALL of wall time, and the whole ``.ci/run`` CI2_WALL with CI2_CPU of CPU time. During design a transient took 110 to 133 CPU seconds with two to four runs side by side, against 37 to 66 seconds for the timing netlist, because the schematic adds the bias devices, 121 rppd instances, each with its own thermal node, and the decoupling and coupling banks.
 
-On two cores the simulation alone needs about half of the CPU minutes above, which is well over the 40 minutes of the plan, and the whole ``.ci/run`` would come near the 120 minutes that CI allows. This is listed in signoff/pending as study:ci_budget. Two changes are known to cut it:
+On two cores the simulation alone needs about half of the CPU minutes above, which is well over the 40 minutes of the plan, and the whole ``.ci/run`` would come near the 120 minutes that CI allows. This is listed in signoff/pending under study:long_form. Two changes are known to cut it:
 
 - The 20 MHz short form halves the window. It waits for the long form (study:long_form). With the known 1.6 mV IF offset at typical, the 20 MHz and 10 MHz short forms agree within 0.007 dB of gain and 0.013 dB of LO feedthrough (``signoff sim signoff/mixer.toml short_form_20m`` and ``short_form_10m``, both ``--schematic --corner typical --samples 0``: 9.424 dB and -30.354 dBc, 9.431 dB and -30.367 dBc). The long form at 320 kHz (bench long_form, the same deck with one IF period of 3.125 us) was started once and stopped unfinished after 25 minutes, so that comparison has not been made.
 - ngspice's KLU solver took 112 CPU seconds against 133 for its default solver on the typical feedthrough run, with every printed figure equal, on the schematic of commit 58cce06. The kit's own ngspice settings warn that KLU does not work for every simulation, so it is not used yet.

@@ -122,12 +122,20 @@ HEADROOM_TABLE
 LO feedthrough under mismatch
 -----------------------------
 
-MISMATCH_TEXT
+The feedthrough bench runs at typical over the 40 fixed-seed mismatch samples of the sign-off, with every IF unit, quad unit, degeneration and load resistor and mirror unit its own instance. In RUN_NAME the LO feedthrough of the 40 samples was SAMPLE_STATS. The worst sample meets the -30 dBc row with SAMPLE_MARGIN to spare, which is less than the plan asks for, because the extracted devices draw again whenever the layout reorders them. Over the same samples the largest V_CE of any HBT was SAMPLE_VCE, and the largest IF pair V_BC SAMPLE_VBCP, over the 0.3 V held here. The samples' rest levels are not printed, so how much of this comes from the reference level REF, which sets the quad emitter node and moves with mismatch, has not been separated.
+
+With no mismatch and a known 1.6 mV differential IF offset at typical, the short form gives -30.35 dBc at 20 MHz and -30.37 dBc at 10 MHz (``signoff sim signoff/mixer.toml short_form_20m`` and ``short_form_10m``, ``--schematic --corner typical --samples 0``), against 2 V_os / V_IF = 0.032, -29.9 dBc, by hand.
 
 Hand checks
 -----------
 
-HAND_TEXT
+``make mixer-hand`` (bench/mixer/hand_check.tcl) compares three typical figures of the sign-off run with hand values taken from the schematic's sizes. The core current is V_T ln 8 over the rppd hand value of XRCORE (260 ohm per square, 12 nm of width offset and 35 ohm um at each end), the tail is 140 core currents, R_L and R_E are the hand values of the leaf arrays, and the output pole comes from the output_pole bench, which ``make mixer-hand`` runs with signoff sim. The procedures and their tests are bench/mixer/hand.tcl and tests/mixer_hand.test.
+
+HAND_TABLE
+
+- The gain is (2/pi) R_L / (R_E + r_e), with r_e = V_T / (I_tail / 2), times the fundamental of a tanh pair at the measured LO amplitude on the bases over that of hard switching, times a single pole. Its limit is 1.5 dB.
+- The 1-dB point is that of the degenerated pair alone, v = 2 V_T atanh(d / I_tail) + R_E d, where the fundamental of d falls 1 dB, taken to the output at the hand gain less 1 dB. Its limit is 1.5 dB.
+- The supply current is the core current times the PMOS mirror branches, the tail and the two amplifier tails, plus the output sense divider at an output common mode of 2.0 V. Its limit is 5 %.
 
 Testbenches
 -----------
