@@ -360,11 +360,33 @@ layout jobs slowed sets 2 and 3 is also not measured.
 Schematic testbenches
 ---------------------
 
-``make check`` now runs the mixer's testbenches on schematic/mixer.spice through ``signoff run``, with the whole bias circuit in place of the ideal sources above. Each transient is the short form at 10 MHz with a largest step of 10 ps. The table gives the ngspice analysis time of every transient in the ``make check`` of commit CI2_COMMIT on a clean clone on this machine (8 cores), where signoff ran up to eight simulations side by side.
+``make check`` now runs the mixer's testbenches on schematic/mixer.spice through ``signoff run``, with the whole bias circuit in place of the ideal sources above. Each transient is the short form at 10 MHz with a largest step of 10 ps. The table gives the ngspice analysis time of every transient in the ``make check`` of commit 58cce06 on a clean clone on this machine (8 cores), where signoff ran up to eight simulations side by side. That run used the default solver of ngspice, and later runs use KLU (below).
 
-CI2_TIME_TABLE
+.. list-table:: Transients of one make check, commit 58cce06
+   :header-rows: 1
 
-The sign-off step of that run took CI2_SPEC_WALL of wall time, and the whole ``.ci/run`` CI2_WALL with CI2_CPU of CPU time. During design a transient took 110 to 133 CPU seconds with two to four runs side by side, against 37 to 66 seconds for the timing netlist, because the schematic adds the bias devices, 121 rppd instances, each with its own thermal node, and the decoupling and coupling banks.
+   * - Bench
+     - Transients
+     - Mean CPU s per transient
+     - CPU minutes
+   * - conversion, 3 band points at 4 corners
+     - 12
+     - 169
+     - 34
+   * - feedthrough, 4 corners and 40 mismatch samples
+     - 44
+     - 183
+     - 134
+   * - compression, 4 sweep runs and a confirming run at 4 corners
+     - 20
+     - 137
+     - 46
+   * - Total
+     - 76
+     -
+     - 214
+
+The sign-off step of that run reported 1967 s for its spec check, and the whole ``.ci/run`` took 41 minutes 37 seconds of wall time and 227 minutes of user CPU time (``/usr/bin/time -v``). During design a transient took 110 to 133 CPU seconds with two to four runs side by side, against 37 to 66 seconds for the timing netlist, because the schematic adds the bias devices, 121 rppd instances, each with its own thermal node, and the decoupling and coupling banks.
 
 On two cores the simulation alone needs about half of the CPU minutes above, which is well over the 40 minutes of the plan, and the whole ``.ci/run`` would come near the 120 minutes that CI allows. This is listed in signoff/pending under study:long_form. Two changes are known to cut it:
 

@@ -17,13 +17,13 @@ The mixer plan was read against its specification before design work began, and 
      - The quad's largest V_CE plus largest V_BC is the collector swing plus the LO ride of the emitter node plus V_BE, whatever VCC and the LO bias are. With the first-cut values the quad reaches 1.55 V at the nominal drive at fast.
      - high
      - The breakdown row is judged at every instant at the rated -10 dBm IF drive, with about 0.3 V peak of LO at the bases, the load node held near 2.3 V and a small gain spread across corners. The plan's revised bias replaces the fixed 2.3 V with a load node that follows the quad emitter node.
-     - hbt_vce_max_v at every corner, and a headroom table in the datasheet. On the schematic the largest V_CE of any HBT at rated drive is R1_VCE (doc/mixer.rst, Headroom).
+     - hbt_vce_max_v at every corner, and a headroom table in the datasheet. On the schematic the largest V_CE of any HBT at rated drive is 1.343 V, at cold_high (make check of commit 31dc965 on a clean clone) (doc/mixer.rst, Headroom).
      - met on the schematic; extraction open
    * - R2
      - With 280 ohm loads the gain at slow lands near 7.5 dB after extraction, under the 8 dB row.
      - high
      - Aim for 9 dB at slow and 2.485 GHz on the schematic, taken from lower degeneration and a tail bias that holds gm R_L steady.
-     - conversion_gain_db at every corner, schematic then extracted. On the schematic the least gain is R2_SLOW at slow and R2_MIN over the corners (doc/mixer.rst).
+     - conversion_gain_db at every corner, schematic then extracted. On the schematic the least gain is 9.19 dB at slow, which is also the least over the corners (make check of commit b37a762 on a clean clone) (doc/mixer.rst).
      - met on the schematic; extraction open
    * - R3
      - A DFT read at the nearest bin mistakes the neighbouring sideband for the LO, because the LO is off-bin in a 100 ns window.
@@ -71,19 +71,19 @@ The mixer plan was read against its specification before design work began, and 
      - A resistor reference moves the tail about 24 % at fast, leaving 5 % of room under the 6 mA row.
      - medium
      - A reference that follows neither VCC - V_GS nor the sheet resistance as strongly, with about 4.4 mA at typical.
-     - supply_current_ma at every corner. The tail is proportional to T/R from a V_T ln 8 core, and the supply current on the schematic is R10_RANGE over the four corners with the LO applied. The hot, fast crossing of S1 is not run yet.
+     - supply_current_ma at every corner. The tail is proportional to T/R from a V_T ln 8 core, and the supply current on the schematic is 2.47 to 4.11 mA (same run) over the four corners with the LO applied. The hot, fast crossing of S1 is not run yet.
      - met on the schematic at the four corners; S1 open
    * - R11
      - Without an on-chip termination the LO doubles at the bases and so does the emitter-node ride of R1.
      - medium
      - The LO port is terminated on chip for about 0.3 V peak differential at the bases.
-     - LO amplitude at the bases printed by the conversion bench. A 21.2 ohm termination on each LO pad (rppd_array_term) gives R11_RANGE peak differential at the bases over the corners.
+     - LO amplitude at the bases printed by the conversion bench. A 21.2 ohm termination on each LO pad (rppd_array_term) gives 0.237 to 0.272 V (make check of commit b37a762) peak differential at the bases over the corners.
      - met
    * - R12
      - The hand gain formula without the switching loss of a tanh pair is 2.2 dB above the simulation, so a 1.5 dB check fails on correct numbers.
      - medium
      - The hand formula includes the switching efficiency at the LO amplitude on the bases.
-     - gain against the hand formula within 1.5 dB at typical. The hand gain with the switching efficiency at the measured LO amplitude and the output pole from the output_pole bench is R12_HAND against R12_SIM simulated at 2.4425 GHz (``make mixer-hand``, bench/mixer/hand_check.tcl, tests/mixer_hand.test).
+     - gain against the hand formula within 1.5 dB at typical. The hand gain with the switching efficiency at the measured LO amplitude and the output pole from the output_pole bench is 10.44 dB against 9.92 dB simulated at 2.4425 GHz (``make mixer-hand``, bench/mixer/hand_check.tcl, tests/mixer_hand.test).
      - met on the schematic
    * - S1
      - The crossings run only the feedthrough bench, so supply current and gain are never judged there. With a reference proportional to T/R the current at ff, bcs, 125 C is about 6.5 mA, over the 6 mA row, and that combination is neither a corner nor a crossing.

@@ -89,40 +89,177 @@ The regulator takes its target from REF and VBE, not from the quad emitter node 
 Levels
 ------
 
-These are the bias levels of the block, stated here once. The operating points are the ``op`` of the conversion bench, with the LO and IF at rest, in RUN_NAME.
+These are the bias levels of the block, stated here once. The operating points are the ``op`` of the conversion bench, with the LO and IF at rest, in the make check of commit b37a762 on a clean clone.
 
-LEVELS_TABLE
+.. list-table:: Rest levels on the schematic
+   :header-rows: 1
+
+   * - Level
+     - typical
+     - slow
+     - fast
+     - cold_high
+   * - REF (V)
+     - 1.062
+     - 1.050
+     - 1.075
+     - 1.075
+   * - Quad emitter node, mean of QEP and QEN (V)
+     - 1.061
+     - 1.046
+     - 1.075
+     - 1.074
+   * - LOBIAS (V)
+     - 1.882
+     - 1.822
+     - 1.939
+     - 1.950
+   * - Load node (V)
+     - 2.456
+     - 2.508
+     - 2.434
+     - 2.407
+   * - Output common mode (V)
+     - 2.029
+     - 1.961
+     - 2.081
+     - 2.085
+   * - Tail node (V)
+     - 0.404
+     - 0.488
+     - 0.347
+     - 0.345
 
 The quad emitter node rides up by about 70 mV on average with the LO applied, so the lowest instantaneous level is its rest level. The largest IF pair V_BC, from the feedthrough bench at rated drive, is in the headroom table below.
 
 Specification on the schematic
 ------------------------------
 
-Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and its leaf schematics, in RUN_NAME. Conversion gain and flatness are at an IF of -30 dBm, feedthrough and V_CE at the rated -10 dBm, compression at 2.4425 GHz. lo_feedthrough_dbc is judged over 40 mismatch samples at typical as well as at the four corners.
+Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and its leaf schematics. The conversion figures are from the make check of commit b37a762 on a clean clone. The feedthrough and compression figures are from the make check of commit 31dc965 on a clean clone, whose schematic is the same. That run was stopped during the slow compression deck, because with the default solver one transient at slow took over 20 minutes, so the slow compression figures are not recorded here. The later run uses the KLU solver, which gave the same figures to every printed digit on the typical feedthrough run. Conversion gain and flatness are at an IF of -30 dBm, feedthrough and V_CE at the rated -10 dBm, compression at 2.4425 GHz. lo_feedthrough_dbc is judged over 40 mismatch samples at typical as well as at the four corners.
 
-SPEC_TABLE
+.. list-table:: Rows on the schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow
+     - fast
+     - cold_high
+   * - conversion_gain_db (dB)
+     - at least 8
+     - 9.89
+     - 9.19
+     - 10.49
+     - 9.66
+   * - gain_flatness_db (dB)
+     - at most 1
+     - 0.073
+     - 0.087
+     - 0.060
+     - 0.087
+   * - supply_current_ma (mA)
+     - at most 6
+     - 3.54
+     - 4.11
+     - 3.25
+     - 2.47
+   * - lo_feedthrough_dbc (dBc), no mismatch
+     - at most -30
+     - -73.8
+     - -66.4
+     - -80.7
+     - -76.5
+   * - hbt_vce_max_v (V)
+     - at most 1.4
+     - 1.330
+     - 1.271
+     - 1.331
+     - 1.343
+   * - output_p1db_dbm (dBm)
+     - at least -12
+     - 1.92
+     - not recorded
+     - 0.67
+     - -0.46
+   * - hbt_vce_sweep_v (V), stretch
+     - at most 1.4
+     - 1.397
+     - not recorded
+     - 1.350
+     - 1.351
+   * - LO at the quad bases (V peak differential)
+     - about 0.3
+     - 0.254
+     - 0.272
+     - 0.237
+     - 0.270
+   * - Gain at -10 dBm drive, 2.485 GHz (dB)
+     - 
+     - 9.43
+     - 8.93
+     - 9.77
+     - 8.86
+   * - 1-dB input (V peak differential)
+     - 
+     - 0.1408
+     - not recorded
+     - 0.1137
+     - 0.1099
 
 The area row waits for the layout. The noise figure row has no bench yet (study:noise_figure in signoff/pending).
 
 .. figure:: mixer_gain.png
 
-   Conversion gain at the three band points, IF at -30 dBm, each corner (written by ``make mixer-plots``, bench/mixer/plot.tcl, from RUN_NAME).
+   Conversion gain at the three band points, IF at -30 dBm, each corner (written by bench/mixer/plot.tcl from the make check of commit b37a762 on a clean clone).
 
 .. figure:: mixer_compression.png
 
-   Conversion gain against output power at 2.4425 GHz, the four sweep runs and the confirming run at each corner, with the fitted 1-dB output power in the key (same generator and run).
+   Conversion gain against output power at 2.4425 GHz, the four sweep runs and the confirming run at each corner, with the fitted 1-dB output power in the key (bench/mixer/plot.tcl, from the make check of commit 31dc965 on a clean clone, slow not recorded).
 
 Headroom
 --------
 
-The table gives the largest instantaneous V_CE and V_BC of each HBT group over the whole feedthrough run at the rated -10 dBm drive, settling included, in RUN_NAME. The bias group holds the core, reference, V_BE replica and LO bias follower units. The breakdown row holds V_CE to 1.4 V. V_BC of the quad and of the IF pair is held to 0.3 V here, so that neither saturates.
+The table gives the largest instantaneous V_CE and V_BC of each HBT group over the whole feedthrough run at the rated -10 dBm drive, settling included, in the make check of commit 31dc965 on a clean clone. The bias group holds the core, reference, V_BE replica and LO bias follower units. The breakdown row holds V_CE to 1.4 V. V_BC of the quad and of the IF pair is held to 0.3 V here, so that neither saturates.
 
-HEADROOM_TABLE
+.. list-table:: Largest instantaneous voltages at -10 dBm IF drive (V)
+   :header-rows: 1
+
+   * - Group
+     - typical
+     - slow
+     - fast
+     - cold_high
+   * - Quad V_CE
+     - 1.330
+     - 1.271
+     - 1.331
+     - 1.343
+   * - IF pair V_CE
+     - 0.761
+     - 0.645
+     - 0.841
+     - 0.860
+   * - Bias units V_CE
+     - 0.752
+     - 0.746
+     - 0.817
+     - 0.824
+   * - Quad V_BC
+     - 0.242
+     - 0.221
+     - 0.250
+     - 0.260
+   * - IF pair V_BC
+     - 0.274
+     - 0.277
+     - 0.230
+     - 0.252
 
 LO feedthrough under mismatch
 -----------------------------
 
-The feedthrough bench runs at typical over the 40 fixed-seed mismatch samples of the sign-off, with every IF unit, quad unit, degeneration and load resistor and mirror unit its own instance. In RUN_NAME the LO feedthrough of the 40 samples was SAMPLE_STATS. The worst sample meets the -30 dBc row with SAMPLE_MARGIN to spare, which is less than the plan asks for, because the extracted devices draw again whenever the layout reorders them. Over the same samples the largest V_CE of any HBT was SAMPLE_VCE, and the largest IF pair V_BC SAMPLE_VBCP, over the 0.3 V held here. The samples' rest levels are not printed, so how much of this comes from the reference level REF, which sets the quad emitter node and moves with mismatch, has not been separated.
+The feedthrough bench runs at typical over the 40 fixed-seed mismatch samples of the sign-off, with every IF unit, quad unit, degeneration and load resistor and mirror unit its own instance. In the make check of commit 31dc965 on a clean clone the LO feedthrough of the 40 samples was -30.45 dBc at worst (sample 6), -55.76 dBc at best, -42.77 dBc on average, with a standard deviation of 5.47 dB. The worst sample meets the -30 dBc row with 0.45 dB to spare, which is less than the plan asks for, because the extracted devices draw again whenever the layout reorders them. Over the same samples the largest V_CE of any HBT was 1.394 V, and the largest IF pair V_BC 0.310 V, over the 0.3 V held here. The samples' rest levels are not printed, so how much of this comes from the reference level REF, which sets the quad emitter node and moves with mismatch, has not been separated.
 
 With no mismatch and a known 1.6 mV differential IF offset at typical, the short form gives -30.35 dBc at 20 MHz and -30.37 dBc at 10 MHz (``signoff sim signoff/mixer.toml short_form_20m`` and ``short_form_10m``, ``--schematic --corner typical --samples 0``), against 2 V_os / V_IF = 0.032, -29.9 dBc, by hand.
 
@@ -131,7 +268,27 @@ Hand checks
 
 ``make mixer-hand`` (bench/mixer/hand_check.tcl) compares three typical figures of the sign-off run with hand values taken from the schematic's sizes. The core current is V_T ln 8 over the rppd hand value of XRCORE (260 ohm per square, 12 nm of width offset and 35 ohm um at each end), the tail is 140 core currents, R_L and R_E are the hand values of the leaf arrays, and the output pole comes from the output_pole bench, which ``make mixer-hand`` runs with signoff sim. The procedures and their tests are bench/mixer/hand.tcl and tests/mixer_hand.test.
 
-HAND_TABLE
+.. list-table:: Typical figures against hand values
+   :header-rows: 1
+
+   * - Figure
+     - Simulated
+     - Hand
+     - Difference
+   * - gain_2442_db (dB)
+     - 9.922
+     - 10.444
+     - -0.522 dB
+   * - op1db_dbm (dBm)
+     - 1.920
+     - 2.406
+     - -0.486 dB
+   * - supply_ma (mA)
+     - 3.5424
+     - 3.5343
+     - ratio 1.0023
+
+The simulated gain and supply current are from the make check of commit b37a762 on a clean clone, the 1-dB point from the make check of commit 31dc965 on a clean clone, and the pole (4.58 GHz) from ``signoff sim signoff/mixer.toml output_pole --schematic --corner typical --samples 0`` on the same schematic.
 
 - The gain is (2/pi) R_L / (R_E + r_e), with r_e = V_T / (I_tail / 2), times the fundamental of a tanh pair at the measured LO amplitude on the bases over that of hard switching, times a single pole. Its limit is 1.5 dB.
 - The 1-dB point is that of the degenerated pair alone, v = 2 V_T atanh(d / I_tail) + R_E d, where the fundamental of d falls 1 dB, taken to the output at the hand gain less 1 dB. Its limit is 1.5 dB.

@@ -1,6 +1,6 @@
 # Draws the gain over the band and the compression curve of the last sign-off
 # run into doc/, with gnuplot:
-#   tclsh bench/mixer/plot.tcl [run folder] [doc folder]
+#   tclsh bench/mixer/plot.tcl [run folder] [doc folder] [compression run folder] [compression corners]
 # The run folder is signoff's spec folder of the mixer (build/signoff/mixer/spec
 # after make check, or build/signoff/mixer.sim.BENCH/spec after signoff sim).
 
@@ -11,7 +11,9 @@ source [file join $here compression.tcl]
 set root [file dirname [file dirname $here]]
 set runs [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build signoff mixer spec]}]
 set doc [expr {$argc > 1 ? [lindex $argv 1] : [file join $root doc]}]
+set compressionRuns [expr {$argc > 2 ? [lindex $argv 2] : $runs}]
 set corners {typical slow fast cold_high}
+set compressionCorners [expr {$argc > 3 ? [lindex $argv 3] : $corners}]
 
 if {[auto_execok gnuplot] eq ""} {
     puts stderr "plot: gnuplot is not on PATH"
@@ -39,8 +41,8 @@ foreach corner $corners {
 
 # compression sweep: measured runs and the fitted curve
 set compressionPlot {}
-foreach corner $corners {
-    set folder [file join $runs compression $corner]
+foreach corner $compressionCorners {
+    set folder [file join $compressionRuns compression $corner]
     set sweep {}
     set points {}
     foreach name {compression_1 compression_2 compression_3 compression_4 compression_confirm} {
