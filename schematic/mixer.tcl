@@ -8,14 +8,15 @@ set folder [expr {$argc > 0 ? [lindex $argv 0] : "schematic"}]
 # rppd lengths in um
 array set size {
     core_l       8.8
-    reference_l  54
+    reference_l  48
     sense_l      10
     out_sense_l  150
-    out_bottom_l 70.7
+    out_bottom_l 72.5
     target_ref_l 94
     target_vbe_l 290
     tail_units   7
     pass_units   40
+    lobias_units 3
 }
 foreach pair [lrange $argv 1 end] {
     if {![regexp {^([a-z_]+)=(\S+)$} $pair -> name value] || ![info exists size($name)]} {
@@ -77,9 +78,12 @@ line XMCOREB CORE_P CORE_N CORE_B VSS sg13_hv_nmos w=10u l=1u
 line XMCOREPA CORE_N CORE_P VCC VCC sg13_hv_pmos $pmos
 line XMCOREPB CORE_P CORE_P VCC VCC sg13_hv_pmos $pmos
 
-# start-up: pulls the pmos gates down until the core conducts
+# start-up: pulls the pmos gates down until the core conducts. The weak
+# pull-up is two devices in series with their gates on REF_D, so that no
+# gate or channel sees the whole supply
 line XMSTART CORE_P START VSS VSS sg13_hv_nmos w=1u l=1u
-line XMSTARTUP START VSS VCC VCC sg13_hv_pmos w=0.5u l=20u
+line XMSTARTUP START_M REF_D VCC VCC sg13_hv_pmos w=0.5u l=20u
+line XMSTARTUPB START REF_D START_M VCC sg13_hv_pmos w=0.5u l=20u
 line XMSTARTOFF START CORE_N VSS VSS sg13_hv_nmos w=2u l=1u
 
 # temperature-flat reference level for the quad emitter node
@@ -101,16 +105,21 @@ rppd RSENSEP QEP QE_SENSE 0.5 $size(sense_l)
 rppd RSENSEN QEN QE_SENSE 0.5 $size(sense_l)
 amplifier LB REF QE_SENSE LB_OUT
 line XCLB LB_OUT VSS cmim_bank
-line XQLB LOAD LB_OUT LOBIAS VSS npn13G2 Nx=1 $hbt
+# LOBIAS is the source of a thick-oxide PMOS follower under a PMOS current
+# source, not the emitter of an npn13G2 follower: LOBIAS then rises with
+# VCC from the first core current, and no HBT of the LO bias sees the
+# supply while the amplifier is still coming up
+units MLBS $size(lobias_units) LOBIAS CORE_P VCC VCC sg13_hv_pmos $pmos
+line XMLBF VSS LB_OUT LOBIAS LOBIAS sg13_hv_pmos w=10u l=0.5u
 
-# load node regulator: output common mode at the reference level, half a V_BE
-# and a fixed part, set by the two dividers. The target is taken from REF and
-# VBE, not from the quad emitter node or LOBIAS, because those are low while
-# the load node is low, and the loop then holds that state.
+# load node regulator: output common mode at the quad emitter node, half a
+# V_BE and a fixed part, set by the two dividers. The target follows the
+# sensed quad emitter node, so that the load node stays low while the LO bias
+# is still coming up
 rppd ROUTP OUTP OUT_SENSE 0.5 $size(out_sense_l)
 rppd ROUTN OUTN OUT_SENSE 0.5 $size(out_sense_l)
 rppd ROUTB OUT_SENSE VSS 0.5 $size(out_bottom_l)
-rppd RTARGETR REF LOAD_TARGET 0.5 $size(target_ref_l)
+rppd RTARGETR QE_SENSE LOAD_TARGET 0.5 $size(target_ref_l)
 rppd RTARGETV VBE LOAD_TARGET 0.5 $size(target_vbe_l)
 amplifier LN OUT_SENSE LOAD_TARGET PASS_GATE
 units MPASS $size(pass_units) LOAD PASS_GATE VCC VCC sg13_hv_pmos w=20u l=0.5u

@@ -331,6 +331,28 @@ foreach {name pairs pattern} {
     } -returnCodes error -result $pattern
 }
 
+# largest MOS terminal voltages; the first triple holds the largest V_GS and
+# V_DS, the second the largest V_GD, a PMOS with its source high, so only
+# magnitudes count
+set mos [dict create time {0 1e-9 2e-9} \
+    d1 {0.5 2.75 0.5} g1 {1.25 2.25 0.5} s1 {0.0 0.0 0.0} \
+    d2 {0.5 0.5 0.5} g2 {2.0 1.0 1.875} s2 {3.0 3.0 3.0}]
+
+test terminals-1 {largest V_GS, V_GD and V_DS, triples in both orders} -body {
+    list [mixmeas::terminals $mos {{d1 g1 s1} {d2 g2 s2}}] [mixmeas::terminals $mos {{d2 g2 s2} {d1 g1 s1}}] \
+        [mixmeas::terminals $mos {{d1 g1 s1}}] [mixmeas::terminals $mos {{d2 g2 s2}}]
+} -result {{2.25 1.5 2.75} {2.25 1.5 2.75} {2.25 0.75 2.75} {2.0 1.5 2.5}}
+
+foreach {name triples pattern} {
+    none      {}              {no column triples given for MOS terminals}
+    pair      {{d1 g1}}       {'d1 g1' is not a triple of column names (drain, gate, source) for MOS terminals}
+    no_column {{d1 g1 s3}}    {no column 's3' in the waveform (columns: time, d1, g1, s1, d2, g2, s2)}
+} {
+    test terminals-bad-$name "$name raises an error" -body {
+        mixmeas::terminals $mos $triples
+    } -returnCodes error -result $pattern
+}
+
 # mean current
 set supply [dict create time [jittered 0 130e-9 0.1e-9 0.5e-9]]
 foreach time [dict get $supply time] {

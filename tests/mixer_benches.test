@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set benches [file join $root bench mixer]
 set cases [file join $root tests cases mixer]
-foreach bench {conversion feedthrough compression} {
+foreach bench {conversion feedthrough compression startup} {
     source [file join $benches $bench.tcl]
 }
 
@@ -129,10 +129,28 @@ proc db {ratio} {
 set bands {2400 2.39e9 2442 2.4325e9 2485 2.475e9}
 
 # supply and LO drive differ from band to band, and only the middle band's count
+# one thin-oxide MOS triple (drain, gate, source) as DC levels in each band:
+# the largest V_GS is in the first band, V_GD in the middle one, V_DS in the
+# last; two thick-oxide triples, the largest V_GS a 0.6 V dip of a gate in
+# the last band only
+set lvLevels {{0.4 0.6 0} {0.0 0.55 0.1} {0.7 0.2 0}}
+set hvDip {{{} {} {}} {{} {} {}} {{} {pulse 50e-9 1e-9 -0.6} {}}}
+
 proc write_conversion {folder gains {middleSupply 4.4e-3}} {
     set supplies [list 4.0e-3 $middleSupply 4.8e-3]
     set loBases {0.28 0.29 0.30}
-    foreach {band lo} $::bands gain $gains supply $supplies loBase $loBases {
+    foreach {band lo} $::bands gain $gains supply $supplies loBase $loBases lv $::lvLevels dip $::hvDip {
+        set mos {}
+        foreach column {mlv0 mlv1 mlv2} level $lv {
+            dict set mos $column [list [list 0 $level 0]]
+        }
+        foreach column {mhv0 mhv1 mhv2 mhv3 mhv4 mhv5} level {2.0 1.0 3.3 0.4 2.1 3.3} extra [concat $dip {{} {} {}}] {
+            set terms [list [list 0 $level 0]]
+            if {$extra ne ""} {
+                lappend terms $extra
+            }
+            dict set mos $column $terms
+        }
         set ripple [expr {$supply == 0 ? 0.0 : 1.0}]
         set wanted [expr {0.010 * 10 ** ($gain / 20.0)}]
         write_wave [file join $folder conversion_$band.dat] [dict create \
@@ -141,7 +159,7 @@ proc write_conversion {folder gains {middleSupply 4.4e-3}} {
             ifd [list {0 0.0005 0} [list $::ifFrequency 0.010 0.4]] \
             lobase [list [list $lo $loBase -1.5] [list [expr {2 * $lo}] 0.01 0.3]] \
             supply [list [list 0 $supply 0] [list $::ifFrequency [expr {$ripple * 1e-3}] 0.5] \
-                [list $lo [expr {$ripple * 0.5e-3}] 0.1]]]
+                [list $lo [expr {$ripple * 0.5e-3}] 0.1]] {*}$mos]
     }
     return $folder
 }
@@ -159,7 +177,30 @@ test conversion-1.1 {figures of known tones} -body {
         [off [dict get $figures gain_flatness_db] 1.4 0.004] \
         [off [dict get $figures supply_ma] 4.4 0.001] \
         [off [dict get $figures lo_base_peak_v] 0.29 0.0003]
-} -result {0 {gain_2400_db gain_2442_db gain_2485_db gain_min_db gain_flatness_db supply_ma lo_base_peak_v} {} {} {} {} {} {} {}}
+} -result {0 {gain_2400_db gain_2442_db gain_2485_db gain_min_db gain_flatness_db supply_ma lo_base_peak_v lv_vgs_max_v lv_vgd_max_v lv_vds_max_v hv_vgs_max_v hv_vgd_max_v hv_vds_max_v} {} {} {} {} {} {} {}}
+
+test conversion-1.2 {largest MOS terminal voltages over the three runs} -body {
+    set figures [conversion::measure $conversionGood]
+    lmap name {lv_vgs_max_v lv_vgd_max_v lv_vds_max_v hv_vgs_max_v hv_vgd_max_v hv_vds_max_v} \
+        expected {0.6 0.55 0.7 2.9 1.7 2.9} {off [dict get $figures $name] $expected 1e-9}
+} -result {{} {} {} {} {} {}}
+
+test conversion-1.3 {a run without its thick-oxide probe columns fails without a figure} -body {
+    set folder [folder conversion_no_mos]
+    foreach {band lo} $bands {
+        set channel [open [file join $conversionGood conversion_$band.dat] r]
+        set lines [split [string trimright [read $channel] \n] \n]
+        close $channel
+        set width [llength [regexp -all -inline {\S+} [lindex $lines 0]]]
+        set channel [open [file join $folder conversion_$band.dat] w]
+        foreach line $lines {
+            puts $channel " [join [lrange [regexp -all -inline {\S+} $line] 0 [expr {$width - 7}]]]"
+        }
+        close $channel
+    }
+    lassign [run_post conversion $folder] status output
+    list [expr {$status != 0}] [has_figure $output] [string match "*conversion_2400.dat: no mhv probe columns*" $output]
+} -result {1 0 1}
 
 # least and flatness with the three gains in every order
 foreach gains {{9.2 8.7 10.1} {10.1 9.2 8.7} {10.1 8.7 9.2} {8.7 9.2 10.1} {8.7 10.1 9.2}} {
@@ -414,6 +455,175 @@ foreach {bench good file} [list \
         list [expr {$status != 0}] [has_figure $output] [string match "*SIGNOFF_DIR is not set*" $output]
     } -result {1 0 1}
 }
+
+# start-up
+
+# the operating point of the same corner, as the deck's op writes it: the
+# first column is the plot's scale
+proc write_startup_op {path {values {}}} {
+    set row [dict create qe_op 1.06 load_op 2.45 lobias_op 1.88 drop_op 0.09 supply_op 3.6e-3 re_op 27.5]
+    dict for {name value} $values {
+        if {$value eq "drop"} {
+            dict unset row $name
+        } else {
+            dict set row $name $value
+        }
+    }
+    set channel [open $path w]
+    puts $channel " xdut.qep [join [dict keys $row]]"
+    puts $channel " 1.06 [join [dict values $row]]"
+    close $channel
+    return $path
+}
+
+# a ramp from 0 to 30 us on 20 ns: each level rises over the first 10 us to
+# its end value; pulses (one list a column) ride on the probe columns, and
+# ends (a dict) moves end values away from the operating point
+proc write_startup {folder {ends {}} {pulses {}} {stop 30e-6} {first 0.0}} {
+    write_startup_op [file join $folder startup_op.dat]
+    set levels [dict create qe 1.06 load 2.45 lobias 1.88 drop 0.09 supply 3.6e-3 re 27.5]
+    dict for {name value} $ends {
+        dict set levels $name [expr {[dict get $levels $name] + $value}]
+    }
+    # seven V_CE pairs (quad 4, IF pair 2, one bias unit), one triple of each oxide
+    set probes [dict create \
+        ce0 1.9 ce1 1.0 ce2 1.9 ce3 1.0 ce4 1.9 ce5 1.0 ce6 1.9 ce7 1.0 \
+        ce8 1.0 ce9 0.2 ce10 1.0 ce11 0.2 ce12 0.7 ce13 0.0 \
+        mlv0 0.4 mlv1 0.5 mlv2 0.0 mhv0 2.4 mhv1 2.3 mhv2 3.3]
+    set count [expr {int(round($stop / 20e-9)) + 1}]
+    set channel [open [file join $folder startup.dat] w]
+    puts $channel " time [join [dict keys $levels]] [join [dict keys $probes]]"
+    for {set point 0} {$point < $count} {incr point} {
+        set time [expr {$point * 20e-9}]
+        set share [expr {min(1.0, $time / 10e-6)}]
+        set row [format " %.10e" $time]
+        dict for {name level} $levels {
+            set value [expr {$level * $share}]
+            if {$point == 0 && $name eq "load"} {
+                set value $first
+            }
+            append row [format " %.10e" $value]
+        }
+        dict for {name level} $probes {
+            set value [expr {$level * $share}]
+            if {[dict exists $pulses $name]} {
+                set value [expr {$value + [signal [list [dict get $pulses $name]] $time]}]
+            }
+            append row [format " %.10e" $value]
+        }
+        puts $channel $row
+    }
+    close $channel
+    return $folder
+}
+
+test startup-1 {figures of a known ramp} -body {
+    lassign [run_post startup [write_startup [folder startup_good]]] status output
+    set figures [figures $output]
+    list $status [dict keys $figures] \
+        [off [dict get $figures tail_ma] [expr {1e3 * 0.09 / 27.5}] 1e-5] \
+        [off [dict get $figures tail_op_ma] [expr {1e3 * 0.09 / 27.5}] 1e-5] \
+        [off [dict get $figures load_v] 2.45 1e-6] \
+        [off [dict get $figures lobias_v] 1.88 1e-6] \
+        [off [dict get $figures supply_ma] 3.6 1e-6] \
+        [off [dict get $figures settle_error_v] 0 1e-6] \
+        [off [dict get $figures vce_max_v] 0.9 1e-6] \
+        [off [dict get $figures vce_bias_max_v] 0.7 1e-6] \
+        [off [dict get $figures lv_vgs_max_v] 0.5 1e-6] \
+        [off [dict get $figures hv_vds_max_v] 0.9 1e-6]
+} -result {0 {tail_ma tail_op_ma load_v lobias_v qe_v supply_ma settle_error_v vce_max_v vce_quad_max_v vce_pair_max_v vce_bias_max_v lv_vgs_max_v lv_vgd_max_v lv_vds_max_v hv_vgs_max_v hv_vgd_max_v hv_vds_max_v} {} {} {} {} {} {} {} {} {} {}}
+
+# the ramp's end against the operating point, the largest difference in
+# either of two levels
+foreach {name ends expected} {
+    qe_first  {qe 0.03 lobias -0.02}  0.03
+    lob_first {qe 0.02 lobias -0.03}  0.03
+} {
+    test startup-2.$name "settling error, the larger of $ends" -body {
+        set figures [startup::measure [write_startup [folder startup_settle] $ends]]
+        off [dict get $figures settle_error_v] $expected 1e-6
+    } -result {}
+}
+
+# a V_CE pulse on the first quad pair, then on the bias pair, during the ramp
+foreach {name pulses quad bias} {
+    quad {ce0 {pulse 15e-6 20e-9 0.5}} 1.4   0.7
+    bias {ce12 {pulse 15e-6 20e-9 0.5}} 0.9   1.2
+} {
+    test startup-3.$name "largest V_CE during the ramp, pulse on the $name" -body {
+        set figures [startup::measure [write_startup [folder startup_vce] {} $pulses]]
+        list [off [dict get $figures vce_quad_max_v] $quad 1e-6] [off [dict get $figures vce_bias_max_v] $bias 1e-6] \
+            [off [dict get $figures vce_max_v] [expr {max($quad, $bias)}] 1e-6]
+    } -result {{} {} {}}
+}
+
+# the end window must start 10 us after the ramp: a run to 21 us just does,
+# one to 20.98 us does not
+test startup-4.1 {a run to 21 us gives figures} -body {
+    dict exists [startup::measure [write_startup [folder startup_short] {} {} 21e-6]] tail_ma
+} -result 1
+test startup-4.2 {a run to 20.98 us fails without a figure} -body {
+    lassign [run_post startup [write_startup [folder startup_short] {} {} 20.98e-6]] status output
+    list [expr {$status != 0}] [has_figure $output] [string match "*startup.dat: the run ends at*" $output]
+} -result {1 0 1}
+
+# every node discharged at the first point: 0.9 mV passes, 1.1 mV fails
+test startup-5.1 {a load node of 0.9 mV at the first point gives figures} -body {
+    dict exists [startup::measure [write_startup [folder startup_first] {} {} 30e-6 0.9e-3]] tail_ma
+} -result 1
+test startup-5.2 {a load node of 1.1 mV at the first point fails without a figure} -body {
+    lassign [run_post startup [write_startup [folder startup_first] {} {} 30e-6 1.1e-3]] status output
+    list [expr {$status != 0}] [has_figure $output] [string match "*load is 0.0011 V at the first time point*" $output]
+} -result {1 0 1}
+
+# a missing, short or garbled operating point, and a replica of no resistance
+foreach {name values pattern} {
+    no_re       {re_op drop}    {*startup_op.dat holds no re_op*}
+    word        {load_op high}  {*'high' for load_op is not a number*}
+    zero_re     {re_op 0}       {*degeneration replica of 0 ohm (re_op)*}
+} {
+    test startup-6.$name "operating point with $values fails without a figure" -body {
+        set folder [write_startup [folder startup_op_bad]]
+        write_startup_op [file join $folder startup_op.dat] $values
+        lassign [run_post startup $folder] status output
+        list [expr {$status != 0}] [has_figure $output] [string match $pattern $output]
+    } -result {1 0 1}
+}
+test startup-6.missing {no operating point fails without a figure} -body {
+    set folder [write_startup [folder startup_op_missing]]
+    file delete [file join $folder startup_op.dat]
+    lassign [run_post startup $folder] status output
+    list [expr {$status != 0}] [has_figure $output] [string match "*cannot read operating point*" $output]
+} -result {1 0 1}
+test startup-6.rows {an operating point of two rows fails without a figure} -body {
+    set folder [write_startup [folder startup_op_rows]]
+    set channel [open [file join $folder startup_op.dat] a]
+    puts $channel " 1.0 1.0 2.4 1.9 0.09 0.0036 27.5"
+    close $channel
+    lassign [run_post startup $folder] status output
+    list [expr {$status != 0}] [has_figure $output] [string match "*holds 3 lines, a header and one row are needed*" $output]
+} -result {1 0 1}
+
+# a missing or garbled ramp waveform
+test startup-7.missing {no ramp waveform fails without a figure} -body {
+    set folder [write_startup [folder startup_wave_missing]]
+    file delete [file join $folder startup.dat]
+    lassign [run_post startup $folder] status output
+    list [expr {$status != 0}] [has_figure $output] [string match "*cannot read waveform*startup.dat*" $output]
+} -result {1 0 1}
+test startup-7.garbled {a word in the ramp waveform fails without a figure} -body {
+    set folder [write_startup [folder startup_wave_garbled]]
+    set path [file join $folder startup.dat]
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    lset lines 700 [regsub {^ (\S+) (\S+)} [lindex $lines 700] { \1 high}]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    lassign [run_post startup $folder] status output
+    list [expr {$status != 0}] [has_figure $output] [string match "*startup.dat line 701: 'high' is not a number*" $output]
+} -result {1 0 1}
 
 file delete -force $scratch
 

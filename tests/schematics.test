@@ -27,7 +27,7 @@ foreach path [lsort [glob -directory $out *.spice]] {
 foreach {cell units} {
     hbt_pair 128 hbt_pair_n4 8 gilbert_quad 8 gilbert_quad_m1 4 gilbert_quad_m4 16
     nmos_mirror 52 nmos_mirror_2out 40 rppd_array_degen 42 cmim_bank 4
-    nmos_mirror_tail 80 rppd_array_term 54 mixer 112
+    nmos_mirror_tail 80 rppd_array_term 54 mixer 116
 } {
     test units-$cell "$cell has $units unit instances" -body {
         set count 0
@@ -66,6 +66,6 @@ test mixer-devices "every mixer instance is a leaf cell or a kit device" -body {
 test mixer-sizes "the size names of schematic/mixer.tcl are checked" -body {
     list [catch {exec tclsh [file join $root schematic mixer.tcl] $out unknown_l=1 2>@1} message] \
         [lindex [split $message \n] 0]
-} -result {1 {mixer.tcl: 'unknown_l=1' is not name=value for one of core_l out_bottom_l out_sense_l pass_units reference_l sense_l tail_units target_ref_l target_vbe_l}}
+} -result {1 {mixer.tcl: 'unknown_l=1' is not name=value for one of core_l lobias_units out_bottom_l out_sense_l pass_units reference_l sense_l tail_units target_ref_l target_vbe_l}}
 
 cleanupTests

@@ -379,6 +379,29 @@ proc mixmeas::vbc {wave pairs} {
     Largest $wave $pairs V_BC
 }
 
+# largest |V_GS|, |V_GD| and |V_DS| over MOS triples {drain gate source},
+# each over every instant, returned in that order
+proc mixmeas::terminals {wave triples} {
+    if {[llength $triples] == 0} {
+        error "no column triples given for MOS terminals"
+    }
+    set gs 0.0
+    set gd 0.0
+    set ds 0.0
+    foreach triple $triples {
+        if {[llength $triple] != 3} {
+            error "'$triple' is not a triple of column names (drain, gate, source) for MOS terminals"
+        }
+        lassign $triple drain gate source
+        foreach d [column $wave $drain] g [column $wave $gate] s [column $wave $source] {
+            set gs [expr {max($gs, abs($g - $s))}]
+            set gd [expr {max($gd, abs($g - $d))}]
+            set ds [expr {max($ds, abs($d - $s))}]
+        }
+    }
+    list $gs $gd $ds
+}
+
 # trapezoids on the simulator's own time points, cut at the window edges
 proc mixmeas::mean {wave column start span} {
     set start [Number "window start" $start]

@@ -39,6 +39,15 @@ proc mixbench::sidebands {window ifFrequency loFrequency} {
 
 # the deck writes the nets of each probe pair as PREFIX0 PREFIX1, PREFIX2 PREFIX3, ...
 proc mixbench::pairs {wave prefix} {
+    Groups $wave $prefix 2 pairs
+}
+
+# and those of each MOS triple as PREFIX0 PREFIX1 PREFIX2, PREFIX3 ...
+proc mixbench::triples {wave prefix} {
+    Groups $wave $prefix 3 triples
+}
+
+proc mixbench::Groups {wave prefix size word} {
     set indices {}
     foreach name [dict keys $wave] {
         if {[regexp "^${prefix}(\[0-9\]+)\$" $name -> index]} {
@@ -50,14 +59,18 @@ proc mixbench::pairs {wave prefix} {
     if {$count == 0} {
         error "no $prefix probe columns in the waveform"
     }
-    if {$count % 2 || $indices ne [Sequence $count]} {
-        error "the $prefix probe columns are not whole pairs numbered from 0 (found [join $indices {, }])"
+    if {$count % $size || $indices ne [Sequence $count]} {
+        error "the $prefix probe columns are not whole $word numbered from 0 (found [join $indices {, }])"
     }
-    set pairs {}
-    for {set index 0} {$index < $count} {incr index 2} {
-        lappend pairs [list $prefix$index $prefix[expr {$index + 1}]]
+    set groups {}
+    for {set index 0} {$index < $count} {incr index $size} {
+        set group {}
+        for {set member 0} {$member < $size} {incr member} {
+            lappend group $prefix[expr {$index + $member}]
+        }
+        lappend groups $group
     }
-    return $pairs
+    return $groups
 }
 
 proc mixbench::Sequence {count} {

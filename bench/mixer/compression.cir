@@ -1,5 +1,8 @@
 mixer output 1-dB compression, wanted output 2.4425 GHz
 
+* start values for the operating point (see the file)
+.include $ROOT/bench/mixer/nodeset.spice
+
 * the 1-dB input scales as tail current times degeneration, which is the
 * core's V_T ln 8 times 140 R_E / R_CORE; this factor over that voltage sets
 * the expected 1-dB input, which must lie within about 1 dB of the result
@@ -36,8 +39,8 @@ set numdgt=10
 set wr_singlescale
 set wr_vecnames
 
-* hbt probe pairs, collector then emitter, one pair of nets for each hbt
-set vce_pairs = ( outp xdut.qep outn xdut.qep outp xdut.qen outn xdut.qen xdut.qep xdut.ep xdut.qen xdut.en xdut.core_a vss xdut.core_c vss xdut.ref_d vss xdut.vbe vss xdut.load xdut.lobias )
+* probe lists
+.include $ROOT/bench/mixer/probes.spice
 
 * the sweep's vectors live in the const plot, which destroy all keeps
 op

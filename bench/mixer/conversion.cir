@@ -1,5 +1,8 @@
 mixer conversion gain, IF at -30 dBm, wanted outputs 2.400, 2.4425 and 2.485 GHz
 
+* start values for the operating point (see the file)
+.include $ROOT/bench/mixer/nodeset.spice
+
 .param fif=10meg flo=2.4325g
 .param vcm=1.2 vif=10m
 .param vlo=0.894427
@@ -28,6 +31,9 @@ set numdgt=10
 set wr_singlescale
 set wr_vecnames
 
+* probe lists
+.include $ROOT/bench/mixer/probes.spice
+
 * bias levels at rest, lo and if at zero
 op
 let qe_v = (v(xdut.qep) + v(xdut.qen)) / 2
@@ -50,13 +56,32 @@ foreach lo 2.39e9 2.4325e9 2.475e9
   tran 10p 120n 0 10p
   rusage time
 
-  linearize v(outp) v(outn) v(ifp) v(ifn) v(xdut.lobp) v(xdut.lobn) vvcc#branch
+  set nets = ( v(outp) v(outn) v(ifp) v(ifn) v(xdut.lobp) v(xdut.lobn) )
+  foreach net $mos_lv $mos_hv
+    set nets = ( $nets v($net) )
+  end
+  linearize $nets vvcc#branch
   let out = v(outp) - v(outn)
   let ifd = v(ifp) - v(ifn)
   let lobase = v(xdut.lobp) - v(xdut.lobn)
   let supply = -vvcc#branch
+  set columns = ( out ifd lobase supply )
+
+  * mos triple k of each oxide is written as columns 3k, 3k+1 and 3k+2
+  let index = 0
+  foreach net $mos_lv
+    let mlv{$&index} = v($net)
+    set columns = ( $columns mlv{$&index} )
+    let index = index + 1
+  end
+  let index = 0
+  foreach net $mos_hv
+    let mhv{$&index} = v($net)
+    set columns = ( $columns mhv{$&index} )
+    let index = index + 1
+  end
   let band = floor(($lo + fif) / 1e6)
-  wrdata conversion_{$&band}.dat out ifd lobase supply
+  wrdata conversion_{$&band}.dat $columns
   destroy all
 end
 .endc

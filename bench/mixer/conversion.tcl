@@ -16,6 +16,8 @@ proc conversion::measure {folder} {
 
     set figures {}
     set gains {}
+    # largest MOS terminal voltages over the three runs, thin oxide then thick
+    set terminals {lv {0 0 0} hv {0 0 0}}
     foreach {band loFrequency} $bands {
         set path [file join $folder conversion_$band.dat]
         mixbench::named $path {
@@ -25,6 +27,13 @@ proc conversion::measure {folder} {
             set gain [mixmeas::gain $wanted $input]
             lappend figures gain_${band}_db $gain
             lappend gains $gain
+            foreach oxide {lv hv} {
+                set largest {}
+                foreach old [dict get $terminals $oxide] new [mixmeas::terminals $wave [mixbench::triples $wave m$oxide]] {
+                    lappend largest [expr {max($old, $new)}]
+                }
+                dict set terminals $oxide $largest
+            }
 
             # supply and LO drive at the middle of the band
             if {$band == $middle} {
@@ -42,6 +51,10 @@ proc conversion::measure {folder} {
         gain_flatness_db [mixmeas::flatness $gains] \
         supply_ma $supply \
         lo_base_peak_v $loBase
+    foreach oxide {lv hv} {
+        lassign [dict get $terminals $oxide] gs gd ds
+        lappend figures ${oxide}_vgs_max_v $gs ${oxide}_vgd_max_v $gd ${oxide}_vds_max_v $ds
+    }
     return $figures
 }
 

@@ -1,5 +1,8 @@
 mixer LO feedthrough and HBT voltages, IF at -10 dBm, wanted output 2.485 GHz
 
+* start values for the operating point (see the file)
+.include $ROOT/bench/mixer/nodeset.spice
+
 .param fif=10meg flo=2.475g
 .param vcm=1.2 vif=100m
 .param vlo=0.894427
@@ -27,11 +30,8 @@ set numdgt=10
 set wr_singlescale
 set wr_vecnames
 
-* hbt probe pairs, one pair of nets for each hbt
-* collector then emitter, then base then collector for the quad and for the if pair
-set vce_pairs = ( outp xdut.qep outn xdut.qep outp xdut.qen outn xdut.qen xdut.qep xdut.ep xdut.qen xdut.en xdut.core_a vss xdut.core_c vss xdut.ref_d vss xdut.vbe vss xdut.load xdut.lobias )
-set vbc_quad_pairs = ( xdut.lobp outp xdut.lobn outn xdut.lobn outp xdut.lobp outn )
-set vbc_pair_pairs = ( ifp xdut.qep ifn xdut.qen )
+* probe lists
+.include $ROOT/bench/mixer/probes.spice
 
 tran 10p 120n 0 10p
 rusage time

@@ -1,5 +1,8 @@
 mixer output node impedance at 2.4425 GHz, lo at rest
 
+* start values for the operating point (see the file)
+.include $ROOT/bench/mixer/nodeset.spice
+
 .param vcm=1.2
 
 xdut vcc vss ifp ifn lop lon outp outn mixer

@@ -1,5 +1,8 @@
 mixer long form, IF 320 kHz with a 1.6 mV differential offset, wanted output 2.485 GHz
 
+* start values for the operating point (see the file)
+.include $ROOT/bench/mixer/nodeset.spice
+
 .param fif=320k flo={2.485g - fif}
 .param vcm=1.2 vif=100m vos=1.6m
 .param vlo=0.894427
