@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set benches [file join $root bench mixer]
 set cases [file join $root tests cases mixer]
-foreach bench {conversion feedthrough compression startup} {
+foreach bench {conversion feedthrough compression startup stability} {
     source [file join $benches $bench.tcl]
 }
 
@@ -624,6 +624,99 @@ test startup-7.garbled {a word in the ramp waveform fails without a figure} -bod
     lassign [run_post startup $folder] status output
     list [expr {$status != 0}] [has_figure $output] [string match "*startup.dat line 701: 'high' is not a number*" $output]
 } -result {1 0 1}
+
+# regulator loop gain
+
+# a two-pole loop A / ((1 + s/p1) (1 + s/p2)) on 40 points a decade
+proc two_pole {gain first second} {
+    set frequencies {}
+    set gains {}
+    set phases {}
+    for {set point 0} {$point <= 280} {incr point} {
+        set frequency [expr {1e3 * 10 ** ($point / 40.0)}]
+        set magnitude [expr {$gain / sqrt((1 + ($frequency / $first) ** 2) * (1 + ($frequency / $second) ** 2))}]
+        lappend frequencies $frequency
+        lappend gains [expr {20 * log10($magnitude)}]
+        lappend phases [expr {-180 / $::pi * (atan($frequency / $first) + atan($frequency / $second))}]
+    }
+    list $frequencies $gains $phases
+}
+
+# its unity-gain frequency and phase margin, solved exactly
+proc two_pole_margin {gain first second} {
+    set low 1e3
+    set high 1e10
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {$gain / sqrt((1 + ($middle / $first) ** 2) * (1 + ($middle / $second) ** 2)) > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    list $low [expr {180 - 180 / $::pi * (atan($low / $first) + atan($low / $second))}]
+}
+
+test stability-1 {a two-pole loop against its exact margin} -body {
+    lassign [two_pole 3000 500 20e6] frequencies gains phases
+    set figures [stability::margin $frequencies $gains $phases]
+    lassign [two_pole_margin 3000 500 20e6] unity margin
+    list [off [dict get $figures loop_gain_1k_db] [lindex $gains 0] 1e-9] \
+        [off [dict get $figures unity_mhz] [expr {$unity / 1e6}] [expr {0.01 * $unity / 1e6}]] \
+        [off [dict get $figures phase_margin_deg] $margin 0.3] [dict get $figures crossings]
+} -result {{} {} {} 1}
+
+# three crossings, the least margin at the first or at the last
+foreach {name phases least} {
+    first {-150 -170 -160 -100 -60 -60 -120 -120} 15.0
+    last  {-60 -60 -100 -100 -120 -150 -170 -170} 20.0
+} {
+    test stability-2.$name "least margin of three crossings, at the $name" -body {
+        set figures [stability::margin {1e3 2e3 3e3 4e3 5e3 6e3 7e3 8e3} {10 10 -10 -10 10 10 -10 -10} $phases]
+        list [dict get $figures crossings] [off [dict get $figures phase_margin_deg] $least 1e-9]
+    } -result {3 {}}
+}
+
+foreach {name frequencies gains phases pattern} {
+    never_below {1e3 1e4 1e5} {40 20 1} {-90 -90 -95}   {the loop gain stays above 0 dB up to 100000 Hz}
+    starts_low  {1e3 1e4 1e5} {-1 -20 -40} {-90 -90 -95} {loop gain of -1 dB at 1000 Hz: no crossing to measure a margin at}
+    word        {1e3 1e4 1e5} {40 high -40} {-90 -90 -95} {gain 'high' is not a number}
+    falling     {1e3 1e4 1e3} {40 0 -40} {-90 -90 -95}   {frequency 1000 Hz does not rise from 10000 Hz}
+    short       {1e3} {40} {-90}                         {loop gain needs at least 2 points with a gain and a phase each, got 1 frequencies, 1 gains and 1 phases}
+} {
+    test stability-3.$name "$name fails" -body {
+        stability::margin $frequencies $gains $phases
+    } -returnCodes error -result $pattern
+}
+
+test stability-4 {a missing loop gain file fails} -body {
+    stability::measure [folder stability_missing]
+} -returnCodes error -match glob -result "*cannot read loop gain*"
+
+# the copy of the block: one gate on the sense net moves to the new port
+set loopNetlist [join {
+    {.subckt other A B}
+    {XM1 A OUT_SENSE B B sg13_hv_nmos w=1u l=1u}
+    {.ends other}
+    {.subckt mixer VCC VSS OUT}
+    {XMLNX LN_X OUT_SENSE LN_TAIL VSS sg13_hv_nmos w=20u l=1u}
+    {XROUTB OUT_SENSE VSS VSS rppd w=0.5u l=72.5u b=0}
+    {.ends mixer}
+} \n]
+
+test stability-5.1 {the loop copy of the block} -body {
+    set copy [lrange [split [stability::LoopNetlist $loopNetlist] \n] 7 end-1]
+} -result {{.subckt mixer_loop VCC VSS OUT OUT_SENSE OUT_SENSE_LOOP} {XMLNX LN_X OUT_SENSE_LOOP LN_TAIL VSS sg13_hv_nmos w=20u l=1u} {XROUTB OUT_SENSE VSS VSS rppd w=0.5u l=72.5u b=0} {.ends mixer}}
+
+foreach {name netlist pattern} {
+    two_gates {.subckt mixer A\nXM1 A OUT_SENSE B B sg13_hv_nmos\nXM2 B OUT_SENSE A A sg13_hv_pmos\n.ends}  {2 MOS gates on OUT_SENSE in mixer, the break needs exactly one}
+    no_gate   {.subckt mixer A\nXM1 A B OUT_SENSE OUT_SENSE sg13_hv_nmos\n.ends}                            {0 MOS gates on OUT_SENSE in mixer, the break needs exactly one}
+    no_block  {.subckt other A\n.ends}                                                                    {no subcircuit mixer in the netlist}
+} {
+    test stability-5.$name "$name fails" -body {
+        stability::LoopNetlist [subst -nocommands -novariables $netlist]
+    } -returnCodes error -result $pattern
+}
 
 file delete -force $scratch
 

@@ -13,8 +13,10 @@
 * deck's sources and netlist at each of the 4 corners and in each of the 40
 * mismatch samples, solved twice: with KLU from these start values (a 0.2 ns
 * transient), and with ngspice's default solver and no start values (an
-* op). Both found an operating point in every case, and it was the same
-* point within 8 uV on every node listed here.
+* op). KLU from these values found the operating point in all 44 cases.
+* The default solver found one in 43; at sample 15 gmin stepping, source
+* stepping and the transient op failed. Wherever both found one, it was
+* the same point within 6 uV on every node listed here.
 *
 * The values are the typical operating point of schematic/mixer.spice from
 * an op with the default solver and no start values, rounded to 10 mV.
