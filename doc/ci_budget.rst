@@ -388,10 +388,42 @@ Schematic testbenches
 
 The sign-off step of that run reported 1967 s for its spec check, and the whole ``.ci/run`` took 41 minutes 37 seconds of wall time and 227 minutes of user CPU time (``/usr/bin/time -v``). During design a transient took 110 to 133 CPU seconds with two to four runs side by side, against 37 to 66 seconds for the timing netlist, because the schematic adds the bias devices, 121 rppd instances, each with its own thermal node, and the decoupling and coupling banks.
 
-On two cores the simulation alone needs about half of the CPU minutes above, which is well over the 40 minutes of the plan, and the whole ``.ci/run`` would come near the 120 minutes that CI allows. This is listed in signoff/pending under study:long_form. Two changes are known to cut it:
+At the CPU times of this machine, two cores would need about half of the CPU minutes above, well over the 40 minutes of simulation in the plan. The project's 2-core CI took less than that: with KLU it ran the spec check of commit b37a762 in 2062 s (34 minutes) and the whole run in 2654 s, inside the 60 minutes of the plan but with little room for the benches of the extracted block. Why its transients ran faster than the ones here was not measured. The long form is still open, under study:long_form in signoff/pending. Two changes are known to cut the time:
 
 - The 20 MHz short form halves the window. It waits for the long form (study:long_form). With the known 1.6 mV IF offset at typical, the 20 MHz and 10 MHz short forms agree within 0.007 dB of gain and 0.013 dB of LO feedthrough (``signoff sim signoff/mixer.toml short_form_20m`` and ``short_form_10m``, both ``--schematic --corner typical --samples 0``: 9.424 dB and -30.354 dBc, 9.431 dB and -30.367 dBc). The long form at 320 kHz (bench long_form, the same deck with one IF period of 3.125 us) was started once and stopped unfinished after 25 minutes, so that comparison has not been made.
-- ngspice's KLU solver took 112 CPU seconds against 133 for its default solver on the typical feedthrough run, with every printed figure equal, on the schematic of commit 58cce06. The kit's own ngspice settings warn that KLU does not work for every simulation, so it is not used yet.
+- ngspice's KLU solver took 112 CPU seconds against 133 for its default solver on the typical feedthrough run, with every printed figure equal, on the schematic of commit 58cce06. The kit's own ngspice settings warn that KLU does not work for every simulation. It is used since commit 9d6e492, with the start values described above.
+
+Since commit 9d6e492 the benches run with ngspice's KLU solver (signoff/mixer.toml, ``[spice] options``), because with the default solver the slow corner's matrix factored about ten times slower than the others: in the make check of commit 31dc965 one transient at slow ran for more than 20 minutes and the run was stopped. With KLU alone, mismatch sample 38 of the feedthrough bench found no operating point in the project's CI run of commit b37a762 (2 cores), which ended after 2654 s with its spec check at 2062 s. The decks now start from the values of bench/mixer/nodeset.spice, which solve every corner and sample (the file says how that was checked).
+
+.. list-table:: Transients of one make check with KLU, commit 60638ed
+   :header-rows: 1
+
+   * - Bench
+     - Analyses
+     - Mean CPU s per analysis
+     - CPU minutes
+   * - conversion, 3 band points at 4 corners
+     - 12
+     - 185
+     - 37
+   * - feedthrough, 4 corners and 40 mismatch samples
+     - 44
+     - 159
+     - 116
+   * - compression, 4 sweep runs and a confirming run at 4 corners
+     - 20
+     - 152
+     - 51
+   * - startup, a 30 us ramp at 4 corners
+     - 4
+     - 18
+     - 1.2
+   * - Total
+     - 80
+     -
+     - 205
+
+These are the ngspice analysis times of the make check of commit 60638ed on a clean clone on this machine (8 cores), whose spec check took 1926 s and whose whole ``.ci/run`` took 47 minutes of wall time. Other simulations of the design ran on the same cores during most of it, so the times per analysis are high by an amount that was not measured. The stability bench (a few seconds of AC analysis a corner) came after that run. On the project's 2-core CI the spec check of commit b37a762, with the same benches less the start-up bench, took 2062 s.
 
 A half-step run of the feedthrough bench on mismatch sample 4 at typical (schematic of commit 58cce06, largest step 5 ps against 10 ps) gave 9.349 against 9.333 dB of gain and -38.872 against -38.854 dBc of LO feedthrough, within the 0.05 dB and 1 dB that allow the 10 ps step.
 
@@ -401,5 +433,6 @@ Scope
 The three decks of bench/timing were run at typical on the flat schematic netlist in four
 sets, and the post step and its tests were run on this machine. The mixer
 testbenches were run on the schematic at the four corners and over 40
-mismatch samples in ``make check``. The extracted netlist, the noise study
-and a two-core CI machine were not run.
+mismatch samples in ``make check``. The extracted netlist and the noise study
+were not run. The only two-core figures are those that the project's CI
+printed for commit b37a762.

@@ -17,13 +17,13 @@ The mixer plan was read against its specification before design work began, and 
      - The quad's largest V_CE plus largest V_BC is the collector swing plus the LO ride of the emitter node plus V_BE, whatever VCC and the LO bias are. With the first-cut values the quad reaches 1.55 V at the nominal drive at fast.
      - high
      - The breakdown row is judged at every instant at the rated -10 dBm IF drive, with about 0.3 V peak of LO at the bases, the load node held near 2.3 V and a small gain spread across corners. The plan's revised bias replaces the fixed 2.3 V with a load node that follows the quad emitter node.
-     - hbt_vce_max_v at every corner, and a headroom table in the datasheet. On the schematic the largest V_CE of any HBT at rated drive is 1.343 V, at cold_high (make check of commit 31dc965 on a clean clone) (doc/mixer.rst, Headroom).
+     - hbt_vce_max_v at every corner, and a headroom table in the datasheet. On the schematic the largest V_CE of any HBT at rated drive is 1.358 V, at fast and at cold_high (make check of commit 60638ed on a clean clone) (doc/mixer.rst, Headroom).
      - met on the schematic; extraction open
    * - R2
      - With 280 ohm loads the gain at slow lands near 7.5 dB after extraction, under the 8 dB row.
      - high
      - Aim for 9 dB at slow and 2.485 GHz on the schematic, taken from lower degeneration and a tail bias that holds gm R_L steady.
-     - conversion_gain_db at every corner, schematic then extracted. On the schematic the least gain is 9.19 dB at slow, which is also the least over the corners (make check of commit b37a762 on a clean clone) (doc/mixer.rst).
+     - conversion_gain_db at every corner, schematic then extracted. On the schematic the least gain is 9.19 dB at slow, which is also the least over the corners (make check of commit 60638ed on a clean clone) (doc/mixer.rst).
      - met on the schematic; extraction open
    * - R3
      - A DFT read at the nearest bin mistakes the neighbouring sideband for the LO, because the LO is off-bin in a 100 ns window.
@@ -71,41 +71,87 @@ The mixer plan was read against its specification before design work began, and 
      - A resistor reference moves the tail about 24 % at fast, leaving 5 % of room under the 6 mA row.
      - medium
      - A reference that follows neither VCC - V_GS nor the sheet resistance as strongly, with about 4.4 mA at typical.
-     - supply_current_ma at every corner. The tail is proportional to T/R from a V_T ln 8 core, and the supply current on the schematic is 2.47 to 4.11 mA (same run) over the four corners with the LO applied. The hot, fast crossing of S1 is not run yet.
-     - met on the schematic at the four corners; S1 open
+     - supply_current_ma at every corner. The tail is proportional to T/R from a V_T ln 8 core, and the supply current on the schematic is 2.53 to 4.18 mA over the four corners with the LO applied (make check of commit 60638ed on a clean clone), and 5.73 mA at the hot, fast crossing of S1 (doc/mixer.rst, Bias across corners).
+     - met on the schematic at the four corners and at the S1 crossing
    * - R11
      - Without an on-chip termination the LO doubles at the bases and so does the emitter-node ride of R1.
      - medium
      - The LO port is terminated on chip for about 0.3 V peak differential at the bases.
-     - LO amplitude at the bases printed by the conversion bench. A 21.2 ohm termination on each LO pad (rppd_array_term) gives 0.237 to 0.272 V (make check of commit b37a762) peak differential at the bases over the corners.
+     - LO amplitude at the bases printed by the conversion bench. A 21.2 ohm termination on each LO pad (rppd_array_term) gives 0.237 to 0.272 V peak differential at the bases over the corners (make check of commit 60638ed on a clean clone).
      - met
    * - R12
      - The hand gain formula without the switching loss of a tanh pair is 2.2 dB above the simulation, so a 1.5 dB check fails on correct numbers.
      - medium
      - The hand formula includes the switching efficiency at the LO amplitude on the bases.
-     - gain against the hand formula within 1.5 dB at typical. The hand gain with the switching efficiency at the measured LO amplitude and the output pole from the output_pole bench is 10.44 dB against 9.92 dB simulated at 2.4425 GHz (``make mixer-hand``, bench/mixer/hand_check.tcl, tests/mixer_hand.test).
+     - gain against the hand formula within 1.5 dB at typical. The hand gain with the switching efficiency at the measured LO amplitude and the output pole from the output_pole bench is 10.44 dB against 9.92 dB simulated at 2.4425 GHz (``make mixer-hand`` after the make check of commit 60638ed on a clean clone; bench/mixer/hand_check.tcl, tests/mixer_hand.test).
      - met on the schematic
    * - S1
      - The crossings run only the feedthrough bench, so supply current and gain are never judged there. With a reference proportional to T/R the current at ff, bcs, 125 C is about 6.5 mA, over the 6 mA row, and that combination is neither a corner nor a crossing.
      - high
      - Every crossing runs the conversion, feedthrough and compression benches and judges every binding electrical row. The crossing ff, bcs, 3.6 V, 125 C is added, and every crossing names its temperature.
-     - the crossing runs, listed under crossing:* in signoff/pending until they pass
-     - open (not built yet)
+     - supply_ma at ff, bcs, 3.6 V, 125 C with every bias branch: 5.73 mA, with 10.0 dB of gain (``signoff sim signoff/mixer_crossings.toml conversion --schematic --corner cross_s1``, doc/mixer.rst, Bias across corners). The other crossings are listed under ``crossing:*`` in signoff/pending until they run and pass.
+     - met on the schematic at the S1 crossing; other crossings open
    * - S2
      - Every bench starts from a settled operating point, so a self-biased reference stuck at zero current passes every row.
      - high
      - A reference with a zero-current state gets a start-up circuit. A bench ramps VCC from 0 V with every node discharged, at every corner, and checks the tail current, the load node and the LO bias at the end of the ramp.
-     - the start-up bench, listed under cell:mixer in signoff/pending until it exists
-     - open (not built yet)
+     - the start-up bench (bench/mixer/startup.cir) at every corner, with the rows startup_tail_ma, startup_load_v, startup_lobias_v and startup_settle_v of signoff/mixer.toml. The ramp ends at the operating point of its corner within 1 uV at all four (make check of commit 60638ed on a clean clone). The rows are stretch rows until the mixer has a layout (doc/mixer.rst, Project rows).
+     - met on the schematic; the rows gate once the layout exists
    * - S3
      - The only MOS leaf is the 1.2 V sg13_lv_nmos, while the block runs from up to 3.6 V. A mirror leg that sets a bias node from VCC can hold 2.35 V across a low-voltage device, and no row sees it.
      - high
      - Wherever a low-voltage limit could be exceeded a thick-oxide device or a cascode is used. The benches print the largest V_GS, V_GD and V_DS of every MOS, at power-up too, against the limits of SG13G2 Process Specification Rev. 1.2.
-     - a MOS voltage table from the conversion and start-up benches, listed under cell:nmos_mirror and cell:mixer until it exists
-     - open (not built yet)
+     - the largest magnitudes of V_GS, V_GD and V_DS of each oxide from the conversion and start-up benches, rows of signoff/mixer.toml against 1.65 V (thin oxide) and 3.3 V (thick). The largest are 0.548 V and 3.244 V (make check of commit 60638ed on a clean clone; doc/mixer.rst, Project rows). The start-up pull-up was split into two devices so that none sees the whole supply across its gate.
+     - met on the schematic; the rows gate once the layout exists
    * - S4
      - With the quad emitters at 1.5 V and the load node at 2.3 V, the collectors fall below the emitters at rated drive and V_BC reaches about 0.9 V.
      - high
      - The quad emitters sit near 0.8 V with the LO bias lowered to match, and the load node stays near 2.3 V. The feedthrough bench prints the largest quad V_BC at rated drive, held to 0.3 V. Note that the timing netlist of doc/ci_budget.rst, built this way, puts the IF pair collectors 0.40 V below the 1.2 V IF common mode, so the pair's own base-collector junctions are forward biased at rest. The bench must print the IF pair's V_BC too, and the IF bias, the quad emitter level and the load node have to be chosen together.
-     - largest quad and IF pair V_BC at every corner. The feedthrough bench prints both (doc/mixer.rst, Headroom), and the levels follow the plan's revised bias: the quad emitter node at REF, about 1.06 V, and the collectors at the middle of their window. The 0.3 V bound is not yet a row of signoff/mixer.toml.
-     - printed on the schematic; row open
+     - largest quad and IF pair V_BC at every corner, the rows quad_vbc_max_v and pair_vbc_max_v of signoff/mixer.toml: at most 0.263 V and 0.275 V (make check of commit 60638ed on a clean clone). The levels are those of doc/mixer.rst (Levels): the quad emitter node 1.05 to 1.08 V, the collectors at the middle of their window. Over the 40 mismatch samples the IF pair reaches 0.302 V.
+     - met on the schematic at the corners; the rows gate once the layout exists
+
+Revised bias plan
+-----------------
+
+The findings B1 to B5 come from the review of the plan's revised bias (Design review of the mixer plan, section Revised bias plan). Their fixes are the plan's section Revised bias, and doc/mixer.rst gives the levels and runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - B1
+     - Gain spread against the collector window: a flat tail moves the gain 1.4 dB with r_e, a T/R tail walks the collectors 0.22 V unless the load node follows.
+     - high
+     - A T/R tail, and a load node set from the quad emitter node, half a replica V_BE, a fixed part and the load drop; a typical tail near 3.5 mA.
+     - conversion and feedthrough at slow, cold_high and the crossing cross_b1 (ss MOS, wcs HBT, bcs R and C, -40 C, 3.6 V). The least gain spans 9.19 to 10.49 dB over the four corners and the crossing, and the quad stays at most 1.358 V V_CE and 0.263 V V_BC (make check of commit 60638ed on a clean clone, and signoff sim at cross_b1; doc/mixer.rst, Bias across corners). The tail is 3.22 mA at typical, proportional to T/R. The regulator senses the output common mode itself, so the load drop enters without a replica, and its target follows the sensed quad emitter node and a V_BE.
+     - met on the schematic
+   * - B2
+     - A fixed 2.5 V load node saturates the quad at cold_high, and the level that centres the collectors leaves the pass device too little drop at ss, -40 C, 3.0 V.
+     - high
+     - The emitter node near 0.97 V, a tracking load node, and a pass device sized for saturation at the bcs current at ss, -40 C, 3.0 V.
+     - feedthrough at cold_high (quad V_BC 0.263 V) and the pass_device study at cross_b2 (ss, wcs HBT, bcs R and C, -40 C, 3.0 V): 0.49 V of saturation margin at 2.39 mA, and 1.65 V of margin on the amplifier device that pulls the gate down. The emitter node rests at 1.05 to 1.08 V rather than 0.97 V.
+     - met on the schematic
+   * - B3
+     - Two bias points in one set of requirements.
+     - medium
+     - One set of levels everywhere.
+     - doc/mixer.rst states the levels once (Levels), and the opening, the bias description and S4 refer to it; the IF pair V_BC is a row of signoff/mixer.toml.
+     - met in the datasheet
+   * - B4
+     - Bias HBTs outside the ring: the bias transistors sit at the sides of the block, outside the core ring.
+     - medium
+     - Every npn13G2 lies inside a closed VSS ring within the reach.
+     - ring check on the mixer and the guard_ring_missing fault, which need the layout
+     - open (no layout yet)
+   * - B5
+     - Start-up stress not read: every node starts discharged, so the pass device starts on and the quad can see up to 1.97 V.
+     - medium
+     - The start-up bench prints the largest V_CE of every HBT and the largest MOS terminal voltages over the whole ramp.
+     - startup_vce_max_v and the start-up MOS rows at every corner: 0.996 V at most (make check of commit 60638ed on a clean clone). On earlier schematics the same bench found 2.02 V on the quad and 1.69 V on an npn13G2 LO bias follower at cold_high, and the bias was changed until neither remained (doc/mixer.rst, Start-up). At cross_b2 the IF pair reaches 1.407 V during the ramp, listed under ``crossing:*``.
+     - met on the schematic at the four corners; cross_b2 open

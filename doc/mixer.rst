@@ -1,7 +1,7 @@
 Gilbert up-conversion mixer
 ===========================
 
-The mixer is a double-balanced Gilbert cell of npn13G2 transistors with resistive loads. It runs from 3.3 V (3.0 to 3.6 V) over -40 to 125 C and moves the baseband IF of the transmitter in Bluetooth Transmitter Design for IoT Nodes (sections 3.2 and 5.1) to the 2.400 to 2.485 GHz band. An IF pair of 64 units a side with rppd emitter degeneration drives a cross-coupled quad. The loads hang from a common node that a thick-oxide PMOS pass device and an error amplifier hold at the middle of the quad's collector window. The LO is terminated on chip and reaches the quad bases through cap_cmim coupling capacitors. The tail current is proportional to T/R, from a V_T ln 8 core over an rppd resistor, so the gain holds across temperature. The specification is signoff/mixer.limits.toml.
+The mixer is a double-balanced Gilbert cell of npn13G2 transistors with resistive loads. It runs from 3.3 V (3.0 to 3.6 V) over -40 to 125 C and moves the baseband IF of the transmitter in Bluetooth Transmitter Design for IoT Nodes (sections 3.2 and 5.1) to the 2.400 to 2.485 GHz band. An IF pair of 64 units a side with rppd emitter degeneration drives a cross-coupled quad. The loads hang from a common node that a thick-oxide PMOS pass device and an error amplifier hold at the middle of the quad's collector window, following the quad emitter node. The LO is terminated on chip and reaches the quad bases through cap_cmim coupling capacitors. The tail current is proportional to T/R, from a V_T ln 8 core over an rppd resistor, so the gain holds across temperature. The bias levels are stated once, under Levels below. The specification is signoff/mixer.limits.toml.
 
 The schematic is schematic/mixer.spice, written by schematic/mixer.tcl from the leaf cells and the kit devices of the bias. The layout is not drawn yet, so every figure on this page is from the schematic.
 
@@ -74,22 +74,26 @@ Circuit
      - rppd_array_bias
      - 4 units in series a side
      - 4.7 kohm a side
+   * - LO bias output
+     - sg13_hv_pmos
+     - 3 sources of w=5u, l=2u from VCC, and a follower of w=10u, l=0.5u to VSS
+     - 3 core currents into LOBIAS
 
 The bias circuits are drawn from kit devices: npn13G2, rppd, cap_cmim, sg13_hv_pmos and sg13_hv_nmos, and sg13_lv_nmos where no terminal can see more than 1.2 V.
 
 - **Core.** Two npn13G2 units (CORE_A) and 16 units (CORE_C), both diode-connected, are held at equal emitter-side voltages by a pair of thick-oxide NMOS devices under a PMOS mirror. The 8:1 density ratio puts V_T ln 8 across XRCORE (rppd, w=1u, l=8.8u, 2.33 kohm), so the core current is 23.1 uA at 27 C and proportional to T/R. Every other bias current is a PMOS copy of it.
-- **Start-up.** A weak PMOS (w=0.5u, l=20u) pulls START high and XMSTART pulls the core's PMOS gates low until the core conducts. CORE_N then turns XMSTARTOFF on, which pulls START to VSS.
-- **Reference level.** One core current into XRREF (l=54u) and a diode-connected unit gives REF, 1.06 V at typical. The length of XRREF is chosen for the least drift of REF over temperature, because the V_BE of npn13G2 falls only about 1 mV/K at these currents.
+- **Start-up.** Two weak PMOS devices in series (w=0.5u, l=20u each, gates on REF_D) pull START high, and XMSTART pulls the core's PMOS gates low until the core conducts. CORE_N then turns XMSTARTOFF on, which pulls START to VSS. Two devices in series with their gates on a V_BE node keep every gate and channel of the pull-up under the thick-oxide limit at 3.6 V; a single device with its gate on VSS had the whole supply across its gate.
+- **Reference level.** One core current into XRREF (l=48u) and a diode-connected unit gives REF, 1.049 V at typical (Levels). The length sets the quad emitter node, which the LO bias amplifier holds 17 mV above REF at typical.
 - **Tail.** Seven core currents feed the reference side of the tail mirror, so the tail is 140 core currents, 3.23 mA at typical by hand. Being proportional to T/R, it keeps r_e proportional to the resistors, so R_L / (R_E + r_e) does not move with temperature.
-- **LO bias amplifier.** A thick-oxide NMOS pair compares REF with the mean of the two quad emitter nodes (QE_SENSE, through 5.2 kohm from each) and drives LOBIAS through an npn13G2 emitter follower (XQLB). The follower's collector sits on the load node, so that its V_CE stays near 0.6 V. The quad emitter node is therefore held at REF on average over the LO period, and its lowest level is some 70 mV lower.
-- **Load node regulator.** A second thick-oxide pair compares a divided output common mode (OUT_SENSE, 78 kohm from each output and 38 kohm to VSS) with LOAD_TARGET, a divider between REF and the V_BE of a diode-connected unit (VBE). It drives the gate of 40 sg13_hv_pmos units (w=20u, l=0.5u) from VCC to LOAD, with a 1 pF Miller capacitor from gate to drain and 3.9 pF of decoupling on LOAD. The dividers set the output common mode at 1.53 REF plus half a V_BE, which is the quad emitter node plus half a quad V_BE plus a fixed part, the middle of the collector window.
+- **LO bias amplifier.** A thick-oxide NMOS pair compares REF with the mean of the two quad emitter nodes (QE_SENSE, through 5.2 kohm from each) and drives the gate of a thick-oxide PMOS source follower (XMLBF), whose source is LOBIAS. Three PMOS core-current sources (XMLBS) pull LOBIAS up, the follower sinks what the quad bases do not take. The quad emitter node is therefore held near REF on average over the LO period, and its lowest level is some 70 mV lower. An npn13G2 emitter follower stood here first. With its collector on the load node it needed the load node high to work (see below), and with its collector one V_BE below VCC it saw up to 1.69 V of V_CE during the supply ramp at cold_high, because LOBIAS comes up only once the amplifier is biased. LOBIAS now rises from the first core current, and no HBT of the LO bias is left.
+- **Load node regulator.** A second thick-oxide pair compares a divided output common mode (OUT_SENSE, 78 kohm from each output and 38 kohm to VSS) with LOAD_TARGET, a divider between QE_SENSE and the V_BE of a diode-connected unit (VBE). It drives the gate of 40 sg13_hv_pmos units (w=20u, l=0.5u) from VCC to LOAD, with a 1 pF Miller capacitor from gate to drain and 3.9 pF of decoupling on LOAD. The dividers set the output common mode at 1.54 times the sensed quad emitter node plus half a V_BE, which is the quad emitter node plus half a quad V_BE plus a fixed part, the middle of the collector window.
 
-The regulator takes its target from REF and VBE, not from the quad emitter node or LOBIAS. An earlier version took it from those nodes, and every mismatch sample of the feedthrough bench settled into a second operating point with the load node at 0.55 V, the follower saturated and the quad off, because with the load node low all of those nodes are low too.
+The regulator takes its target from the sensed quad emitter node, as the plan's Revised bias section asks, so that the load node stays low while the LO bias is still coming up during a supply ramp. With the target taken from REF instead, the load node reached its level before the quad emitters did, and the quad saw 2.02 V of V_CE during the ramp at cold_high. A target from the quad emitter node needs LOBIAS to be independent of the load node. In an earlier version the LO bias follower's collector sat on the load node, and every mismatch sample of the feedthrough bench settled into a second operating point, with the load node at 0.55 V, the follower saturated and the quad off. With the load node low, all of those nodes are low too.
 
 Levels
 ------
 
-These are the bias levels of the block, stated here once. The operating points are the ``op`` of the conversion bench, with the LO and IF at rest, in the make check of commit b37a762 on a clean clone.
+These are the bias levels of the block, stated here once; the other sections and the design review refer to this table. The operating points are the ``op`` of the conversion bench, with the LO and IF at rest, in the make check of commit 60638ed on a clean clone. The IF common mode is 1.2 V at every corner, set by the IF source.
 
 .. list-table:: Rest levels on the schematic
    :header-rows: 1
@@ -100,42 +104,47 @@ These are the bias levels of the block, stated here once. The operating points a
      - fast
      - cold_high
    * - REF (V)
-     - 1.062
-     - 1.050
-     - 1.075
-     - 1.075
+     - 1.049
+     - 1.034
+     - 1.064
+     - 1.064
    * - Quad emitter node, mean of QEP and QEN (V)
-     - 1.061
-     - 1.046
-     - 1.075
-     - 1.074
+     - 1.066
+     - 1.050
+     - 1.081
+     - 1.081
    * - LOBIAS (V)
-     - 1.882
-     - 1.822
-     - 1.939
-     - 1.950
+     - 1.887
+     - 1.825
+     - 1.945
+     - 1.956
    * - Load node (V)
-     - 2.456
-     - 2.508
-     - 2.434
-     - 2.407
+     - 2.428
+     - 2.475
+     - 2.412
+     - 2.385
    * - Output common mode (V)
-     - 2.029
-     - 1.961
-     - 2.081
-     - 2.085
+     - 2.002
+     - 1.927
+     - 2.059
+     - 2.062
    * - Tail node (V)
      - 0.404
      - 0.488
      - 0.347
      - 0.345
+   * - Tail current, from the start-up bench (mA)
+     - 3.221
+     - 3.762
+     - 2.939
+     - 2.231
 
 The quad emitter node rides up by about 70 mV on average with the LO applied, so the lowest instantaneous level is its rest level. The largest IF pair V_BC, from the feedthrough bench at rated drive, is in the headroom table below.
 
 Specification on the schematic
 ------------------------------
 
-Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and its leaf schematics. The conversion figures are from the make check of commit b37a762 on a clean clone. The feedthrough and compression figures are from the make check of commit 31dc965 on a clean clone, whose schematic is the same. That run was stopped during the slow compression deck, because with the default solver one transient at slow took over 20 minutes, so the slow compression figures are not recorded here. The later run uses the KLU solver, which gave the same figures to every printed digit on the typical feedthrough run. Conversion gain and flatness are at an IF of -30 dBm, feedthrough and V_CE at the rated -10 dBm, compression at 2.4425 GHz. lo_feedthrough_dbc is judged over 40 mismatch samples at typical as well as at the four corners.
+Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and its leaf schematics, in the make check of commit 60638ed on a clean clone, with ngspice's KLU solver and the start values of bench/mixer/nodeset.spice. Conversion gain and flatness are at an IF of -30 dBm, feedthrough and V_CE at the rated -10 dBm, compression at 2.4425 GHz. lo_feedthrough_dbc is judged over 40 mismatch samples at typical as well as at the four corners.
 
 .. list-table:: Rows on the schematic
    :header-rows: 1
@@ -160,34 +169,34 @@ Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and
      - 0.087
    * - supply_current_ma (mA)
      - at most 6
-     - 3.54
-     - 4.11
-     - 3.25
-     - 2.47
+     - 3.61
+     - 4.18
+     - 3.31
+     - 2.53
    * - lo_feedthrough_dbc (dBc), no mismatch
      - at most -30
-     - -73.8
-     - -66.4
-     - -80.7
-     - -76.5
+     - -72.3
+     - -65.0
+     - -74.8
+     - -69.0
    * - hbt_vce_max_v (V)
      - at most 1.4
      - 1.330
-     - 1.271
-     - 1.331
-     - 1.343
+     - 1.267
+     - 1.358
+     - 1.358
    * - output_p1db_dbm (dBm)
      - at least -12
      - 1.92
-     - not recorded
+     - 3.62
      - 0.67
      - -0.46
    * - hbt_vce_sweep_v (V), stretch
      - at most 1.4
-     - 1.397
-     - not recorded
-     - 1.350
-     - 1.351
+     - 1.395
+     - **1.416**
+     - 1.376
+     - 1.368
    * - LO at the quad bases (V peak differential)
      - about 0.3
      - 0.254
@@ -202,25 +211,114 @@ Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and
      - 8.86
    * - 1-dB input (V peak differential)
      - 
-     - 0.1408
-     - not recorded
+     - 0.1409
+     - 0.1857
      - 0.1137
      - 0.1099
 
-The area row waits for the layout. The noise figure row has no bench yet (study:noise_figure in signoff/pending).
+The stretch row hbt_vce_sweep_v misses at slow by 16 mV: over the compression sweep the quad reaches 1.416 V in the confirming run at the 1-dB point. It gates nothing. The area row waits for the layout. The noise figure row has no bench yet (study:noise_figure in signoff/pending).
 
 .. figure:: mixer_gain.png
 
-   Conversion gain at the three band points, IF at -30 dBm, each corner (written by bench/mixer/plot.tcl from the make check of commit b37a762 on a clean clone).
+   Conversion gain at the three band points, IF at -30 dBm, each corner (written by bench/mixer/plot.tcl from the make check of commit 60638ed on a clean clone).
 
 .. figure:: mixer_compression.png
 
-   Conversion gain against output power at 2.4425 GHz, the four sweep runs and the confirming run at each corner, with the fitted 1-dB output power in the key (bench/mixer/plot.tcl, from the make check of commit 31dc965 on a clean clone, slow not recorded).
+   Conversion gain against output power at 2.4425 GHz, the four sweep runs and the confirming run at each corner, with the fitted 1-dB output power in the key (bench/mixer/plot.tcl, from the make check of commit 60638ed on a clean clone).
+
+Project rows
+------------
+
+signoff/mixer.toml adds rows of the project's own to the locked specification: the start-up bench's levels and stresses, the largest MOS terminal voltages, the V_BC of the quad and of the IF pair at rated drive, and the regulator's phase margin. They are stretch rows while the mixer has no layout. signoff fails a gating row whose cell is not laid out, and the locked open list takes no new row, so a gating row could not stand yet. Each is still run and printed in every make check, as a note that says met or missed. The MOS limits are the gate-source maxima of SG13G2 Process Specification Rev. 1.2 (sections 2.1, 2.2, 2.4 and 2.5): 1.65 V for the thin oxide (sg13_lv_nmos) and 3.3 V for the thick oxide (sg13_hv_nmos, sg13_hv_pmos). The same bounds are held here to V_GD and V_DS too; the specification itself gives only the gate-source maximum and a drain breakdown of at least 2.0 V (thin) and 5.3 V (thick). Figures are from the make check of commit 60638ed on a clean clone, except the phase margin, which is from ``signoff sim signoff/mixer.toml stability --schematic --samples 0`` on the same schematic (the stability bench came one commit later, in ef2f490).
+
+.. list-table:: Project rows on the schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow
+     - fast
+     - cold_high
+   * - startup_tail_ma (mA)
+     - 1.9 to 4.4
+     - 3.221
+     - 3.762
+     - 2.939
+     - 2.231
+   * - startup_load_v (V)
+     - 2.3 to 2.65
+     - 2.428
+     - 2.475
+     - 2.412
+     - 2.384
+   * - startup_lobias_v (V)
+     - 1.75 to 2.05
+     - 1.887
+     - 1.825
+     - 1.945
+     - 1.956
+   * - startup_settle_v (V)
+     - at most 0.01
+     - 4e-8
+     - 3e-8
+     - 6e-7
+     - 4e-7
+   * - startup_vce_max_v (V)
+     - at most 1.4
+     - 0.946
+     - 0.887
+     - 0.987
+     - 0.996
+   * - startup_lv_vgs_v, _vgd_v, _vds_v (V)
+     - at most 1.65
+     - 0.501, 0.410, 0.501
+     - 0.542, 0.331, 0.542
+     - 0.464, 0.431, 0.464
+     - 0.548, 0.515, 0.548
+   * - startup_hv_vgs_v, _vgd_v, _vds_v (V)
+     - at most 3.3
+     - 2.550, 2.162, 2.910
+     - 2.348, 1.999, 2.650
+     - 2.784, 2.336, 3.244
+     - 2.778, 2.363, 3.184
+   * - conversion_lv_vgs_v, _vgd_v, _vds_v (V)
+     - at most 1.65
+     - 0.501, 0.097, 0.501
+     - 0.542, 0.138, 0.542
+     - 0.464, 0.117, 0.464
+     - 0.548, 0.204, 0.548
+   * - conversion_hv_vgs_v, _vgd_v, _vds_v (V)
+     - at most 3.3
+     - 2.550, 2.162, 2.911
+     - 2.348, 1.999, 2.650
+     - 2.784, 2.336, 3.244
+     - 2.778, 2.363, 3.184
+   * - quad_vbc_max_v (V)
+     - at most 0.3
+     - 0.243
+     - 0.240
+     - 0.233
+     - 0.263
+   * - pair_vbc_max_v (V)
+     - at most 0.3
+     - 0.261
+     - 0.275
+     - 0.245
+     - 0.251
+   * - regulator_phase_margin_deg (deg)
+     - at least 45
+     - 85.0
+     - 85.9
+     - 84.3
+     - 85.8
+
+Every project row is met at the four corners. The closest is the largest thick-oxide V_DS at fast, 3.244 V against 3.3 V: the amplifier bias source XMAMP, from VCC at 3.6 V to its diode at 0.36 V.
 
 Headroom
 --------
 
-The table gives the largest instantaneous V_CE and V_BC of each HBT group over the whole feedthrough run at the rated -10 dBm drive, settling included, in the make check of commit 31dc965 on a clean clone. The bias group holds the core, reference, V_BE replica and LO bias follower units. The breakdown row holds V_CE to 1.4 V. V_BC of the quad and of the IF pair is held to 0.3 V here, so that neither saturates.
+The table gives the largest instantaneous V_CE and V_BC of each HBT group over the whole feedthrough run at the rated -10 dBm drive, settling included, in the make check of commit 60638ed on a clean clone. The bias group holds the core, reference and V_BE replica units. The breakdown row holds V_CE to 1.4 V, and the project rows hold V_BC of the quad and of the IF pair to 0.3 V, so that neither saturates.
 
 .. list-table:: Largest instantaneous voltages at -10 dBm IF drive (V)
    :header-rows: 1
@@ -232,41 +330,94 @@ The table gives the largest instantaneous V_CE and V_BC of each HBT group over t
      - cold_high
    * - Quad V_CE
      - 1.330
-     - 1.271
-     - 1.331
-     - 1.343
+     - 1.267
+     - 1.358
+     - 1.358
    * - IF pair V_CE
-     - 0.761
-     - 0.645
-     - 0.841
-     - 0.860
+     - 0.763
+     - 0.650
+     - 0.836
+     - 0.863
    * - Bias units V_CE
      - 0.752
-     - 0.746
-     - 0.817
+     - 0.655
+     - 0.818
      - 0.824
    * - Quad V_BC
-     - 0.242
-     - 0.221
-     - 0.250
-     - 0.260
+     - 0.243
+     - 0.240
+     - 0.233
+     - 0.263
    * - IF pair V_BC
-     - 0.274
-     - 0.277
-     - 0.230
-     - 0.252
+     - 0.261
+     - 0.275
+     - 0.245
+     - 0.251
+
+Bias across corners
+-------------------
+
+The design review of the revised bias plan (findings B1, B2 and S1) names three combinations outside the four locked corners. signoff/mixer_crossings.toml adds them as corners for ``signoff sim``; make check does not run them. Each figure below is from ``signoff sim signoff/mixer_crossings.toml BENCH --schematic --corner NAME --samples 0`` on the schematic of commit 60638ed.
+
+- **cross_b1**: MOS ss, HBT wcs, resistors and capacitors bcs, -40 C, 3.6 V (B1). Conversion gain 9.95 dB at its least and 0.065 dB flat, supply 3.02 mA; at rated drive the quad reaches V_CE 1.342 V and V_BC 0.236 V, the IF pair V_BC 0.245 V, LO feedthrough -72.5 dBc. Over the four corners and this crossing the least conversion gain runs from 9.19 dB (slow) to 10.49 dB (fast), a spread of 1.30 dB, and the gain at rated drive from 8.86 dB (cold_high) to 9.77 dB (fast). The collectors stay inside their window at all five: V_CE at most 1.358 V and V_BC at most 0.263 V.
+- **cross_s1**: everything fast (ff, bcs), 125 C, 3.6 V (S1). supply_ma is 5.73 mA with every bias branch, under the 6 mA row; the tail is 5.14 mA. Conversion gain 10.01 dB at its least, quad V_CE 1.256 V at rated drive.
+- **cross_b2**: MOS ss, HBT wcs, resistors and capacitors bcs, -40 C, 3.0 V (B2), the pass device's case. The pass_device bench (bench/study/pass_device.cir) reads one of the 40 pass devices at the operating point: a V_DS of 0.707 V in magnitude against a saturation voltage of 0.216 V, 0.49 V of margin, at 2.39 mA through the 40. The amplifier device that pulls the pass gate down (XMLNY) has 1.74 V of V_DS against 0.088 V of saturation voltage, so its output reaches the 1.02 V of V_SG that the pass devices need. The load node sits at 2.29 V there, and rises 0.18 V per volt of supply over the last 0.3 V below 3.0 V. It follows the quad emitter node, and the core that sets that node has no cascode against the supply; how the 0.18 V/V divides between them was not measured.
+
+The start-up and stability benches were run at these three as well (same command form). The phase margin is 84.1 to 85.2 degrees at all three. Every start-up row holds at cross_b1. At cross_s1 the tail ends at 5.14 mA, above the 4.4 mA of the start-up window, which spans the four locked corners; the supply row holds there, and every other start-up row does too. At cross_b2 the load node ends at 2.29 V, under the 2.3 V of its window, and the largest V_CE during the ramp is 1.407 V, over 1.4 V, in the IF pair. These crossings are not locked corners, and the misses stay under ``crossing:*`` in signoff/pending, with the crossings that have not been run.
+
+Start-up
+--------
+
+bench/mixer/startup.cir ramps VCC from 0 V to the corner's supply in 10 us, with the IF common mode coming up with it and the LO at rest, and holds it for 20 us. The transient starts from an operating point with VCC and the IF at 0 V, where every node is at 0 V; the post script (bench/mixer/startup.tcl) checks that the quad emitter node, the load node and LOBIAS are within 1 mV of 0 V at the first time point. The same deck first finds the settled operating point at the full supply, and the post script compares the mean of the last 1 us of the ramp with it (startup_settle_v). The tail current is the drop across the degeneration, V(EP) + V(EN) - 2 V(TAIL), over R_E, which the deck reads from a replica of the degeneration array carrying 1 mA at the same corner. The largest V_CE of every HBT and the largest magnitudes of V_GS, V_GD and V_DS of every MOS are read over the whole ramp, from the probe lists of bench/mixer/probes.spice. The deck uses gear integration; with the trapezoidal rule the ramp at cold_high stopped at 4.9 us with "timestep too small".
+
+The windows of the start-up rows are the spread of the four corners with room on each side: tail current 1.9 to 4.4 mA, load node 2.3 to 2.65 V, LOBIAS 1.75 to 2.05 V. The ramp reaches the operating point of its corner within 1 uV at all four (table above), so the reference leaves its zero-current state at every corner.
+
+The tail figure is checked against a second simulation: bench/study/tail_current.cir sums the drain currents of the 40 output units of the tail mirror at the operating point (``signoff sim signoff/mixer.toml tail_current --schematic --samples 0``, schematic of commit ef2f490, which is that of 60638ed). It gives 3.2211, 3.7617, 2.9392 and 2.2306 mA at typical, slow, fast and cold_high, the start-up bench's figures to every printed digit. The same deck gives V_DS of XMAMP as 2.9099 V at typical and 3.2441 V at fast, against the start-up bench's largest thick-oxide V_DS of 2.910 and 3.244 V.
+
+While the bias was being changed, design runs of this deck on the earlier schematics (not committed) showed why it is built as it is. With the load target taken from REF, the quad saw 2.02 V of V_CE at cold_high during the ramp. With the load target from the quad emitter node and an npn13G2 LO bias follower whose collector hung one V_BE below VCC, that follower saw 1.69 V. Both are gone in the schematic above.
+
+Load-node regulator stability
+-----------------------------
+
+bench/mixer/stability.tcl is a signoff command bench. It writes a copy of the mixer in which the gate of the amplifier device that senses OUT_SENSE (XMLNX) is a port of its own, closes the loop at DC through 1 GH, drives that gate with a 1 V AC source through 1 F and reads the loop gain T = -V(OUT_SENSE) / V(gate) from 1 kHz to 10 GHz at 40 points a decade. The gate draws no current, so breaking the loop there leaves its impedances as they are. The figures are the loop gain at 1 kHz, the first 0 dB crossing and the least phase margin over every 0 dB crossing; tests/mixer_benches.test holds the measurement against the exact margin of a two-pole loop.
+
+.. list-table:: Loop gain of the load-node regulator, with 3.9 pF on LOAD and the 1 pF Miller capacitor
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - cold_high
+   * - Loop gain at 1 kHz (dB)
+     - 69.9
+     - 62.7
+     - 72.0
+     - 68.3
+   * - Unity-gain frequency (MHz)
+     - 3.53
+     - 2.65
+     - 4.41
+     - 2.66
+   * - Phase margin (degrees)
+     - 85.0
+     - 85.9
+     - 84.3
+     - 85.8
+
+The loop has one 0 dB crossing at every corner. By hand, the Miller capacitor sets the unity-gain frequency at g_m k / (2 pi C_M): g_m of the sensing device is 51.9 uS at typical (its operating point in ngspice), k = 0.4915 is the OUT_SENSE divider (72.5 / (75 + 72.5) in squares), and C_M is the two 18 um x 18 um cap_cmim of the bank, 0.978 pF at the kit's 1.5 fF/um2 and 40 aF/um. That gives 4.15 MHz against 3.53 MHz simulated. The 40 pass devices add their gate-drain overlap to C_M, 0.28 pF at the 0.35 fF/um of SG13G2 Process Specification Rev. 1.2 (section 2.5) over 800 um of width, and with it the hand value is 3.23 MHz.
 
 LO feedthrough under mismatch
 -----------------------------
 
-The feedthrough bench runs at typical over the 40 fixed-seed mismatch samples of the sign-off, with every IF unit, quad unit, degeneration and load resistor and mirror unit its own instance. In the make check of commit 31dc965 on a clean clone the LO feedthrough of the 40 samples was -30.45 dBc at worst (sample 6), -55.76 dBc at best, -42.77 dBc on average, with a standard deviation of 5.47 dB. The worst sample meets the -30 dBc row with 0.45 dB to spare, which is less than the plan asks for, because the extracted devices draw again whenever the layout reorders them. Over the same samples the largest V_CE of any HBT was 1.394 V, and the largest IF pair V_BC 0.310 V, over the 0.3 V held here. The samples' rest levels are not printed, so how much of this comes from the reference level REF, which sets the quad emitter node and moves with mismatch, has not been separated.
+The feedthrough bench runs at typical over the 40 fixed-seed mismatch samples of the sign-off, with every IF unit, quad unit, degeneration and load resistor and mirror unit its own instance. In the make check of commit 60638ed on a clean clone the LO feedthrough of the 40 samples was -30.47 dBc at worst (sample 6), -55.99 dBc at best, -42.77 dBc on average, with a standard deviation of 5.46 dB. The worst sample meets the -30 dBc row with 0.47 dB to spare, which is less than the plan asks for, because the extracted devices draw again whenever the layout reorders them. Over the same samples the largest V_CE of any HBT was 1.375 V, and the largest IF pair V_BC 0.302 V, 2 mV over the 0.3 V that the project row holds at the corners. How much of the spread comes from the reference level REF, which sets the quad emitter node and moves with mismatch, has not been separated.
 
-With no mismatch and a known 1.6 mV differential IF offset at typical, the short form gives -30.35 dBc at 20 MHz and -30.37 dBc at 10 MHz (``signoff sim signoff/mixer.toml short_form_20m`` and ``short_form_10m``, ``--schematic --corner typical --samples 0``), against 2 V_os / V_IF = 0.032, -29.9 dBc, by hand.
+With no mismatch and a known 1.6 mV differential IF offset at typical, the short form gives -30.35 dBc at 20 MHz and -30.37 dBc at 10 MHz (``signoff sim signoff/mixer.toml short_form_20m`` and ``short_form_10m``, ``--schematic --corner typical --samples 0``, on the schematic of commit b37a762), against 2 V_os / V_IF = 0.032, -29.9 dBc, by hand. Those runs predate the bias changes of commit 60638ed and have not been repeated on this schematic.
 
 Hand checks
 -----------
 
-``make mixer-hand`` (bench/mixer/hand_check.tcl) compares three typical figures of the sign-off run with hand values taken from the schematic's sizes. The core current is V_T ln 8 over the rppd hand value of XRCORE (260 ohm per square, 12 nm of width offset and 35 ohm um at each end), the tail is 140 core currents, R_L and R_E are the hand values of the leaf arrays, and the output pole comes from the output_pole bench, which ``make mixer-hand`` runs with signoff sim. The procedures and their tests are bench/mixer/hand.tcl and tests/mixer_hand.test.
+``make mixer-hand`` (bench/mixer/hand_check.tcl) compares three typical figures of the sign-off run with hand values taken from the schematic's sizes. The core current is V_T ln 8 over the rppd hand value of XRCORE (260 ohm per square, 12 nm of width offset and 35 ohm um at each end), the tail is 140 core currents, R_L and R_E are the hand values of the leaf arrays, and the output pole comes from the output_pole bench, which ``make mixer-hand`` runs with signoff sim. The procedures and their tests are bench/mixer/hand.tcl and tests/mixer_hand.test. The figures below are from ``make mixer-hand`` in the clean clone of the make check of commit 60638ed on a clean clone, after its make check.
 
 .. list-table:: Typical figures against hand values
    :header-rows: 1
@@ -276,30 +427,28 @@ Hand checks
      - Hand
      - Difference
    * - gain_2442_db (dB)
-     - 9.922
-     - 10.444
-     - -0.522 dB
+     - 9.923
+     - 10.443
+     - -0.520 dB
    * - op1db_dbm (dBm)
-     - 1.920
-     - 2.406
-     - -0.486 dB
+     - 1.924
+     - 2.405
+     - -0.481 dB
    * - supply_ma (mA)
-     - 3.5424
-     - 3.5343
-     - ratio 1.0023
+     - 3.6122
+     - 3.6032
+     - ratio 1.0025
 
-The simulated gain and supply current are from the make check of commit b37a762 on a clean clone, the 1-dB point from the make check of commit 31dc965 on a clean clone, and the pole (4.58 GHz) from ``signoff sim signoff/mixer.toml output_pole --schematic --corner typical --samples 0`` on the same schematic.
-
-- The gain is (2/pi) R_L / (R_E + r_e), with r_e = V_T / (I_tail / 2), times the fundamental of a tanh pair at the measured LO amplitude on the bases over that of hard switching, times a single pole. Its limit is 1.5 dB.
+- The gain is (2/pi) R_L / (R_E + r_e), with r_e = V_T / (I_tail / 2), times the fundamental of a tanh pair at the measured LO amplitude on the bases over that of hard switching, times a single pole (4.58 GHz from the output_pole bench). Its limit is 1.5 dB.
 - The 1-dB point is that of the degenerated pair alone, v = 2 V_T atanh(d / I_tail) + R_E d, where the fundamental of d falls 1 dB, taken to the output at the hand gain less 1 dB. Its limit is 1.5 dB.
-- The supply current is the core current times the PMOS mirror branches, the tail and the two amplifier tails, plus the output sense divider at an output common mode of 2.0 V. Its limit is 5 %.
+- The supply current is the core current times the PMOS mirror branches (among them the three LOBIAS sources), the tail and the two amplifier tails, plus the output sense divider at an output common mode of 2.0 V. Its limit is 5 %.
 
 Testbenches
 -----------
 
-The testbenches are in bench/mixer. Each deck drives the IF from ideal sources with a common mode of 1.2 V and the LO from two 0.447 V sources in antiphase behind 50 ohm each, loads each output with 100 fF, starts from the operating point, settles for 20 ns and keeps one IF period of 100 ns with a largest step of 10 ps. The post scripts read the waveforms with the measurement package (doc/measure.rst).
+The testbenches are in bench/mixer. Each transient deck drives the IF from ideal sources with a common mode of 1.2 V and the LO from two 0.447 V sources in antiphase behind 50 ohm each, loads each output with 100 fF, starts from the operating point, settles for 20 ns and keeps one IF period of 100 ns with a largest step of 10 ps. The decks that start from an operating point include the start values of bench/mixer/nodeset.spice, and every deck that reads device voltages includes the probe lists of bench/mixer/probes.spice. The post scripts read the waveforms with the measurement package (doc/measure.rst).
 
-.. list-table::
+.. list-table:: Testbenches
    :header-rows: 1
 
    * - Bench
@@ -307,28 +456,29 @@ The testbenches are in bench/mixer. Each deck drives the IF from ideal sources w
      - Figures
    * - conversion
      - IF 10 mV peak differential; LO at 2.390, 2.4325 and 2.475 GHz
-     - gain at each band point, gain_min_db, gain_flatness_db, supply_ma (mean VCC current over the window at 2.4425 GHz), lo_base_peak_v, and the rest levels of the table above
+     - gain at each band point, gain_min_db, gain_flatness_db, supply_ma (mean VCC current over the window at 2.4425 GHz), lo_base_peak_v, the rest levels of the table above, and the largest magnitudes of V_GS, V_GD and V_DS of each oxide over the three runs
    * - feedthrough
      - IF 100 mV peak differential; LO at 2.475 GHz
      - lo_feedthrough_dbc, gain_db, vce_max_v over every HBT and by group, vbc_quad_max_v, vbc_pair_max_v
    * - compression
-     - four runs at -6, -4, -2 and +1 dB about the expected 1-dB input (0.15 V peak differential), a quadratic fit of gain against drive squared inside ngspice, and a confirming run at the fitted 1-dB input; LO at 2.4325 GHz
+     - four runs at -6, -4, -2 and +1 dB about the expected 1-dB input (2.75 V_T ln 8 from the core), a quadratic fit of gain against drive squared inside ngspice, and a confirming run at the fitted 1-dB input; LO at 2.4325 GHz
      - op1db_dbm, ip1db_v, small_signal_db, vce_max_v over the sweep up to the confirming run
+   * - startup
+     - VCC ramped from 0 V in 10 us and held 20 us, LO and IF at rest, gear integration
+     - tail_ma, load_v, lobias_v, qe_v and supply_ma at the end of the ramp, tail_op_ma and settle_error_v against the operating point, vce_max_v by group, and the largest MOS terminal voltages of each oxide over the ramp
+   * - stability
+     - AC, loop broken at the gate of XMLNX (a command bench)
+     - loop_gain_1k_db, unity_mhz, phase_margin_deg, crossings
    * - output_pole
      - AC, a differential current into the outputs at 2.4425 GHz, LO and IF at rest
      - r_ohm and c_ff of the output half circuit, pole_ghz
 
-The V_CE and V_BC probe pairs are listed in one ``set`` line of each deck, the quad first, then the IF pair, then the bias units.
+The studies in bench/study run only with ``signoff sim``: the long and short forms with a known IF offset, tail_current (the second simulation of the start-up bench's tail figure) and pass_device (the pass device's saturation margin, design review B2).
 
 Crossings
 ---------
 
-Besides the four locked corners, the block is run at the crossings of the operating range: slow and cold (ss, wcs, 3.0 V, -40 C), fast and hot at both supplies (ff, bcs, 3.0 V and 3.6 V, 125 C), and resistors and capacitors at wcs against HBT and MOS at bcs and ff, and the reverse, each at 3.0 V and 3.6 V and at both -40 C and 125 C. Every crossing runs the conversion, feedthrough and compression benches and is held to every binding electrical row. A crossing that fails is mended and kept as a corner, or listed in signoff/pending. None has been run.
-
-Start-up and MOS voltages
--------------------------
-
-The core has a zero-current state, and it has the start-up circuit above. A start-up bench that ramps VCC from 0 V with every node discharged at every corner, and checks the tail current, the load node and LOBIAS at the end of the ramp and the largest V_CE of every HBT during it, does not exist yet. Nor does the table of the largest V_GS, V_GD and V_DS of every MOS device against the limits of SG13G2 Process Specification Rev. 1.2. Both stay under cell:mixer in signoff/pending. Every MOS device whose terminals can reach VCC is thick-oxide by construction. The sg13_lv_nmos devices are the tail mirror and the amplifier tails, whose drains sit below 0.6 V at every corner in the operating points above, and the amplifier bias diode.
+Besides the four locked corners, the block is to be run at the crossings of the operating range: slow and cold (ss, wcs, 3.0 V, -40 C), fast and hot at both supplies (ff, bcs, 3.0 V and 3.6 V, 125 C), and resistors and capacitors at wcs against HBT and MOS at bcs and ff, and the reverse, each at 3.0 V and 3.6 V and at both -40 C and 125 C. Every crossing runs the conversion, feedthrough and compression benches and the start-up ramp, and is held to every binding electrical row. A crossing that fails is mended and kept as a corner, or listed in signoff/pending. Of these, only the three of Bias across corners have been run, and not with the compression bench.
 
 Headroom at rest
 ----------------
