@@ -28,6 +28,8 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 
 `make timing` runs the three transients of the CI time study (doc/ci_budget.rst), one at a time with one ngspice thread. It takes a few minutes and is not part of `make check`.
 
+The mixer's studies run one at a time with `signoff sim`, outside `make check`: `signoff sim signoff/mixer.toml BENCH --schematic` for the benches of bench/study, and `signoff sim signoff/mixer_crossings.toml BENCH --schematic --corner NAME` for the corners besides the four locked ones (doc/mixer.rst, Bias across corners).
+
 ## Layout
 
 | Folder | Contents |
