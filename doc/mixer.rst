@@ -412,6 +412,13 @@ LO feedthrough under mismatch
 
 The feedthrough bench runs at typical over the 40 fixed-seed mismatch samples of the sign-off, with every IF unit, quad unit, degeneration and load resistor and mirror unit its own instance. In the make check of commit 60638ed on a clean clone the LO feedthrough of the 40 samples was -30.47 dBc at worst (sample 6), -55.99 dBc at best, -42.77 dBc on average, with a standard deviation of 5.46 dB. The worst sample meets the -30 dBc row with 0.47 dB to spare, which is less than the plan asks for, because the extracted devices draw again whenever the layout reorders them. Over the same samples the largest V_CE of any HBT was 1.375 V, and the largest IF pair V_BC 0.302 V, 2 mV over the 0.3 V that the project row holds at the corners. How much of the spread comes from the reference level REF, which sets the quad emitter node and moves with mismatch, has not been separated.
 
+The same 40 seeds were run at slow and at cold_high outside make check (``signoff sim signoff/mixer.toml feedthrough --schematic --samples 40 --corner slow``, then ``--corner cold_high``, on the schematic of commit 60638ed). The row's samples are at typical only, so neither run is a row of the specification, but both show where the margin goes:
+
+- At slow the LO feedthrough of the 40 samples runs from -53.94 to -27.44 dBc, with a standard deviation of 5.43 dB; 2 of the 40 are over -30 dBc, the worst being sample 6. The largest V_CE is 1.308 V and the largest IF pair V_BC 0.322 V.
+- At cold_high it runs from -57.91 to -32.21 dBc (sample 6), -44.31 dBc on average, with a standard deviation of 5.43 dB. The largest V_CE is 1.423 V, in sample 14, and samples 7, 14 and 20 are over 1.4 V; the largest quad V_BC is 0.284 V.
+
+Sample 6 is the worst at all three corners.
+
 With no mismatch and a known 1.6 mV differential IF offset at typical, the short form gives -30.35 dBc at 20 MHz and -30.37 dBc at 10 MHz (``signoff sim signoff/mixer.toml short_form_20m`` and ``short_form_10m``, ``--schematic --corner typical --samples 0``, on the schematic of commit b37a762), against 2 V_os / V_IF = 0.032, -29.9 dBc, by hand. Those runs predate the bias changes of commit 60638ed and have not been repeated on this schematic.
 
 Hand checks
