@@ -69,6 +69,7 @@ SUITES := \
 	"tclsh tests/measure.test" \
 	"tclsh tests/mixer_benches.test" \
 	"tclsh tests/mixer_hand.test" \
+	"tclsh tests/studies.test" \
 	"bash tests/default_goal.test"
 
 test: $(DEVICES) layouts

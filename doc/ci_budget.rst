@@ -388,9 +388,9 @@ Schematic testbenches
 
 The sign-off step of that run reported 1967 s for its spec check, and the whole ``.ci/run`` took 41 minutes 37 seconds of wall time and 227 minutes of user CPU time (``/usr/bin/time -v``). During design a transient took 110 to 133 CPU seconds with two to four runs side by side, against 37 to 66 seconds for the timing netlist, because the schematic adds the bias devices, 121 rppd instances, each with its own thermal node, and the decoupling and coupling banks.
 
-At the CPU times of this machine, two cores would need about half of the CPU minutes above, well over the 40 minutes of simulation in the plan. The project's 2-core CI took less than that: with KLU it ran the spec check of commit b37a762 in 2062 s (34 minutes) and the whole run in 2654 s, inside the 60 minutes of the plan but with little room for the benches of the extracted block. Why its transients ran faster than the ones here was not measured. The long form is still open, under study:long_form in signoff/pending. Two changes are known to cut the time:
+At the CPU times of this machine, two cores would need about half of the CPU minutes above, well over the 40 minutes of simulation in the plan. The project's 2-core CI took less than that: with KLU it ran the spec check of commit b37a762 in 2062 s (34 minutes) and the whole run in 2654 s, inside the 60 minutes of the plan but with little room for the benches of the extracted block. Why its transients ran faster than the ones here was not measured. The long form is still open, under study:long_form in signoff/pending. Two changes cut the time:
 
-- The 20 MHz short form halves the window. It waits for the long form (study:long_form). With the known 1.6 mV IF offset at typical, the 20 MHz and 10 MHz short forms agree within 0.007 dB of gain and 0.013 dB of LO feedthrough (``signoff sim signoff/mixer.toml short_form_20m`` and ``short_form_10m``, both ``--schematic --corner typical --samples 0``: 9.424 dB and -30.354 dBc, 9.431 dB and -30.367 dBc). The long form at 320 kHz (bench long_form, the same deck with one IF period of 3.125 us) was started once and stopped unfinished after 25 minutes, so that comparison has not been made.
+- The 20 MHz short form halves the window. With the known 1.6 mV IF offset at typical it agrees with the long form at 320 kHz within 0.012 dB of gain and 0.065 dB of LO feedthrough (doc/mixer.rst, Long form), and the conversion, feedthrough and compression benches use it since that comparison. A 20 MHz short-form run took 101 CPU seconds against 148 for the 10 MHz one, a ratio of 0.69 and not 0.58, because the 20 ns of settling and the operating point do not shrink.
 - ngspice's KLU solver took 112 CPU seconds against 133 for its default solver on the typical feedthrough run, with every printed figure equal, on the schematic of commit 58cce06. The kit's own ngspice settings warn that KLU does not work for every simulation. It is used since commit 9d6e492, with the start values described above.
 
 Since commit 9d6e492 the benches run with ngspice's KLU solver (signoff/mixer.toml, ``[spice] options``), because with the default solver the slow corner's matrix factored about ten times slower than the others: in the make check of commit 31dc965 one transient at slow ran for more than 20 minutes and the run was stopped. With KLU alone, mismatch sample 38 of the feedthrough bench found no operating point in the project's CI run of commit b37a762 (2 cores), which ended after 2654 s with its spec check at 2062 s. The decks now start from the values of bench/mixer/nodeset.spice, which solve every corner and sample (the file says how that was checked).

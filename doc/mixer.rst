@@ -421,6 +421,33 @@ Sample 6 is the worst at all three corners.
 
 With no mismatch and a known 1.6 mV differential IF offset at typical, the short form gives -30.35 dBc at 20 MHz and -30.37 dBc at 10 MHz (``signoff sim signoff/mixer.toml short_form_20m`` and ``short_form_10m``, ``--schematic --corner typical --samples 0``, on the schematic of commit b37a762), against 2 V_os / V_IF = 0.032, -29.9 dBc, by hand. Those runs predate the bias changes of commit 60638ed and have not been repeated on this schematic.
 
+Long form
+---------
+
+The benches run a short form of the transmitter's IF. The thesis moves a 320 kHz IF, the channel offset of Bluetooth Transmitter Design for IoT Nodes (section 5.1), and the long form (bench/study/long_form.cir) runs one whole 3.125 us period of it at typical. The short forms at 10 and 20 MHz are the same deck with one period of their own IF. All three carry a known 1.6 mV differential IF offset and no mismatch, so that the LO tone lies near -30 dBc and not at the level of numerical noise (design review R5), and bench/study/offset.tcl reads each over its last IF period with the measurement package. The runs are ``signoff sim signoff/mixer.toml BENCH --schematic --corner typical --samples 0`` for the benches long_form, short_form_10m and short_form_20m, on the schematic of commit c3b2446, which is that of 60638ed. The CPU times are the user time of each signoff sim, with other simulations on the same cores.
+
+.. list-table:: Short forms against the long form, typical, 1.6 mV IF offset
+   :header-rows: 1
+
+   * - Form
+     - Gain at -10 dBm (dB)
+     - LO feedthrough (dBc)
+     - CPU time
+   * - long, 320 kHz
+     - 9.4368
+     - -30.416
+     - 3802 s
+   * - short, 10 MHz
+     - 9.4326
+     - -30.374
+     - 148 s
+   * - short, 20 MHz
+     - 9.4252
+     - -30.351
+     - 101 s
+
+The 20 MHz form differs from the long form by 0.012 dB of gain and 0.065 dB of LO feedthrough, inside the 0.2 dB and 1 dB that the plan allows (Gilbert up-conversion mixer and SG13G2 RF cell library, sections Benches and CI time), so the conversion, feedthrough and compression benches run at 20 MHz.
+
 Hand checks
 -----------
 
@@ -453,7 +480,7 @@ Hand checks
 Testbenches
 -----------
 
-The testbenches are in bench/mixer. Each transient deck drives the IF from ideal sources with a common mode of 1.2 V and the LO from two 0.447 V sources in antiphase behind 50 ohm each, loads each output with 100 fF, starts from the operating point, settles for 20 ns and keeps one IF period of 100 ns with a largest step of 10 ps. The decks that start from an operating point include the start values of bench/mixer/nodeset.spice, and every deck that reads device voltages includes the probe lists of bench/mixer/probes.spice. The post scripts read the waveforms with the measurement package (doc/measure.rst).
+The testbenches are in bench/mixer. Each transient deck drives the IF from ideal sources with a common mode of 1.2 V and the LO from two 0.447 V sources in antiphase behind 50 ohm each, loads each output with 100 fF, starts from the operating point, settles for 20 ns and keeps one IF period of 50 ns at a 20 MHz IF with a largest step of 10 ps. The wanted outputs at 2.400, 2.4425 and 2.485 GHz come from LO frequencies 20 MHz below them. The long form at the 320 kHz IF of the thesis agrees with this short form (Long form, below). The decks that start from an operating point include the start values of bench/mixer/nodeset.spice, and every deck that reads device voltages includes the probe lists of bench/mixer/probes.spice. The post scripts read the waveforms with the measurement package (doc/measure.rst).
 
 .. list-table:: Testbenches
    :header-rows: 1

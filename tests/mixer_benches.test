@@ -12,7 +12,7 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file mkdir $scratch
 
 set pi [expr {acos(-1)}]
-set ifFrequency 10e6
+set ifFrequency 20e6
 
 # synthetic waveforms
 
@@ -32,8 +32,8 @@ proc signal {terms time} {
     return $value
 }
 
-# 0 to 120 ns on 10 ps as the decks write it, with columns a dict of name and terms
-proc write_wave {path columns {count 12001}} {
+# 0 to 70 ns on 10 ps as the decks write it, with columns a dict of name and terms
+proc write_wave {path columns {count 7001}} {
     set channel [open $path w]
     puts $channel " time [join [dict keys $columns]]"
     for {set point 0} {$point < $count} {incr point} {
@@ -126,7 +126,7 @@ proc db {ratio} {
 
 # conversion
 
-set bands {2400 2.39e9 2442 2.4325e9 2485 2.475e9}
+set bands {2400 2.38e9 2442 2.4225e9 2485 2.465e9}
 
 # supply and LO drive differ from band to band, and only the middle band's count
 # one thin-oxide MOS triple (drain, gate, source) as DC levels in each band:
@@ -220,7 +220,7 @@ foreach {name supply} {none 0.0 reverse -1e-6} {
 
 # feedthrough
 
-set feedLo 2.475e9
+set feedLo 2.465e9
 
 # the LO sits at -30 dBc, and 2f_LO is kept small because it leaks 0.13 % of
 # itself into the LO reading
@@ -341,7 +341,7 @@ set onset $low
 set compressed 0.14
 set smallSignal 10.4
 set compressedOutput [mixmeas::dbm [expr {$compressed * 10 ** (($smallSignal - 1) / 20.0)}]]
-set compLo 2.4325e9
+set compLo 2.4225e9
 
 proc tanh_run {drive} {
     expr {$::smallSignal + [db [tanh_gain [expr {$::onset * $drive / $::compressed}]]]}

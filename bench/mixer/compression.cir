@@ -9,7 +9,7 @@ mixer output 1-dB compression, wanted output 2.4425 GHz
 * because the sweep spans -6 to +1 dB around it
 .param expected_ratio=2.75
 
-.param fif=10meg flo=2.4325g
+.param fif=20meg flo=2.4225g
 .param vcm=1.2 vif=0.15
 .param vlo=0.894427
 .csparam expected_ratio={expected_ratio}
@@ -103,7 +103,7 @@ while run <= runs
 
   alterparam vif = $&drive
   reset
-  tran 10p 120n 0 10p
+  tran 10p 70n 0 10p
   rusage time
 
   set nets = ( v(outp) v(outn) v(ifp) v(ifn) )

@@ -3,8 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval compression {
-    variable ifFrequency 10e6
-    variable loFrequency 2.4325e9
+    variable ifFrequency 20e6
+    variable loFrequency 2.4225e9
     variable runs 4
 }
 

@@ -3,7 +3,7 @@ mixer conversion gain, IF at -30 dBm, wanted outputs 2.400, 2.4425 and 2.485 GHz
 * start values for the operating point (see the file)
 .include $ROOT/bench/mixer/nodeset.spice
 
-.param fif=10meg flo=2.4325g
+.param fif=20meg flo=2.4225g
 .param vcm=1.2 vif=10m
 .param vlo=0.894427
 .csparam fif={fif}
@@ -50,10 +50,10 @@ echo "ref_v = $&ref_v"
 echo "tail_v = $&tail_v"
 destroy all
 
-foreach lo 2.39e9 2.4325e9 2.475e9
+foreach lo 2.38e9 2.4225e9 2.465e9
   alterparam flo = $lo
   reset
-  tran 10p 120n 0 10p
+  tran 10p 70n 0 10p
   rusage time
 
   set nets = ( v(outp) v(outn) v(ifp) v(ifn) v(xdut.lobp) v(xdut.lobn) )

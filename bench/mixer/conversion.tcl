@@ -3,9 +3,9 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval conversion {
-    variable ifFrequency 10e6
+    variable ifFrequency 20e6
     # wanted output of each run in MHz, as in the file name, and its LO in Hz
-    variable bands {2400 2.39e9 2442 2.4325e9 2485 2.475e9}
+    variable bands {2400 2.38e9 2442 2.4225e9 2485 2.465e9}
     variable middle 2442
 }
 

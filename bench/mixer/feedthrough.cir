@@ -3,7 +3,7 @@ mixer LO feedthrough and HBT voltages, IF at -10 dBm, wanted output 2.485 GHz
 * start values for the operating point (see the file)
 .include $ROOT/bench/mixer/nodeset.spice
 
-.param fif=10meg flo=2.475g
+.param fif=20meg flo=2.465g
 .param vcm=1.2 vif=100m
 .param vlo=0.894427
 
@@ -33,7 +33,7 @@ set wr_vecnames
 * probe lists
 .include $ROOT/bench/mixer/probes.spice
 
-tran 10p 120n 0 10p
+tran 10p 70n 0 10p
 rusage time
 
 set nets = ( v(outp) v(outn) v(ifp) v(ifn) )

@@ -3,8 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval feedthrough {
-    variable ifFrequency 10e6
-    variable loFrequency 2.475e9
+    variable ifFrequency 20e6
+    variable loFrequency 2.465e9
 }
 
 proc feedthrough::measure {folder} {

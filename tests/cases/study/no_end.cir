@@ -1,0 +1,2 @@
+test deck without an end
+xdut a b mixer

@@ -1,0 +1,343 @@
+package require tcltest
+namespace import ::tcltest::*
+
+# the mixer's study scripts: the quad-area sweep of design review R7 and the
+# mismatch-sample predictions of R5 and R6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases study]
+source [file join $root bench study quad_area.tcl]
+source [file join $root bench study mismatch.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] studies.[pid]]
+file mkdir $scratch
+
+proc read_case {name} {
+    set channel [open [file join $::cases $name] r]
+    set text [chan read $channel]
+    close $channel
+    return $text
+}
+
+proc off {value expected tolerance} {
+    if {![string is double -strict $value] || abs($value - $expected) > $tolerance} {
+        return "got $value, expected $expected"
+    }
+    return {}
+}
+
+# quad area: emitters over the units of Q1
+
+foreach {name emitters units result} {
+    even    4 2 {2 2}
+    odd     3 2 {2 1}
+    one     1 2 {1 0}
+    fault   2 2 {1 1}
+    float   6.0 2 {3 3}
+    three   5 3 {2 2 1}
+} {
+    test quad-1.$name "$emitters emitters over $units units" -body {
+        quadarea::spread $emitters $units
+    } -result $result
+}
+
+foreach {name emitters units pattern} {
+    zero      0   2 {emitter count '0' is not a whole number of at least 1}
+    half      2.5 2 {emitter count '2.5' is not a whole number of at least 1}
+    negative  -1  2 {emitter count '-1' is not a whole number of at least 1}
+    text      two 2 {emitter count 'two' is not a whole number of at least 1}
+    no_units  2   0 {unit count '0' is not a positive integer}
+} {
+    test quad-2.$name "$name fails" -body {
+        quadarea::spread $emitters $units
+    } -returnCodes error -result $pattern
+}
+
+test quad-3.1 {the fault: both units of Q1 at one emitter, nothing else changed} -body {
+    lassign [quadarea::Netlist [read_case quad.spice] 2] text designed
+    list $designed [lrange [split $text \n] 2 7]
+} -result {4 {{XQ1_1 OUTP LOP EA VSS npn13G2 Nx=1 le=0.9u we=0.07u} {XQ1_2 OUTP LOP EA VSS npn13G2 Nx=1 le=0.9u we=0.07u} {XQ10_1 OUTN LON EA VSS npn13G2 nx=2 le=0.9u we=0.07u} {XQ4_1 OUTN LOP EB VSS npn13G2 nx=2 le=0.9u we=0.07u} {.ends gilbert_quad} {.subckt other A}}}
+
+test quad-3.2 {one emitter: the second unit is removed} -body {
+    lassign [quadarea::Netlist [read_case quad.spice] 1] text designed
+    list $designed [lrange [split $text \n] 2 4]
+} -result {4 {{XQ1_1 OUTP LOP EA VSS npn13G2 Nx=1 le=0.9u we=0.07u} {XQ10_1 OUTN LON EA VSS npn13G2 nx=2 le=0.9u we=0.07u} {XQ4_1 OUTN LOP EB VSS npn13G2 nx=2 le=0.9u we=0.07u}}}
+
+test quad-3.3 {the design's count leaves the units as drawn, and another cell's Q1 alone} -body {
+    lassign [quadarea::Netlist [read_case quad.spice] 4] text designed
+    list $designed [lrange [split $text \n] 2 3] [lindex [split $text \n] 8]
+} -result {4 {{XQ1_1 OUTP LOP EA VSS npn13G2 Nx=2 le=0.9u we=0.07u} {XQ1_2 OUTP LOP EA VSS npn13G2 Nx=2 le=0.9u we=0.07u}} {XQ1_1 A A A A npn13G2 nx=5}}
+
+foreach {name text pattern} {
+    no_cell {.subckt other A\n.ends} {no subcircuit gilbert_quad in the netlist}
+    no_end  {.subckt gilbert_quad A\nXQ1_1 A A A A npn13G2 nx=2} {no subcircuit gilbert_quad in the netlist}
+} {
+    test quad-4.$name "$name fails" -body {
+        quadarea::Netlist [subst -nocommands -novariables $text] 2
+    } -returnCodes error -result $pattern
+}
+
+test quad-4.no_q1 {a quad without Q1 fails} -body {
+    quadarea::Netlist [read_case no_q1.spice] 2
+} -returnCodes error -result {no units XQ1_N in gilbert_quad}
+
+test quad-4.no_nx {a unit without Nx fails} -body {
+    quadarea::Netlist [read_case no_nx.spice] 2
+} -returnCodes error -match glob -result {unit line 'XQ1_1 OUTP LOP EA VSS npn13G2 le=0.9u we=0.07u' has no single whole Nx}
+
+test quad-5.1 {the deck: header and netlist after the title, the root in the paths} -body {
+    set lines [split [quadarea::Deck [read_case deck.cir] /h/header.spice /n/cells.spice] \n]
+    list [lrange $lines 0 3] [lindex $lines 6]
+} -result [list [list {test deck for bench/study/quad_area.tcl} {.include /h/header.spice} {.include /n/cells.spice} ".include $root/bench/mixer/nodeset.spice"] ".include $root/bench/mixer/probes.spice"]
+
+test quad-5.2 {a deck without .end fails} -body {
+    quadarea::Deck [read_case no_end.cir] /h/header.spice /n/cells.spice
+} -returnCodes error -result {the feedthrough deck has no title line or no .end}
+
+test quad-6.1 {the command without an emitter count fails} -setup {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] { unset env($name) }
+    set env(SIGNOFF_HEADER) [file join $cases quad.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases quad.spice]
+} -body {
+    quadarea::run $scratch
+} -cleanup {
+    foreach name [array names env SIGNOFF_*] { unset env($name) }
+    array set env $saved
+} -returnCodes error -result {SIGNOFF_EMITTERS is not set; run with --at emitters=N}
+
+test quad-6.2 {the command without a netlist fails} -setup {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] { unset env($name) }
+    set env(SIGNOFF_HEADER) [file join $cases quad.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases missing.spice]
+    set env(SIGNOFF_EMITTERS) 2
+} -body {
+    quadarea::run $scratch
+} -cleanup {
+    foreach name [array names env SIGNOFF_*] { unset env($name) }
+    array set env $saved
+} -returnCodes error -result {SIGNOFF_NETLIST does not name a file}
+
+# mismatch: logs, samples, statistics, predictions
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# a feedthrough folder and an offset folder with samples {number ft offset imbalance}
+proc sample_folders {name samples} {
+    set base [file join $::scratch $name]
+    file delete -force $base
+    foreach sample $samples {
+        lassign $sample number ft offset imbalance
+        write_file [file join $base feedthrough typical_sample_$number post.log] \
+            "gain_db = 9.4\nlo_feedthrough_dbc = $ft\nvce_max_v = 1.3\n"
+        write_file [file join $base offset typical_sample_$number run.log] \
+            "Note: a line of ngspice\npair_offset_mv = $offset\npair_gm_ms = 22.4\nquad_imbalance = $imbalance\n"
+    }
+    list [file join $base feedthrough] [file join $base offset]
+}
+
+test mismatch-1.1 {figures of a log, other lines passed over} -body {
+    write_file [file join $scratch log1] "x = 1\nlo_feedthrough_dbc = -31.5\nvce = 2\n"
+    mismatch::figures [file join $scratch log1] lo_feedthrough_dbc
+} -result {lo_feedthrough_dbc -31.5}
+
+foreach {name text pattern} {
+    missing   "gain_db = 9\n"                                   {*: no figure lo_feedthrough_dbc}
+    garbled   "lo_feedthrough_dbc = -31.5x\n"                   {*: lo_feedthrough_dbc '-31.5x' is not a number}
+    nan       "lo_feedthrough_dbc = nan\n"                      {*: lo_feedthrough_dbc 'nan' is not a number}
+    twice     "lo_feedthrough_dbc = -31\nlo_feedthrough_dbc = -32\n" {*: lo_feedthrough_dbc is given twice}
+} {
+    test mismatch-1.$name "a log with a $name figure fails" -body {
+        write_file [file join $scratch log_$name] $text
+        mismatch::figures [file join $scratch log_$name] lo_feedthrough_dbc
+    } -returnCodes error -match glob -result $pattern
+}
+
+test mismatch-1.no_file {a missing log fails} -body {
+    mismatch::figures [file join $scratch no_such_log] lo_feedthrough_dbc
+} -returnCodes error -match glob -result {cannot read *no_such_log}
+
+test mismatch-2.1 {samples in rising order, by number} -body {
+    lassign [sample_folders order {{10 -40 0.1 0} {2 -41 0.2 0} {1 -42 0.3 0}}] feedthrough offset
+    mismatch::samples $feedthrough
+} -result {1 2 10}
+
+test mismatch-2.2 {a folder without samples fails} -body {
+    file mkdir [file join $scratch empty_runs]
+    mismatch::samples [file join $scratch empty_runs]
+} -returnCodes error -match glob -result {no typical_sample_N folders in *empty_runs}
+
+test mismatch-2.3 {folders with different samples fail} -body {
+    lassign [sample_folders unequal {{1 -40 0.1 0} {2 -41 0.2 0}}] feedthrough offset
+    file delete -force [file join $offset typical_sample_2]
+    mismatch::collect $feedthrough $offset
+} -returnCodes error -result {the feedthrough and offset folders hold different samples}
+
+test mismatch-2.4 {a sample without its offset figure fails} -body {
+    lassign [sample_folders no_offset {{1 -40 0.1 0} {2 -41 0.2 0}}] feedthrough offset
+    write_file [file join $offset typical_sample_2 run.log] "pair_gm_ms = 22\nquad_imbalance = 0\n"
+    mismatch::collect $feedthrough $offset
+} -returnCodes error -match glob -result {*typical_sample_2/run.log: no figure pair_offset_mv}
+
+test mismatch-3.1 {worst, mean and sd, the worst in the middle} -body {
+    set stats [mismatch::stats {1 -3.0 2 -1.0 3 -2.0}]
+    list [dict get $stats worst] [dict get $stats at] [off [dict get $stats mean] -2.0 1e-12] [off [dict get $stats sd] 1.0 1e-12]
+} -result {-1.0 2 {} {}}
+
+test mismatch-3.2 {the worst first} -body {
+    dict get [mismatch::stats {1 -1.0 2 -3.0}] at
+} -result 1
+
+test mismatch-3.3 {the worst last} -body {
+    dict get [mismatch::stats {1 -3.0 2 -1.0}] at
+} -result 2
+
+test mismatch-3.4 {one value fails} -body {
+    mismatch::stats {1 -3.0}
+} -returnCodes error -result {statistics need at least 2 values, got 1}
+
+# 1.6 mV at 100 mV: 20 log10(0.032) = -29.8970 dBc
+test mismatch-4.1 {the prediction from the offset, by hand} -body {
+    set p [mismatch::predict 1.6 0 0.5 -45.0 0.25]
+    list [off [dict get $p pair] [expr {-29.8970 - 0.5}] 1e-3] [dict get $p quad] [dict get $p lead]
+} -result {{} -300.0 pair}
+
+test mismatch-4.2 {the sign of the offset does not matter} -body {
+    expr {[mismatch::fromOffset -1.6 0] == [mismatch::fromOffset 1.6 0]}
+} -result 1
+
+test mismatch-4.3 {the prediction from the quad: half the reference imbalance is 6.02 dB down} -body {
+    off [dict get [mismatch::predict 0 -0.125 0 -45.0 0.25] quad] [expr {-45.0 - 20.0 * log10(2.0)}] 1e-9
+} -result {}
+
+# with the quad's imbalance at the reference its prediction is the reference
+foreach {name offset reference lead} {
+    pair_just_leads     1.6 -43.906 pair
+    pair_just_short     1.6 -43.886 mixed
+    quad_just_leads     0.1 -39.969 quad
+    quad_just_short     0.1 -39.989 mixed
+} {
+    test mismatch-4.$name "$name" -body {
+        dict get [mismatch::predict $offset 0.25 0 $reference 0.25] lead
+    } -result $lead
+}
+
+foreach {name arguments pattern} {
+    offset      {1.6x 0 0 -45 0.25}   {offset '1.6x' is not a number}
+    imbalance   {1.6 nan 0 -45 0.25}  {imbalance 'nan' is not a number}
+    reference   {1.6 0 0 -45 0}       {reference imbalance '0' is not positive}
+} {
+    test mismatch-4.garbled_$name "a garbled $name fails" -body {
+        mismatch::predict {*}$arguments
+    } -returnCodes error -result $pattern
+}
+
+# a sweep and a conversion run: LO tones of -40 and -46.0206 dBc (0.01 and
+# 0.005) at ratios 0.75 and 1.25 give 0.0075, -42.4988 dBc, at 0.25
+proc reference_folders {name {ratio3 0.75}} {
+    set base [file join $::scratch $name]
+    file delete -force $base
+    foreach {emitters ft gain ratio} [list 3 -40.0 9.40 $ratio3 4 -72.0 9.43 1 5 -46.0206 9.41 1.25] {
+        write_file [file join $base quad_area typical_emitters_$emitters.0 command.log] \
+            "lo_feedthrough_dbc = $ft\ngain_db = $gain\narea_ratio = $ratio\n"
+    }
+    write_file [file join $base conversion typical post.log] "gain_2400_db = 10.1\ngain_2485_db = 9.93\n"
+    list [file join $base quad_area] [file join $base conversion]
+}
+
+test mismatch-4.references {the quad reference and the compression from their runs} -body {
+    set refs [mismatch::references {*}[reference_folders refs]]
+    list [off [dict get $refs quad_dbc] -42.4988 1e-3] [dict get $refs quad_imbalance] \
+        [off [dict get $refs compression_db] 0.5 1e-9]
+} -result {{} 0.25 {}}
+
+test mismatch-4.wrong_ratio {a sweep folder of another ratio fails} -body {
+    mismatch::references {*}[reference_folders refs_ratio 0.5]
+} -returnCodes error -result {the sweep at 3 emitters has area ratio 0.5, not 0.75}
+
+test mismatch-4.no_sweep {a missing sweep run fails} -body {
+    lassign [reference_folders refs_missing] quad conversion
+    file delete -force [file join $quad typical_emitters_5.0]
+    mismatch::references $quad $conversion
+} -returnCodes error -match glob -result {cannot read *typical_emitters_5.0/command.log}
+
+test mismatch-5.1 {histogram bins from the least value} -body {
+    mismatch::histogram {0.1 0.3 0.35 1.0} 0.2
+} -result {0.1 1 0.30000000000000004 2 0.5 0 0.7000000000000001 0 0.9 0 1.1 1}
+
+test mismatch-5.2 {a zero bin width fails} -body {
+    mismatch::histogram {0.1} 0
+} -returnCodes error -result {bin width '0' is not a positive number}
+
+# sample 1: the pair leads and its prediction holds; 2: the pair leads and
+# the figure is 2.5 dB over it; 3: the quad leads
+set refs {quad_dbc -45.0 quad_imbalance 0.25 compression_db 0}
+test mismatch-6.1 {the report names the miss and the sample the pair does not lead} -body {
+    lassign [sample_folders report {{1 -29.9 1.6 0.0} {2 -33.4 0.8 0.0} {3 -45.0 0.01 0.2}}] feedthrough offset
+    lassign [mismatch::report [mismatch::collect $feedthrough $offset] $refs] lines summary misses
+    list $misses [lindex $summary 2] [lindex $summary 3] [lindex $summary 4]
+} -result {2 {led by the IF pair: 2 samples, 1 within 2 dB of the prediction from the offset} {not led by the IF pair: 3 (quad)} {led by the IF pair and missed by more than 2 dB: 2}}
+
+test mismatch-6.2 {the worst of the report} -body {
+    lassign [sample_folders report2 {{1 -40 0.1 0} {2 -35 0.2 0} {3 -38 0.3 0}}] feedthrough offset
+    lindex [lindex [mismatch::report [mismatch::collect $feedthrough $offset] $refs] 1] 0
+} -result {LO feedthrough: worst -35.00 dBc (sample 2), mean -37.67 dBc, sd 2.52 dB over 3 samples}
+
+test mismatch-7.1 {the script fails on a wrong command line} -body {
+    mismatch::main {a b c}
+} -returnCodes error -match glob -result {usage: *}
+
+# the hand check of R5: 1.6 mV at 100 mV is -29.897 dBc, and 0.5 dB of
+# compression lowers it to -30.397 dBc
+source [file join $root bench study offset_hand.tcl]
+
+proc hand_folders {name measured} {
+    set base [file join $::scratch $name]
+    file delete -force $base
+    write_file [file join $base short post.log] "gain_db = 9.5\nlo_feedthrough_dbc = $measured\n"
+    write_file [file join $base conversion post.log] "gain_2400_db = 10.2\ngain_2485_db = 10.0\nsupply_ma = 3.6\n"
+    list [file join $base short] [file join $base conversion]
+}
+
+foreach {name measured within} {
+    over_inside   -29.398 1
+    over_past     -29.396 0
+    under_inside  -31.396 1
+    under_past    -31.398 0
+} {
+    test hand-1.$name "R5 hand check, $name the 1 dB" -body {
+        lassign [hand_folders hand_$name $measured] short conversion
+        set result [offsethand::check $short $conversion 1.6]
+        list [off [dict get $result hand] -30.397 1e-3] [off [dict get $result compression] 0.5 1e-9] [dict get $result within]
+    } -result [list {} {} $within]
+}
+
+test hand-2.1 {a short form without its gain fails} -body {
+    lassign [hand_folders hand_gain -29.4] short conversion
+    write_file [file join $short post.log] "lo_feedthrough_dbc = -29.4\n"
+    offsethand::check $short $conversion 1.6
+} -returnCodes error -match glob -result {*short/post.log: no figure gain_db}
+
+test hand-2.2 {a missing conversion run fails} -body {
+    lassign [hand_folders hand_conversion -29.4] short conversion
+    offsethand::check $short [file join $scratch no_conversion] 1.6
+} -returnCodes error -match glob -result {cannot read *no_conversion/post.log}
+
+test hand-2.3 {a garbled offset fails} -body {
+    lassign [hand_folders hand_offset -29.4] short conversion
+    offsethand::check $short $conversion 1,6
+} -returnCodes error -result {offset '1,6' is not a number}
+
+file delete -force $scratch
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

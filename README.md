@@ -22,13 +22,13 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 
 `make` builds the device views, every leaf layout (build/gds/ and build/mag/) and the leaf schematics from source.
 
-`make check` is the test command. It runs every test suite, the kit's KLayout LVS deck on every leaf, the ring check, the leaf benches against their hand values and the sign-off, `signoff run signoff/mixer.toml`, which runs the mixer testbenches on the schematic at every corner. It then compares the mixer's typical figures with their hand values, prints signoff/pending and a last line `check: N passed, N failed`. The last line of the sign-off decides what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that everything that fails is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
+`make check` is the test command. It runs every test suite, the kit's KLayout LVS deck on every leaf, the ring check, the leaf benches against their hand values and the sign-off, `signoff run signoff/mixer.toml`, which runs the mixer testbenches on the schematic at every corner and reruns the feedthrough row with the quad emitter fault of tests/faults planted. It then compares the mixer's typical figures with their hand values, prints signoff/pending and a last line `check: N passed, N failed`. The last line of the sign-off decides what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that everything that fails is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
 
 `make mixer-plots` draws the gain and compression plots of doc/mixer.rst from the last sign-off run.
 
 `make timing` runs the three transients of the CI time study (doc/ci_budget.rst), one at a time with one ngspice thread. It takes a few minutes and is not part of `make check`.
 
-The mixer's studies run one at a time with `signoff sim`, outside `make check`: `signoff sim signoff/mixer.toml BENCH --schematic` for the benches of bench/study, and `signoff sim signoff/mixer_crossings.toml BENCH --schematic --corner NAME` for the corners besides the four locked ones (doc/mixer.rst, Bias across corners).
+The mixer's studies run one at a time with `signoff sim`, outside `make check`: `signoff sim signoff/mixer.toml BENCH --schematic` for the benches of bench/study, and `signoff sim signoff/mixer_crossings.toml BENCH --schematic --corner NAME` for the corners besides the four locked ones (doc/mixer.rst, Bias across corners). The quad-area sweep takes its emitter counts from `--at emitters=1,2,3,4,5,6`. `tclsh bench/study/mismatch.tcl` and `tclsh bench/study/offset_hand.tcl` read those runs for the mismatch study and the hand check of the LO feedthrough (doc/mixer.rst, LO feedthrough under mismatch).
 
 ## Layout
 
