@@ -425,6 +425,42 @@ Since commit 9d6e492 the benches run with ngspice's KLU solver (signoff/mixer.to
 
 These are the ngspice analysis times of the make check of commit 60638ed on a clean clone on this machine (8 cores), whose spec check took 1926 s and whose whole ``.ci/run`` took 47 minutes of wall time. Other simulations of the design ran on the same cores during most of it, so the times per analysis are high by an amount that was not measured. The stability bench (a few seconds of AC analysis a corner) came after that run. On the project's 2-core CI the spec check of commit b37a762, with the same benches less the start-up bench, took 2062 s.
 
+Since commit e2cec75 the conversion, feedthrough and compression benches run the 20 MHz short form, and the sign-off's faults check reruns the feedthrough row with the quad emitter fault planted (doc/mixer.rst, Quad emitter fault). That rerun simulates the row's 40 mismatch samples at typical. The table gives the analysis times of the make check of commit e2cec75 on a clean clone on this machine (8 cores), where nothing else ran.
+
+.. list-table:: Transients of one make check at 20 MHz with the fault, commit e2cec75
+   :header-rows: 1
+
+   * - Bench
+     - Analyses
+     - Mean CPU s per analysis
+     - CPU minutes
+   * - conversion, 3 band points at 4 corners
+     - 12
+     - 98.9
+     - 19.8
+   * - feedthrough, 4 corners and 40 mismatch samples
+     - 44
+     - 87.8
+     - 64.4
+   * - compression, 4 sweep runs and a confirming run at 4 corners
+     - 20
+     - 93.7
+     - 31.2
+   * - startup, a 30 us ramp at 4 corners
+     - 4
+     - 19.3
+     - 1.3
+   * - quad_emitter_shrunk, the feedthrough row's 40 samples
+     - 40
+     - 89.2
+     - 59.5
+   * - Total
+     - 120
+     -
+     - 176
+
+signoff reported 1126 s for the spec check and 475 s for the faults check, and the whole ``.ci/run`` took 36 minutes 57 seconds of wall time and 193 minutes of user CPU time (``/usr/bin/time -v``), against 47 minutes for commit 60638ed. The fault's rerun costs about half as much as the spec check, and the 20 MHz form saves more than that. The project's 2-core CI took 2838 s for commit c3b2446. If its time scales with the CPU minutes of the simulations, 176 against 205, the whole run of commit e2cec75 there takes about 2500 s, but the 205 of commit 60638ed were inflated by other simulations by an amount that was not measured, so this estimate is uncertain in the direction of a longer run. The 2-core time is not measured here.
+
 A half-step run of the feedthrough bench on mismatch sample 4 at typical (schematic of commit 58cce06, largest step 5 ps against 10 ps) gave 9.349 against 9.333 dB of gain and -38.872 against -38.854 dBc of LO feedthrough, within the 0.05 dB and 1 dB that allow the 10 ps step.
 
 Scope
@@ -435,4 +471,4 @@ sets, and the post step and its tests were run on this machine. The mixer
 testbenches were run on the schematic at the four corners and over 40
 mismatch samples in ``make check``. The extracted netlist and the noise study
 were not run. The only two-core figures are those that the project's CI
-printed for commit b37a762.
+printed for commits b37a762 and c3b2446.

@@ -17,7 +17,7 @@ The mixer plan was read against its specification before design work began, and 
      - The quad's largest V_CE plus largest V_BC is the collector swing plus the LO ride of the emitter node plus V_BE, whatever VCC and the LO bias are. With the first-cut values the quad reaches 1.55 V at the nominal drive at fast.
      - high
      - The breakdown row is judged at every instant at the rated -10 dBm IF drive, with about 0.3 V peak of LO at the bases, the load node held near 2.3 V and a small gain spread across corners. The plan's revised bias replaces the fixed 2.3 V with a load node that follows the quad emitter node.
-     - hbt_vce_max_v at every corner, and a headroom table in the datasheet. On the schematic the largest V_CE of any HBT at rated drive is 1.358 V, at fast and at cold_high (make check of commit 60638ed on a clean clone) (doc/mixer.rst, Headroom).
+     - hbt_vce_max_v at every corner, and a headroom table in the datasheet. On the schematic the largest V_CE of any HBT at rated drive is 1.363 V, at fast, in the make check of commit e2cec75 on a clean clone with the 20 MHz benches (doc/mixer.rst, Headroom).
      - met on the schematic; extraction open
    * - R2
      - With 280 ohm loads the gain at slow lands near 7.5 dB after extraction, under the 8 dB row.
@@ -41,25 +41,25 @@ The mixer plan was read against its specification before design work began, and 
      - Without mismatch the LO line is numerical noise, so comparing the short and long forms there compares noise.
      - medium
      - Both forms run with a known 1.6 mV differential IF offset, which is also the hand check of LO feedthrough.
-     - long-form run at typical, recorded in the datasheet
-     - open
+     - long-form run at typical, recorded in the datasheet. With the 1.6 mV offset the long form at 320 kHz and the 20 MHz short form agree within 0.012 dB of gain and 0.065 dB of LO feedthrough (doc/mixer.rst, Long form), and the short form is within 0.02 dB of the hand value 2 V_os / V_IF less the compression at rated drive (doc/mixer.rst, Hand checks), both from signoff sim runs at typical on the schematic of commit c3b2446.
+     - met
    * - R6
      - One instance with m=64 draws one mismatch sample for the whole side, about -22 dBc of LO.
      - high
      - About 64 Nx=1 units a side in a two-dimensional common centroid, each its own instance. The pair leaf and its schematic are built this way (tests/schematics.test counts the instances).
-     - lo_feedthrough_dbc over 40 samples with margin, and an offset histogram
-     - open
+     - lo_feedthrough_dbc over 40 samples with margin, and an offset histogram. In the make check of commit e2cec75 on a clean clone the worst of the 40 samples is -30.43 dBc (sample 6), 0.43 dB inside the row, and the input-referred offsets read from the operating points have a standard deviation of 0.475 mV. The histograms and each sample's prediction from its offset are in doc/mixer.rst (LO feedthrough under mismatch), and tests/schematics.test finds no multiplied instance.
+     - met on the schematic with little margin; extraction open
    * - R7
      - An emitter-area error leaves the pair currents equal and reaches f_LO only through capacitance and transit time, so it may not fail its row.
      - high
      - The fault changes Nx of one quad unit in both views and is simulated on the schematic at every corner first. If it cannot fail the row, the entry stays and the miss is listed. The design is not weakened to catch it.
-     - quad_emitter_shrunk fault and the schematic sweep of one quad device's area
-     - open
+     - quad_emitter_shrunk fault and the schematic sweep of one quad device's area. The sweep of Q1's area at the four corners is in doc/mixer.rst (Quad emitter fault). At half the area the row fails at slow without mismatch (-26.64 dBc), and signoff's faults check catches the fault in the make check of commit e2cec75 on a clean clone, where six of the 40 samples exceed -30 dBc. Capacitance alone gives about -52 dBc at half the area by hand, and the rest is put down to a difference of switching time between the quad halves, which was not read from the simulation.
+     - met on the schematic; the layout half of the patch waits for the mixer layout
    * - R8
      - About 150 transients of the extracted mixer may take 56 to 190 minutes on two cores.
      - high
      - One transient of a flat netlist at the real unit count is timed first and the plan is budgeted from it. On the schematic-level netlist of doc/ci_budget.rst a 20 MHz, 10 ps transient took 22 to 40 CPU seconds, which puts 110 to 150 transients at 20 to 50 minutes on two cores before extraction.
-     - timing of one extracted transient, and the CI time of every landing
+     - timing of one extracted transient, and the CI time of every landing. The make check of commit e2cec75 runs 120 transients of the schematic at 20 MHz, the fault's rerun included, in 176 CPU minutes on this machine, and its whole .ci/run took 37 minutes on 8 cores (doc/ci_budget.rst).
      - open (schematic timing measured, extraction not yet)
    * - R9
      - The worst case for breakdown (ss, wcs, 3.6 V, -40 C) was neither a corner nor a crossing.
@@ -83,7 +83,7 @@ The mixer plan was read against its specification before design work began, and 
      - The hand gain formula without the switching loss of a tanh pair is 2.2 dB above the simulation, so a 1.5 dB check fails on correct numbers.
      - medium
      - The hand formula includes the switching efficiency at the LO amplitude on the bases.
-     - gain against the hand formula within 1.5 dB at typical. The hand gain with the switching efficiency at the measured LO amplitude and the output pole from the output_pole bench is 10.44 dB against 9.92 dB simulated at 2.4425 GHz (``make mixer-hand`` after the make check of commit 60638ed on a clean clone; bench/mixer/hand_check.tcl, tests/mixer_hand.test).
+     - gain against the hand formula within 1.5 dB at typical. The hand gain with the switching efficiency at the measured LO amplitude and the output pole from the output_pole bench is 10.44 dB against 9.92 dB simulated at 2.4425 GHz (``make mixer-hand`` in the make check of commit e2cec75 on a clean clone; bench/mixer/hand_check.tcl, tests/mixer_hand.test).
      - met on the schematic
    * - S1
      - The crossings run only the feedthrough bench, so supply current and gain are never judged there. With a reference proportional to T/R the current at ff, bcs, 125 C is about 6.5 mA, over the 6 mA row, and that combination is neither a corner nor a crossing.
@@ -107,7 +107,7 @@ The mixer plan was read against its specification before design work began, and 
      - With the quad emitters at 1.5 V and the load node at 2.3 V, the collectors fall below the emitters at rated drive and V_BC reaches about 0.9 V.
      - high
      - The quad emitters sit near 0.8 V with the LO bias lowered to match, and the load node stays near 2.3 V. The feedthrough bench prints the largest quad V_BC at rated drive, held to 0.3 V. Note that the timing netlist of doc/ci_budget.rst, built this way, puts the IF pair collectors 0.40 V below the 1.2 V IF common mode, so the pair's own base-collector junctions are forward biased at rest. The bench must print the IF pair's V_BC too, and the IF bias, the quad emitter level and the load node have to be chosen together.
-     - largest quad and IF pair V_BC at every corner, the rows quad_vbc_max_v and pair_vbc_max_v of signoff/mixer.toml: at most 0.263 V and 0.275 V (make check of commit 60638ed on a clean clone). The levels are those of doc/mixer.rst (Levels): the quad emitter node 1.05 to 1.08 V, the collectors at the middle of their window. Over the 40 mismatch samples the IF pair reaches 0.302 V.
+     - largest quad and IF pair V_BC at every corner, the rows quad_vbc_max_v and pair_vbc_max_v of signoff/mixer.toml: at most 0.285 V and 0.262 V in the make check of commit e2cec75 on a clean clone, with the 20 MHz benches, whose first IF peak falls inside the settling time (doc/mixer.rst, Headroom). The levels are those of doc/mixer.rst (Levels): the quad emitter node 1.05 to 1.08 V, the collectors at the middle of their window. Over the 40 mismatch samples of the same run the quad and the IF pair both reach 0.289 V.
      - met on the schematic at the corners; the rows gate once the layout exists
 
 Revised bias plan
@@ -129,7 +129,7 @@ The findings B1 to B5 come from the review of the plan's revised bias (Design re
      - Gain spread against the collector window: a flat tail moves the gain 1.4 dB with r_e, a T/R tail walks the collectors 0.22 V unless the load node follows.
      - high
      - A T/R tail, and a load node set from the quad emitter node, half a replica V_BE, a fixed part and the load drop; a typical tail near 3.5 mA.
-     - conversion and feedthrough at slow, cold_high and the crossing cross_b1 (ss MOS, wcs HBT, bcs R and C, -40 C, 3.6 V). The least gain spans 9.19 to 10.49 dB over the four corners and the crossing, and the quad stays at most 1.358 V V_CE and 0.263 V V_BC (make check of commit 60638ed on a clean clone, and signoff sim at cross_b1; doc/mixer.rst, Bias across corners). The tail is 3.22 mA at typical, proportional to T/R. The regulator senses the output common mode itself, so the load drop enters without a replica, and its target follows the sensed quad emitter node and a V_BE.
+     - conversion and feedthrough at slow, cold_high and the crossing cross_b1 (ss MOS, wcs HBT, bcs R and C, -40 C, 3.6 V). The least gain spans 9.19 to 10.49 dB over the four corners and the crossing, and the quad stays at most 1.358 V V_CE and 0.263 V V_BC (make check of commit 60638ed on a clean clone with the 10 MHz benches of that commit, and signoff sim at cross_b1; doc/mixer.rst, Bias across corners). With the 20 MHz benches of commit e2cec75 the four corners give 9.19 to 10.48 dB, at most 1.363 V of V_CE and 0.285 V of quad V_BC. The tail is 3.22 mA at typical, proportional to T/R. The regulator senses the output common mode itself, so the load drop enters without a replica, and its target follows the sensed quad emitter node and a V_BE.
      - met on the schematic
    * - B2
      - A fixed 2.5 V load node saturates the quad at cold_high, and the level that centres the collectors leaves the pass device too little drop at ss, -40 C, 3.0 V.

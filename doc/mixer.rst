@@ -93,7 +93,7 @@ The regulator takes its target from the sensed quad emitter node, as the plan's 
 Levels
 ------
 
-These are the bias levels of the block, stated here once; the other sections and the design review refer to this table. The operating points are the ``op`` of the conversion bench, with the LO and IF at rest, in the make check of commit 60638ed on a clean clone. The IF common mode is 1.2 V at every corner, set by the IF source.
+These are the bias levels of the block, stated here once; the other sections and the design review refer to this table. The operating points are the ``op`` of the conversion bench, with the LO and IF at rest, in the make check of commit e2cec75 on a clean clone (the same values to every printed digit as in that of 60638ed). The IF common mode is 1.2 V at every corner, set by the IF source.
 
 .. list-table:: Rest levels on the schematic
    :header-rows: 1
@@ -144,7 +144,7 @@ The quad emitter node rides up by about 70 mV on average with the LO applied, so
 Specification on the schematic
 ------------------------------
 
-Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and its leaf schematics, in the make check of commit 60638ed on a clean clone, with ngspice's KLU solver and the start values of bench/mixer/nodeset.spice. Conversion gain and flatness are at an IF of -30 dBm, feedthrough and V_CE at the rated -10 dBm, compression at 2.4425 GHz. lo_feedthrough_dbc is judged over 40 mismatch samples at typical as well as at the four corners.
+Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and its leaf schematics, in the make check of commit e2cec75 on a clean clone, with the 20 MHz short form (Long form, below), ngspice's KLU solver and the start values of bench/mixer/nodeset.spice. Conversion gain and flatness are at an IF of -30 dBm, feedthrough and V_CE at the rated -10 dBm, compression at 2.4425 GHz. lo_feedthrough_dbc is judged over 40 mismatch samples at typical as well as at the four corners.
 
 .. list-table:: Rows on the schematic
    :header-rows: 1
@@ -157,16 +157,16 @@ Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and
      - cold_high
    * - conversion_gain_db (dB)
      - at least 8
-     - 9.89
+     - 9.88
      - 9.19
-     - 10.49
+     - 10.48
      - 9.66
    * - gain_flatness_db (dB)
      - at most 1
-     - 0.073
-     - 0.087
-     - 0.060
-     - 0.087
+     - 0.075
+     - 0.089
+     - 0.062
+     - 0.090
    * - supply_current_ma (mA)
      - at most 6
      - 3.61
@@ -175,28 +175,28 @@ Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and
      - 2.53
    * - lo_feedthrough_dbc (dBc), no mismatch
      - at most -30
-     - -72.3
-     - -65.0
-     - -74.8
-     - -69.0
+     - -76.0
+     - -70.2
+     - -70.0
+     - -72.7
    * - hbt_vce_max_v (V)
      - at most 1.4
      - 1.330
-     - 1.267
-     - 1.358
-     - 1.358
+     - 1.263
+     - 1.363
+     - 1.349
    * - output_p1db_dbm (dBm)
      - at least -12
-     - 1.92
-     - 3.62
-     - 0.67
+     - 1.93
+     - 3.63
+     - 0.68
      - -0.46
    * - hbt_vce_sweep_v (V), stretch
      - at most 1.4
      - 1.395
-     - **1.416**
-     - 1.376
-     - 1.368
+     - **1.412**
+     - 1.382
+     - 1.359
    * - LO at the quad bases (V peak differential)
      - about 0.3
      - 0.254
@@ -207,29 +207,29 @@ Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and
      - 
      - 9.43
      - 8.93
-     - 9.77
-     - 8.86
+     - 9.76
+     - 8.85
    * - 1-dB input (V peak differential)
      - 
-     - 0.1409
-     - 0.1857
-     - 0.1137
-     - 0.1099
+     - 0.1410
+     - 0.1859
+     - 0.1139
+     - 0.1101
 
-The stretch row hbt_vce_sweep_v misses at slow by 16 mV: over the compression sweep the quad reaches 1.416 V in the confirming run at the 1-dB point. It gates nothing. The area row waits for the layout. The noise figure row has no bench yet (study:noise_figure in signoff/pending).
+The stretch row hbt_vce_sweep_v misses at slow by 12 mV: over the compression sweep the quad reaches 1.412 V in the confirming run at the 1-dB point. It gates nothing. The area row waits for the layout. The noise figure row has no bench yet (study:noise_figure in signoff/pending).
 
 .. figure:: mixer_gain.png
 
-   Conversion gain at the three band points, IF at -30 dBm, each corner (written by bench/mixer/plot.tcl from the make check of commit 60638ed on a clean clone).
+   Conversion gain at the three band points, IF at -30 dBm, each corner (written by bench/mixer/plot.tcl from the make check of commit e2cec75 on a clean clone).
 
 .. figure:: mixer_compression.png
 
-   Conversion gain against output power at 2.4425 GHz, the four sweep runs and the confirming run at each corner, with the fitted 1-dB output power in the key (bench/mixer/plot.tcl, from the make check of commit 60638ed on a clean clone).
+   Conversion gain against output power at 2.4425 GHz, the four sweep runs and the confirming run at each corner, with the fitted 1-dB output power in the key (bench/mixer/plot.tcl, from the make check of commit e2cec75 on a clean clone).
 
 Project rows
 ------------
 
-signoff/mixer.toml adds rows of the project's own to the locked specification: the start-up bench's levels and stresses, the largest MOS terminal voltages, the V_BC of the quad and of the IF pair at rated drive, and the regulator's phase margin. They are stretch rows while the mixer has no layout. signoff fails a gating row whose cell is not laid out, and the locked open list takes no new row, so a gating row could not stand yet. Each is still run and printed in every make check, as a note that says met or missed. The MOS limits are the gate-source maxima of SG13G2 Process Specification Rev. 1.2 (sections 2.1, 2.2, 2.4 and 2.5): 1.65 V for the thin oxide (sg13_lv_nmos) and 3.3 V for the thick oxide (sg13_hv_nmos, sg13_hv_pmos). The same bounds are held here to V_GD and V_DS too; the specification itself gives only the gate-source maximum and a drain breakdown of at least 2.0 V (thin) and 5.3 V (thick). Figures are from the make check of commit 60638ed on a clean clone, except the phase margin, which is from ``signoff sim signoff/mixer.toml stability --schematic --samples 0`` on the same schematic (the stability bench came one commit later, in ef2f490).
+signoff/mixer.toml adds rows of the project's own to the locked specification: the start-up bench's levels and stresses, the largest MOS terminal voltages, the V_BC of the quad and of the IF pair at rated drive, and the regulator's phase margin. They are stretch rows while the mixer has no layout. signoff fails a gating row whose cell is not laid out, and the locked open list takes no new row, so a gating row could not stand yet. Each is still run and printed in every make check, as a note that says met or missed. The MOS limits are the gate-source maxima of SG13G2 Process Specification Rev. 1.2 (sections 2.1, 2.2, 2.4 and 2.5): 1.65 V for the thin oxide (sg13_lv_nmos) and 3.3 V for the thick oxide (sg13_hv_nmos, sg13_hv_pmos). The same bounds are held here to V_GD and V_DS too; the specification itself gives only the gate-source maximum and a drain breakdown of at least 2.0 V (thin) and 5.3 V (thick). Figures are from the make check of commit e2cec75 on a clean clone. The start-up, stability and MOS figures are those of the 10 MHz benches to every printed digit, because the start-up and stability benches have no IF and the MOS maxima are set by the bias.
 
 .. list-table:: Project rows on the schematic
    :header-rows: 1
@@ -296,16 +296,16 @@ signoff/mixer.toml adds rows of the project's own to the locked specification: t
      - 2.778, 2.363, 3.184
    * - quad_vbc_max_v (V)
      - at most 0.3
-     - 0.243
-     - 0.240
-     - 0.233
-     - 0.263
+     - 0.269
+     - 0.261
+     - 0.264
+     - 0.285
    * - pair_vbc_max_v (V)
      - at most 0.3
-     - 0.261
-     - 0.275
-     - 0.245
      - 0.251
+     - 0.262
+     - 0.241
+     - 0.226
    * - regulator_phase_margin_deg (deg)
      - at least 45
      - 85.0
@@ -318,7 +318,7 @@ Every project row is met at the four corners. The closest is the largest thick-o
 Headroom
 --------
 
-The table gives the largest instantaneous V_CE and V_BC of each HBT group over the whole feedthrough run at the rated -10 dBm drive, settling included, in the make check of commit 60638ed on a clean clone. The bias group holds the core, reference and V_BE replica units. The breakdown row holds V_CE to 1.4 V, and the project rows hold V_BC of the quad and of the IF pair to 0.3 V, so that neither saturates.
+The table gives the largest instantaneous V_CE and V_BC of each HBT group over the whole feedthrough run at the rated -10 dBm drive, settling included, in the make check of commit e2cec75 on a clean clone. With the 20 MHz form the quad's largest V_BC comes at the first IF peak, about 12 ns into the run and inside the 20 ns of settling (0.269 V at typical, against 0.216 V over the rest of the run), and it is 0.02 to 0.03 V higher than with the 10 MHz form, whose first peak came at 25 ns. The bias group holds the core, reference and V_BE replica units. The breakdown row holds V_CE to 1.4 V, and the project rows hold V_BC of the quad and of the IF pair to 0.3 V, so that neither saturates.
 
 .. list-table:: Largest instantaneous voltages at -10 dBm IF drive (V)
    :header-rows: 1
@@ -330,34 +330,34 @@ The table gives the largest instantaneous V_CE and V_BC of each HBT group over t
      - cold_high
    * - Quad V_CE
      - 1.330
-     - 1.267
-     - 1.358
-     - 1.358
+     - 1.263
+     - 1.363
+     - 1.349
    * - IF pair V_CE
-     - 0.763
-     - 0.650
-     - 0.836
-     - 0.863
+     - 0.772
+     - 0.657
+     - 0.847
+     - 0.869
    * - Bias units V_CE
      - 0.752
      - 0.655
      - 0.818
      - 0.824
    * - Quad V_BC
-     - 0.243
-     - 0.240
-     - 0.233
-     - 0.263
-   * - IF pair V_BC
+     - 0.269
      - 0.261
-     - 0.275
-     - 0.245
+     - 0.264
+     - 0.285
+   * - IF pair V_BC
      - 0.251
+     - 0.262
+     - 0.241
+     - 0.226
 
 Bias across corners
 -------------------
 
-The design review of the revised bias plan (findings B1, B2 and S1) names three combinations outside the four locked corners. signoff/mixer_crossings.toml adds them as corners for ``signoff sim``; make check does not run them. Each figure below is from ``signoff sim signoff/mixer_crossings.toml BENCH --schematic --corner NAME --samples 0`` on the schematic of commit 60638ed.
+The design review of the revised bias plan (findings B1, B2 and S1) names three combinations outside the four locked corners. signoff/mixer_crossings.toml adds them as corners for ``signoff sim``; make check does not run them. Each figure below is from ``signoff sim signoff/mixer_crossings.toml BENCH --schematic --corner NAME --samples 0`` on the schematic of commit 60638ed, with the 10 MHz benches of that commit. They have not been rerun with the 20 MHz benches.
 
 - **cross_b1**: MOS ss, HBT wcs, resistors and capacitors bcs, -40 C, 3.6 V (B1). Conversion gain 9.95 dB at its least and 0.065 dB flat, supply 3.02 mA; at rated drive the quad reaches V_CE 1.342 V and V_BC 0.236 V, the IF pair V_BC 0.245 V, LO feedthrough -72.5 dBc. Over the four corners and this crossing the least conversion gain runs from 9.19 dB (slow) to 10.49 dB (fast), a spread of 1.30 dB, and the gain at rated drive from 8.86 dB (cold_high) to 9.77 dB (fast). The collectors stay inside their window at all five: V_CE at most 1.358 V and V_BC at most 0.263 V.
 - **cross_s1**: everything fast (ff, bcs), 125 C, 3.6 V (S1). supply_ma is 5.73 mA with every bias branch, under the 6 mA row; the tail is 5.14 mA. Conversion gain 10.01 dB at its least, quad V_CE 1.256 V at rated drive.
@@ -410,16 +410,83 @@ The loop has one 0 dB crossing at every corner. By hand, the Miller capacitor se
 LO feedthrough under mismatch
 -----------------------------
 
-The feedthrough bench runs at typical over the 40 fixed-seed mismatch samples of the sign-off, with every IF unit, quad unit, degeneration and load resistor and mirror unit its own instance. In the make check of commit 60638ed on a clean clone the LO feedthrough of the 40 samples was -30.47 dBc at worst (sample 6), -55.99 dBc at best, -42.77 dBc on average, with a standard deviation of 5.46 dB. The worst sample meets the -30 dBc row with 0.47 dB to spare, which is less than the plan asks for, because the extracted devices draw again whenever the layout reorders them. Over the same samples the largest V_CE of any HBT was 1.375 V, and the largest IF pair V_BC 0.302 V, 2 mV over the 0.3 V that the project row holds at the corners. How much of the spread comes from the reference level REF, which sets the quad emitter node and moves with mismatch, has not been separated.
+The feedthrough bench runs at typical over the 40 fixed-seed mismatch samples of the sign-off. Every IF unit, quad unit, degeneration and load resistor and mirror unit is its own instance with no multiplier (tests/schematics.test counts them), so each draws its own mismatch. In the make check of commit e2cec75 on a clean clone the LO feedthrough of the 40 samples was -30.43 dBc at worst (sample 6), -55.96 dBc at best and -42.75 dBc on average, with a standard deviation of 5.45 dB. The worst sample meets the -30 dBc row with 0.43 dB to spare. That is less than the plan asks for, because the extracted devices draw again whenever the layout reorders them. Over the same samples the largest V_CE of any HBT was 1.381 V, and the largest V_BC was 0.289 V in the quad and 0.289 V in the IF pair.
 
-The same 40 seeds were run at slow and at cold_high outside make check (``signoff sim signoff/mixer.toml feedthrough --schematic --samples 40 --corner slow``, then ``--corner cold_high``, on the schematic of commit 60638ed). The row's samples are at typical only, so neither run is a row of the specification, but both show where the margin goes:
+.. figure:: mixer_feedthrough_hist.png
 
-- At slow the LO feedthrough of the 40 samples runs from -53.94 to -27.44 dBc, with a standard deviation of 5.43 dB; 2 of the 40 are over -30 dBc, the worst being sample 6. The largest V_CE is 1.308 V and the largest IF pair V_BC 0.322 V.
-- At cold_high it runs from -57.91 to -32.21 dBc (sample 6), -44.31 dBc on average, with a standard deviation of 5.43 dB. The largest V_CE is 1.423 V, in sample 14, and samples 7, 14 and 20 are over 1.4 V; the largest quad V_BC is 0.284 V.
+   LO feedthrough of the 40 samples at typical, in 2 dB bins (bench/study/mismatch.tcl).
 
-Sample 6 is the worst at all three corners.
+.. figure:: mixer_offset_hist.png
 
-With no mismatch and a known 1.6 mV differential IF offset at typical, the short form gives -30.35 dBc at 20 MHz and -30.37 dBc at 10 MHz (``signoff sim signoff/mixer.toml short_form_20m`` and ``short_form_10m``, ``--schematic --corner typical --samples 0``, on the schematic of commit b37a762), against 2 V_os / V_IF = 0.032, -29.9 dBc, by hand. Those runs predate the bias changes of commit 60638ed and have not been repeated on this schematic.
+   Input-referred IF offset of the same samples, in 0.2 mV bins (bench/study/mismatch.tcl).
+
+The pair_offset bench (bench/study/pair_offset.cir) reads each sample's offset from its operating point. The collector currents of the 64 units of each IF pair side are summed at rest and with 1 mV of differential input, which gives the pair's rest imbalance and its transconductance, and their ratio is the input-referred offset. The same bench reads the quad's area imbalance from the mismatch draws of its eight units, as the area of Q1 and Q2 less that of Q3 and Q4 over the area of one transistor. The offsets have a standard deviation of 0.475 mV, inside the 0.49 mV that design review R6 sizes for.
+
+bench/study/mismatch.tcl predicts each sample's LO feedthrough from both. From the offset it is the hand value of Hand checks below, 20 log10(2 V_os / V_IF) less the 0.454 dB of compression at rated drive. From the quad it is proportional to the imbalance, with the scale taken from the quad-area sweep at 0.75 and 1.25 of the area (Quad emitter fault below), -45.43 dBc at an imbalance of 0.25. The sweep grows much faster than that at larger errors, so only the small errors set the scale. A sample is led by one part where that part's prediction is at least 14 dB over the other's, because the other then moves the figure by less than 2 dB in any phase.
+
+- The IF pair leads 19 samples, and 16 of them are within 2 dB of the prediction from the offset. Samples 4, 30 and 37 are 2.09 to 2.30 dB over it, which misses the 2 dB that this check allows. Over the 19 the figure lies 1.08 dB above the prediction on average, and in each of them the quad's prediction is at least 14 dB down, so the quad can add at most 1.6 dB. What adds the rest has not been traced to a part.
+- The quad leads samples 5, 10, 13 and 27, where its prediction is 1.8, 0.4, 2.6 and 1.7 dB from the figure.
+- The other 17 samples are mixed.
+- The worst sample, 6, has the largest offset, 1.284 mV, and lies 1.83 dB over its prediction.
+
+The table below is written by ``tclsh bench/study/mismatch.tcl feedthrough pair_offset quad_area conversion doc``, where the four folders are the bench folders of these runs: the feedthrough and conversion benches of the make check of commit e2cec75 on a clean clone, and ``signoff sim signoff/mixer.toml pair_offset --schematic --corner typical --samples 40`` and the quad-area sweep below, both on the tree of that commit. The script writes the histograms above from the same runs.
+
+.. include:: mixer_mismatch_samples.rst
+
+The same 40 seeds were run at slow and at cold_high outside make check, with ``signoff sim signoff/mixer.toml feedthrough --schematic --samples 40 --corner slow`` and then ``--corner cold_high`` on the tree of commit e2cec75. The row's samples are at typical only, so neither run is a row of the specification, but both show where the margin goes:
+
+- At slow the LO feedthrough of the 40 samples runs from -54.37 to -27.35 dBc, -39.78 dBc on average, with a standard deviation of 5.45 dB. Samples 6 (-27.35 dBc) and 19 (-29.34 dBc) are over -30 dBc. The largest V_CE is 1.309 V, and the largest IF pair V_BC is 0.306 V, in sample 22.
+- At cold_high it runs from -56.57 to -32.08 dBc (sample 6), -44.18 dBc on average, with a standard deviation of 5.36 dB. Samples 7, 14 and 20 exceed 1.4 V of V_CE, up to 1.419 V in sample 14, and the largest quad V_BC is 0.306 V, in sample 24.
+
+Sample 6 is the worst at all three corners. With the 10 MHz benches of commit 60638ed the same seeds gave -27.44 dBc at slow and 1.423 V at cold_high, in the same samples.
+
+Quad emitter fault
+------------------
+
+One wrong emitter count in the quad is the layout error that the feedthrough row has to catch (design review R7). The quad_area bench (bench/study/quad_area.tcl) copies the netlist with quad transistor Q1 redrawn for a given number of emitters, where the design has four (two units of Nx=2), and runs the feedthrough deck on the copy. The table is from ``signoff sim signoff/mixer.toml quad_area --schematic --samples 0 --at emitters=1,2,3,4,5,6`` on the tree of commit e2cec75, with no mismatch. At one emitter the second unit is removed, and at three and five the units have one and two, or three and two, emitters.
+
+.. list-table:: LO feedthrough against the emitter area of quad transistor Q1 (dBc)
+   :header-rows: 1
+
+   * - Area ratio
+     - typical
+     - slow
+     - fast
+     - cold_high
+   * - 0.25
+     - -20.45
+     - -14.01
+     - -25.77
+     - -24.56
+   * - 0.5 (the fault)
+     - -32.21
+     - **-26.64**
+     - -36.76
+     - -34.74
+   * - 0.75
+     - -42.86
+     - -38.10
+     - -46.80
+     - -44.76
+   * - 1 (the design)
+     - -75.97
+     - -70.20
+     - -70.01
+     - -72.69
+   * - 1.25
+     - -49.09
+     - -44.69
+     - -53.12
+     - -49.85
+   * - 1.5
+     - -45.22
+     - -41.55
+     - -48.70
+     - -46.21
+
+At the design's area the bench gives the feedthrough bench's figures of the make check of commit e2cec75 to every printed digit. With the 10 MHz benches, on the tree of commit c3b2446, the bench at half the area and the feedthrough bench on the schematic patched with the fault below gave the same four figures, -32.193, -26.553, -36.855 and -34.591 dBc. A smaller transistor costs far more than a larger one, and the figure grows much faster than the area error. Capacitance alone does not explain it. Half the collector-base capacitance of Q1 is about 1.9 fF at the kit's model values, and at 0.127 V of LO on each base it puts 3.7 uA at 2.465 GHz into OUTP, against 1.43 mA in the wanted sideband (2/pi G_m V_IF with G_m = 22.4 mS), which is -52 dBc. The larger effect is a difference of switching time between the two halves of the quad, because Q1 then runs at twice the current density of the others. A difference dt between the mean switching times of the halves gives an LO tone of (4/pi) I_side omega dt against that sideband, 2 I_side omega dt / (G_m V_IF), so -32.2 dBc at typical corresponds to about 1.1 ps. That delay was not read from the simulation.
+
+The fault itself is the quad_emitter_shrunk entry of signoff/mixer.toml. Its patch (tests/faults/quad_emitter_shrunk.patch) sets both units of Q1 to one emitter in the quad's schematic, and signoff's faults check reruns the lo_feedthrough_dbc row at schematic level on the patched copy, which simulates its 40 mismatch samples at typical. In the make check of commit e2cec75 on a clean clone the check caught the fault. Six of the 40 samples exceed -30 dBc with it (samples 18, 19, 23, 26, 28 and 33), the worst being -25.61 dBc in sample 19, where the clean block's worst sample is -30.43 dBc. Without mismatch the fault misses the row only at slow (table above), and under mismatch it adds to the offsets already there. In sample 6, the clean worst, it works against the pair's offset and the figure falls to -42.42 dBc.
 
 Long form
 ---------
@@ -451,7 +518,7 @@ The 20 MHz form differs from the long form by 0.012 dB of gain and 0.065 dB of L
 Hand checks
 -----------
 
-``make mixer-hand`` (bench/mixer/hand_check.tcl) compares three typical figures of the sign-off run with hand values taken from the schematic's sizes. The core current is V_T ln 8 over the rppd hand value of XRCORE (260 ohm per square, 12 nm of width offset and 35 ohm um at each end), the tail is 140 core currents, R_L and R_E are the hand values of the leaf arrays, and the output pole comes from the output_pole bench, which ``make mixer-hand`` runs with signoff sim. The procedures and their tests are bench/mixer/hand.tcl and tests/mixer_hand.test. The figures below are from ``make mixer-hand`` in the clean clone of the make check of commit 60638ed on a clean clone, after its make check.
+``make mixer-hand`` (bench/mixer/hand_check.tcl) compares three typical figures of the sign-off run with hand values taken from the schematic's sizes. The core current is V_T ln 8 over the rppd hand value of XRCORE (260 ohm per square, 12 nm of width offset and 35 ohm um at each end), the tail is 140 core currents, R_L and R_E are the hand values of the leaf arrays, and the output pole comes from the output_pole bench, which ``make mixer-hand`` runs with signoff sim. The procedures and their tests are bench/mixer/hand.tcl and tests/mixer_hand.test. The figures below are from ``make mixer-hand`` within the make check of commit e2cec75 on a clean clone.
 
 .. list-table:: Typical figures against hand values
    :header-rows: 1
@@ -461,26 +528,32 @@ Hand checks
      - Hand
      - Difference
    * - gain_2442_db (dB)
-     - 9.923
+     - 9.917
      - 10.443
-     - -0.520 dB
+     - -0.526 dB
    * - op1db_dbm (dBm)
-     - 1.924
+     - 1.930
      - 2.405
-     - -0.481 dB
+     - -0.476 dB
    * - supply_ma (mA)
-     - 3.6122
+     - 3.6131
      - 3.6032
-     - ratio 1.0025
+     - ratio 1.0027
 
 - The gain is (2/pi) R_L / (R_E + r_e), with r_e = V_T / (I_tail / 2), times the fundamental of a tanh pair at the measured LO amplitude on the bases over that of hard switching, times a single pole (4.58 GHz from the output_pole bench). Its limit is 1.5 dB.
 - The 1-dB point is that of the degenerated pair alone, v = 2 V_T atanh(d / I_tail) + R_E d, where the fundamental of d falls 1 dB, taken to the output at the hand gain less 1 dB. Its limit is 1.5 dB.
 - The supply current is the core current times the PMOS mirror branches (among them the three LOBIAS sources), the tail and the two amplifier tails, plus the output sense divider at an output common mode of 2.0 V. Its limit is 5 %.
 
+Three figures of the studies have hand checks of their own, outside ``make mixer-hand``.
+
+- LO feedthrough (design review R5). A DC offset V_os reaches the LO frequency as the IF reaches each sideband but with twice the weight, so the LO tone is 2 V_os / V_IF against the sideband with no compression. At the rated drive the sideband's gain is compressed by C, the small-signal gain at 2.485 GHz less the gain at -10 dBm, while the offset sees the mean incremental gain over the IF swing, which a third-order compression lowers twice as much, so the ratio falls by C. ``tclsh bench/study/offset_hand.tcl`` reads the 20 MHz short form with its 1.6 mV offset (``signoff sim signoff/mixer.toml short_form_20m --schematic --corner typical --samples 0`` on the schematic of commit c3b2446) and the conversion bench at typical (make check of commit e2cec75 on a clean clone). The hand value is -30.351 dBc with C = 0.454 dB, and the short form gives -30.351 dBc, within 0.001 dB. Its limit is 1 dB. Without the compression term the hand value would be -29.90 dBc.
+- The IF pair's transconductance, which the pair_offset bench uses to refer each sample's rest current to the input. The pair carries 3.217 mA at typical, so r_e = V_T / I_side = 16.07 ohm, and R_E is 27.59 ohm a side (20 rppd of 2 um by 4 um at their hand value of 551.9 ohm). 1 / (r_e + R_E) is 22.90 mS against 22.42 mS simulated (``signoff sim signoff/mixer.toml pair_offset --schematic --corner typical --samples 0``).
+- The quad area imbalance of the same bench is 0 with no mismatch. Over the 40 samples its standard deviation is 0.132 against 0.141 expected from eight units of 10 % area sigma, (sqrt(8) 0.1) / 2.
+
 Testbenches
 -----------
 
-The testbenches are in bench/mixer. Each transient deck drives the IF from ideal sources with a common mode of 1.2 V and the LO from two 0.447 V sources in antiphase behind 50 ohm each, loads each output with 100 fF, starts from the operating point, settles for 20 ns and keeps one IF period of 50 ns at a 20 MHz IF with a largest step of 10 ps. The wanted outputs at 2.400, 2.4425 and 2.485 GHz come from LO frequencies 20 MHz below them. The long form at the 320 kHz IF of the thesis agrees with this short form (Long form, below). The decks that start from an operating point include the start values of bench/mixer/nodeset.spice, and every deck that reads device voltages includes the probe lists of bench/mixer/probes.spice. The post scripts read the waveforms with the measurement package (doc/measure.rst).
+The testbenches are in bench/mixer. Each transient deck drives the IF from ideal sources with a common mode of 1.2 V and the LO from two 0.447 V sources in antiphase behind 50 ohm each, loads each output with 100 fF, starts from the operating point, settles for 20 ns and keeps one IF period of 50 ns at a 20 MHz IF with a largest step of 10 ps. The wanted outputs at 2.400, 2.4425 and 2.485 GHz come from LO frequencies 20 MHz below them. The long form at the 320 kHz IF of the thesis agrees with this short form (Long form, above). The decks that start from an operating point include the start values of bench/mixer/nodeset.spice, and every deck that reads device voltages includes the probe lists of bench/mixer/probes.spice. The post scripts read the waveforms with the measurement package (doc/measure.rst).
 
 .. list-table:: Testbenches
    :header-rows: 1

@@ -29,6 +29,45 @@ proc mixbench::window {wave ifFrequency loFrequency} {
     mixmeas::window $wave $start $period $ifFrequency [expr {1.0 / (40.0 * $loFrequency)}]
 }
 
+proc mixbench::readText {path} {
+    set channel [open $path r]
+    set text [chan read $channel]
+    close $channel
+    return $text
+}
+
+proc mixbench::writeText {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ngspice in batch mode, in the run folder where the deck writes its data
+proc mixbench::spice {folder deck log} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck: [lindex [split $message \n] 0]"
+    }
+}
+
+# first and last line index of subcircuit CELL in a list of netlist lines
+proc mixbench::subcircuit {lines cell} {
+    set start -1
+    set index 0
+    foreach line $lines {
+        if {$start < 0 && [regexp -nocase "^\\.subckt\\s+$cell\\M" $line]} {
+            set start $index
+        } elseif {$start >= 0 && [regexp -nocase {^\.ends} $line]} {
+            return [list $start $index]
+        }
+        incr index
+    }
+    error "no subcircuit $cell in the netlist"
+}
+
 # LO and both sidebands read together, the IF at the pair bases
 proc mixbench::sidebands {window ifFrequency loFrequency} {
     set frequencies [list [expr {$loFrequency - $ifFrequency}] $loFrequency [expr {$loFrequency + $ifFrequency}]]

@@ -26,20 +26,7 @@ proc stability::LoopNetlist {text} {
     variable sense
     variable block
     set lines [split $text \n]
-    set start -1
-    set stop -1
-    set index 0
-    foreach line $lines {
-        if {$start < 0 && [regexp -nocase "^\\.subckt\\s+$block\\M" $line]} {
-            set start $index
-        } elseif {$start >= 0 && $stop < 0 && [regexp -nocase {^\.ends} $line]} {
-            set stop $index
-        }
-        incr index
-    }
-    if {$start < 0 || $stop < 0} {
-        error "no subcircuit $block in the netlist"
-    }
+    lassign [mixbench::subcircuit $lines $block] start stop
     set copy {}
     set gates 0
     foreach line [lrange $lines $start $stop] {
@@ -184,25 +171,11 @@ proc stability::run {folder} {
             error "$name does not name a file"
         }
     }
-    set channel [open $env(SIGNOFF_NETLIST) r]
-    set text [chan read $channel]
-    close $channel
     set netlist [file join $folder loop_cells.spice]
-    set channel [open $netlist w]
-    puts -nonewline $channel [LoopNetlist $text]
-    close $channel
+    mixbench::writeText $netlist [LoopNetlist [mixbench::readText $env(SIGNOFF_NETLIST)]]
     set deck [file join $folder stability.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [Deck $env(SIGNOFF_HEADER) $netlist]
-    close $channel
-    # ngspice writes stability.dat in its working folder, the run folder
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck > stability.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $deck: [lindex [split $message \n] 0]"
-    }
+    mixbench::writeText $deck [Deck $env(SIGNOFF_HEADER) $netlist]
+    mixbench::spice $folder $deck stability.log
     measure $folder
 }
 

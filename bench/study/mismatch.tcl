@@ -270,7 +270,10 @@ proc mismatch::RstTable {lines summary command} {
             [format "     - %.2f" $measured] [format "     - %.2f" $pair] [format "     - %.2f" $quad] \
             [format "     - %+.2f" $error] "     - $lead"
     }
-    lappend out "" {*}$summary
+    lappend out ""
+    foreach line $summary {
+        lappend out "- $line"
+    }
     join $out \n
 }
 

@@ -37,20 +37,7 @@ proc quadarea::Netlist {text emitters} {
     variable cell
     variable device
     set lines [split $text \n]
-    set start -1
-    set stop -1
-    set index 0
-    foreach line $lines {
-        if {$start < 0 && [regexp -nocase "^\\.subckt\\s+$cell\\M" $line]} {
-            set start $index
-        } elseif {$start >= 0 && $stop < 0 && [regexp -nocase {^\.ends} $line]} {
-            set stop $index
-        }
-        incr index
-    }
-    if {$start < 0 || $stop < 0} {
-        error "no subcircuit $cell in the netlist"
-    }
+    lassign [mixbench::subcircuit $lines $cell] start stop
     set units {}
     set designed 0
     for {set index $start} {$index < $stop} {incr index} {
@@ -102,31 +89,13 @@ proc quadarea::run {folder} {
     if {![info exists env(SIGNOFF_EMITTERS)]} {
         error "SIGNOFF_EMITTERS is not set; run with --at emitters=N"
     }
-    set channel [open $env(SIGNOFF_NETLIST) r]
-    set text [chan read $channel]
-    close $channel
-    lassign [Netlist $text $env(SIGNOFF_EMITTERS)] copy designed
+    lassign [Netlist [mixbench::readText $env(SIGNOFF_NETLIST)] $env(SIGNOFF_EMITTERS)] copy designed
     set netlist [file join $folder quad_area_cells.spice]
-    set channel [open $netlist w]
-    puts -nonewline $channel $copy
-    close $channel
-
-    set channel [open [file join $root bench mixer feedthrough.cir] r]
-    set deck [chan read $channel]
-    close $channel
+    mixbench::writeText $netlist $copy
+    set deck [mixbench::readText [file join $root bench mixer feedthrough.cir]]
     set path [file join $folder quad_area.sp]
-    set channel [open $path w]
-    puts -nonewline $channel [Deck $deck $env(SIGNOFF_HEADER) $netlist]
-    close $channel
-
-    # ngspice writes feedthrough.dat in its working folder, the run folder
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $path > quad_area.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $path: [lindex [split $message \n] 0]"
-    }
+    mixbench::writeText $path [Deck $deck $env(SIGNOFF_HEADER) $netlist]
+    mixbench::spice $folder $path quad_area.log
     set figures [feedthrough::measure $folder]
     lappend figures area_ratio [expr {double($env(SIGNOFF_EMITTERS)) / $designed}]
     return $figures
