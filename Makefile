@@ -13,7 +13,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard layout/cells/*.tcl))))
 LIBRARY := $(wildcard layout/lib/*.tcl) layout/build.tcl
 DEVICES := build/devices/npn13g2.gds
 
-.PHONY: all devices layouts schematics check test ring-check leaf-values leaf-table signoff mixer-hand mixer-plots pending clean
+.PHONY: all devices layouts schematics check test ring-check leaf-values leaf-table signoff mixer-hand mixer-plots mixer-draft pending clean
 
 # the included files hold rules of their own, and plain make must still build
 # the library
@@ -45,6 +45,21 @@ build/gds/%.gds: layout/cells/%.tcl $(LIBRARY) $(DEVICES)
 		|| { grep -h "^build:" build/logs/$*.build.log; exit 1; }
 	@test -s $@
 
+# the mixer's first placement, outside make check (doc/mixer.rst, Layout):
+# its build, the ring check with the HBT leaves' reach and signoff's drc,
+# lvs and pex of signoff/mixer_draft.toml, each reported without stopping
+MIXER_LEAVES := hbt_pair gilbert_quad rppd_array_degen nmos_mirror_tail rppd_array \
+	rppd_array_term cmim_bank_lo rppd_array_bias cmim_bank
+
+mixer-draft: $(DEVICES) layout/blocks/mixer.tcl $(LIBRARY)
+	@mkdir -p build/draft/logs
+	@rm -rf build/draft/gds build/draft/mag
+	SG13RF_OUT=build/draft SCRIPT=layout/blocks/mixer.tcl CELL=mixer $(MAGIC) layout/build.tcl \
+		> build/draft/logs/mixer.build.log 2>&1 || { grep -h "^build:" build/draft/logs/mixer.build.log; exit 1; }
+	cat $(MIXER_LEAVES:%=schematic/%.spice) schematic/mixer.spice > build/draft/mixer.spice
+	-$${PYTHON_EXE:-python3} checks/ring_check.py build/draft/gds/mixer.gds mixer --within $(RING_REACH_UM)
+	-signoff run signoff/mixer_draft.toml --only drc,lvs,pex
+
 # schematics are committed; this writes them again from their generator
 
 SCHEMATIC_GENERATORS := schematic/leaves.tcl schematic/rppd_array.tcl schematic/cmim_bank.tcl schematic/mixer.tcl
@@ -70,7 +85,8 @@ SUITES := \
 	"tclsh tests/mixer_benches.test" \
 	"tclsh tests/mixer_hand.test" \
 	"tclsh tests/studies.test" \
-	"bash tests/default_goal.test"
+	"bash tests/default_goal.test" \
+	"tclsh tests/view.test"
 
 test: $(DEVICES) layouts
 	@mkdir -p build/check

@@ -12,6 +12,8 @@ namespace eval kit_netlist {
         cap_cmim     {C 2 {w l m} cap_cmim}
         rppd         {R 3 {w l m b ps} rppd}
         sg13_lv_nmos {M 4 {w l ng m} sg13_lv_nmos}
+        sg13_hv_nmos {M 4 {w l ng m} sg13_hv_nmos}
+        sg13_hv_pmos {M 4 {w l ng m} sg13_hv_pmos}
     }
 }
 

@@ -163,6 +163,27 @@ Both HBT leaves share one wiring scheme. Each row of units has two Metal2 collec
 
 A cell drawn with ``ring 0`` has no substrate contact and no VSS port. It is meant for placement inside the mixer's single core ring and cannot pass LVS alone, so no ringless cell is listed for sign-off by itself.
 
+device_rows
+-----------
+
+Devices and finished cells placed in rows and wired by net, for bias circuits and for whole blocks. ``rows`` is a list of rows, row 0 at the bottom, and each row a list of members:
+
+=====================================================  ==========================================================
+Member                                                 Drawn as
+=====================================================  ==========================================================
+``mos TYPE W L NF DRAIN GATE SOURCE ?BULK?``           the kit's Magic generator for sg13_lv_nmos, sg13_hv_nmos or sg13_hv_pmos, W the total width in NF fingers, gate contacts at both ends; an sg13_hv_pmos gets the kit's n+ guard ring and needs BULK, an NMOS sits on the substrate and takes none
+``rppd W L TOP BOTTOM ?FLIP?``                         the kit's rppd with ``bar 0`` and no guard, turned over when FLIP is 1
+``npn COLLECTOR BASE EMITTER``                         one npn13g2_nx1 unit; neighbouring units abut as in the HBT leaves
+``cell NAME {PORT NET up|down ?SHIFT? ?LIFT?} ...``    a cell generated earlier in the session, read back read-only from its GDS
+``space W``                                            an empty gap of W um
+=====================================================  ==========================================================
+
+Every terminal leaves its member straight up or down into the channel on that side of its row: MOS source and drain strips on Metal3 through Via1 and Via2 at the strip's middle, gates on Metal2 from the kit's top gate contact, a PMOS body on Metal3 from the kit's vias on the left side of its guard ring, rppd heads on Metal2, npn13G2 collector and base on Metal2 and the emitter on Metal3. A cell port on Metal3 goes on as Metal3, one on Metal4 drops to Metal3 at its end, and one on Metal5 or TopMetal1 leaves from a 4 um piece of its rail. SHIFT moves a port's exit along its track, and LIFT takes it up to Metal5 there, so a port can leave across a neighbouring Metal3 track. Each net has its own Metal4 track in a channel, nearest the row for nets whose stubs are on Metal3, and a net with tracks in more than one channel is joined by a vertical Metal5 strap placed near the mean position of its terminals and clear of capacitors, other straps and Metal5 stubs. Two stubs of different nets that would meet on one layer stop the generator with an error. Nets in ``wide`` get 1 um tracks and 2 um straps. ``ring`` names a row that is enclosed by a closed 1 um VSS p+ ring, which carries the VSS port, and ``ports`` names the nets labelled as ports, on their strap or track. After the GDS is written, EXTBlock is added as for rppd_array when the cell holds an rppd.
+
+A finished cell is read back from its GDS rather than placed from Magic's memory, because Magic leaves out the pSD of the rppd heads when it writes such a cell again inside another, and the resistors are then not extracted. The parameters of a whole block exceed Magic's limit of 2048 characters a command, so a cell whose parameters are that long does not keep them as a property.
+
+rows_bias is the signed-off variant: a thick-oxide PMOS mirror fed through a string of two rppd into two diode-connected npn13G2, with a thick-oxide and a thin-oxide NMOS output, the npn13G2 row inside the ring.
+
 Ring
 ----
 

@@ -582,6 +582,28 @@ The testbenches are in bench/mixer. Each transient deck drives the IF from ideal
 
 The studies in bench/study run only with ``signoff sim``: the long and short forms with a known IF offset, tail_current (the second simulation of the start-up bench's tail figure) and pass_device (the pass device's saturation margin, design review B2).
 
+Layout
+------
+
+The block is not laid out yet. A first placement, layout/blocks/mixer.tcl, draws every device of the schematic from the library's generators and places them in six rows with device_rows (see the library reference): the tail mirror and degeneration array at the bottom, the quad, the IF pair and the bias npn13G2 units in the one core ring above them, then the load, termination and LO bias arrays with the sense and replica resistor strings, the thick-oxide PMOS row (the pass device as four devices of ten 20 um fingers), the NMOS and resistor row, and the capacitor banks at the top. The HBT leaves are drawn without rings, so the core ring is the only one round each npn13G2. Long rppd resistors are drawn as strings of shorter ones. Each extra pair of heads adds 2 rz/w to the string, so every piece is shortened by 2 rz/rsh (0.269 um with the kit's rzspec of 35 ohm um and 260 ohm/sq) for each joint, which keeps the total resistance of the schematic's single resistor. ``make mixer-draft`` builds it, runs the ring check and runs signoff's drc, lvs and pex of signoff/mixer_draft.toml. It is not a cell of the sign-off, and make check does not build it.
+
+.. image:: mixer_layout.png
+   :width: 100%
+
+The view is written by layout/view.py from the draft's GDS. The run of ``make mixer-draft`` on the sources of the commit that added this section gave:
+
+============================  ==============================================================
+Check                         Result
+============================  ==============================================================
+ring check, 30 um reach       closed ring on VSS, 164 emitters within 30 um (farthest 25.59 um)
+drc                           fails: LU.b 91, M2.b 20, M3.b 6
+lvs                           fails: LOBP and LOBN are joined, LOBIAS is split, and the body of the LO bias follower's well is on VCC
+pex                           passes
+area                          124,390 um2, against the limit of 40,000 um2 and the aim of 20,000 um2
+============================  ==============================================================
+
+The causes found so far are these. LU.b asks for a p+ substrate tie within 20 um of every n+ region, and the NMOS outside the core ring (the tail mirror and the bias NMOS) have none, because a second closed ring would fail the ring check. The LO bias array is grouped in series, so its B ports end its top track, while the draft takes them from the bottom track. The area comes from separate channels above and below every row, the capacitor banks in a row of their own and a placement that is not yet folded. The draft was not simulated.
+
 Crossings
 ---------
 

@@ -62,6 +62,24 @@ foreach {name call message} {
     mirror-option     {nmos_mirror t52 -fingers 2} "nmos_mirror: unknown option -fingers (known: -ref -ratio -outputs -w -l -nf -ring)"
     mirror-two-odd    {nmos_mirror t53 -ref 3 -ratio 3} "nmos_mirror: ref 3 at ratio 3 has no common centroid (counts {3 9} cannot be placed point-symmetric in a 3 x 4 array)"
     mirror-three-odd  {nmos_mirror t54 -ref 1 -ratio 1 -outputs 2} "nmos_mirror: ref 1 at ratio 1 has no common centroid (counts {1 1 1} cannot be placed point-symmetric in a 1 x 3 array)"
+    rows-none         {device_rows t70 -rows {}}  "device_rows: no rows given"
+    rows-empty-row    {device_rows t71 -rows {{}}} "device_rows: a row holds no member"
+    rows-kind         {device_rows t72 -rows {{{bjt A B C}}}} "device_rows: unknown member kind 'bjt' (known: mos rppd npn cell space)"
+    rows-mos-type     {device_rows t73 -rows {{{mos lv_pmos 1 1 1 D G S B}}}} "device_rows: mos type must be lv_nmos, hv_nmos or hv_pmos, got 'lv_pmos'"
+    rows-pmos-bulk    {device_rows t74 -rows {{{mos hv_pmos 1 1 1 D G S}}}} "device_rows: an hv_pmos needs its bulk net, got 'mos hv_pmos 1 1 1 D G S'"
+    rows-pmos-no-bulk {device_rows t75 -rows {{{mos hv_pmos 1 1 1 D G S VCC X}}}} "device_rows: mos takes TYPE W L NF DRAIN GATE SOURCE ?BULK?, got 'mos hv_pmos 1 1 1 D G S VCC X'"
+    rows-nmos-bulk    {device_rows t76 -rows {{{mos hv_nmos 1 1 1 D G S B}}}} "device_rows: an hv_nmos sits on the substrate and takes no bulk net, got 'mos hv_nmos 1 1 1 D G S B'"
+    rows-mos-l        {device_rows t77 -rows {{{mos lv_nmos 1 0.125 1 D G S}}}} "device_rows: l must be at least 0.13 um, got 0.125"
+    rows-mos-nf       {device_rows t78 -rows {{{mos lv_nmos 1 1 0 D G S}}}} "device_rows: nf must be at least 1, got 0"
+    rows-rppd-w       {device_rows t79 -rows {{{rppd 0.495 2 A B}}}} "device_rows: w must be at least 0.5 um, got 0.495"
+    rows-mos-nf-over  {device_rows t86 -rows {{{mos lv_nmos 1 1 41 D G S}}}} "device_rows: nf must be at most 40, got 41"
+    rows-mos-split    {device_rows t87 -rows {{{mos lv_nmos 1 1 3 D G S}}}} "device_rows: lv_nmos width 1 does not split into 3 fingers on the 5 nm grid"
+    rows-rppd-flip    {device_rows t80 -rows {{{rppd 0.5 2 A B 2}}}} "device_rows: flip must be 0 or 1, got '2'"
+    rows-npn          {device_rows t81 -rows {{{npn C B}}}} "device_rows: npn takes COLLECTOR BASE EMITTER, got 'npn C B'"
+    rows-cell-port    {device_rows t82 -rows {{{cell x {A N sideways}}}}} "device_rows: a cell port is {PORT NET up|down ?SHIFT? ?LIFT?}, got 'A N sideways'"
+    rows-ring-high    {device_rows t83 -rows {{{npn C B E}}} -ring 1} "device_rows: ring must be -1 or a row index below 1, got '1'"
+    rows-ring-word    {device_rows t84 -rows {{{npn C B E}}} -ring core} "device_rows: ring must be -1 or a row index below 1, got 'core'"
+    rows-option       {device_rows t85 -rows {{{npn C B E}}} -gap 2} "device_rows: unknown option -gap (known: -rows -ring -ports -wide)"
     type-unknown      {hbt_triple t19}            "unknown cell type hbt_triple"
     name-bad          {hbt_pair 9lives -units 2}  "bad cell name '9lives'"
 } {

@@ -90,6 +90,11 @@ converts_mos() {
         diff -u "$cases/mos.expected" "$scratch/mos.spice"
 }
 
+converts_thick() {
+    tclsh checks/kit_netlist.tcl "$cases/thick.spice" "$scratch/thick.spice" &&
+        diff -u "$cases/thick.expected" "$scratch/thick.spice"
+}
+
 # the same for a mirror
 mos_reports() {
     local expected=$1 schematic=$2 output
@@ -121,6 +126,8 @@ check "cap_cmim converts to C lines" converts_mim
 check "cap_cmim with three nodes is refused" rejects "$cases/cmim_nodes.spice" "XC1 has 3 nodes, cap_cmim needs 2"
 check "sg13_lv_nmos converts to M lines" converts_mos
 check "sg13_lv_nmos with three nodes is refused" rejects "$cases/mos_nodes.spice" "XM1 has 3 nodes, sg13_lv_nmos needs 4"
+check "sg13_hv_pmos and sg13_hv_nmos convert to M lines" converts_thick
+check "sg13_hv_nmos with three nodes is refused" rejects "$cases/thick_nodes.spice" "XMN1 has 3 nodes, sg13_hv_nmos needs 4"
 
 # deck runs
 sed '0,/Nx=1/s//Nx=2/' schematic/hbt_pair_n4.spice > "$scratch/nx.spice"

@@ -153,9 +153,15 @@ proc sg13rf::generate {type name args} {
     file delete -force [file join $out mag $name.mag] [file join $out gds $name.gds]
     load $name -silent
     snap internal
+    variable drawing $name
     ${type}_draw $params
+    load $name -silent
     select top cell
-    property parameters $params
+    # Magic refuses a command over 2048 characters, which the rows of a
+    # whole block exceed; such a cell keeps its parameters in its script
+    if {[string length $params] < 1800} {
+        property parameters $params
+    }
     file mkdir [file join $out mag] [file join $out gds]
     cif *hier write disable
     gds write [file join $out gds $name.gds]

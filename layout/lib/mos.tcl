@@ -149,7 +149,7 @@ proc sg13rf::MosUnit {cell out nf} {
 
 proc sg13rf::nmos_mirror_draw {params} {
     dict with params {}
-    set top [cellname list self]
+    set top $sg13rf::drawing
     set out build
     if {[info exists ::env(SG13RF_OUT)]} { set out $::env(SG13RF_OUT) }
 

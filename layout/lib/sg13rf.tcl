@@ -15,5 +15,6 @@ source [file join $sg13rf::here rppd.tcl]
 source [file join $sg13rf::here ring.tcl]
 source [file join $sg13rf::here mos.tcl]
 source [file join $sg13rf::here cmim.tcl]
+source [file join $sg13rf::here rows.tcl]
 
 package provide sg13rf 0.1

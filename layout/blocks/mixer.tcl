@@ -1,0 +1,106 @@
+# leaves of the block, without rings: the core ring encloses every HBT
+sg13rf::generate hbt_pair mixer_pair -units 64 -nx 1 -ring 0
+sg13rf::generate gilbert_quad mixer_quad -units 2 -nx 2 -ring 0
+sg13rf::generate rppd_array mixer_degen -resistors 2 -units 20 -w 2.0 -l 4.0 -grouping parallel -ring 0
+sg13rf::generate rppd_array mixer_load -resistors 2 -units 2 -w 2.0 -l 3.8 -grouping parallel -ring 0
+sg13rf::generate rppd_array mixer_term -resistors 2 -units 26 -w 2.0 -l 4.0 -grouping parallel -ring 0
+sg13rf::generate rppd_array mixer_lobias -resistors 2 -units 4 -w 1.0 -l 4.5 -grouping series -ring 0
+sg13rf::generate nmos_mirror mixer_tail -ref 2 -ratio 20 -outputs 1 -w 2.5 -l 0.3 -nf 2 -ring 0
+sg13rf::generate cmim_bank mixer_cap -rows 2 -columns 2 -w 18 -l 18 -ring 0
+sg13rf::generate cmim_bank mixer_cap_lo -rows 1 -columns 2 -w 18 -l 18 -ring 0
+
+# the bias HBTs: two diode-connected core devices of 2 and 16 units, the
+# reference and the V_BE replica
+set units {}
+foreach net [concat [lrepeat 8 CORE_C] CORE_A [lrepeat 8 CORE_C] CORE_A REF_D VBE] {
+    lappend units [list npn $net $net VSS]
+}
+sg13rf::generate device_rows mixer_hbt_bias -rows [list [lrange $units 0 9] [lrange $units 10 19]] \
+    -ports {CORE_A CORE_C REF_D VBE VSS}
+
+# a long rppd is drawn as a string of shorter ones, each turned to meet the
+# next in one channel. Every extra pair of heads adds 2 rz/w (rz = 35 ohm um,
+# the kit's rzspec), so the bodies are shortened by 2 rz/rsh (0.269 um at
+# 260 ohm/sq) a joint to keep the total.
+proc string_of {name w l top bottom pieces} {
+    set joint [expr {2 * 35.0 / 260.0}]
+    set piece [expr {round(($l - ($pieces - 1) * $joint) / $pieces * 200.0) / 200.0}]
+    set members {}
+    set from $top
+    for {set k 1} {$k <= $pieces} {incr k} {
+        set to [expr {$k == $pieces ? $bottom : "${name}_$k"}]
+        lappend members [list rppd $w $piece $from $to [expr {($k + 1) % 2}]]
+        set from $to
+    }
+    return $members
+}
+
+set core_row [list \
+    {cell mixer_quad {OUTP OUTP up} {OUTN OUTN up} {LOP LOBP up} {LON LOBN up} {EA QEP down} {EB QEN down}} \
+    {cell mixer_pair {CA QEP down} {CB QEN down} {BA IFP down} {BB IFN down} {EA EP down} {EB EN down}} \
+    {cell mixer_hbt_bias {CORE_A CORE_A down} {CORE_C CORE_C down} {REF_D REF_D down} {VBE VBE down} {VSS VSS down}}]
+
+set tail_row [list \
+    {cell mixer_tail {G TAIL_REF up} {S VSS up} {DREF TAIL_REF up} {D1 TAIL up}} \
+    {cell mixer_degen {A1 EP up 2.5 1} {A2 EN up} {B1 TAIL down -2.5 1} {B2 TAIL down}}]
+
+set load_row [concat [list \
+    {cell mixer_load {A1 LOAD up 2.5 1} {A2 LOAD up} {B1 OUTP down -2.5 1} {B2 OUTN down}} \
+    {cell mixer_term {A1 LOP up 2.5 1} {A2 LON up} {B1 VSS down -2.5 1} {B2 VSS down}} \
+    {cell mixer_lobias {A1 LOBIAS up 1.5 1} {A2 LOBIAS up} {B1 LOBP down -1.5 1} {B2 LOBN down}} \
+    {rppd 0.5 10 QEP QE_SENSE} {rppd 0.5 10 QEN QE_SENSE}] \
+    [string_of ROUTP 0.5 150 OUTP OUT_SENSE 7] \
+    [string_of ROUTN 0.5 150 OUTN OUT_SENSE 7] \
+    [string_of ROUTB 0.5 72.5 OUT_SENSE VSS 4]]
+
+set pmos_row [list \
+    {mos hv_pmos 5 2 1 CORE_N CORE_P VCC VCC} \
+    {mos hv_pmos 5 2 1 CORE_P CORE_P VCC VCC} \
+    {mos hv_pmos 5 2 1 REF CORE_P VCC VCC} \
+    {mos hv_pmos 5 2 1 VBE CORE_P VCC VCC} \
+    {mos hv_pmos 35 2 7 TAIL_REF CORE_P VCC VCC} \
+    {mos hv_pmos 5 2 1 AMP_BIAS CORE_P VCC VCC} \
+    {mos hv_pmos 15 2 3 LOBIAS CORE_P VCC VCC} \
+    {mos hv_pmos 5 2 1 LB_X LB_X VCC VCC} \
+    {mos hv_pmos 5 2 1 LB_OUT LB_X VCC VCC} \
+    {mos hv_pmos 5 2 1 LN_X LN_X VCC VCC} \
+    {mos hv_pmos 5 2 1 PASS_GATE LN_X VCC VCC} \
+    {mos hv_pmos 10 0.5 1 VSS LB_OUT LOBIAS LOBIAS} \
+    {mos hv_pmos 0.5 20 1 START_M REF_D VCC VCC} \
+    {mos hv_pmos 0.5 20 1 START REF_D START_M VCC} \
+    {mos hv_pmos 200 0.5 10 LOAD PASS_GATE VCC VCC} \
+    {mos hv_pmos 200 0.5 10 LOAD PASS_GATE VCC VCC} \
+    {mos hv_pmos 200 0.5 10 LOAD PASS_GATE VCC VCC} \
+    {mos hv_pmos 200 0.5 10 LOAD PASS_GATE VCC VCC}]
+
+set nmos_row [concat [list \
+    {mos hv_nmos 10 1 1 CORE_N CORE_N CORE_A} \
+    {mos hv_nmos 10 1 1 CORE_P CORE_N CORE_B} \
+    {mos hv_nmos 1 1 1 CORE_P START VSS} \
+    {mos hv_nmos 2 1 1 START CORE_N VSS} \
+    {mos hv_nmos 20 1 1 LB_X REF LB_TAIL} \
+    {mos hv_nmos 20 1 1 LB_OUT QE_SENSE LB_TAIL} \
+    {mos hv_nmos 20 1 1 LN_X OUT_SENSE LN_TAIL} \
+    {mos hv_nmos 20 1 1 PASS_GATE LOAD_TARGET LN_TAIL} \
+    {mos lv_nmos 8 2 1 AMP_BIAS AMP_BIAS VSS} \
+    {mos lv_nmos 2 2 1 LB_TAIL AMP_BIAS VSS} \
+    {mos lv_nmos 2 2 1 LN_TAIL AMP_BIAS VSS} \
+    {rppd 1 8.8 CORE_B CORE_C}] \
+    [string_of RREF 1 48 REF REF_D 2] \
+    [string_of RTARGETR 0.5 94 QE_SENSE LOAD_TARGET 4] \
+    [string_of RTARGETV 0.5 290 VBE LOAD_TARGET 13]]
+
+# straps pass between the capacitors, which fill Metal5
+set cap_row [list \
+    {cell mixer_cap_lo {TOP LOBP up} {BOT LOP down}} {space 5} \
+    {cell mixer_cap_lo {TOP LOBN up} {BOT LON down}} {space 5} \
+    {cell mixer_cap_lo {TOP LOBIAS up} {BOT VSS down}} {space 5} \
+    {cell mixer_cap_lo {TOP PASS_GATE up} {BOT LOAD down}} {space 5} \
+    {cell mixer_cap {TOP LB_OUT up} {BOT VSS down}} {space 5} \
+    {cell mixer_cap {TOP LOAD up} {BOT VSS down}} {space 5} \
+    {cell mixer_cap {TOP LOAD up} {BOT VSS down}}]
+
+sg13rf::generate device_rows mixer \
+    -rows [list $tail_row $core_row $load_row $pmos_row $nmos_row $cap_row] \
+    -ring 1 -wide {VCC VSS LOAD} \
+    -ports {VCC VSS IFP IFN LOP LON OUTP OUTN}

@@ -1,6 +1,6 @@
 # SG13G2 RF cell library
 
-A Magic layout library for the IHP SG13G2 BiCMOS process and the RF blocks built from it. The leaf cells are drawn by Tcl generators from parameters: an npn13G2 differential pair, a cross-coupled Gilbert quad, an sg13_lv_nmos common-centroid mirror with dummies, an rppd resistor array, a cap_cmim bank and a substrate guard ring. Matched devices are placed in two-dimensional common-centroid orders, and every unit is its own instance in layout and schematic, so that the kit's mismatch models draw each unit separately.
+A Magic layout library for the IHP SG13G2 BiCMOS process and the RF blocks built from it. The leaf cells are drawn by Tcl generators from parameters: an npn13G2 differential pair, a cross-coupled Gilbert quad, an sg13_lv_nmos common-centroid mirror with dummies, an rppd resistor array, a cap_cmim bank and a substrate guard ring. A seventh generator, device_rows, places thick- and thin-oxide MOS, rppd, npn13G2 units and finished cells in rows and wires them by net, for bias circuits and whole blocks. Matched devices are placed in two-dimensional common-centroid orders, and every unit is its own instance in layout and schematic, so that the kit's mismatch models draw each unit separately.
 
 The first block is the up-conversion Gilbert mixer of the Bluetooth transmitter described in Bluetooth Transmitter Design for IoT Nodes (sections 3.2 and 5.1). It moves the baseband IF to the 2.400 to 2.485 GHz band from a 3.3 V supply, and is signed off over four corners and mismatch after extraction against the specification in signoff/mixer.limits.toml. An LNA and a class-E driver follow.
 
@@ -26,6 +26,8 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 
 `make mixer-plots` draws the gain and compression plots of doc/mixer.rst from the last sign-off run.
 
+`make mixer-draft` builds the mixer's first placement from layout/blocks/mixer.tcl and reports the ring check and signoff's drc, lvs and pex of it (doc/mixer.rst, Layout). It is not part of `make check`, and the placement does not pass yet.
+
 `make timing` runs the three transients of the CI time study (doc/ci_budget.rst), one at a time with one ngspice thread. It takes a few minutes and is not part of `make check`.
 
 The mixer's studies run one at a time with `signoff sim`, outside `make check`: `signoff sim signoff/mixer.toml BENCH --schematic` for the benches of bench/study, and `signoff sim signoff/mixer_crossings.toml BENCH --schematic --corner NAME` for the corners besides the four locked ones (doc/mixer.rst, Bias across corners). The quad-area sweep takes its emitter counts from `--at emitters=1,2,3,4,5,6`. `tclsh bench/study/mismatch.tcl` and `tclsh bench/study/offset_hand.tcl` read those runs for the mismatch study and the hand check of the LO feedthrough (doc/mixer.rst, LO feedthrough under mismatch).
@@ -36,7 +38,9 @@ The mixer's studies run one at a time with `signoff sim`, outside `make check`: 
 |---|---|
 | layout/lib | the Tcl package sg13rf: order procs, drawing helpers and the generators |
 | layout/cells | one build script per cell |
+| layout/blocks | build scripts of blocks that are not cells of the sign-off yet |
 | layout/devices | the KLayout script that draws the npn13G2 units |
+| layout/view.py | renders a cell of a GDS file to PNG for the docs (`klayout -zz -rd gds=... -rd cell=... -rd out=... -r layout/view.py`) |
 | schematic | SPICE views of every cell and of the mixer, written apart from the layout |
 | bench | ngspice decks and the Tcl measurement package (measure/): mixer testbenches, their post scripts and hand checks (mixer/), leaf values (leaf/), studies (study/) and the CI time study (timing/) |
 | checks | the kit LVS wrapper and its netlist converter, the ring check |
