@@ -13,7 +13,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard layout/cells/*.tcl))))
 LIBRARY := $(wildcard layout/lib/*.tcl) layout/build.tcl
 DEVICES := build/devices/npn13g2.gds
 
-.PHONY: all devices layouts schematics check test ring-check leaf-values leaf-table signoff mixer-hand mixer-plots mixer-draft pending clean
+.PHONY: all devices layouts schematics check test ring-check leaf-values leaf-table signoff mixer-hand mixer-plots mixer-caps pending clean
 
 # the included files hold rules of their own, and plain make must still build
 # the library
@@ -45,21 +45,6 @@ build/gds/%.gds: layout/cells/%.tcl $(LIBRARY) $(DEVICES)
 		|| { grep -h "^build:" build/logs/$*.build.log; exit 1; }
 	@test -s $@
 
-# the mixer's first placement, outside make check (doc/mixer.rst, Layout):
-# its build, the ring check with the HBT leaves' reach and signoff's drc,
-# lvs and pex of signoff/mixer_draft.toml, each reported without stopping
-MIXER_LEAVES := hbt_pair gilbert_quad rppd_array_degen nmos_mirror_tail rppd_array \
-	rppd_array_term cmim_bank_lo rppd_array_bias cmim_bank
-
-mixer-draft: $(DEVICES) layout/blocks/mixer.tcl $(LIBRARY)
-	@mkdir -p build/draft/logs
-	@rm -rf build/draft/gds build/draft/mag
-	SG13RF_OUT=build/draft SCRIPT=layout/blocks/mixer.tcl CELL=mixer $(MAGIC) layout/build.tcl \
-		> build/draft/logs/mixer.build.log 2>&1 || { grep -h "^build:" build/draft/logs/mixer.build.log; exit 1; }
-	cat $(MIXER_LEAVES:%=schematic/%.spice) schematic/mixer.spice > build/draft/mixer.spice
-	-$${PYTHON_EXE:-python3} checks/ring_check.py build/draft/gds/mixer.gds mixer --within $(RING_REACH_UM)
-	-signoff run signoff/mixer_draft.toml --only drc,lvs,pex
-
 # schematics are committed; this writes them again from their generator
 
 SCHEMATIC_GENERATORS := schematic/leaves.tcl schematic/rppd_array.tcl schematic/cmim_bank.tcl schematic/mixer.tcl
@@ -86,16 +71,17 @@ SUITES := \
 	"tclsh tests/mixer_hand.test" \
 	"tclsh tests/studies.test" \
 	"bash tests/default_goal.test" \
-	"tclsh tests/view.test"
+	"tclsh tests/view.test" \
+	"tclsh tests/net_caps.test"
 
 test: $(DEVICES) layouts
 	@mkdir -p build/check
 	tclsh tests/run.tcl $(SUITES) | tee build/check/tests.txt; exit $${PIPESTATUS[0]}
 
-# every ringed leaf holds one closed ring tied to VSS, and the ring of an
-# HBT leaf holds every emitter within RING_REACH_UM of it
+# every ringed cell holds one closed ring tied to VSS, and the ring of a
+# cell with HBTs holds every emitter within RING_REACH_UM of it
 RING_CELLS := $(filter-out cmim_bank cmim_bank_lo cmim_bank_r1c1 rppd_array_n4_bare,$(CELLS))
-HBT_CELLS := $(filter hbt_pair% gilbert_quad%,$(CELLS))
+HBT_CELLS := $(filter hbt_pair% gilbert_quad% rows_bias mixer,$(CELLS))
 RING_REACH_UM := 30
 
 ring-check: layouts
@@ -138,10 +124,16 @@ signoff: layouts
 	@tail -n 1 build/check/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' \
 		&& echo "signoff: 1 passed, 0 failed" > build/check/signoff.txt
 
+# capacitance of the mixer's differential nets after extraction (doc/mixer.rst,
+# Layout)
+mixer-caps: build/gds/mixer.gds
+	signoff extract signoff/mixer.toml mixer
+	tclsh bench/mixer/net_caps.tcl build/extracted/mixer.spice OUTP,OUTN LOP,LON QEP,QEN IFP,IFN
+
 # the mixer's typical figures of the sign-off run against hand values
 mixer-hand:
 	@mkdir -p build/check
-	signoff sim signoff/mixer.toml output_pole --schematic --corner typical --samples 0
+	signoff sim signoff/mixer.toml output_pole --corner typical --samples 0
 	tclsh bench/mixer/hand_check.tcl build/signoff/mixer/spec schematic build/signoff/mixer.sim.output_pole/spec \
 		| tee build/check/mixer_hand.log; exit $${PIPESTATUS[0]}
 	@tail -n 1 build/check/mixer_hand.log > build/check/mixer_hand.txt

@@ -48,13 +48,34 @@ done
 stem=$(basename "$layout")
 stem=${stem%%.*}
 mkdir -p "$run_dir"
-rm -f "$run_dir/$cell.spice" "$run_dir/$stem.log" "$run_dir/$stem.lvsdb" \
+rm -f "$run_dir/$cell.spice" "$run_dir/$cell.full.spice" "$run_dir/$stem.log" "$run_dir/$stem.lvsdb" \
     "$run_dir/${stem}_extracted.cir" "$run_dir"/lvs_run_*.log \
     "$run_dir/run.log" "$run_dir/netlist.log" "$run_dir/report.log"
 
+# a block's schematic calls the leaves by name, and each leaf's subcircuit
+# comes from its own file beside the block's, as signoff takes it
+full=$run_dir/$cell.full.spice
+cp "$schematic" "$full"
+while :; do
+    missing=$(awk '
+        tolower($1) == ".subckt" { defined[tolower($2)] = 1 }
+        toupper(substr($1, 1, 1)) == "X" {
+            for (i = NF; i > 1; i--) if ($i !~ /=/) { called[$i] = 1; break }
+        }
+        END { for (name in called) if (!(tolower(name) in defined)) print name }' "$full" |
+        while read -r name; do
+            leaf=$(dirname "$schematic")/$name.spice
+            if [[ -f $leaf ]] && grep -qi "^\.subckt $name\( \|$\)" "$leaf"; then echo "$name"; fi
+        done | sort)
+    [[ -z $missing ]] && break
+    for name in $missing; do
+        cat "$(dirname "$schematic")/$name.spice" >> "$full"
+    done
+done
+
 # schematic in the form the deck reads
 netlist=$run_dir/$cell.spice
-if ! tclsh checks/kit_netlist.tcl "$schematic" "$netlist" 2> "$run_dir/netlist.log"; then
+if ! tclsh checks/kit_netlist.tcl "$full" "$netlist" 2> "$run_dir/netlist.log"; then
     mismatch "$(head -n 1 "$run_dir/netlist.log")"
 fi
 

@@ -463,12 +463,69 @@ signoff reported 1126 s for the spec check and 475 s for the faults check, and t
 
 A half-step run of the feedthrough bench on mismatch sample 4 at typical (schematic of commit 58cce06, largest step 5 ps against 10 ps) gave 9.349 against 9.333 dB of gain and -38.872 against -38.854 dBc of LO feedthrough, within the 0.05 dB and 1 dB that allow the 10 ps step.
 
+Extracted testbenches
+---------------------
+
+Since the mixer is laid out, signoff simulates every bench on the netlist it extracts from the layout, with the capacitance of every wire (1,236 capacitors), and no longer on the schematic. The table gives the ngspice analysis time of every transient of ``signoff run signoff/mixer.toml`` on the tree committed with doc/mixer.rst, Rows after extraction, on this machine (8 cores), with nothing else running during its spec and faults checks except for the first minutes, when the CI run of the previous commit was ending.
+
+.. list-table:: Transients of one sign-off run on the extracted mixer
+   :header-rows: 1
+
+   * - Bench
+     - Transients
+     - Mean CPU s per transient
+     - CPU minutes
+   * - conversion, 3 band points at 4 corners
+     - 12
+     - 173.2
+     - 34.6
+   * - feedthrough, 4 corners and 40 mismatch samples
+     - 44
+     - 158.4
+     - 116.1
+   * - compression, 4 sweep runs and a confirming run at 4 corners
+     - 20
+     - 127.2
+     - 42.4
+   * - startup, a 30 us ramp at 4 corners
+     - 4
+     - 24.8
+     - 1.7
+   * - quad_emitter_shrunk, the feedthrough row's 40 samples on the patched and extracted copy
+     - 40
+     - 137.9
+     - 91.9
+   * - Total
+     - 120
+     -
+     - 287
+
+.. list-table:: Checks of that run, seconds from report.json
+   :header-rows: 1
+
+   * - Check
+     - Seconds
+   * - drc, 28 cells
+     - 55
+   * - lvs, 28 cells
+     - 14
+   * - pex, 28 cells
+     - 14
+   * - spec
+     - 1786
+   * - faults, both
+     - 1472
+
+A transient on the extracted block costs about 1.5 times as much as on the schematic (287 CPU minutes against 176 for the same 120 runs in the make check of commit e2cec75). The spec check ran about eight transients side by side, the faults check about four, so the faults check now takes nearly as long as the spec check. The clean-clone CI run of commit 3b1fe92, the last on the schematic, took 2,434 s in all, of which 662 s were outside the spec and faults checks. With that, a whole run on the extracted block takes about 3,900 s on this machine, over the 60 minutes of the plan, and a two-core machine would need several times that. The time of the whole run of the commit that added this section is given in its landing note.
+
+A larger time step was tried to win the time back, on the feedthrough bench at typical without mismatch, run with signoff sim on the extracted block. With a largest step of 15 ps the gain at -10 dBm fell by 0.077 dB and the LO feedthrough rose by 0.17 dB, and with 20 ps by 0.16 and 0.53 dB, against 0.05 dB that the 10 ps step was held to, while the run took 86 and 72 CPU s against 128. The step stays at 10 ps.
+
 Scope
 -----
 
 The three decks of bench/timing were run at typical on the flat schematic netlist in four
 sets, and the post step and its tests were run on this machine. The mixer
 testbenches were run on the schematic at the four corners and over 40
-mismatch samples in ``make check``. The extracted netlist and the noise study
-were not run. The only two-core figures are those that the project's CI
+mismatch samples in ``make check`` up to commit 3c9daa0, and on the extracted
+mixer since. The noise study was not run. The only two-core figures are those that the project's CI
 printed for commits b37a762 and c3b2446.

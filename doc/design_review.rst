@@ -35,8 +35,8 @@ The mixer plan was read against its specification before design work began, and 
      - If every HBT leaf keeps its own ring, removing the mixer's ring leaves each device ringed and the fault is never caught.
      - high
      - HBT leaves have a ring switch (done in hbt_pair and gilbert_quad). The mixer places ringless leaves in one core ring, and the guard-ring check proves that one closed VSS ring encloses every npn13G2.
-     - guard_ring_missing fault, and check cases for a gap, a ring off VSS, a device one grid step too far and an unreadable GDS. The check (checks/ring_check.py with ``--within``) and those cases (tests/ring_check.test) exist and pass, and every HBT leaf passes at 30 um. The fault needs the mixer layout.
-     - open (check built, fault not yet)
+     - guard_ring_missing fault, and check cases for a gap, a ring off VSS, a device one grid step too far and an unreadable GDS. The check (checks/ring_check.py with ``--within``) and those cases (tests/ring_check.test) exist and pass, and every HBT leaf and the mixer pass at 30 um. The mixer's HBT leaves are ringless and its resistor arrays and NMOS ties are open rings. The guard_ring_missing fault draws the mixer without its core ring, and ``make ring-check`` then fails on it (doc/mixer.rst, Layout).
+     - met
    * - R5
      - Without mismatch the LO line is numerical noise, so comparing the short and long forms there compares noise.
      - medium
@@ -147,8 +147,8 @@ The findings B1 to B5 come from the review of the plan's revised bias (Design re
      - Bias HBTs outside the ring: the bias transistors sit at the sides of the block, outside the core ring.
      - medium
      - Every npn13G2 lies inside a closed VSS ring within the reach.
-     - ring check on the mixer and the guard_ring_missing fault, which need the layout
-     - open (no layout yet)
+     - ring check on the mixer and the guard_ring_missing fault. The 20 bias npn13G2 units sit inside the core ring beside the IF pair, all 164 emitters of the block within 30 um of the ring (doc/mixer.rst, Layout).
+     - met
    * - B5
      - Start-up stress not read: every node starts discharged, so the pass device starts on and the quad can see up to 1.97 V.
      - medium

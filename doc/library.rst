@@ -175,10 +175,13 @@ Member                                                 Drawn as
 ``rppd W L TOP BOTTOM ?FLIP?``                         the kit's rppd with ``bar 0`` and no guard, turned over when FLIP is 1
 ``npn COLLECTOR BASE EMITTER``                         one npn13g2_nx1 unit; neighbouring units abut as in the HBT leaves
 ``cell NAME {PORT NET up|down ?SHIFT? ?LIFT?} ...``    a cell generated earlier in the session, read back read-only from its GDS
+``tie MEMBER``                                         the member inside a 1 um p+ substrate tie, 0.6 um off its box and open by 1 um at the top, tied to VSS
 ``space W``                                            an empty gap of W um
 =====================================================  ==========================================================
 
-Every terminal leaves its member straight up or down into the channel on that side of its row: MOS source and drain strips on Metal3 through Via1 and Via2 at the strip's middle, gates on Metal2 from the kit's top gate contact, a PMOS body on Metal3 from the kit's vias on the left side of its guard ring, rppd heads on Metal2, npn13G2 collector and base on Metal2 and the emitter on Metal3. A cell port on Metal3 goes on as Metal3, one on Metal4 drops to Metal3 at its end, and one on Metal5 or TopMetal1 leaves from a 4 um piece of its rail. SHIFT moves a port's exit along its track, and LIFT takes it up to Metal5 there, so a port can leave across a neighbouring Metal3 track. Each net has its own Metal4 track in a channel, nearest the row for nets whose stubs are on Metal3, and a net with tracks in more than one channel is joined by a vertical Metal5 strap placed near the mean position of its terminals and clear of capacitors, other straps and Metal5 stubs. Two stubs of different nets that would meet on one layer stop the generator with an error. Nets in ``wide`` get 1 um tracks and 2 um straps. ``ring`` names a row that is enclosed by a closed 1 um VSS p+ ring, which carries the VSS port, and ``ports`` names the nets labelled as ports, on their strap or track. After the GDS is written, EXTBlock is added as for rppd_array when the cell holds an rppd.
+Every terminal leaves its member straight up or down into the channel between its row and the next: MOS source and drain strips on Metal3 through Via1 and Via2 at the strip's middle, gates on Metal2 from the kit's top gate contact, a PMOS body on Metal3 from the kit's vias on the left side of its guard ring, rppd heads on Metal2, npn13G2 collector and base on Metal2 and the emitter on Metal3. A strip shorter than 1.5 um lies between the Metal2 of both gate contacts, so its Via2 moves 0.45 um along a thin Metal2 pad, into the channel under a guard ring and outwards without one, and such a device can have no inner strip. A cell port on Metal3 goes on as Metal3, one on Metal4 drops to Metal3 at its end, one on Metal5 or TopMetal1 leaves from a 4 um piece of its rail, and one on Metal1 (a ring's label) gets Via1 and leaves on Metal2. SHIFT moves a port's exit along its track, and LIFT takes it up to Metal5 there, so a port can leave across a neighbouring Metal3 track.
+
+Each net has a Metal4 track in each channel it reaches. Nets reached only from the row below lie lowest, nets reached from both rows next and nets reached only from the row above highest, and within a group nets whose stubs are on Metal3 lie nearest their row. A net reached from below is put under every net reached from above whose stub it would cross on a shared layer. Nets whose spans, 1 um apart, do not meet share a level. A net with tracks in more than one channel is joined by a vertical Metal5 strap near the mean position of its terminals, clear of capacitors, other straps and Metal5 stubs. Two stubs of different nets that would still meet, or nets that would each have to lie under the other, stop the generator with an error. Nets in ``wide`` get 1 um tracks and 2 um straps. ``ring`` names a row that is enclosed by a closed 1 um VSS p+ ring, which carries the VSS port, and ``ports`` names the nets labelled as ports, on their strap or track. After the GDS is written, EXTBlock is added as for rppd_array when the cell holds an rppd.
 
 A finished cell is read back from its GDS rather than placed from Magic's memory, because Magic leaves out the pSD of the rppd heads when it writes such a cell again inside another, and the resistors are then not extracted. The parameters of a whole block exceed Magic's limit of 2048 characters a command, so a cell whose parameters are that long does not keep them as a property.
 
@@ -187,7 +190,7 @@ rows_bias is the signed-off variant: a thick-oxide PMOS mirror fed through a str
 Ring
 ----
 
-``sg13rf::Ring x0 y0 x1 y1 width net index`` draws a closed p+ substrate ring whose outer edge is the given box: psd of the given width, a 0.6 um psc contact strip with Metal1 down its middle, and a port label ``net`` on the Metal1. The width must be at least 1.0 um. A psc ring without psd around it fails Cnt.c and Cnt.g2, which is why the contact strip is inset.
+``sg13rf::Ring x0 y0 x1 y1 width net index ?gap?`` draws a closed p+ substrate ring whose outer edge is the given box: psd of the given width, a 0.6 um psc contact strip with Metal1 down its middle, and a port label ``net`` on the Metal1. A gap opens the top side by that much in its middle, so the ring is no loop. The width must be at least 1.0 um. A psc ring without psd around it fails Cnt.c and Cnt.g2, which is why the contact strip is inset.
 
 Order procedures
 ----------------
@@ -229,7 +232,7 @@ Two or more matched rppd resistors of ``units`` units each. The units are drawn 
 
 Each unit's ends come up on Metal2 stubs of one length that cross every track. Each resistor has one Metal3 track above the row and one below, as wide as a stub (w - 0.14 um), joined to its own units by Via2. With parallel grouping the units of a resistor join on its two tracks. With series grouping they are chained in row order, bottom and top ends in turn, on pieces of the same two tracks. Each piece fills its track up to a 0.6 um cut, so every resistor carries the same metal. The A port ends a top track at the left of the row, and the B port ends the bottom (parallel) or top (series) track at the right.
 
-The dummies have both ends shorted by Metal2 over the unit. With the ring they are also tied to VSS on its Metal1, so all their terminals are on VSS. signoff's LVS drops such a dummy and the kit's deck purges it from the layout, so checks/kit_netlist.tcl leaves it out of the schematic it converts. Without the ring each dummy is shorted on a net of its own and is matched like any unit. The schematic lists both dummies in either case. With ring 0 the substrate carries no label and the schematic puts the bodies on an internal net.
+The dummies have both ends shorted by Metal2 over the unit. With the ring they are also tied to VSS on its Metal1, so all their terminals are on VSS. signoff's LVS drops such a dummy and the kit's deck purges it from the layout, so checks/kit_netlist.tcl leaves it out of the schematic it converts. Without the ring each dummy is shorted on a net of its own and is matched like any unit. The schematic lists both dummies in either case. With ring 0 the substrate carries no label and the schematic puts the bodies on an internal net. With ``open 1`` the ring is drawn open by 1 um in the middle of its top side, so the dummies are tied to VSS as with a closed ring while the cell adds no closed loop to a block whose core ring must be the only one. The ring check does not count such a ring, and ``open`` needs ``ring 1``.
 
 Magic writes rppd without EXTBlock (111/0), which the kit's DRC deck (Rppd.d) needs around every resistor body. After the GDS is written, layout/devices/extblock.py is run through ``klayout -zz`` and draws EXTBlock over each body's SalBlock and pSD, as the kit's rppd PCell does. The GDS is then searched for a 111/0 layer record. If KLayout cannot be run, the script is missing or fails, or the layer is still absent, the GDS is deleted and generate stops with an error.
 
@@ -272,6 +275,10 @@ where 0.012 um is the width offset of the kit's rppd subcircuit and of its r3_cm
      - 1
      - 0 or 1
      - p+ substrate ring around the array, tied to VSS
+   * - open
+     - 0
+     - 0 or 1
+     - the ring left open by 1 um at the top (needs ring 1)
 
 .. list-table:: Ports
    :header-rows: 1
@@ -309,6 +316,10 @@ where 0.012 um is the width offset of the kit's rppd subcircuit and of its r3_cm
      - ``rppd_array: grouping must be series or parallel, got 'V'``
    * - ring not 0 or 1
      - ``rppd_array: ring must be 0 or 1, got 'V'``
+   * - open not 0 or 1
+     - ``rppd_array: open must be 0 or 1, got 'V'``
+   * - open without a ring
+     - ``rppd_array: open applies to a ring, and ring is 0``
    * - the kit's rppd generator not loaded
      - ``rppd_array: the kit's rppd generator is not loaded (start Magic with the ihp-sg13g2 magicrc)``
    * - no EXTBlock script

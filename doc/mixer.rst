@@ -229,7 +229,7 @@ The stretch row hbt_vce_sweep_v misses at slow by 12 mV: over the compression sw
 Project rows
 ------------
 
-signoff/mixer.toml adds rows of the project's own to the locked specification: the start-up bench's levels and stresses, the largest MOS terminal voltages, the V_BC of the quad and of the IF pair at rated drive, and the regulator's phase margin. They are stretch rows while the mixer has no layout. signoff fails a gating row whose cell is not laid out, and the locked open list takes no new row, so a gating row could not stand yet. Each is still run and printed in every make check, as a note that says met or missed. The MOS limits are the gate-source maxima of SG13G2 Process Specification Rev. 1.2 (sections 2.1, 2.2, 2.4 and 2.5): 1.65 V for the thin oxide (sg13_lv_nmos) and 3.3 V for the thick oxide (sg13_hv_nmos, sg13_hv_pmos). The same bounds are held here to V_GD and V_DS too; the specification itself gives only the gate-source maximum and a drain breakdown of at least 2.0 V (thin) and 5.3 V (thick). Figures are from the make check of commit e2cec75 on a clean clone. The start-up, stability and MOS figures are those of the 10 MHz benches to every printed digit, because the start-up and stability benches have no IF and the MOS maxima are set by the bias.
+signoff/mixer.toml adds rows of the project's own to the locked specification: the start-up bench's levels and stresses, the largest MOS terminal voltages, the V_BC of the quad and of the IF pair at rated drive, and the regulator's phase margin. They were stretch rows while the mixer had no layout, because signoff fails a gating row whose cell is not laid out and the locked open list takes no new row. Since the layout exists they gate, and every one of them is met after extraction (Rows after extraction, below). The MOS limits are the gate-source maxima of SG13G2 Process Specification Rev. 1.2 (sections 2.1, 2.2, 2.4 and 2.5): 1.65 V for the thin oxide (sg13_lv_nmos) and 3.3 V for the thick oxide (sg13_hv_nmos, sg13_hv_pmos). The same bounds are held here to V_GD and V_DS too; the specification itself gives only the gate-source maximum and a drain breakdown of at least 2.0 V (thin) and 5.3 V (thick). Figures are from the make check of commit e2cec75 on a clean clone. The start-up, stability and MOS figures are those of the 10 MHz benches to every printed digit, because the start-up and stability benches have no IF and the MOS maxima are set by the bias.
 
 .. list-table:: Project rows on the schematic
    :header-rows: 1
@@ -486,7 +486,7 @@ One wrong emitter count in the quad is the layout error that the feedthrough row
 
 At the design's area the bench gives the feedthrough bench's figures of the make check of commit e2cec75 to every printed digit. With the 10 MHz benches, on the tree of commit c3b2446, the bench at half the area and the feedthrough bench on the schematic patched with the fault below gave the same four figures, -32.193, -26.553, -36.855 and -34.591 dBc. A smaller transistor costs far more than a larger one, and the figure grows much faster than the area error. Capacitance alone does not explain it. Half the collector-base capacitance of Q1 is about 1.9 fF at the kit's model values, and at 0.127 V of LO on each base it puts 3.7 uA at 2.465 GHz into OUTP, against 1.43 mA in the wanted sideband (2/pi G_m V_IF with G_m = 22.4 mS), which is -52 dBc. The larger effect is a difference of switching time between the two halves of the quad, because Q1 then runs at twice the current density of the others. A difference dt between the mean switching times of the halves gives an LO tone of (4/pi) I_side omega dt against that sideband, 2 I_side omega dt / (G_m V_IF), so -32.2 dBc at typical corresponds to about 1.1 ps. That delay was not read from the simulation.
 
-The fault itself is the quad_emitter_shrunk entry of signoff/mixer.toml. Its patch (tests/faults/quad_emitter_shrunk.patch) sets both units of Q1 to one emitter in the quad's schematic, and signoff's faults check reruns the lo_feedthrough_dbc row at schematic level on the patched copy, which simulates its 40 mismatch samples at typical. In the make check of commit e2cec75 on a clean clone the check caught the fault. Six of the 40 samples exceed -30 dBc with it (samples 18, 19, 23, 26, 28 and 33), the worst being -25.61 dBc in sample 19, where the clean block's worst sample is -30.43 dBc. Without mismatch the fault misses the row only at slow (table above), and under mismatch it adds to the offsets already there. In sample 6, the clean worst, it works against the pair's offset and the figure falls to -42.42 dBc.
+The fault itself is the quad_emitter_shrunk entry of signoff/mixer.toml. Its patch (tests/faults/quad_emitter_shrunk.patch) sets both units of Q1 to one emitter in the quad's schematic and draws them with one emitter in the layout, centred where the two-emitter unit has its middle, so that LVS of the patched copy still matches. The build step remakes build/gds/mixer.gds, and signoff's faults check reruns the lo_feedthrough_dbc row on the extracted copy, which simulates its 40 mismatch samples at typical. In the sign-off run of Rows after extraction the check caught it: 30 of the 40 samples exceed -30 dBc with the fault, the worst being -23.50 dBc in sample 30 and the mean -28.43 dBc, where the clean block's worst is -32.45 dBc and its mean -39.15 dBc. On the schematic, in the make check of commit e2cec75, six samples exceeded -30 dBc (samples 18, 19, 23, 26, 28 and 33), the worst -25.61 dBc in sample 19. The extracted block, whose wiring alone gives -43.4 dBc at typical without mismatch, catches the fault in more samples. How the layout's asymmetry and the area error combine was not studied.
 
 Long form
 ---------
@@ -518,9 +518,9 @@ The 20 MHz form differs from the long form by 0.012 dB of gain and 0.065 dB of L
 Hand checks
 -----------
 
-``make mixer-hand`` (bench/mixer/hand_check.tcl) compares three typical figures of the sign-off run with hand values taken from the schematic's sizes. The core current is V_T ln 8 over the rppd hand value of XRCORE (260 ohm per square, 12 nm of width offset and 35 ohm um at each end), the tail is 140 core currents, R_L and R_E are the hand values of the leaf arrays, and the output pole comes from the output_pole bench, which ``make mixer-hand`` runs with signoff sim. The procedures and their tests are bench/mixer/hand.tcl and tests/mixer_hand.test. The figures below are from ``make mixer-hand`` within the make check of commit e2cec75 on a clean clone.
+``make mixer-hand`` (bench/mixer/hand_check.tcl) compares three typical figures of the sign-off run with hand values taken from the schematic's sizes. The core current is V_T ln 8 over the rppd hand value of XRCORE (260 ohm per square, 12 nm of width offset and 35 ohm um at each end), the tail is 140 core currents, R_L and R_E are the hand values of the leaf arrays, and the output pole comes from the output_pole bench, which ``make mixer-hand`` runs with signoff sim on the extracted block, as the sign-off now runs the other benches. The procedures and their tests are bench/mixer/hand.tcl and tests/mixer_hand.test. The figures below are from ``make mixer-hand`` after the sign-off run of Rows after extraction (below), on the same tree. The schematic's figures of the make check of commit e2cec75 were 9.917 dB against 10.443, 1.930 dBm against 2.405 and 3.6131 mA against 3.6032, with the pole at 4.58 GHz.
 
-.. list-table:: Typical figures against hand values
+.. list-table:: Typical figures after extraction against hand values
    :header-rows: 1
 
    * - Figure
@@ -528,19 +528,19 @@ Hand checks
      - Hand
      - Difference
    * - gain_2442_db (dB)
-     - 9.917
-     - 10.443
-     - -0.526 dB
+     - 7.928
+     - 8.765
+     - -0.837 dB
    * - op1db_dbm (dBm)
-     - 1.930
-     - 2.405
-     - -0.476 dB
+     - 0.601
+     - 0.728
+     - -0.127 dB
    * - supply_ma (mA)
-     - 3.6131
+     - 3.6125
      - 3.6032
-     - ratio 1.0027
+     - ratio 1.0026
 
-- The gain is (2/pi) R_L / (R_E + r_e), with r_e = V_T / (I_tail / 2), times the fundamental of a tanh pair at the measured LO amplitude on the bases over that of hard switching, times a single pole (4.58 GHz from the output_pole bench). Its limit is 1.5 dB.
+- The gain is (2/pi) R_L / (R_E + r_e), with r_e = V_T / (I_tail / 2), times the fundamental of a tanh pair at the measured LO amplitude on the bases (0.227 V peak after extraction) over that of hard switching, times a single pole (2.617 GHz from the output_pole bench on the extracted block, 259.5 ohm and 234.4 fF). Its limit is 1.5 dB. The hand value thus explains 1.68 dB of the 1.99 dB that the gain at 2.4425 GHz lost on extraction by the lower pole and the smaller LO swing alone.
 - The 1-dB point is that of the degenerated pair alone, v = 2 V_T atanh(d / I_tail) + R_E d, where the fundamental of d falls 1 dB, taken to the output at the hand gain less 1 dB. Its limit is 1.5 dB.
 - The supply current is the core current times the PMOS mirror branches (among them the three LOBIAS sources), the tail and the two amplifier tails, plus the output sense divider at an output common mode of 2.0 V. Its limit is 5 %.
 
@@ -585,24 +585,153 @@ The studies in bench/study run only with ``signoff sim``: the long and short for
 Layout
 ------
 
-The block is not laid out yet. A first placement, layout/blocks/mixer.tcl, draws every device of the schematic from the library's generators and places them in six rows with device_rows (see the library reference): the tail mirror and degeneration array at the bottom, the quad, the IF pair and the bias npn13G2 units in the one core ring above them, then the load, termination and LO bias arrays with the sense and replica resistor strings, the thick-oxide PMOS row (the pass device as four devices of ten 20 um fingers), the NMOS and resistor row, and the capacitor banks at the top. The HBT leaves are drawn without rings, so the core ring is the only one round each npn13G2. Long rppd resistors are drawn as strings of shorter ones. Each extra pair of heads adds 2 rz/w to the string, so every piece is shortened by 2 rz/rsh (0.269 um with the kit's rzspec of 35 ohm um and 260 ohm/sq) for each joint, which keeps the total resistance of the schematic's single resistor. ``make mixer-draft`` builds it, runs the ring check and runs signoff's drc, lvs and pex of signoff/mixer_draft.toml. It is not a cell of the sign-off, and make check does not build it.
+layout/cells/mixer.tcl draws every device of the schematic from the library's generators and places them in six rows with device_rows (see the library reference). From the bottom:
+
+- the tail mirror inside an open p+ tie, the degeneration array and one decoupling bank
+- the quad, the IF pair and the 20 bias npn13G2 units (two rows of ten), inside the one core ring
+- the load, termination and LO bias arrays, the two sense resistors and the output replica strings
+- the thick-oxide PMOS: the core and reference mirrors, the tail and LO bias sources, both error amplifiers' loads, the LO bias follower in a well of its own, the start-up pair, and the pass device as four devices of ten 20 um fingers
+- the NMOS, each inside an open p+ tie, the core resistor, the reference and target strings, and two capacitor banks
+- the LO coupling banks and two decoupling banks
+
+The HBT leaves are drawn without rings, so the core ring is the only one round each npn13G2 (design review R4), and it holds every emitter within 30 um of it, as the ring check confirms with the HBT leaves' reach. The resistor arrays keep rings open by 1 um at the top, which tie their dummies to VSS but close no second loop. The NMOS outside the core ring sit in open ties of their own, because LU.b of the kit's deck asks for a p+ tie within 20 um of every n+ region.
+
+The plan put the quad above the pair in the middle of the ring. The pair is 57 um high, and with the quad above it the ring would leave the emitters of the pair's middle rows up to 33 um from it, so the quad is placed beside the pair, its emitter straps next to the pair's collector straps. Each differential net runs as a pair of neighbouring straps and tracks of equal length rather than as mirror images about one axis, and the table below gives the difference this leaves.
+
+Long rppd resistors are drawn as strings of shorter ones: ROUTP and ROUTN as six pieces of 25 um, ROUTB as five of 14.5 um, RTARGETR as five of 18.8 um, RTARGETV as ten of 29 um and RREF as two of 24 um. Both LVS decks merge a string into one resistor and compare its length, so the pieces add up to the schematic's length, each a whole multiple of 0.01 um, the step to which Magic reports lengths. Each joint adds 2 rz/w (280 ohm at w = 0.5 um, with the kit's rzspec of 35 ohm um) to the string, about 1 % of each, and both resistors of each divider gain alike to within 0.1 %.
 
 .. image:: mixer_layout.png
    :width: 100%
 
-The view is written by layout/view.py from the draft's GDS. The run of ``make mixer-draft`` on the sources of the commit that added this section gave:
+The view is written by layout/view.py from build/gds/mixer.gds.
 
-============================  ==============================================================
-Check                         Result
-============================  ==============================================================
-ring check, 30 um reach       closed ring on VSS, 164 emitters within 30 um (farthest 25.59 um)
-drc                           fails: LU.b 91, M2.b 20, M3.b 6
-lvs                           fails: LOBP and LOBN are joined, LOBIAS is split, and the body of the LO bias follower's well is on VCC
-pex                           passes
-area                          124,390 um2, against the limit of 40,000 um2 and the aim of 20,000 um2
-============================  ==============================================================
+.. list-table:: Ports
+   :header-rows: 1
 
-The causes found so far are these. LU.b asks for a p+ substrate tie within 20 um of every n+ region, and the NMOS outside the core ring (the tail mirror and the bias NMOS) have none, because a second closed ring would fail the ring check. The LO bias array is grouped in series, so its B ports end its top track, while the draft takes them from the bottom track. The area comes from separate channels above and below every row, the capacitor banks in a row of their own and a placement that is not yet folded. The draft was not simulated.
+   * - Port
+     - Labelled on
+   * - VCC
+     - Metal5 strap
+   * - VSS
+     - Metal1 of the core ring
+   * - IFP, IFN
+     - Metal4 tracks below the core ring
+   * - LOP, LON
+     - Metal5 straps
+   * - OUTP, OUTN
+     - Metal5 straps
+
+The block has no bias pin. The sign-off of the commit that added this section passed drc, lvs and pex of the mixer, the kit's KLayout LVS deck matched it (``make kit-lvs``), and the ring check found one closed VSS ring with 164 emitters within 30 um of it (the farthest 25.59 um). The block is 72,575 um2, against the limit of 40,000 um2 (mixer.area_um2 of that run).
+
+.. list-table:: Capacitance of the differential nets after extraction, fF
+   :header-rows: 1
+
+   * - Net
+     - To VSS
+     - In all
+     - Difference to VSS within the pair
+   * - OUTP / OUTN
+     - 17.19 / 14.42
+     - 66.72 / 76.35
+     - 2.77
+   * - LOP / LON
+     - 37.84 / 43.94
+     - 98.67 / 106.70
+     - 6.10
+   * - QEP / QEN (quad emitters)
+     - 50.74 / 51.77
+     - 287.01 / 301.57
+     - 1.03
+   * - IFP / IFN
+     - 36.36 / 42.50
+     - 233.03 / 243.50
+     - 6.14
+
+The figures are sums over the capacitors of signoff's extracted netlist of that run (build/signoff/mixer/netlists/mixer.spice), taken by bench/mixer/net_caps.tcl, which ``make mixer-caps`` also runs. Its sums are checked against hand values on a small netlist in tests/net_caps.test. In all includes the coupling to every other net, of which the larger part is between the two nets of a pair, whose straps run side by side (OUTP to OUTN 35 fF).
+
+Rows after extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+With the layout in place, signoff judges every row on the netlist it extracts from build/gds/mixer.gds, with the capacitance of every wire, and the schematic is no longer simulated by the sign-off. The figures below are from ``signoff run signoff/mixer.toml`` on the tree committed with this section, run on this machine (8 cores), next to the schematic's of the make check of commit e2cec75.
+
+.. list-table:: Rows on the schematic and after extraction (schematic / extracted)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow
+     - fast
+     - cold_high
+   * - conversion_gain_db (dB)
+     - at least 8
+     - 9.88 / **7.85**
+     - 9.19 / **6.87**
+     - 10.48 / 8.72
+     - 9.66 / **7.50**
+   * - gain_flatness_db (dB)
+     - at most 1
+     - 0.075 / 0.155
+     - 0.089 / 0.169
+     - 0.062 / 0.139
+     - 0.090 / 0.157
+   * - supply_current_ma (mA)
+     - at most 6
+     - 3.61 / 3.61
+     - 4.18 / 4.18
+     - 3.31 / 3.31
+     - 2.53 / 2.53
+   * - lo_feedthrough_dbc (dBc), no mismatch
+     - at most -30
+     - -76.0 / -43.4
+     - -70.2 / -37.2
+     - -70.0 / -54.4
+     - -72.7 / -37.1
+   * - hbt_vce_max_v (V)
+     - at most 1.4
+     - 1.330 / 1.294
+     - 1.263 / 1.223
+     - 1.363 / 1.331
+     - 1.349 / 1.316
+   * - output_p1db_dbm (dBm)
+     - at least -12
+     - 1.93 / 0.60
+     - 3.63 / 2.11
+     - 0.68 / -0.62
+     - -0.46 / -1.16
+   * - hbt_vce_sweep_v (V), stretch
+     - at most 1.4
+     - 1.395 / 1.368
+     - 1.412 / 1.375
+     - 1.382 / 1.356
+     - 1.359 / 1.345
+   * - LO at the quad bases (V peak differential)
+     - about 0.3
+     - 0.254 / 0.227
+     - 0.272 / 0.245
+     - 0.237 / 0.209
+     - 0.270 / 0.243
+
+Over the 40 mismatch samples at typical the LO feedthrough is -39.15 dBc on average, with a standard deviation of 4.37 dB, and -32.45 dBc at worst (sample 18), so lo_feedthrough_dbc is met. The conversion gain misses at three corners by up to 1.13 dB, and it stays in signoff/pending with these figures. Three things lower it together. The output pole falls from 4.58 GHz on the schematic to 2.62 GHz, because each output carries its wiring (67 to 76 fF in all, see the capacitance table) and the collectors of the quad on top of the 100 fF load. The LO amplitude on the quad bases falls by 10 to 12 %, because each LO port now drives 99 to 107 fF of wiring besides the bases. And the feedthrough without mismatch, -37 to -54 dBc against about -70 dBc on the schematic, shows the asymmetry of the wiring. Meeting the gain after extraction, and bringing the layout's own feedthrough nearer the -45 dBc the team aims for, is the next step of the plan. All start-up, MOS voltage, V_BC and regulator rows stay met after extraction.
+
+Area
+~~~~
+
+The area row is not met. Three placements were built and measured by signoff's lvs check on the same schematic:
+
+.. list-table:: Attempts at the area
+   :header-rows: 1
+
+   * - Placement
+     - Area, um2
+   * - separate channels above and below every row, one track level a net, capacitors in a row of their own
+     - 126,440
+   * - one shared channel between rows, nets sharing track levels where their spans do not meet
+     - 96,377
+   * - rows evened out: a decoupling bank beside the tail mirror, two banks in the NMOS row, ROUTB moved to it
+     - 72,575
+
+The devices alone leave little room under the limit. The core row is 234 um wide and 61 um high with its ring (14,300 um2), because the pair takes 128 units in 8 rows of 16 and the ring must pass within 30 um of its middle rows, which allows nothing above or below it in the ring. The seven capacitor banks take 9,200 um2, the tail mirror with its tie 2,000 um2 and the degeneration and termination arrays with their rings 4,900 um2 (outlines in build/gds/mixer.gds). The rows are 234 um wide at most, and their heights add up to 230 um with the ring, so any placement in rows of this width needs about 54,000 um2 before the channels. Meeting 40,000 um2 needs the capacitor banks over the bias rows, on Metal5 and TopMetal1 above the devices, and the PMOS and NMOS rows folded beside the arrays, which this generator does not do yet.
 
 Crossings
 ---------

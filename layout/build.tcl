@@ -1,5 +1,4 @@
 # magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl, with CELL set
-# (and SCRIPT for a build script outside layout/cells)
 lappend auto_path [file join [pwd] layout lib]
 
 if {[catch {
@@ -8,9 +7,6 @@ if {[catch {
         error "CELL is not set"
     }
     set script [file join layout cells $::env(CELL).tcl]
-    if {[info exists ::env(SCRIPT)] && $::env(SCRIPT) ne ""} {
-        set script $::env(SCRIPT)
-    }
     if {![file readable $script]} {
         error "no build script $script"
     }

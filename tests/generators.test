@@ -64,7 +64,7 @@ foreach {name call message} {
     mirror-three-odd  {nmos_mirror t54 -ref 1 -ratio 1 -outputs 2} "nmos_mirror: ref 1 at ratio 1 has no common centroid (counts {1 1 1} cannot be placed point-symmetric in a 1 x 3 array)"
     rows-none         {device_rows t70 -rows {}}  "device_rows: no rows given"
     rows-empty-row    {device_rows t71 -rows {{}}} "device_rows: a row holds no member"
-    rows-kind         {device_rows t72 -rows {{{bjt A B C}}}} "device_rows: unknown member kind 'bjt' (known: mos rppd npn cell space)"
+    rows-kind         {device_rows t72 -rows {{{bjt A B C}}}} "device_rows: unknown member kind 'bjt' (known: mos rppd npn cell tie space)"
     rows-mos-type     {device_rows t73 -rows {{{mos lv_pmos 1 1 1 D G S B}}}} "device_rows: mos type must be lv_nmos, hv_nmos or hv_pmos, got 'lv_pmos'"
     rows-pmos-bulk    {device_rows t74 -rows {{{mos hv_pmos 1 1 1 D G S}}}} "device_rows: an hv_pmos needs its bulk net, got 'mos hv_pmos 1 1 1 D G S'"
     rows-pmos-no-bulk {device_rows t75 -rows {{{mos hv_pmos 1 1 1 D G S VCC X}}}} "device_rows: mos takes TYPE W L NF DRAIN GATE SOURCE ?BULK?, got 'mos hv_pmos 1 1 1 D G S VCC X'"
@@ -79,6 +79,8 @@ foreach {name call message} {
     rows-cell-port    {device_rows t82 -rows {{{cell x {A N sideways}}}}} "device_rows: a cell port is {PORT NET up|down ?SHIFT? ?LIFT?}, got 'A N sideways'"
     rows-ring-high    {device_rows t83 -rows {{{npn C B E}}} -ring 1} "device_rows: ring must be -1 or a row index below 1, got '1'"
     rows-ring-word    {device_rows t84 -rows {{{npn C B E}}} -ring core} "device_rows: ring must be -1 or a row index below 1, got 'core'"
+    rows-tie-space    {device_rows t88 -rows {{{tie {space 2}}}}} "device_rows: a tie holds a device or a cell, got 'space'"
+    rows-tie-two      {device_rows t89 -rows {{{tie {npn C B E} {npn C B E}}}}} "device_rows: tie takes one member, got 'tie {npn C B E} {npn C B E}'"
     rows-option       {device_rows t85 -rows {{{npn C B E}}} -gap 2} "device_rows: unknown option -gap (known: -rows -ring -ports -wide)"
     type-unknown      {hbt_triple t19}            "unknown cell type hbt_triple"
     name-bad          {hbt_pair 9lives -units 2}  "bad cell name '9lives'"

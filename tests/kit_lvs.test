@@ -108,6 +108,19 @@ mos_reports() {
     esac
 }
 
+# a block whose halves come from a file beside its schematic
+calls_report() {
+    local expected=$1 folder=$2 output
+    output=$(KIT_LVS_SCHEMATIC=$folder/hbt_pair_n4.spice KIT_LVS_RUN_DIR=$scratch/calls \
+        bash checks/kit_lvs.sh hbt_pair_n4)
+    local status=$?
+    echo "  $output"
+    case $expected in
+        match) [[ $status -eq 0 && $output == "kit_lvs hbt_pair_n4: match" ]] ;;
+        *) [[ $status -ne 0 && $output == *"unknown device 'half'"* ]] ;;
+    esac
+}
+
 wrong_kit() {
     local output
     output=$(KIT_LVS_PDK=nokit bash checks/kit_lvs.sh hbt_pair_n4) && return 1
@@ -134,6 +147,8 @@ sed '0,/Nx=1/s//Nx=2/' schematic/hbt_pair_n4.spice > "$scratch/nx.spice"
 check "schematic copy has one Nx changed" \
     test "$(diff schematic/hbt_pair_n4.spice "$scratch/nx.spice" | grep -c '^>')" -eq 1
 check "unchanged hbt_pair_n4 matches" lvs_reports match schematic/hbt_pair_n4.spice
+check "a block's subcircuit is taken from the file beside it" calls_report match "$cases/calls"
+check "a subcircuit that no file beside the block defines is a mismatch" calls_report mismatch "$cases/calls_missing"
 check "changed Nx is a mismatch" lvs_reports mismatch "$scratch/nx.spice"
 sed '0,/TOP BOT cap_cmim/s//BOT TOP cap_cmim/' schematic/cmim_bank_lo.spice > "$scratch/plates.spice"
 check "schematic copy has one MIM turned round" \

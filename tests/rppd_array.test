@@ -87,8 +87,10 @@ foreach {name call message} {
     grouping          {r22 -grouping ladder}      "rppd_array: grouping must be series or parallel, got 'ladder'"
     grouping-case     {r23 -grouping Series}      "rppd_array: grouping must be series or parallel, got 'Series'"
     ring              {r24 -ring 2}               "rppd_array: ring must be 0 or 1, got '2'"
-    option            {r25 -width 2}              "rppd_array: unknown option -width (known: -units -w -l -grouping -resistors -ring)"
-    bare-option       {r26 units 2}               "rppd_array: unknown option units (known: -units -w -l -grouping -resistors -ring)"
+    open-flag         {r40 -open yes}             "rppd_array: open must be 0 or 1, got 'yes'"
+    open-without-ring {r41 -ring 0 -open 1}       "rppd_array: open applies to a ring, and ring is 0"
+    option            {r25 -width 2}              "rppd_array: unknown option -width (known: -units -w -l -grouping -resistors -ring -open)"
+    bare-option       {r26 units 2}               "rppd_array: unknown option units (known: -units -w -l -grouping -resistors -ring -open)"
     no-value          {r27 -units}                "rppd_array: option -units has no value"
 } {
     test refuse-$name "refused: $call" -body {

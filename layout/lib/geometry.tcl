@@ -26,19 +26,27 @@ proc sg13rf::Port {name layer x0 y0 x1 y1 index} {
     port make $index
 }
 
-# closed p+ substrate ring: psd of the given width with a 0.6 um contact
-# strip down its middle and Metal1 over all of it, tied to net. Metal1 as
-# wide as the ring keeps the corner contacts inside the M1.c1 endcap.
-proc sg13rf::Ring {x0 y0 x1 y1 width net index} {
+# p+ substrate ring: psd of the given width with a 0.6 um contact strip
+# down its middle and Metal1 over all of it, tied to net. Metal1 as wide as
+# the ring keeps the corner contacts inside the M1.c1 endcap. A gap leaves
+# the top side open by that much in its middle, so the ring is no loop.
+proc sg13rf::Ring {x0 y0 x1 y1 width net index {gap 0}} {
     set inset [expr {($width - 0.6) / 2.0}]
     if {$inset < 0.2} {
         error "ring width must be at least 1.0 um, got $width"
     }
-    foreach {a b c d} [list \
-            $x0 $y0 $x1 [expr {$y0 + $width}] \
-            $x0 [expr {$y1 - $width}] $x1 $y1 \
-            $x0 $y0 [expr {$x0 + $width}] $y1 \
-            [expr {$x1 - $width}] $y0 $x1 $y1] {
+    set middle [expr {($x0 + $x1) / 2.0}]
+    set sides [list \
+        $x0 $y0 $x1 [expr {$y0 + $width}] \
+        $x0 $y0 [expr {$x0 + $width}] $y1 \
+        [expr {$x1 - $width}] $y0 $x1 $y1]
+    if {$gap > 0} {
+        lappend sides $x0 [expr {$y1 - $width}] [expr {$middle - $gap / 2.0}] $y1 \
+            [expr {$middle + $gap / 2.0}] [expr {$y1 - $width}] $x1 $y1
+    } else {
+        lappend sides $x0 [expr {$y1 - $width}] $x1 $y1
+    }
+    foreach {a b c d} $sides {
         Paint psd $a $b $c $d
         Paint m1 $a $b $c $d
     }
@@ -46,11 +54,17 @@ proc sg13rf::Ring {x0 y0 x1 y1 width net index} {
     set j0 [expr {$y0 + $inset}]
     set i1 [expr {$x1 - $inset}]
     set j1 [expr {$y1 - $inset}]
-    foreach {a b c d} [list \
-            $i0 $j0 $i1 [expr {$j0 + 0.6}] \
-            $i0 [expr {$j1 - 0.6}] $i1 $j1 \
-            $i0 $j0 [expr {$i0 + 0.6}] $j1 \
-            [expr {$i1 - 0.6}] $j0 $i1 $j1] {
+    set strips [list \
+        $i0 $j0 $i1 [expr {$j0 + 0.6}] \
+        $i0 $j0 [expr {$i0 + 0.6}] $j1 \
+        [expr {$i1 - 0.6}] $j0 $i1 $j1]
+    if {$gap > 0} {
+        lappend strips $i0 [expr {$j1 - 0.6}] [expr {$middle - $gap / 2.0 - 0.3}] $j1 \
+            [expr {$middle + $gap / 2.0 + 0.3}] [expr {$j1 - 0.6}] $i1 $j1
+    } else {
+        lappend strips $i0 [expr {$j1 - 0.6}] $i1 $j1
+    }
+    foreach {a b c d} $strips {
         Paint psc $a $b $c $d
     }
     Port $net m1 $i0 $j0 [expr {$i0 + 0.6}] [expr {$j0 + 0.6}] $index

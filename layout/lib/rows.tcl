@@ -1,7 +1,6 @@
-# device_rows: devices and finished cells placed in rows and wired by net.
-# Every terminal leaves its member straight up or down into the channel
-# on that side of its row, where each net has a Metal4 track of its own.
-# A net with tracks in more than one channel is joined by a Metal5 strap.
+# device_rows: devices and finished cells placed in rows and wired by net,
+# on Metal4 tracks in the channels between rows and Metal5 straps across
+# them
 
 namespace eval sg13rf {
     variable rows_gap 2.0
@@ -68,6 +67,15 @@ proc sg13rf::RowsMember {member} {
                 }
             }
         }
+        tie {
+            if {$size != 2} {
+                error "device_rows: tie takes one member, got '$member'"
+            }
+            if {[lindex $member 1 0] in {tie space}} {
+                error "device_rows: a tie holds a device or a cell, got '[lindex $member 1 0]'"
+            }
+            RowsMember [lindex $member 1]
+        }
         space {
             if {$size != 2} {
                 error "device_rows: space takes its width, got '$member'"
@@ -75,7 +83,7 @@ proc sg13rf::RowsMember {member} {
             Length device_rows space [lindex $member 1] 0.005
         }
         default {
-            error "device_rows: unknown member kind '$kind' (known: mos rppd npn cell space)"
+            error "device_rows: unknown member kind '$kind' (known: mos rppd npn cell tie space)"
         }
     }
 }
@@ -175,6 +183,11 @@ proc sg13rf::RowsView {member} {
         space {
             return [list {} 0 [list 0 0 [lindex $member 1] 0] {} {}]
         }
+        tie {
+            lassign [RowsView [lindex $member 1]] cell orient bbox terminals pieces
+            lassign [OpenRing $bbox] bbox ring tap
+            return [list $cell $orient $bbox [concat $terminals [list $tap]] [concat $pieces $ring]]
+        }
         mos {
             lassign $member - type w l nf drain gate source bulk
             set pmos [expr {$type eq "hv_pmos"}]
@@ -188,37 +201,64 @@ proc sg13rf::RowsView {member} {
                 conn_gates 1 viasrc 0 viadrn 0 viagate 100 viagl [expr {100 * $pmos}] doports 1 full_metal 1]
             set cell [RowsUnit sg13g2::sg13_$type $settings]
             lassign [RowsSave $cell] bbox labels m1
-            set strips {}
+            # strips in order of x; an odd finger count labels its last
+            # strip with the index of the one before, and an even one leaves
+            # it unlabelled
+            set found {}
             set gates {}
             foreach label $labels {
                 lassign $label name - x0 y0 x1 y1
-                if {[regexp {^([DS])(\d*)$} $name -> which index]} {
-                    if {$index eq ""} { set index [expr {$which eq "D" ? 0 : 1}] }
-                    dict set strips $index [list $which [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+                if {[regexp {^([DS])\d*$} $name -> which]} {
+                    lappend found [list [expr {($x0 + $x1) / 2.0}] [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}] $which]
                 } elseif {$name eq "G"} {
                     lappend gates [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
                 }
             }
-            if {![dict exists $strips 0] || ![dict exists $strips 1] || $gates eq {}} {
+            set found [lsort -real -index 0 $found]
+            if {[llength $found] < 2 || $gates eq {}} {
                 error "device_rows: the kit's $type view lacks a strip or gate label"
             }
-            if {![dict exists $strips $nf]} {
-                lassign [dict get $strips 0] - x0 y0
-                set step [expr {[lindex [dict get $strips 1] 1] - $x0}]
-                dict set strips $nf [list [expr {$nf % 2 ? "S" : "D"}] [expr {$x0 + $nf * $step}] $y0]
+            if {[llength $found] == $nf} {
+                lassign [lindex $found 0] x0 y0
+                set step [expr {[lindex $found 1 0] - $x0}]
+                lappend found [list [expr {$x0 + $nf * $step}] $y0 [expr {$nf % 2 ? "S" : "D"}]]
             }
+            if {[llength $found] != $nf + 1} {
+                error "device_rows: the kit's $type view has [llength $found] strips for $nf fingers"
+            }
+            set strips {}
+            set index 0
+            foreach strip $found {
+                lassign $strip x y which
+                dict set strips $index [list $which $x $y]
+                incr index
+            }
+            # a short strip sits between the Metal2 of both gate contacts,
+            # so its Via2 moves along a thin Metal2 pad, into the channel
+            # under a guard ring and outwards without one
             set tall [expr {$finger >= 1.5}]
+            set last [expr {[dict size $strips] - 1}]
             dict for {index strip} $strips {
                 lassign $strip which x y
                 set net [expr {$which eq "D" ? $drain : $source}]
                 if {$tall} {
                     lappend pieces [list m2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]]
-                } else {
-                    lappend pieces [list m2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]]
+                    lappend pieces [list m2c [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
+                    lappend pieces [list m3c [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
+                    lappend terminals [list $net m3 [expr {$x - $half}] [expr {$x + $half}] $y -1]
+                    continue
                 }
-                lappend pieces [list m2c [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
-                lappend pieces [list m3c [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
-                lappend terminals [list $net m3 [expr {$x - $half}] [expr {$x + $half}] $y -1]
+                if {$index != 0 && $index != $last} {
+                    error "device_rows: a $type of $finger um fingers can have no inner strip, got $nf fingers"
+                }
+                set side [expr {$index == 0 ? 1 : -1}]
+                if {!$pmos} { set side [expr {-$side}] }
+                set xs [expr {$x + $side * 0.45}]
+                lappend pieces [list m2 [expr {min($x, $xs) - 0.15}] [expr {$y - 0.1}] [expr {max($x, $xs) + 0.15}] [expr {$y + 0.1}]]
+                lappend pieces [list +m2c [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]]
+                lappend pieces [list +m3c [expr {$xs - 0.15}] [expr {$y - 0.1}] [expr {$xs + 0.15}] [expr {$y + 0.1}]]
+                lappend pieces [list m3 [expr {$xs - $half}] [expr {$y - 0.2}] [expr {$xs + $half}] [expr {$y + 0.2}]]
+                lappend terminals [list $net m3 [expr {$xs - $half}] [expr {$xs + $half}] $y -1]
             }
             set upper {}
             foreach g $gates {
@@ -232,8 +272,11 @@ proc sg13rf::RowsView {member} {
             if {$pmos} {
                 # bulk from the kit's vias on the left side of its n+ guard ring
                 lassign $m1 rx0 - - ry1
-                set pad [list $rx0 [expr {$ry1 - 0.9}] [expr {$rx0 + 0.35}] [expr {$ry1 - 0.3}]]
-                set cut [list $rx0 [expr {$ry1 - 0.8}] [expr {$rx0 + 0.29}] [expr {$ry1 - 0.51}]]
+                # the kit's Metal2 there spans 0.04 um left of the ring's
+                # Metal1 to 0.25 um right of it; nothing may stick out
+                # towards the gate contact
+                set pad [list [expr {$rx0 - 0.04}] [expr {$ry1 - 0.9}] [expr {$rx0 + 0.25}] [expr {$ry1 - 0.3}]]
+                set cut [list [expr {$rx0 - 0.04}] [expr {$ry1 - 0.8}] [expr {$rx0 + 0.25}] [expr {$ry1 - 0.51}]]
                 lappend pieces [list m2 {*}$pad] [list m3 {*}$pad] [list +m3c {*}$cut]
                 lappend terminals [list $bulk m3 $rx0 [expr {$rx0 + 0.35}] [expr {$ry1 - 0.6}] 1]
             }
@@ -333,6 +376,12 @@ proc sg13rf::RowsView {member} {
                     continue
                 }
                 switch -- $layer {
+                    metal1 {
+                        # a ring's label: Via1 on its contact strip
+                        set stub m2
+                        lappend pieces [list m2c $x0 $y0 $x1 $y1]
+                        set y [expr {($y0 + $y1) / 2.0}]
+                    }
                     metal3 { set stub m3 }
                     metal4 {
                         # a Metal4 strap drops to Metal3 at its end, because
@@ -358,6 +407,80 @@ proc sg13rf::RowsView {member} {
         }
     }
     list $cell $orient $bbox $terminals $pieces
+}
+
+# a p+ substrate tie round a member's box, 0.6 um off and 1 um wide, open
+# by 1 um at the top. Being open it is no guard ring, so the core ring stays
+# the only one in a block, yet it keeps every NMOS within the 20 um of LU.b.
+proc sg13rf::OpenRing {bbox} {
+    set margin 0.6
+    set width 1.0
+    set gap 1.0
+    lassign $bbox x0 y0 x1 y1
+    set a0 [expr {$x0 - $margin - $width}]
+    set b0 [expr {$y0 - $margin - $width}]
+    set a1 [expr {$x1 + $margin + $width}]
+    set b1 [expr {$y1 + $margin + $width}]
+    set middle [expr {($a0 + $a1) / 2.0}]
+    set sides [list \
+        [list $a0 $b0 $a1 [expr {$b0 + $width}]] \
+        [list $a0 $b0 [expr {$a0 + $width}] $b1] \
+        [list [expr {$a1 - $width}] $b0 $a1 $b1] \
+        [list $a0 [expr {$b1 - $width}] [expr {$middle - $gap / 2.0}] $b1] \
+        [list [expr {$middle + $gap / 2.0}] [expr {$b1 - $width}] $a1 $b1]]
+    set inset [expr {($width - 0.6) / 2.0}]
+    set pieces {}
+    foreach side $sides {
+        lappend pieces [list psd {*}$side] [list m1 {*}$side]
+    }
+    set c0 [expr {$a0 + $inset}]
+    set d0 [expr {$b0 + $inset}]
+    set c1 [expr {$a1 - $inset}]
+    set d1 [expr {$b1 - $inset}]
+    foreach strip [list \
+            [list $c0 $d0 $c1 [expr {$d0 + 0.6}]] \
+            [list $c0 $d0 [expr {$c0 + 0.6}] $d1] \
+            [list [expr {$c1 - 0.6}] $d0 $c1 $d1] \
+            [list $c0 [expr {$d1 - 0.6}] [expr {$middle - $gap / 2.0 - 0.3}] $d1] \
+            [list [expr {$middle + $gap / 2.0 + 0.3}] [expr {$d1 - 0.6}] $c1 $d1]] {
+        lappend pieces [list psc {*}$strip]
+    }
+    lappend pieces [list m2c [expr {$a0 + 0.1}] [expr {$b0 + 0.1}] [expr {$a0 + 0.9}] [expr {$b0 + 0.9}]]
+    set tap [list VSS m2 [expr {$a0 + 0.3}] [expr {$a0 + 0.7}] [expr {$b0 + 0.5}] -1]
+    list [list $a0 $b0 $a1 $b1] $pieces $tap
+}
+
+# the nets reached from both rows in an order that puts every net under
+# the ones that must lie above it
+proc sg13rf::RowsOrder {order under channel} {
+    set names [lmap entry $order {lindex $entry 0}]
+    set result {}
+    set left $order
+    while {[llength $left]} {
+        set picked {}
+        foreach entry $left {
+            set net [lindex $entry 0]
+            set ready 1
+            if {[dict exists $under $net]} {
+                foreach below [dict keys [dict get $under $net]] {
+                    if {$below in $names && $below ni [lmap done $result {lindex $done 0}]} {
+                        set ready 0
+                        break
+                    }
+                }
+            }
+            if {$ready} {
+                set picked $entry
+                break
+            }
+        }
+        if {$picked eq {}} {
+            error "device_rows: the stubs of [join [lmap entry $left {lindex $entry 0}] {, }] cross each other in channel $channel"
+        }
+        lappend result $picked
+        set left [lsearch -all -inline -not -exact $left $picked]
+    }
+    return $result
 }
 
 # layers that a stub crosses on its way to the Metal4 track, and the vias
@@ -402,13 +525,11 @@ proc sg13rf::device_rows_draw {params} {
         lappend heights $height
     }
 
-    # channels: 2r below row r, 2r+1 above it; first the terminals that
-    # each channel takes, with the rows placed at a provisional height
+    # members along each row
     set ring_margin 1.0
     set ring_width 1.0
     set ring_out [expr {$ring_margin + $ring_width}]
     set placed {}
-    set terminals {}
     set extent_x1 -1e9
     set index 0
     foreach line $views height $heights {
@@ -436,8 +557,10 @@ proc sg13rf::device_rows_draw {params} {
         incr index
     }
 
-    # rows are centred on the widest
-    set channel_terms [lrepeat [expr {2 * [llength $rows]}] {}]
+    # rows are centred on the widest; channel r lies below row r, and one
+    # more above the top row
+    set count [llength $rows]
+    set channel_terms [lrepeat [expr {$count + 1}] {}]
     set shifted {}
     set index 0
     foreach row $placed {
@@ -450,7 +573,7 @@ proc sg13rf::device_rows_draw {params} {
             lappend list [list $cell $orient $origin_x $origin_y $terms $pieces $bbox]
             foreach term $terms {
                 lassign $term net layer x0 x1 y dir
-                set channel [expr {2 * $index + ($dir > 0)}]
+                set channel [expr {$index + ($dir > 0)}]
                 lset channel_terms $channel [concat [lindex $channel_terms $channel] \
                     [list [list $net $layer [expr {$x0 + $origin_x}] [expr {$x1 + $origin_x}] \
                         [expr {$y + $origin_y}] $dir $index]]]
@@ -461,93 +584,237 @@ proc sg13rf::device_rows_draw {params} {
     }
     if {$ring >= 0} {
         lassign [lindex $shifted $ring] members width height offset
-        set ring_x0 [expr {$offset}]
-        set ring_x1 [expr {$offset + $width}]
-        set channel [expr {2 * $ring}]
         set half [expr {$ring_width / 2.0}]
-        lset channel_terms $channel [concat [lindex $channel_terms $channel] \
-            [list [list VSS m2 [expr {$ring_x0 + 0.3}] [expr {$ring_x0 + 0.7}] \
+        lset channel_terms $ring [concat [lindex $channel_terms $ring] \
+            [list [list VSS m2 [expr {$offset + 0.3}] [expr {$offset + 0.7}] \
                 [expr {-$height / 2.0 - $ring_margin - $half}] -1 $ring]]]
     }
 
-    # tracks of each channel: one level a net, the nearest first
-    set channel_tracks {}
-    set channel_heights {}
+    # what a strap must keep clear of, on a scale where channel c is 2c
+    # and row r is 2r + 1: capacitors fill Metal5 in their row, and
+    # Metal5 or TopMetal1 stubs in their channel
+    set blocks {}
+    set index 0
+    foreach row $shifted {
+        foreach member [lindex $row 0] {
+            lassign $member cell orient origin_x origin_y terms pieces bbox
+            if {[string match *cap* $cell]} {
+                lassign $bbox x0 - x1
+                lappend blocks [list [expr {$x0 + $origin_x}] [expr {$x1 + $origin_x}] [expr {2 * $index + 1}] [expr {2 * $index + 1}]]
+            }
+        }
+        incr index
+    }
+    set channel 0
     foreach terms $channel_terms {
-        set nets {}
         foreach term $terms {
-            lassign $term net layer
-            set priority [RowsPriority $layer]
-            if {![dict exists $nets $net] || [dict get $nets $net] > $priority} {
-                dict set nets $net $priority
+            lassign $term net layer x0 x1
+            if {$layer in {m5 m6}} {
+                lappend blocks [list $x0 $x1 [expr {2 * $channel}] [expr {2 * $channel}]]
             }
         }
-        set order [lsort -index 1 -integer [lsort -index 0 [lmap {net priority} $nets {list $net $priority}]]]
-        set tracks {}
-        set depth $rows_clear
-        foreach entry $order {
-            set net [lindex $entry 0]
-            set size $rows_track
-            foreach term $terms {
-                if {[lindex $term 0] eq $net && [lindex $term 1] eq "m6"} { set size $rows_wide_track }
-            }
-            if {$net in $wide} { set size [expr {max($size, 1.0)}] }
-            dict set tracks $net [list $depth [expr {$depth + $size}]]
-            set depth [expr {$depth + $size + $rows_space}]
-        }
-        lappend channel_tracks $tracks
-        lappend channel_heights [expr {$depth - $rows_space + $rows_clear}]
+        incr channel
     }
 
-    # heights: row r spans [base, base + height], with the ring outside it
+    # straps for the nets in more than one channel, near the mean of their
+    # terminals
+    set net_channels {}
+    set net_sum {}
+    set channel 0
+    foreach terms $channel_terms {
+        foreach term $terms {
+            lassign $term net layer x0 x1
+            dict lappend net_channels $net $channel
+            dict lappend net_sum $net [expr {($x0 + $x1) / 2.0}]
+        }
+        incr channel
+    }
+    set straps {}
+    set taken {}
+    foreach net [lsort [dict keys $net_channels]] {
+        set channels [lsort -unique -integer [dict get $net_channels $net]]
+        if {[llength $channels] < 2} continue
+        set from [expr {2 * [lindex $channels 0]}]
+        set to [expr {2 * [lindex $channels end]}]
+        set centres [dict get $net_sum $net]
+        set size [expr {$net in $wide ? 2.0 : $rows_strap}]
+        set want [expr {[tcl::mathop::+ {*}$centres] / [llength $centres] - $size / 2.0}]
+        set found {}
+        for {set step 0} {$step < 4000 && $found eq {}} {incr step} {
+            foreach sign {1 -1} {
+                set x0 [Snap [expr {$want + $sign * $step * 0.25}]]
+                set x1 [expr {$x0 + $size}]
+                if {$x0 < 0 || $x1 > $extent_x1} continue
+                set free 1
+                foreach block [concat $blocks $taken] {
+                    lassign $block a0 a1 b0 b1
+                    if {$x0 < $a1 + 0.6 && $a0 < $x1 + 0.6 && $from <= $b1 && $b0 <= $to} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} {
+                    set found [list $x0 $x1]
+                    break
+                }
+            }
+        }
+        if {$found eq {}} {
+            error "device_rows: no room for the strap of $net"
+        }
+        lassign $found x0 x1
+        lappend taken [list $x0 $x1 $from $to]
+        dict set straps $net [list $x0 $x1 $channels]
+    }
+
+    # tracks: in each channel the nets of the row below come first, those
+    # of both rows next and those of the row above last, each group packed
+    # on levels that nets whose spans do not meet may share; nets with
+    # Metal3 stubs lie nearest their row
+    set channel_levels {}
+    set channel_heights {}
+    set channel 0
+    foreach terms $channel_terms {
+        set spans {}
+        set sides {}
+        set priorities {}
+        set sizes {}
+        foreach term $terms {
+            lassign $term net layer x0 x1 y dir
+            if {![dict exists $spans $net]} {
+                dict set spans $net [list $x0 $x1]
+                dict set priorities $net [RowsPriority $layer]
+                dict set sizes $net [expr {$net in $wide ? 1.0 : $rows_track}]
+            }
+            lassign [dict get $spans $net] a0 a1
+            dict set spans $net [list [expr {min($a0, $x0)}] [expr {max($a1, $x1)}]]
+            dict set priorities $net [expr {min([dict get $priorities $net], [RowsPriority $layer])}]
+            dict lappend sides $net $dir
+            if {$layer eq "m6"} { dict set sizes $net $rows_wide_track }
+        }
+        dict for {net strap} $straps {
+            if {[dict exists $spans $net]} {
+                lassign $strap x0 x1
+                lassign [dict get $spans $net] a0 a1
+                dict set spans $net [list [expr {min($a0, $x0)}] [expr {max($a1, $x1)}]]
+            }
+        }
+        set groups {{} {} {}}
+        dict for {net list} $sides {
+            set up [expr {1 in $list}]
+            set down [expr {-1 in $list}]
+            set group [expr {$up && $down ? 1 : ($up ? 0 : 2)}]
+            lset groups $group [concat [lindex $groups $group] [list [list $net [dict get $priorities $net]]]]
+        }
+        # a net reached from below must lie under every net reached from
+        # above whose stub it would cross
+        set under {}
+        foreach a $terms {
+            lassign $a net_a layer_a a0 a1 - dir_a
+            if {$dir_a < 0} continue
+            set uses_a [concat $layer_a [dict get [RowsStack $layer_a] pads]]
+            foreach b $terms {
+                lassign $b net_b layer_b b0 b1 - dir_b
+                if {$dir_b > 0 || $net_a eq $net_b} continue
+                set uses_b [concat $layer_b [dict get [RowsStack $layer_b] pads]]
+                set shared 0
+                foreach layer $uses_a {
+                    if {$layer in $uses_b} { set shared 1 }
+                }
+                if {$shared && $a0 < $b1 + 0.3 && $b0 < $a1 + 0.3} {
+                    dict set under $net_b $net_a 1
+                }
+            }
+        }
+        set levels {}
+        set floor 0
+        foreach group $groups which {0 1 2} {
+            set order [lsort -index 0 $group]
+            set order [lsort -integer -index 1 [expr {$which == 2 ? "-decreasing" : "-increasing"}] $order]
+            if {$which == 1} {
+                set order [RowsOrder $order $under $channel]
+            }
+            set highest [expr {$floor - 1}]
+            foreach entry $order {
+                set net [lindex $entry 0]
+                lassign [dict get $spans $net] x0 x1
+                set level $floor
+                if {[dict exists $under $net]} {
+                    foreach below [dict keys [dict get $under $net]] {
+                        if {[dict exists $levels $below]} {
+                            set level [expr {max($level, [lindex [dict get $levels $below] 0] + 1)}]
+                        }
+                    }
+                }
+                while 1 {
+                    set clash 0
+                    foreach other [dict keys $levels] {
+                        lassign [dict get $levels $other] other_level
+                        if {$other_level != $level} continue
+                        lassign [dict get $spans $other] a0 a1
+                        if {$x0 < $a1 + 1.0 && $a0 < $x1 + 1.0} { set clash 1; break }
+                    }
+                    if {!$clash} break
+                    incr level
+                }
+                dict set levels $net [list $level [dict get $sizes $net]]
+                set highest [expr {max($highest, $level)}]
+            }
+            set floor [expr {$highest + 1}]
+        }
+        set heights [lrepeat $floor 0]
+        dict for {net entry} $levels {
+            lassign $entry level size
+            lset heights $level [expr {max([lindex $heights $level], $size)}]
+        }
+        set offsets {}
+        set depth $rows_clear
+        foreach size $heights {
+            lappend offsets $depth
+            set depth [expr {$depth + $size + $rows_space}]
+        }
+        set tracks {}
+        dict for {net entry} $levels {
+            lassign $entry level size
+            set base [lindex $offsets $level]
+            dict set tracks $net [list $base [expr {$base + $size}]]
+        }
+        lappend channel_levels $tracks
+        lappend channel_heights [expr {$floor ? $depth - $rows_space + $rows_clear : $rows_clear}]
+        incr channel
+    }
+
+    # heights, from the bottom of channel 0
     set y 0.0
     set row_centres {}
-    set channel_base {}
+    set channel_bottoms {}
     set index 0
     foreach row $shifted {
         lassign $row members width height
-        set below [lindex $channel_heights [expr {2 * $index}]]
-        set above [lindex $channel_heights [expr {2 * $index + 1}]]
-        set ring_pad [expr {$index == $ring ? $ring_out : 0}]
-        # channel below: its far edge at y
-        lappend channel_base [list [expr {$y + $below}] -1]
-        set y [expr {$y + $below + $ring_pad}]
-        lappend row_centres [Snap [expr {$y + $height / 2.0}]]
-        set y [expr {$y + $height + $ring_pad}]
-        lappend channel_base [list $y 1]
-        set y [expr {$y + $above}]
+        lappend channel_bottoms $y
+        set y [expr {$y + [lindex $channel_heights $index]}]
+        set pad [expr {$index == $ring ? $ring_out : 0}]
+        lappend row_centres [Snap [expr {$y + $pad + $height / 2.0}]]
+        set y [expr {$y + 2 * $pad + $height}]
         incr index
     }
-    set total_height $y
-
-    # each track's y in the block: measured from the row side of its channel
+    lappend channel_bottoms $y
     set track_y {}
-    set index 0
-    foreach tracks $channel_tracks base $channel_base {
-        lassign $base edge dir
+    foreach tracks $channel_levels bottom $channel_bottoms {
         set list {}
         dict for {net depth} $tracks {
             lassign $depth d0 d1
-            if {$dir < 0} {
-                dict set list $net [list [expr {$edge - $d1}] [expr {$edge - $d0}]]
-            } else {
-                dict set list $net [list [expr {$edge + $d0}] [expr {$edge + $d1}]]
-            }
+            dict set list $net [list [expr {$bottom + $d0}] [expr {$bottom + $d1}]]
         }
         lappend track_y $list
-        incr index
     }
 
     # members
-    set all_terms {}
-    set blocks {}
-    set index 0
     foreach row $shifted centre $row_centres {
-        lassign $row members
-        foreach member $members {
+        foreach member [lindex $row 0] {
             lassign $member cell orient origin_x origin_y terms pieces bbox
-            set oy [Snap [expr {$origin_y + $centre}]]
             if {$cell eq {}} continue
+            set oy [Snap [expr {$origin_y + $centre}]]
             Box $origin_x $oy $origin_x $oy
             if {$orient eq "0"} {
                 getcell $cell child 0 0 parent [Snap $origin_x] $oy
@@ -556,27 +823,23 @@ proc sg13rf::device_rows_draw {params} {
             }
             foreach piece $pieces {
                 lassign $piece layer x0 y0 x1 y1
+                set box [list [expr {$x0 + $origin_x}] [expr {$y0 + $oy}] [expr {$x1 + $origin_x}] [expr {$y1 + $oy}]]
                 if {[string index $layer 0] eq "+"} {
-                    Paint [string range $layer 1 end] [expr {$x0 + $origin_x}] [expr {$y0 + $oy}] [expr {$x1 + $origin_x}] [expr {$y1 + $oy}]
+                    Paint [string range $layer 1 end] {*}$box
                 } elseif {$layer in {m2c m3c via3 via4 via5}} {
-                    Via $layer [expr {$x0 + $origin_x}] [expr {$y0 + $oy}] [expr {$x1 + $origin_x}] [expr {$y1 + $oy}]
+                    Via $layer {*}$box
                 } else {
-                    Paint $layer [expr {$x0 + $origin_x}] [expr {$y0 + $oy}] [expr {$x1 + $origin_x}] [expr {$y1 + $oy}]
+                    Paint $layer {*}$box
                 }
             }
-            if {[string match cmim* $cell] || [string match *cap* $cell]} {
-                lassign $bbox x0 y0 x1 y1
-                lappend blocks [list [expr {$x0 + $origin_x}] [expr {$y0 + $oy}] [expr {$x1 + $origin_x}] [expr {$y1 + $oy}]]
-            }
         }
-        incr index
     }
 
     # the ring
     if {$ring >= 0} {
         lassign [lindex $shifted $ring] members width height offset
         set centre [lindex $row_centres $ring]
-        set rx0 [expr {$offset}]
+        set rx0 $offset
         set rx1 [expr {$offset + $width}]
         set ry0 [expr {$centre - $height / 2.0 - $ring_out}]
         set ry1 [expr {$centre + $height / 2.0 + $ring_out}]
@@ -586,18 +849,20 @@ proc sg13rf::device_rows_draw {params} {
 
     # stubs, checked against each other within a channel
     set channel 0
-    set spans {}
-    set strap_blocks $blocks
+    set reach {}
     foreach terms $channel_terms tracks $track_y {
         set drawn {}
         foreach term $terms {
             lassign $term net layer x0 x1 y dir row
             set y [expr {$y + [lindex $row_centres $row]}]
             lassign [dict get $tracks $net] t0 t1
-            set far [expr {$dir > 0 ? $t1 : $t0}]
-            set near [expr {$dir > 0 ? $t0 : $t1}]
-            set s0 [expr {min($y, $far)}]
-            set s1 [expr {max($y, $far)}]
+            if {$dir > 0} {
+                set s0 $y
+                set s1 $t1
+            } else {
+                set s0 $t0
+                set s1 $y
+            }
             set stack [RowsStack $layer]
             set shapes [list [list $layer $x0 $s0 $x1 $s1]]
             foreach pad [dict get $stack pads] {
@@ -605,13 +870,13 @@ proc sg13rf::device_rows_draw {params} {
             }
             foreach other $drawn {
                 lassign $other other_net other_shapes
+                if {$net eq $other_net} continue
                 foreach a $shapes {
                     foreach b $other_shapes {
                         lassign $a la a0 b0 a1 b1
                         lassign $b lb c0 d0 c1 d1
-                        if {$la ne $lb} continue
-                        if {$a0 < $c1 + 0.3 && $c0 < $a1 + 0.3 && $b0 < $d1 + 0.3 && $d0 < $b1 + 0.3 && $net ne $other_net} {
-                            error "device_rows: stubs of $net and $other_net meet on $la in channel $channel near x [format %.2f $a0] ($a / $b)"
+                        if {$la eq $lb && $a0 < $c1 + 0.3 && $c0 < $a1 + 0.3 && $b0 < $d1 + 0.3 && $d0 < $b1 + 0.3} {
+                            error "device_rows: stubs of $net and $other_net meet on $la in channel $channel near x [format %.2f $a0]"
                         }
                     }
                 }
@@ -626,83 +891,42 @@ proc sg13rf::device_rows_draw {params} {
                     Via $via $x0 $t0 $x1 $t1
                 }
             }
-            if {$layer in {m5 m6}} {
-                lappend strap_blocks [list $x0 $s0 $x1 $s1]
-            }
-            dict lappend spans $net [list $channel $x0 $x1]
+            dict lappend reach $net [list $channel $x0 $x1]
         }
         incr channel
     }
 
-    # straps for nets in more than one channel
-    set straps {}
-    set strap_list {}
-    foreach net [lsort [dict keys $spans]] {
-        set channels [lsort -unique -integer [lmap span [dict get $spans $net] {lindex $span 0}]]
-        if {[llength $channels] < 2} continue
+    # straps
+    set strap_boxes {}
+    dict for {net strap} $straps {
+        lassign $strap x0 x1 channels
         set lowest 1e9
         set highest -1e9
-        set sum 0.0
-        set count 0
-        foreach span [dict get $spans $net] {
-            lassign $span channel x0 x1
+        foreach channel $channels {
             lassign [dict get [lindex $track_y $channel] $net] t0 t1
             set lowest [expr {min($lowest, $t0)}]
             set highest [expr {max($highest, $t1)}]
-            set sum [expr {$sum + ($x0 + $x1) / 2.0}]
-            incr count
-        }
-        set size [expr {$net in $wide ? 2.0 : $rows_strap}]
-        set want [expr {$sum / $count - $size / 2.0}]
-        set found {}
-        for {set step 0} {$step < 2000} {incr step} {
-            foreach sign {1 -1} {
-                set x0 [Snap [expr {$want + $sign * $step * 0.5}]]
-                set x1 [expr {$x0 + $size}]
-                if {$x0 < 0 || $x1 > $extent_x1} continue
-                set free 1
-                foreach block [concat $strap_blocks $strap_list] {
-                    lassign $block a0 b0 a1 b1
-                    if {$x0 < $a1 + 0.6 && $a0 < $x1 + 0.6 && $lowest < $b1 + 0.6 && $b0 < $highest + 0.6} {
-                        set free 0
-                        break
-                    }
-                }
-                if {$free} {
-                    set found [list $x0 $x1]
-                    break
-                }
-            }
-            if {$found ne {}} break
-        }
-        if {$found eq {}} {
-            error "device_rows: no room for the strap of $net"
-        }
-        lassign $found x0 x1
-        lappend strap_list [list $x0 $lowest $x1 $highest]
-        dict set straps $net [list $x0 $lowest $x1 $highest]
-        Paint m5 $x0 $lowest $x1 $highest
-        foreach channel $channels {
-            lassign [dict get [lindex $track_y $channel] $net] t0 t1
             Via via4 $x0 $t0 $x1 $t1
-            dict lappend spans $net [list $channel $x0 $x1]
+            dict lappend reach $net [list $channel $x0 $x1]
         }
+        Paint m5 $x0 $lowest $x1 $highest
+        dict set strap_boxes $net [list $x0 $lowest $x1 $highest]
     }
 
     # tracks
     set track_boxes {}
-    dict for {net list} $spans {
-        set reach {}
+    dict for {net list} $reach {
+        set spans {}
         foreach span $list {
             lassign $span channel x0 x1
-            if {![dict exists $reach $channel]} {
-                dict set reach $channel [list $x0 $x1]
+            if {![dict exists $spans $channel]} {
+                dict set spans $channel [list $x0 $x1]
             } else {
-                lassign [dict get $reach $channel] a0 a1
-                dict set reach $channel [list [expr {min($a0, $x0)}] [expr {max($a1, $x1)}]]
+                lassign [dict get $spans $channel] a0 a1
+                dict set spans $channel [list [expr {min($a0, $x0)}] [expr {max($a1, $x1)}]]
             }
         }
-        dict for {channel range} $reach {
+        dict for {channel range} $spans {
             lassign $range x0 x1
             lassign [dict get [lindex $track_y $channel] $net] t0 t1
             Paint m4 $x0 $t0 $x1 $t1
@@ -715,8 +939,8 @@ proc sg13rf::device_rows_draw {params} {
     foreach net $ports {
         if {$net eq "VSS" && $ring >= 0} {
             # the ring carries the VSS port
-        } elseif {[dict exists $straps $net]} {
-            lassign [dict get $straps $net] x0 y0 x1 y1
+        } elseif {[dict exists $strap_boxes $net]} {
+            lassign [dict get $strap_boxes $net] x0 y0 x1 y1
             Port $net m5 $x0 $y0 $x1 [expr {$y0 + 1.0}] $number
         } elseif {[dict exists $track_boxes $net]} {
             lassign [lindex [dict get $track_boxes $net] 0] x0 y0 x1 y1

@@ -97,7 +97,7 @@ proc sg13rf::RppdPieces {row resistors grouping} {
 }
 
 proc sg13rf::rppd_array_defaults {} {
-    return {units 2 w 2.0 l 4.0 grouping parallel resistors 2 ring 1}
+    return {units 2 w 2.0 l 4.0 grouping parallel resistors 2 ring 1 open 0}
 }
 
 proc sg13rf::rppd_array_check {params} {
@@ -111,6 +111,10 @@ proc sg13rf::rppd_array_check {params} {
         error "rppd_array: grouping must be series or parallel, got '$grouping'"
     }
     Flag rppd_array ring [dict get $params ring]
+    Flag rppd_array open [dict get $params open]
+    if {[dict get $params open] && ![dict get $params ring]} {
+        error "rppd_array: open applies to a ring, and ring is 0"
+    }
     if {[catch {RppdOrder $units $resistors} message]} {
         error "rppd_array: $units units a resistor have no one-row common centroid ($message)"
     }
@@ -211,7 +215,7 @@ proc sg13rf::rppd_array_draw {params} {
         set x0 [expr {-$w / 2.0 - 0.2 - $rppd_ring_gap - $width}]
         set x1 [expr {($count - 1) * $pitch + $w / 2.0 + 0.2 + $rppd_ring_gap + $width}]
         set outer [expr {$reach + $rppd_ring_gap + $width}]
-        Ring $x0 [expr {-$outer}] $x1 $outer $width VSS $index
+        Ring $x0 [expr {-$outer}] $x1 $outer $width VSS $index [expr {$open ? 1.0 : 0}]
         foreach column [list 0 [expr {$count - 1}]] {
             set x [expr {$column * $pitch}]
             foreach side {1 -1} {

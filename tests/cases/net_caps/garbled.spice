@@ -1,0 +1,4 @@
+.subckt block OUTP OUTN VSS
+Cw0 OUTP VSS 1.0e-14
+Cw1 OUTP VSS ten
+.ends

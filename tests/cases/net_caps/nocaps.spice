@@ -1,0 +1,3 @@
+.subckt block OUTP OUTN VSS
+XR1 OUTP OUTN VSS rppd w=0.5u l=10u
+.ends

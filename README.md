@@ -20,13 +20,13 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 
 ## Use
 
-`make` builds the device views, every leaf layout (build/gds/ and build/mag/) and the leaf schematics from source.
+`make` builds the device views, every layout, the mixer's included (build/gds/ and build/mag/), and the schematics from source.
 
-`make check` is the test command. It runs every test suite, the kit's KLayout LVS deck on every leaf, the ring check, the leaf benches against their hand values and the sign-off, `signoff run signoff/mixer.toml`, which runs the mixer testbenches on the schematic at every corner and reruns the feedthrough row with the quad emitter fault of tests/faults planted. It then compares the mixer's typical figures with their hand values, prints signoff/pending and a last line `check: N passed, N failed`. The last line of the sign-off decides what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that everything that fails is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
+`make check` is the test command. It runs every test suite, the kit's KLayout LVS deck on every cell, the ring check (with a 30 um reach on every cell that holds HBTs, the mixer among them), the leaf benches against their hand values and the sign-off, `signoff run signoff/mixer.toml`. The sign-off runs DRC, LVS and extraction of every cell, the mixer testbenches on the extracted mixer at every corner, and the two faults of tests/faults: the feedthrough row rerun with one quad transistor at half its emitter area, and the ring check on the mixer drawn without its core ring. It then compares the mixer's typical figures with their hand values, prints signoff/pending and a last line `check: N passed, N failed`. The last line of the sign-off decides what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that everything that fails is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
 
 `make mixer-plots` draws the gain and compression plots of doc/mixer.rst from the last sign-off run.
 
-`make mixer-draft` builds the mixer's first placement from layout/blocks/mixer.tcl and reports the ring check and signoff's drc, lvs and pex of it (doc/mixer.rst, Layout). It is not part of `make check`, and the placement does not pass yet.
+`make mixer-caps` extracts the mixer and prints the capacitance of its differential nets (doc/mixer.rst, Layout).
 
 `make timing` runs the three transients of the CI time study (doc/ci_budget.rst), one at a time with one ngspice thread. It takes a few minutes and is not part of `make check`.
 
@@ -38,7 +38,6 @@ The mixer's studies run one at a time with `signoff sim`, outside `make check`: 
 |---|---|
 | layout/lib | the Tcl package sg13rf: order procs, drawing helpers and the generators |
 | layout/cells | one build script per cell |
-| layout/blocks | build scripts of blocks that are not cells of the sign-off yet |
 | layout/devices | the KLayout script that draws the npn13G2 units |
 | layout/view.py | renders a cell of a GDS file to PNG for the docs (`klayout -zz -rd gds=... -rd cell=... -rd out=... -r layout/view.py`) |
 | schematic | SPICE views of every cell and of the mixer, written apart from the layout |
