@@ -466,7 +466,7 @@ A half-step run of the feedthrough bench on mismatch sample 4 at typical (schema
 Extracted testbenches
 ---------------------
 
-Since the mixer is laid out, signoff simulates every bench on the netlist it extracts from the layout, with the capacitance of every wire (1,236 capacitors), and no longer on the schematic. The table gives the ngspice analysis time of every transient of ``signoff run signoff/mixer.toml`` on the tree committed with doc/mixer.rst, Rows after extraction, on this machine (8 cores), with nothing else running during its spec and faults checks except for the first minutes, when the CI run of the previous commit was ending.
+Since the mixer is laid out, signoff simulates every bench on the netlist it extracts from the layout, with the capacitance of every wire (1,236 capacitors), and no longer on the schematic. The table gives the ngspice analysis time of every transient of ``signoff run signoff/mixer.toml`` on the tree committed with doc/mixer.rst, Rows after extraction, on this machine (8 cores). During its first minutes the CI run of the previous commit was ending, and during its spec check the kit LVS tests and three short benches of this work ran beside it on one or two cores.
 
 .. list-table:: Transients of one sign-off run on the extracted mixer
    :header-rows: 1
@@ -516,7 +516,7 @@ Since the mixer is laid out, signoff simulates every bench on the netlist it ext
    * - faults, both
      - 1472
 
-A transient on the extracted block costs about 1.5 times as much as on the schematic (287 CPU minutes against 176 for the same 120 runs in the make check of commit e2cec75). The spec check ran about eight transients side by side, the faults check about four, so the faults check now takes nearly as long as the spec check. The clean-clone CI run of commit 3b1fe92, the last on the schematic, took 2,434 s in all, of which 662 s were outside the spec and faults checks. With that, a whole run on the extracted block takes about 3,900 s on this machine, over the 60 minutes of the plan, and a two-core machine would need several times that. The time of the whole run of the commit that added this section is given in its landing note.
+A transient on the extracted block costs about 1.5 times as much as on the schematic (287 CPU minutes against 176 for the same 120 runs in the make check of commit e2cec75). The spec check ran about eight transients side by side, the faults check about four, so the faults check now takes nearly as long as the spec check. The clean-clone CI run of commit 3b1fe92, the last on the schematic, took 2,434 s in all, of which 662 s were outside the spec and faults checks. The clean-clone CI run of commit 2b05ae3, the first on the extracted block, took 65 minutes 35 seconds of wall time and 290 minutes of user CPU time (``/usr/bin/time -v``), with 1739 s for the spec check and 1430 s for the faults check. That is over the 60 minutes of the plan on this machine, and a two-core machine would need several times as long. The two-core time was not measured.
 
 A larger time step was tried to win the time back, on the feedthrough bench at typical without mismatch, run with signoff sim on the extracted block. With a largest step of 15 ps the gain at -10 dBm fell by 0.077 dB and the LO feedthrough rose by 0.17 dB, and with 20 ps by 0.16 and 0.53 dB, against 0.05 dB that the 10 ps step was held to, while the run took 86 and 72 CPU s against 128. The step stays at 10 ps.
 

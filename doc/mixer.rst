@@ -714,6 +714,18 @@ With the layout in place, signoff judges every row on the netlist it extracts fr
 
 Over the 40 mismatch samples at typical the LO feedthrough is -39.15 dBc on average, with a standard deviation of 4.37 dB, and -32.45 dBc at worst (sample 18), so lo_feedthrough_dbc is met. The conversion gain misses at three corners by up to 1.13 dB, and it stays in signoff/pending with these figures. Three things lower it together. The output pole falls from 4.58 GHz on the schematic to 2.62 GHz, because each output carries its wiring (67 to 76 fF in all, see the capacitance table) and the collectors of the quad on top of the 100 fF load. The LO amplitude on the quad bases falls by 10 to 12 %, because each LO port now drives 99 to 107 fF of wiring besides the bases. And the feedthrough without mismatch, -37 to -54 dBc against about -70 dBc on the schematic, shows the asymmetry of the wiring. Meeting the gain after extraction, and bringing the layout's own feedthrough nearer the -45 dBc the team aims for, is the next step of the plan. All start-up, MOS voltage, V_BC and regulator rows stay met after extraction.
 
+.. figure:: mixer_gain_extracted.png
+
+   Conversion gain of the extracted block at the three band points, IF at -30 dBm, each corner (``tclsh bench/mixer/plot.tcl build/signoff/mixer/spec DIR`` on the sign-off run above).
+
+.. figure:: mixer_compression_extracted.png
+
+   Conversion gain of the extracted block against output power at 2.4425 GHz, with the fitted 1-dB output power in the key (the same run and script).
+
+.. figure:: mixer_feedthrough_hist_extracted.png
+
+   LO feedthrough of the extracted block over the 40 samples at typical, in 2 dB bins (``tclsh bench/study/mismatch.tcl histogram build/signoff/mixer/spec/feedthrough FILE`` on the same run).
+
 Area
 ~~~~
 

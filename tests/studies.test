@@ -338,6 +338,24 @@ file delete -force $scratch
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
+# the sign-off's own feedthrough folder, for the histogram after extraction
+
+test mismatch-8.1 {feedthrough of every sample in sample order} -body {
+    mismatch::feedthroughs [file join $cases ft]
+} -result {-33.5 -41.25 -38}
+
+test mismatch-8.2 {a missing folder fails} -body {
+    mismatch::feedthroughs [file join $cases absent]
+} -returnCodes error -match glob -result "no run folder *absent"
+
+test mismatch-8.3 {a garbled figure fails} -body {
+    mismatch::feedthroughs [file join $cases ft_garbled]
+} -returnCodes error -match glob -result "*lo_feedthrough_dbc 'loud' is not a number"
+
+test mismatch-8.4 {the histogram form takes exactly a folder and a file} -body {
+    mismatch::main [list histogram [file join $cases ft]]
+} -returnCodes error -result "usage: tclsh bench/study/mismatch.tcl histogram FEEDTHROUGH PNG"
+
 cleanupTests
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 # usage: tclsh bench/study/mismatch.tcl FEEDTHROUGH OFFSET QUAD_AREA CONVERSION [DOC]
+#        tclsh bench/study/mismatch.tcl histogram FEEDTHROUGH PNG
 # (bench folders of signoff sim at typical: the feedthrough and pair_offset
 # benches over the same mismatch samples, the quad_area sweep and the
 # conversion bench with no mismatch)
@@ -11,7 +12,9 @@
 # sweep is far from linear at larger errors, so only the small ones set k.
 # One part leads a sample where its prediction is at least 14 dB over the
 # other's, so that the other cannot move the figure by 2 dB in any phase.
-# With DOC the table and the two histograms are written there. The exit
+# With DOC the table and the two histograms are written there; the
+# histogram form draws the LO feedthrough of one folder alone, for the
+# sign-off's own run of the feedthrough row. The exit
 # code is 1 when a sample that the IF pair leads misses its prediction by
 # more than 2 dB.
 
@@ -188,6 +191,15 @@ proc mismatch::histogram {values width} {
     return $rows
 }
 
+# LO feedthrough of every sample of a feedthrough folder, in sample order
+proc mismatch::feedthroughs {folder} {
+    set values {}
+    foreach number [samples $folder] {
+        lappend values [dict get [figures [file join $folder typical_sample_$number post.log] lo_feedthrough_dbc] lo_feedthrough_dbc]
+    }
+    return $values
+}
+
 # every sample of both folders: a dict of sample number to its figures
 proc mismatch::collect {feedthrough offset} {
     set numbers [samples $feedthrough]
@@ -302,6 +314,18 @@ proc mismatch::Plot {values width label title path} {
 }
 
 proc mismatch::main {argv} {
+    if {[lindex $argv 0] eq "histogram"} {
+        if {[llength $argv] != 3} {
+            error "usage: tclsh bench/study/mismatch.tcl histogram FEEDTHROUGH PNG"
+        }
+        lassign $argv - feedthrough path
+        set values [feedthroughs $feedthrough]
+        if {[auto_execok gnuplot] eq ""} {
+            error "gnuplot is not on PATH"
+        }
+        Plot $values 2.0 {LO feedthrough (dBc)} "LO feedthrough, [llength $values] samples at typical" $path
+        return 0
+    }
     if {[llength $argv] < 4 || [llength $argv] > 5} {
         error "usage: tclsh bench/study/mismatch.tcl FEEDTHROUGH OFFSET QUAD_AREA CONVERSION \[DOC\]"
     }
