@@ -5,7 +5,7 @@ export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-KLAYOUT := klayout -zz
+KLAYOUT := bash layout/klayout.sh -zz
 SHELL := /bin/bash
 
 EMITTERS := 1 2 3
@@ -141,6 +141,8 @@ mixer-hand:
 # doc/mixer_gain.png and doc/mixer_compression.png from the last sign-off run
 # (needs gnuplot; not part of make check)
 mixer-plots:
+	@command -v gnuplot > /dev/null \
+		|| { echo "mixer-plots: gnuplot is not installed (Debian package gnuplot-nox)" >&2; exit 1; }
 	tclsh bench/mixer/plot.tcl build/signoff/mixer/spec doc
 
 pending:

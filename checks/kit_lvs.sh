@@ -30,6 +30,12 @@ mismatch() {
 }
 trap 'mismatch "script failed at line $LINENO"' ERR
 
+# klayout and the deck get a fresh temporary folder, because the kit's PyCell
+# library writes and deletes a fixed file name there as KLayout starts
+TMPDIR=$(mktemp -d)
+export TMPDIR
+trap 'rm -rf "$TMPDIR"' EXIT
+
 # tools and kit
 [[ -n ${PDK_ROOT:-} ]] || mismatch "PDK_ROOT is not set"
 deck=$PDK_ROOT/$pdk/libs.tech/klayout/tech/lvs/run_lvs.py

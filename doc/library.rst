@@ -218,6 +218,9 @@ The order procedures are plain Tcl in the namespace ``sg13rf::order`` and need n
    * - ``quad units ?pitch_x pitch_y?``
      - ``matched`` over four devices, or the 2 x 2 cross for one unit each
      - an odd count above 1
+   * - ``mirror counts ?pitch_x pitch_y?``
+     - ``centroid`` over the squarest core inside one ring of dummies, or with a dummy at each end of a core one unit high or wide
+     - fewer than two counts, and as ``centroid``
    * - ``centre_of grid device``
      - the device's mean position in pitches
      - a device with no unit
@@ -411,9 +414,9 @@ Neither LVS needs the ring, because cap_cmim has no substrate terminal. The cell
 nmos_mirror
 -----------
 
-A reference and one or more outputs of sg13_lv_nmos units. The units are drawn by the kit's Magic generator (``sg13g2::sg13_lv_nmos`` with one gate contact row on top and no guard ring) and placed by ``order::mirror``: every device has its centroid on the array centre, and one ring of dummy units surrounds the core. Each output has ``ratio`` times as many units as the reference, so the drawn current ratio is ``ratio`` exactly. The tail mirror of the mixer is nmos_mirror_tail, ``ref 2 ratio 20 w 2.5 l 0.3 nf 2``, 42 units of 5 um inside 38 dummies. A larger unit (nf 4) put the middle of the array more than 20 um from the ring and failed the kit rule LU.b. nmos_mirror itself (``ref 2 ratio 10``) is the library's default size.
+A reference and one or more outputs of sg13_lv_nmos units. The units are drawn by the kit's Magic generator (``sg13g2::sg13_lv_nmos`` with one gate contact row on top and no guard ring) and placed by ``order::mirror``: every device has its centroid on the array centre, and one ring of dummy units surrounds the core. A core of one row has a dummy at each end only, because every unit of such a row already sees the same neighbours above and below it, and rows of dummies there would more than double the device count without evening out any unit. Each output has ``ratio`` times as many units as the reference, so the drawn current ratio is ``ratio`` exactly. The tail mirror of the mixer is nmos_mirror_tail, ``ref 1 ratio 20 w 10 l 0.3 nf 1``, one row of 21 single-finger units of 10 um with a dummy at each end. It replaced 42 units of two 2.5 um fingers inside 38 dummies, 160 transistors in the extracted block against 23, to cut the simulation time of the mixer (CI time budget, Device count). The array is one unit high, so every unit lies within the 20 um of the kit rule LU.b from the tie around it. nmos_mirror itself (``ref 2 ratio 10``) is the library's default size.
 
-The wiring is the same for every unit. A Metal1 stub takes the gate row up to one of two Metal2 buses above the row (G, or S for a dummy), and a stub from each source and drain strip goes down to one of the buses below it (S, DREF, D1 and so on). A dummy has its gate, drain and source on S, so it is a shorted device that the sign-off LVS drops and the schematic leaves out. The buses run to 2 um Metal3 straps at the left, one a net, with the port labels at their lower ends.
+The wiring is the same for every unit. A Metal1 stub takes the gate row up to one of two Metal2 buses above the row (G, or S for a dummy), and a stub from each source and drain strip goes down to one of the buses below it (S, DREF, D1 and so on). A dummy has its gate, drain and source on S, so it is a shorted device that the sign-off LVS drops. The schematic lists every dummy. The buses run to 2 um Metal3 straps at the left, one a net, with the port labels at their lower ends.
 
 .. list-table:: Parameters
    :header-rows: 1

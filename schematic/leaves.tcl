@@ -35,14 +35,14 @@ proc unit_line {name collector base emitter nx} {
 }
 
 # mirror cell: reference units, ratio, outputs, finger width, length,
-# fingers, and the dummies of the ring around the array (gate, drain and
+# fingers, and the dummies around the array (gate, drain and
 # source on S)
 set mirrors {
     nmos_mirror        {2 10 1 2.5 0.5  2 30}
-    nmos_mirror_small  {1 2  1 1.0 0.5  2 12}
+    nmos_mirror_small  {1 2  1 1.0 0.5  2  2}
     nmos_mirror_2out   {2 4  2 1.0 1.0  4 22}
-    nmos_mirror_odd    {3 2  1 0.5 0.13 1 24}
-    nmos_mirror_tail   {2 20 1 2.5 0.3  2 38}
+    nmos_mirror_odd    {3 2  1 0.5 0.13 1  2}
+    nmos_mirror_tail   {1 20 1 10  0.3  1  2}
 }
 
 proc mos_line {name drain nf w l {gate G}} {

@@ -15,7 +15,7 @@ array set size {
     target_ref_l 94
     target_vbe_l 290
     tail_units   7
-    pass_units   40
+    pass_units   20
     lobias_units 3
 }
 foreach pair [lrange $argv 1 end] {
@@ -122,7 +122,7 @@ rppd ROUTB OUT_SENSE VSS 0.5 $size(out_bottom_l)
 rppd RTARGETR QE_SENSE LOAD_TARGET 0.5 $size(target_ref_l)
 rppd RTARGETV VBE LOAD_TARGET 0.5 $size(target_vbe_l)
 amplifier LN OUT_SENSE LOAD_TARGET PASS_GATE
-units MPASS $size(pass_units) LOAD PASS_GATE VCC VCC sg13_hv_pmos w=20u l=0.5u
+units MPASS $size(pass_units) LOAD PASS_GATE VCC VCC sg13_hv_pmos w=40u l=0.5u
 line XCMILLER PASS_GATE LOAD cmim_bank_lo
 line XDECLOAD1 LOAD VSS cmim_bank
 line XDECLOAD2 LOAD VSS cmim_bank

@@ -124,14 +124,21 @@ test centroid-dummies-outside "dummies take the corners" -body {
     list [lindex $grid 0 0] [lindex $grid 2 3] [holds $grid {4 4}]
 } -result {-1 -1 ok}
 
-# mirrors: unequal counts in both orders, a ring of dummies around them
+# mirrors: unequal counts in both orders, a ring of dummies around them, or
+# a dummy at each end of a core one unit high or wide
 
 proc ringed {grid} {
     set rows [llength $grid]
     set cols [llength [lindex $grid 0]]
     for {set row 0} {$row < $rows} {incr row} {
         for {set col 0} {$col < $cols} {incr col} {
-            set edge [expr {$row == 0 || $col == 0 || $row == $rows - 1 || $col == $cols - 1}]
+            if {$rows == 1} {
+                set edge [expr {$col == 0 || $col == $cols - 1}]
+            } elseif {$cols == 1} {
+                set edge [expr {$row == 0 || $row == $rows - 1}]
+            } else {
+                set edge [expr {$row == 0 || $col == 0 || $row == $rows - 1 || $col == $cols - 1}]
+            }
             if {$edge && [lindex $grid $row $col] != -1} { return "unit on the edge at $row $col" }
             if {!$edge && [lindex $grid $row $col] == -1} { return "dummy inside at $row $col" }
         }
@@ -146,10 +153,20 @@ foreach counts {{2 20} {20 2} {1 10} {10 1} {2 8 8} {8 8 2} {3 6} {6 3}} {
     } -result {ok ok}
 }
 
-test mirror-tail-shape "the tail mirror core is 2 x 11 inside its dummies" -body {
+test mirror-two-rows "a core of 2 x 11 is ringed" -body {
     set grid [sg13rf::order::mirror {2 20} 2.5 7.7]
     list [llength $grid] [llength [lindex $grid 0]]
 } -result {4 13}
+
+test mirror-tail-shape "the tail mirror is one row of 21 with a dummy at each end" -body {
+    set grid [sg13rf::order::mirror {1 20} 1.38 15.35]
+    list [llength $grid] [lindex $grid 0 0] [lindex $grid 0 11] [lindex $grid 0 end] [ringed $grid] [holds $grid {1 20}]
+} -result {1 -1 0 -1 ok ok}
+
+test mirror-one-column "a core of one column gets a dummy above and below" -body {
+    set grid [sg13rf::order::mirror {1 10} 3.0 2.0]
+    list [llength $grid] [llength [lindex $grid 0]] [lindex $grid 0 0] [lindex $grid end 0]
+} -result {13 1 -1 -1}
 
 test refuse-mirror-two-odd "two odd counts cannot share a centre" -body {
     sg13rf::order::mirror {3 9}

@@ -11,7 +11,7 @@ if {![file exists $pair]} {
 }
 
 proc view {args} {
-    set command [list klayout -zz]
+    set command [list bash [file join $::root layout klayout.sh] -zz]
     foreach setting $args {
         lappend command -rd $setting
     }

@@ -18,7 +18,7 @@ cloadn outn 0 100f
 
 * device quantities by schematic instance name: run with signoff sim
 * --schematic. pass_margin_v is |V_DS| less the saturation voltage of one
-* of the 40 pass devices, amp_margin_v the same for the amplifier device
+* of the 20 pass devices, amp_margin_v the same for the amplifier device
 * that pulls the pass gate down (XMLNY); both must be positive
 .control
 set num_threads=1
@@ -27,7 +27,7 @@ let pass_vsd_v = abs(@n.xdut.xmpass_1.nsg13_hv_pmos[vds])
 let pass_vdsat_v = abs(@n.xdut.xmpass_1.nsg13_hv_pmos[vdss])
 let pass_margin_v = pass_vsd_v - pass_vdsat_v
 let pass_vsg_v = v(vcc) - v(xdut.pass_gate)
-let pass_ma = 40e3 * abs(@n.xdut.xmpass_1.nsg13_hv_pmos[ids])
+let pass_ma = 20e3 * abs(@n.xdut.xmpass_1.nsg13_hv_pmos[ids])
 let amp_vds_v = abs(@n.xdut.xmlny.nsg13_hv_nmos[vds])
 let amp_vdsat_v = abs(@n.xdut.xmlny.nsg13_hv_nmos[vdss])
 let amp_margin_v = amp_vds_v - amp_vdsat_v

@@ -15,7 +15,7 @@ rlon lon 0 50
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-* the sum of the drain currents of the 40 output units of the tail mirror
+* the sum of the drain currents of the 20 output units of the tail mirror
 * (instance names of the schematic: run with signoff sim --schematic), and
 * V_DS of the amplifier bias source XMAMP, the thick-oxide device nearest
 * its limit in the start-up bench
@@ -24,7 +24,7 @@ set num_threads=1
 op
 let itail = 0
 let unit = 1
-while unit <= 40
+while unit <= 20
   let itail = itail + @n.xdut.xtail.xmd1_{$&unit}.nsg13_lv_nmos[ids]
   let unit = unit + 1
 end

@@ -7,7 +7,7 @@ sg13rf::generate rppd_array mixer_degen -resistors 2 -units 20 -w 2.0 -l 4.0 -gr
 sg13rf::generate rppd_array mixer_load -resistors 2 -units 2 -w 2.0 -l 3.8 -grouping parallel -ring 1 -open 1
 sg13rf::generate rppd_array mixer_term -resistors 2 -units 26 -w 2.0 -l 4.0 -grouping parallel -ring 1 -open 1
 sg13rf::generate rppd_array mixer_lobias -resistors 2 -units 4 -w 1.0 -l 4.5 -grouping series -ring 1 -open 1
-sg13rf::generate nmos_mirror mixer_tail -ref 2 -ratio 20 -outputs 1 -w 2.5 -l 0.3 -nf 2 -ring 0
+sg13rf::generate nmos_mirror mixer_tail -ref 1 -ratio 20 -outputs 1 -w 10 -l 0.3 -nf 1 -ring 0
 sg13rf::generate cmim_bank mixer_cap -rows 2 -columns 2 -w 18 -l 18 -ring 0
 sg13rf::generate cmim_bank mixer_cap_lo -rows 1 -columns 2 -w 18 -l 18 -ring 0
 
@@ -78,10 +78,10 @@ set pmos_row [list \
     {mos hv_pmos 10 0.5 1 VSS LB_OUT LOBIAS LOBIAS} \
     {mos hv_pmos 0.5 20 1 START_M REF_D VCC VCC} \
     {mos hv_pmos 0.5 20 1 START REF_D START_M VCC} \
-    {mos hv_pmos 200 0.5 10 LOAD PASS_GATE VCC VCC} \
-    {mos hv_pmos 200 0.5 10 LOAD PASS_GATE VCC VCC} \
-    {mos hv_pmos 200 0.5 10 LOAD PASS_GATE VCC VCC} \
-    {mos hv_pmos 200 0.5 10 LOAD PASS_GATE VCC VCC}]
+    {mos hv_pmos 200 0.5 5 LOAD PASS_GATE VCC VCC} \
+    {mos hv_pmos 200 0.5 5 LOAD PASS_GATE VCC VCC} \
+    {mos hv_pmos 200 0.5 5 LOAD PASS_GATE VCC VCC} \
+    {mos hv_pmos 200 0.5 5 LOAD PASS_GATE VCC VCC}]
 
 set nmos_row [concat [list \
     {tie {mos hv_nmos 10 1 1 CORE_N CORE_N CORE_A}} \

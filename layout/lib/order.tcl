@@ -178,7 +178,11 @@ proc sg13rf::order::quad {units {pitch_x 1.0} {pitch_y 1.0}} {
     matched [lrepeat 4 $units] $pitch_x $pitch_y
 }
 
-# devices of any counts in the squarest core, inside one ring of dummies
+# devices of any counts in the squarest core, inside one ring of dummies.
+# A core of one row gets a dummy at each end only, and one of one column
+# a dummy above and below: every unit of such a core already has the same
+# neighbours along its long sides, and the rows of dummies there would
+# double the device count of a long mirror without evening out any unit.
 proc sg13rf::order::mirror {counts {pitch_x 1.0} {pitch_y 1.0}} {
     if {[llength $counts] < 2} {
         error "a mirror needs a reference and at least one output, got {$counts}"
@@ -189,11 +193,17 @@ proc sg13rf::order::mirror {counts {pitch_x 1.0} {pitch_y 1.0}} {
     }
     lassign [shape $total $pitch_x $pitch_y] rows cols
     set core [centroid $counts $rows $cols]
-    set grid [list [lrepeat [expr {$cols + 2}] -1]]
+    set sides [expr {$cols > 1 || $rows == 1}]
+    set ends [expr {$rows > 1 || $cols == 1}]
+    set grid {}
     foreach line $core {
-        lappend grid [list -1 {*}$line -1]
+        if {$sides} { set line [list -1 {*}$line -1] }
+        lappend grid $line
     }
-    lappend grid [lrepeat [expr {$cols + 2}] -1]
+    if {$ends} {
+        set dummies [lrepeat [llength [lindex $grid 0]] -1]
+        set grid [list $dummies {*}$grid $dummies]
+    }
     return $grid
 }
 

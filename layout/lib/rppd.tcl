@@ -243,7 +243,18 @@ proc sg13rf::rppd_array_gds {gds name params} {
         file delete -force $gds
         error "rppd_array: no EXTBlock script at $extblock"
     }
-    if {[catch {exec $klayout -zz -rd gds=$gds -rd cell=$name -r $extblock 2>@1} output]} {
+
+    # a fresh temporary folder, because the kit's PyCell library writes and
+    # deletes a fixed file name there as KLayout starts
+    set scratch [exec mktemp -d]
+    set saved [array get ::env TMPDIR]
+    set ::env(TMPDIR) $scratch
+    set failed [catch {exec $klayout -zz -rd gds=$gds -rd cell=$name -r $extblock 2>@1} output]
+    unset ::env(TMPDIR)
+    array set ::env $saved
+    file delete -force $scratch
+
+    if {$failed} {
         file delete -force $gds
         set reason [lindex [split [string trim $output] \n] end]
         error "rppd_array: cannot add EXTBlock to $gds: $reason"

@@ -14,7 +14,7 @@ The first block is the up-conversion Gilbert mixer of the Bluetooth transmitter 
 | netgen | layout against schematic |
 | tclsh with tcllib | generators, schematics, tests |
 | signoff | the sign-off command |
-| gnuplot | draws the mixer plots of doc/mixer.rst (`make mixer-plots` only) |
+| gnuplot (Debian package gnuplot-nox) | draws the mixer plots of doc/mixer.rst (`make mixer-plots` only) |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from the kit is copied into the repository.
 
@@ -24,7 +24,7 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 
 `make check` is the test command. It runs every test suite, the kit's KLayout LVS deck on every cell, the ring check (with a 30 um reach on every cell that holds HBTs, the mixer among them), the leaf benches against their hand values and the sign-off, `signoff run signoff/mixer.toml`. The sign-off runs DRC, LVS and extraction of every cell, the mixer testbenches on the extracted mixer at every corner, and the two faults of tests/faults: the feedthrough row rerun with one quad transistor at half its emitter area, and the ring check on the mixer drawn without its core ring. It then compares the mixer's typical figures with their hand values, prints signoff/pending and a last line `check: N passed, N failed`. The last line of the sign-off decides what is signed off: only SIGNOFF PASS is. SIGNOFF OPEN means that everything that fails is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
 
-`make mixer-plots` draws the gain and compression plots of doc/mixer.rst from the last sign-off run.
+`make mixer-plots` draws the gain and compression plots of doc/mixer.rst from the last sign-off run. It stops at once when gnuplot is not installed, since .ci/run does not install it.
 
 `make mixer-caps` extracts the mixer and prints the capacitance of its differential nets (doc/mixer.rst, Layout).
 
@@ -39,6 +39,7 @@ The mixer's studies run one at a time with `signoff sim`, outside `make check`: 
 | layout/lib | the Tcl package sg13rf: order procs, drawing helpers and the generators |
 | layout/cells | one build script per cell |
 | layout/devices | the KLayout script that draws the npn13G2 units |
+| layout/klayout.sh | runs klayout in a fresh temporary folder, so that KLayout runs started together do not break each other through the kit's PyCell library |
 | layout/view.py | renders a cell of a GDS file to PNG for the docs (`klayout -zz -rd gds=... -rd cell=... -rd out=... -r layout/view.py`) |
 | schematic | SPICE views of every cell and of the mixer, written apart from the layout |
 | bench | ngspice decks and the Tcl measurement package (measure/): mixer testbenches, their post scripts and hand checks (mixer/), leaf values (leaf/), studies (study/) and the CI time study (timing/) |
