@@ -520,6 +520,147 @@ A transient on the extracted block costs about 1.5 times as much as on the schem
 
 A larger time step was tried to win the time back, on the feedthrough bench at typical without mismatch, run with signoff sim on the extracted block. With a largest step of 15 ps the gain at -10 dBm fell by 0.077 dB and the LO feedthrough rose by 0.17 dB, and with 20 ps by 0.16 and 0.53 dB, against 0.05 dB that the 10 ps step was held to, while the run took 86 and 72 CPU s against 128. The step stays at 10 ps.
 
+Device count
+------------
+
+The extracted block of commit 38414bf held 155 npn13G2, 163 sg13_lv_nmos, 62 thick-oxide PMOS, 8 thick-oxide NMOS, 149 rppd and 20 cap_cmim, with 1,322 wiring capacitors. Magic extracts every gate finger as a device of its own, so the tail mirror alone, 42 units of two 2.5 um fingers inside 38 dummy units, gave 160 of the sg13_lv_nmos, 76 of them dummies with every terminal on VSS. One feedthrough transient at typical without mismatch (``signoff sim signoff/mixer.toml feedthrough --corner typical --samples 0``, nothing else running) took 67.9 s of ngspice analysis time and 76.3 s of user time.
+
+Where the time goes was measured on copies of that run's extracted netlist, each run with ngspice on a core of its own, six at once, with its parallel devices merged into one instance carrying m or dropped. These copies served only to rank the levers and are not committed.
+
+.. list-table:: Feedthrough transient at typical on copies of the extracted netlist of 38414bf
+   :header-rows: 1
+
+   * - Copy
+     - Analysis s
+   * - as extracted (two runs)
+     - 64.6, 56.6
+   * - the 76 dummies dropped
+     - 44.2
+   * - and the tail mirror's units merged
+     - 35.8, 37.9
+   * - and the thick-oxide MOS merged as well
+     - 24.6
+   * - and the rppd units merged as well
+     - 35.3 (rppd merged, MOS thick-oxide not)
+   * - every parallel MOS and rppd merged, dummies kept in one instance
+     - 29.1
+   * - the same with every wiring capacitor dropped
+     - 24.1
+
+The cost is in the MOS, about 0.2 s a device, while 149 rppd units cost about 2.5 s in all and the wiring capacitors about 4 s. The drawn changes therefore go to the MOS:
+
+- **Tail mirror.** nmos_mirror_tail is one row of 21 single-finger units of 10 um (``ref 1 ratio 20 w 10 l 0.3 nf 1``), with a dummy at each end, 23 transistors in place of 160. The unit is the same for the reference and the outputs, so the drawn ratio is 20 exactly as before, and the total gate area of each side is unchanged (3 um2 and 60 um2), so is the mismatch of the ratio. The mirror's order procedure puts a dummy at each end of a core one row high and no rows of dummies above and below it (library reference, nmos_mirror). The tail moved by 1.3 to 1.7 % at the four corners with the wider finger (doc/mixer.rst, Start-up), which puts the supply at typical at 3.66 mA.
+- **Pass device.** 20 fingers of 40 um in place of 40 of 20 um, the same 800 um at l=0.5u. Its saturation margin at the B2 crossing is 0.485 V against 0.49 V (doc/mixer.rst, Bias across corners). The PMOS row grew with the fingers and the block with it, from 72,575 to 77,261 um2.
+- **Resistors.** Wider units were tried for the degeneration (4 units of 10 um a side) and the termination (4 of 13 um). The generator then drew each array 46 um high, 5,515 and 8,698 um2, and both failed rule V2.c1, for about 2.5 s of the transient at best. The arrays stay as they are, and so do the loads and the resistor strings.
+
+Both LVS decks match the redrawn block. The extracted block of commit 0b10057 holds 155 npn13G2, 26 sg13_lv_nmos, 42 thick-oxide PMOS, 8 thick-oxide NMOS and 149 rppd. The same feedthrough transient there took 41.7 s of analysis time and 49.2 s of user time, with signoff's DRC of the library running on six other cores, and 36.1 s of analysis time in a copy of that run started on its own core beside other simulations. Its figures moved by the layout change alone: -43.364 against -43.432 dBc of LO feedthrough, 7.4935 against 7.4421 dB of gain at -10 dBm, 1.2946 against 1.2938 V of V_CE and 0.2131 against 0.2124 V of quad V_BC.
+
+The redrawn devices renumber the extracted netlist, so each of the 40 fixed mismatch samples draws every device anew. Sample 18 now reaches -28.82 dBc of LO feedthrough at typical, against -32.45 dBc before, as the fresh draw of 40 at review had reached -28.88 dBc on the block of 38414bf. The row lo_feedthrough_dbc and with it the quad emitter fault are listed in signoff/pending until the IF transconductor study (doc/mixer.rst, LO feedthrough under mismatch) gives the pair the margin it lacks.
+
+Bench levers
+------------
+
+**IF at 40 MHz, not taken.** The short form at a 40 MHz IF keeps a 25 ns window after the same 20 ns of settling. With the known 1.6 mV IF offset at typical on the schematic of commit 0b10057 the three forms agree within the plan's 0.2 dB of gain and 1 dB of LO feedthrough:
+
+.. list-table:: Forms with the 1.6 mV offset, schematic of commit 0b10057, ``signoff sim signoff/mixer.toml BENCH --schematic --corner typical --samples 0``
+   :header-rows: 1
+
+   * - BENCH
+     - Gain dB
+     - LO feedthrough dBc
+     - User s
+   * - long_form, 320 kHz
+     - 9.4954
+     - -30.402
+     - 1275.7
+   * - short_form_20m
+     - 9.4836
+     - -30.338
+     - 24.8
+   * - short_form_40m
+     - 9.4859
+     - -30.468
+     - 20.7
+
+The breakdown row reads the largest V_CE over the run, which the 40 MHz form gives lower. Over the 40 fixed samples at typical on the extracted block of commit 0b10057 (``signoff sim signoff/mixer.toml feedthrough_40m --corner typical --samples 40`` against the feedthrough bench) the 40 MHz form gave 1.3417 V of V_CE at most against 1.3547 V, and 1.2814 against 1.2946 V without mismatch, 13 mV lower, while its worst LO feedthrough was -28.863 against -28.815 dBc. The largest V_BC of the IF pair over the samples was 0.2915 V against 0.3021 V. A peak of the IF lasts half as long at 40 MHz, so fewer LO cycles fall near it and the largest instant is missed by more. That is outside the 5 mV that the plan holds V_CE and V_BC to when the settling is cut, so the row benches stay at 20 MHz. The 40 samples took 17.5 CPU minutes at 40 MHz against 24.6 at 20 MHz, a ratio of 0.71.
+
+**Settling, not cut.** The largest V_BC of the quad comes at the first IF peak, inside the 20 ns of settling (design review F4), and the 40 MHz runs above show how much the largest instant moves with the run's length. The settling stays at 20 ns.
+
+**Compression runs, unchanged.** The search stays at four sweep runs and a confirming run a corner.
+
+Two-core time
+-------------
+
+.. list-table:: Clean clones of commit 0b10057 with an empty HOME and a copy of shared/ beside them
+   :header-rows: 1
+
+   * - Cores
+     - Wall
+     - CPU minutes (user and system)
+     - spec check s
+     - faults check s
+     - make check
+   * - ``taskset -c 2-7`` (6), with the run below on cores 0 and 1 and one long-form run on core 6 for its first minutes
+     - 24 min 10 s
+     - 76.7
+     - 508
+     - 513
+     - 664 passed, 0 failed, SIGNOFF OPEN
+   * - ``taskset -c 0,1`` (2), with the run above and then other simulations of the IF transconductor study on cores 2 to 7
+     - 56 min 49 s
+     - 80.9
+     - 1431
+     - 1553
+     - 664 passed, 0 failed, SIGNOFF OPEN
+
+.. list-table:: ngspice analysis time of both runs, from each run's log (report.json gives the checks' wall seconds only)
+   :header-rows: 1
+
+   * - Bench
+     - Transients
+     - Mean analysis s, 6 cores
+     - CPU minutes, 6 cores
+     - Mean analysis s, 2 cores
+     - CPU minutes, 2 cores
+   * - conversion, 3 band points at 4 corners
+     - 12
+     - 32.8
+     - 6.6
+     - 31.3
+     - 6.3
+   * - feedthrough, 4 corners and 40 samples
+     - 44
+     - 31.2
+     - 22.8
+     - 32.9
+     - 24.1
+   * - compression, 4 sweep runs and a confirming run at 4 corners
+     - 20
+     - 38.2
+     - 12.7
+     - 40.6
+     - 13.5
+   * - startup, a 30 us ramp at 4 corners
+     - 4
+     - 7.4
+     - 0.5
+     - 5.9
+     - 0.4
+   * - quad_emitter_shrunk, the feedthrough row's 40 samples on the patched copy
+     - 40
+     - 32.9
+     - 21.9
+     - 36.4
+     - 24.3
+   * - Total
+     - 120
+     -
+     - 64.5
+     -
+     - 68.6
+
+The whole run of commit 0b10057 took 80.9 CPU minutes and 56 minutes 49 seconds on two cores, inside the targets of 100 CPU minutes and 60 minutes, against 215 CPU minutes and about 110 minutes for commit 38414bf. Its 120 transients cost 68.6 of those minutes, and the rest went to the test suites, the kit's LVS deck on every cell, the ring check, the leaf values and signoff's DRC, LVS and extraction. The margin to 60 minutes is about 3 minutes, so the next devices of the IF transconductor study must be paid for. The levers left are the 149 rppd units (about 2.5 s of a 36 s transient), the 42 thick-oxide PMOS, the wiring capacitors of a tighter floorplan, and a compression search of fewer runs, each with its agreement check. A run on 8 cores with nothing else on the machine was not made for this commit.
+
 Scope
 -----
 
@@ -527,5 +668,5 @@ The three decks of bench/timing were run at typical on the flat schematic netlis
 sets, and the post step and its tests were run on this machine. The mixer
 testbenches were run on the schematic at the four corners and over 40
 mismatch samples in ``make check`` up to commit 3c9daa0, and on the extracted
-mixer since. The noise study was not run. The only two-core figures are those that the project's CI
-printed for commits b37a762 and c3b2446.
+mixer since. The noise study was not run. The two-core figures are those that the project's CI
+printed for commits b37a762 and c3b2446, and the run of commit 0b10057 under ``taskset -c 0,1`` above.

@@ -52,7 +52,7 @@ Circuit
      - 27.6 ohm a side
    * - Tail mirror
      - nmos_mirror_tail
-     - sg13_lv_nmos, 2 reference and 40 output units, w=5u in 2 fingers, l=0.3u, 38 dummies
+     - sg13_lv_nmos, 1 reference and 20 output units in one row, w=10u in 1 finger, l=0.3u, a dummy at each end
      - ratio 20
    * - Switching quad
      - gilbert_quad
@@ -361,7 +361,7 @@ The design review of the revised bias plan (findings B1, B2 and S1) names three 
 
 - **cross_b1**: MOS ss, HBT wcs, resistors and capacitors bcs, -40 C, 3.6 V (B1). Conversion gain 9.95 dB at its least and 0.065 dB flat, supply 3.02 mA; at rated drive the quad reaches V_CE 1.342 V and V_BC 0.236 V, the IF pair V_BC 0.245 V, LO feedthrough -72.5 dBc. Over the four corners and this crossing the least conversion gain runs from 9.19 dB (slow) to 10.49 dB (fast), a spread of 1.30 dB, and the gain at rated drive from 8.86 dB (cold_high) to 9.77 dB (fast). The collectors stay inside their window at all five: V_CE at most 1.358 V and V_BC at most 0.263 V.
 - **cross_s1**: everything fast (ff, bcs), 125 C, 3.6 V (S1). supply_ma is 5.73 mA with every bias branch, under the 6 mA row; the tail is 5.14 mA. Conversion gain 10.01 dB at its least, quad V_CE 1.256 V at rated drive.
-- **cross_b2**: MOS ss, HBT wcs, resistors and capacitors bcs, -40 C, 3.0 V (B2), the pass device's case. The pass_device bench (bench/study/pass_device.cir) reads one of the 40 pass devices at the operating point: a V_DS of 0.707 V in magnitude against a saturation voltage of 0.216 V, 0.49 V of margin, at 2.39 mA through the 40. The amplifier device that pulls the pass gate down (XMLNY) has 1.74 V of V_DS against 0.088 V of saturation voltage, so its output reaches the 1.02 V of V_SG that the pass devices need. The load node sits at 2.29 V there, and rises 0.18 V per volt of supply over the last 0.3 V below 3.0 V. It follows the quad emitter node, and the core that sets that node has no cascode against the supply; how the 0.18 V/V divides between them was not measured.
+- **cross_b2**: MOS ss, HBT wcs, resistors and capacitors bcs, -40 C, 3.0 V (B2), the pass device's case. The pass_device bench (bench/study/pass_device.cir) reads one of the 40 pass devices at the operating point: a V_DS of 0.707 V in magnitude against a saturation voltage of 0.216 V, 0.49 V of margin, at 2.39 mA through the 40. The amplifier device that pulls the pass gate down (XMLNY) has 1.74 V of V_DS against 0.088 V of saturation voltage, so its output reaches the 1.02 V of V_SG that the pass devices need. The load node sits at 2.29 V there, and rises 0.18 V per volt of supply over the last 0.3 V below 3.0 V. It follows the quad emitter node, and the core that sets that node has no cascode against the supply; how the 0.18 V/V divides between them was not measured. Since commit 0b10057 the pass device is 20 devices of 40 um in place of 40 of 20 um, and the same bench on that schematic (``signoff sim signoff/mixer_crossings.toml pass_device --schematic --corner cross_b2 --samples 0``) reads 0.703 V against 0.218 V, 0.485 V of margin, at 2.43 mA through the 20, with the amplifier device at 1.74 V against 0.088 V.
 
 The start-up and stability benches were run at these three as well (same command form). The phase margin is 84.1 to 85.2 degrees at all three. Every start-up row holds at cross_b1. At cross_s1 the tail ends at 5.14 mA, above the 4.4 mA of the start-up window, which spans the four locked corners; the supply row holds there, and every other start-up row does too. At cross_b2 the load node ends at 2.29 V, under the 2.3 V of its window, and the largest V_CE during the ramp is 1.407 V, over 1.4 V, in the IF pair. These crossings are not locked corners, and the misses stay under ``crossing:*`` in signoff/pending, with the crossings that have not been run.
 
@@ -372,7 +372,7 @@ bench/mixer/startup.cir ramps VCC from 0 V to the corner's supply in 10 us, with
 
 The windows of the start-up rows are the spread of the four corners with room on each side: tail current 1.9 to 4.4 mA, load node 2.3 to 2.65 V, LOBIAS 1.75 to 2.05 V. The ramp reaches the operating point of its corner within 1 uV at all four (table above), so the reference leaves its zero-current state at every corner.
 
-The tail figure is checked against a second simulation: bench/study/tail_current.cir sums the drain currents of the 40 output units of the tail mirror at the operating point (``signoff sim signoff/mixer.toml tail_current --schematic --samples 0``, schematic of commit ef2f490, which is that of 60638ed). It gives 3.2211, 3.7617, 2.9392 and 2.2306 mA at typical, slow, fast and cold_high, the start-up bench's figures to every printed digit. The same deck gives V_DS of XMAMP as 2.9099 V at typical and 3.2441 V at fast, against the start-up bench's largest thick-oxide V_DS of 2.910 and 3.244 V.
+The tail figure is checked against a second simulation: bench/study/tail_current.cir sums the drain currents of the 40 output units of the tail mirror at the operating point (``signoff sim signoff/mixer.toml tail_current --schematic --samples 0``, schematic of commit ef2f490, which is that of 60638ed). It gives 3.2211, 3.7617, 2.9392 and 2.2306 mA at typical, slow, fast and cold_high, the start-up bench's figures to every printed digit. The same deck gives V_DS of XMAMP as 2.9099 V at typical and 3.2441 V at fast, against the start-up bench's largest thick-oxide V_DS of 2.910 and 3.244 V. With the tail mirror redrawn as 20 output units of one 10 um finger (commit 0b10057), the same deck gives 3.2678, 3.8112, 2.9817 and 2.2685 mA, 1.3 to 1.7 % more than with two 2.5 um fingers a unit. Both forms draw the ratio 20 exactly, so the difference is the unit's own, most likely its sensitivity to the 0.1 V between the reference's and the output's V_DS at l=0.3u, which was not separated. The start-up bench of that commit was not compared with it.
 
 While the bias was being changed, design runs of this deck on the earlier schematics (not committed) showed why it is built as it is. With the load target taken from REF, the quad saw 2.02 V of V_CE at cold_high during the ramp. With the load target from the quad emitter node and an npn13G2 LO bias follower whose collector hung one V_BE below VCC, that follower saw 1.69 V. Both are gone in the schematic above.
 
@@ -405,7 +405,7 @@ bench/mixer/stability.tcl is a signoff command bench. It writes a copy of the mi
      - 84.3
      - 85.8
 
-The loop has one 0 dB crossing at every corner. By hand, the Miller capacitor sets the unity-gain frequency at g_m k / (2 pi C_M): g_m of the sensing device is 51.9 uS at typical (its operating point in ngspice), k = 0.4915 is the OUT_SENSE divider (72.5 / (75 + 72.5) in squares), and C_M is the two 18 um x 18 um cap_cmim of the bank, 0.978 pF at the kit's 1.5 fF/um2 and 40 aF/um. That gives 4.15 MHz against 3.53 MHz simulated. The 40 pass devices add their gate-drain overlap to C_M, 0.28 pF at the 0.35 fF/um of SG13G2 Process Specification Rev. 1.2 (section 2.5) over 800 um of width, and with it the hand value is 3.23 MHz.
+The loop has one 0 dB crossing at every corner. By hand, the Miller capacitor sets the unity-gain frequency at g_m k / (2 pi C_M): g_m of the sensing device is 51.9 uS at typical (its operating point in ngspice), k = 0.4915 is the OUT_SENSE divider (72.5 / (75 + 72.5) in squares), and C_M is the two 18 um x 18 um cap_cmim of the bank, 0.978 pF at the kit's 1.5 fF/um2 and 40 aF/um. That gives 4.15 MHz against 3.53 MHz simulated. The pass devices add their gate-drain overlap to C_M, 0.28 pF at the 0.35 fF/um of SG13G2 Process Specification Rev. 1.2 (section 2.5) over 800 um of width, and with it the hand value is 3.23 MHz.
 
 LO feedthrough under mismatch
 -----------------------------
@@ -515,6 +515,8 @@ The benches run a short form of the transmitter's IF. The thesis moves a 320 kHz
 
 The 20 MHz form differs from the long form by 0.012 dB of gain and 0.065 dB of LO feedthrough, inside the 0.2 dB and 1 dB that the plan allows (Gilbert up-conversion mixer and SG13G2 RF cell library, sections Benches and CI time), so the conversion, feedthrough and compression benches run at 20 MHz.
 
+On the schematic of commit 0b10057, with the tail mirror and the pass device redrawn, the same runs gave 9.4954 dB and -30.402 dBc for the long form in 1,276 CPU s, 9.4836 dB and -30.338 dBc at 20 MHz, and 9.4859 dB and -30.468 dBc with the short form at 40 MHz (short_form_40m). The 40 MHz form agrees with the long form as well, but it reads the largest V_CE 13 mV lower on the extracted block, so the row benches stay at 20 MHz (CI time budget, Bench levers).
+
 Hand checks
 -----------
 
@@ -580,7 +582,7 @@ The testbenches are in bench/mixer. Each transient deck drives the IF from ideal
      - AC, a differential current into the outputs at 2.4425 GHz, LO and IF at rest
      - r_ohm and c_ff of the output half circuit, pole_ghz
 
-The studies in bench/study run only with ``signoff sim``: the long and short forms with a known IF offset, tail_current (the second simulation of the start-up bench's tail figure) and pass_device (the pass device's saturation margin, design review B2).
+The studies in bench/study run only with ``signoff sim``: the long and short forms with a known IF offset, the feedthrough bench at a 40 MHz IF (feedthrough_40m, a CI-time lever that was measured and not taken, see the CI time budget), tail_current (the second simulation of the start-up bench's tail figure) and pass_device (the pass device's saturation margin, design review B2).
 
 Layout
 ------
@@ -590,7 +592,7 @@ layout/cells/mixer.tcl draws every device of the schematic from the library's ge
 - the tail mirror inside an open p+ tie, the degeneration array and one decoupling bank
 - the quad, the IF pair and the 20 bias npn13G2 units (two rows of ten), inside the one core ring
 - the load, termination and LO bias arrays, the two sense resistors and the output replica strings
-- the thick-oxide PMOS: the core and reference mirrors, the tail and LO bias sources, both error amplifiers' loads, the LO bias follower in a well of its own, the start-up pair, and the pass device as four devices of ten 20 um fingers
+- the thick-oxide PMOS: the core and reference mirrors, the tail and LO bias sources, both error amplifiers' loads, the LO bias follower in a well of its own, the start-up pair, and the pass device as four devices of five 40 um fingers
 - the NMOS, each inside an open p+ tie, the core resistor, the reference and target strings, and two capacitor banks
 - the LO coupling banks and two decoupling banks
 

@@ -316,6 +316,35 @@ test feedthrough-2 {probe columns that are not whole pairs fail without a figure
     list [expr {$status != 0}] [has_figure $output] [string match "*ce probe columns are not whole pairs*" $output]
 } -result {1 0 1}
 
+# the 40 MHz study form of the feedthrough bench, on a 40 MHz run
+proc run_study {script folder} {
+    global env
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec [info nameofexecutable] [file join $::root bench study $script] 2>@1} output]
+    unset env(SIGNOFF_DIR)
+    list $status $output
+}
+
+set feed40 [folder feedthrough_40m]
+lassign [list $ifFrequency $feedLo] savedIf savedLo
+lassign {40e6 2.445e9} ifFrequency feedLo
+write_feedthrough [file join $feed40 feedthrough.dat] first
+lassign [list $savedIf $savedLo] ifFrequency feedLo
+
+test feedthrough-40m-1 {the 40 MHz study form reads its own tones} -body {
+    lassign [run_study feedthrough_40m.tcl $feed40] status output
+    set figures [figures $output]
+    list $status \
+        [off [dict get $figures lo_feedthrough_dbc] [db [expr {0.0009 / 0.03}]] 0.005] \
+        [off [dict get $figures gain_db] [db 0.3] 0.002] \
+        [off [dict get $figures vce_max_v] 1.401 1e-6]
+} -result {0 {} {} {}}
+
+test feedthrough-40m-2 {the 40 MHz study form without its run fails without a figure} -body {
+    lassign [run_study feedthrough_40m.tcl [folder feedthrough_40m_missing]] status output
+    list [expr {$status != 0}] [has_figure $output] [string match "feedthrough_40m: *feedthrough.dat*" $output]
+} -result {1 0 1}
+
 # compression of a tanh pair, gain ratio 1 + 4 / X^2 sum (1 - c / sqrt(c^2 + X^2)
 # - X^2 / 2c^2) over c = (k - 1/2) pi, as in the measurement package's tests
 proc tanh_gain {x} {

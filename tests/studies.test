@@ -8,6 +8,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases study]
 source [file join $root bench study quad_area.tcl]
 source [file join $root bench study mismatch.tcl]
+source [file join $root bench study transconductor.tcl]
+source [file join $root bench study mismatch_groups.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] studies.[pid]]
 file mkdir $scratch
@@ -334,10 +336,6 @@ test hand-2.3 {a garbled offset fails} -body {
     offsethand::check $short $conversion 1,6
 } -returnCodes error -result {offset '1,6' is not a number}
 
-file delete -force $scratch
-
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
 # the sign-off's own feedthrough folder, for the histogram after extraction
 
 test mismatch-8.1 {feedthrough of every sample in sample order} -body {
@@ -356,6 +354,179 @@ test mismatch-8.4 {the histogram form takes exactly a folder and a file} -body {
     mismatch::main [list histogram [file join $cases ft]]
 } -returnCodes error -result "usage: tclsh bench/study/mismatch.tcl histogram FEEDTHROUGH PNG"
 
+# transconductor candidates
+
+proc lines_of {text pattern} {
+    lsearch -all -inline -regexp [split $text \n] $pattern
+}
+
+test candidate-1.1 {an npn13G2 candidate: its units a side behind the sense sources} -body {
+    set text [transconductor::Netlist [read_case candidate.spice] npn128]
+    list [llength [lines_of $text {^XQA_\d+ CAI BA EA VSS npn13G2 Nx=1 }]] \
+        [llength [lines_of $text {^XQB_\d+ CBI BB EB VSS npn13G2 Nx=1 }]] \
+        [lines_of $text {^VSENSE}] [llength [lines_of $text {^XR1_\d+ A1 B1 VSS rppd w=2u l=4u$}]] \
+        [llength [lines_of $text {^XD\d }]] [lines_of $text {^XPAIR }]
+} -result {128 128 {{VSENSEA CA CAI 0} {VSENSEB CB CBI 0}} 20 2 {{XPAIR QEP QEN IFP IFN EP EN VSS hbt_pair}}}
+
+test candidate-1.2 {an NMOS candidate: one device a side and its own degeneration} -body {
+    set text [transconductor::Netlist [read_case candidate.spice] nmos400]
+    list [lines_of $text {^XM[AB] }] [llength [lines_of $text {^XQ}]] \
+        [llength [lines_of $text {^XR1_\d+ }]] [llength [lines_of $text {^XR2_\d+ A2 B2 VSS rppd w=2u l=4u$}]]
+} -result {{{XMA CAI BA EA VSS sg13_lv_nmos w=1330u l=0.3u ng=133} {XMB CBI BB EB VSS sg13_lv_nmos w=1330u l=0.3u ng=133}} 0 35 35}
+
+test candidate-1.3 {an unknown candidate fails} -body {
+    transconductor::Netlist [read_case candidate.spice] nokit64
+} -returnCodes error -match glob -result {unknown candidate 'nokit64' (known: npn64, *)}
+
+test candidate-1.4 {a pair without its VSS port fails} -body {
+    transconductor::Netlist [read_case candidate_ports.spice] npn64
+} -returnCodes error -result {hbt_pair has ports 'CA CB BA BB EA EB', not CA CB BA BB EA EB VSS}
+
+test candidate-1.5 {a degeneration line that is neither unit nor dummy fails} -body {
+    transconductor::Netlist [read_case candidate_garbled.spice] npn64
+} -returnCodes error -result {rppd_array_degen line 'RX A2 B2 27' is neither a unit nor a dummy}
+
+test candidate-1.6 {a degeneration of one resistor fails} -body {
+    transconductor::Netlist [read_case candidate_one.spice] npn64
+} -returnCodes error -result {rppd_array_degen has no units of two resistors}
+
+foreach {name settings result code} {
+    units   {SIGNOFF_UNITS 128}         npn128 0
+    area    {SIGNOFF_AREA 400.0}        nmos400 0
+    both    {SIGNOFF_UNITS 64 SIGNOFF_AREA 200} {run with one of --at units=N or --at area=A} 1
+    none    {}                          {run with one of --at units=N or --at area=A} 1
+    word    {SIGNOFF_UNITS many}        {SIGNOFF_UNITS 'many' is not a positive whole number} 1
+    zero    {SIGNOFF_AREA 0}            {SIGNOFF_AREA '0' is not a positive whole number} 1
+    part    {SIGNOFF_UNITS 63.5}        {SIGNOFF_UNITS '63.5' is not a positive whole number} 1
+} {
+    test candidate-2.$name "the candidate from --at: $name" -setup {
+        set saved [array get env SIGNOFF_*]
+        foreach variable [array names env SIGNOFF_*] { unset env($variable) }
+        array set env $settings
+    } -body {
+        transconductor::candidate
+    } -cleanup {
+        foreach variable [array names env SIGNOFF_*] { unset env($variable) }
+        array set env $saved
+    } -returnCodes $code -result $result
+}
+
+# 1.6 mV of offset at the rated 100 mV is -29.90 dBc before the 0.454 dB of
+# compression, the hand value of design review R5 (doc/mixer.rst, Hand checks)
+test candidate-3 {the LO that the study predicts from 1.6 mV} -body {
+    off [mismatch::fromOffset 1.6 $transconductor::compression_db] -30.351 0.001
+} -result {}
+
+test candidate-4.1 {analysis times add up} -body {
+    transconductor::Analysis [file join $cases candidate.log]
+} -result 19.75
+
+test candidate-4.2 {a log without an analysis time fails} -body {
+    transconductor::Analysis [file join $cases candidate.spice]
+} -returnCodes error -result {candidate.spice: no analysis time}
+
+test candidate-4.3 {an echoed figure is read} -body {
+    transconductor::Echoed [file join $cases candidate.log] pair_offset_mv
+} -result {pair_offset_mv -0.5}
+
+test candidate-4.4 {a figure that is nan fails} -body {
+    transconductor::Echoed [file join $cases candidate.log] {pair_offset_mv pair_gm_ms}
+} -returnCodes error -result {candidate.log: pair_gm_ms 'nan' is not a number}
+
+test candidate-4.5 {a missing figure fails} -body {
+    transconductor::Echoed [file join $cases candidate.log] pair_current_ma
+} -returnCodes error -result {candidate.log: no figure pair_current_ma}
+
+# hand values: 10 % of area a unit at 25.87 mV, with 1.65 mA through
+# 27.6 ohm at 0.181 %; 3.9 mV um over the root of 399 um2, with 1.9 mA
+# through 27.6 x 20 / 35 ohm at 0.181 % x sqrt(20 / 35)
+foreach {name candidate temperature current expected} {
+    npn  npn64   27  3.3e-3 0.46460
+    nmos nmos400 -40 3.8e-3 0.27914
+} {
+    test candidate-6.$name "offset sigma of $candidate by hand" -body {
+        off [transconductor::hand $candidate $temperature $current] $expected 0.0001
+    } -result {}
+}
+
+test candidate-6.unknown {no hand value for an unknown candidate} -body {
+    transconductor::hand nokit64 27 3e-3
+} -returnCodes error -result {unknown candidate 'nokit64'}
+
+test candidate-6.garbled {no hand value for a garbled current} -body {
+    transconductor::hand npn64 27 3mA
+} -returnCodes error -result {current '3mA' is not a number}
+
+test candidate-7.1 {the summary of two candidates at two corners} -body {
+    set lines [transconductor::summary [list [file join $cases candidates]] {typical 27 cold_high -40}]
+    set results {}
+    foreach line [lsort -index 0 $lines] {
+        lassign $line name corner count sigma byHand ratio largest at worst mean
+        lappend results [list $name $corner $count [off $sigma [expr {$name eq "npn64" ? 0.81445 : 0.42426}] 1e-4] \
+            [off $byHand [expr {$name eq "npn64" ? 0.46460 : 0.27914}] 1e-4] $largest $at $worst \
+            [off $mean [expr {$name eq "npn64" ? -39.9333 : -45.4}] 1e-3]]
+    }
+    set results
+} -result {{nmos400 cold_high 2 {} {} 0.4 2 -42.4 {}} {npn64 typical 3 {} {} 1.0 2 -34.4 {}}}
+
+test candidate-7.2 {a run folder of another name fails} -body {
+    transconductor::summary [list [file join $cases candidates_badname]] {typical 27}
+} -returnCodes error -result {run folder typical_units_64_sample_x is not CORNER_units_N_sample_K or CORNER_area_A_sample_K}
+
+test candidate-7.3 {a run without its current fails} -body {
+    transconductor::summary [list [file join $cases candidates_missing]] {typical 27}
+} -returnCodes error -match glob -result {*command.log: no figure pair_current_ma}
+
+test candidate-7.4 {a folder without offset runs fails} -body {
+    transconductor::summary [list $cases] {typical 27}
+} -returnCodes error -result "no candidate_offset runs in $cases"
+
+test candidate-7.5 {a corner without its temperature fails} -body {
+    transconductor::summary [list [file join $cases candidates]] {typical 27}
+} -returnCodes error -result {no temperature for corner cold_high}
+
+# the 20 % of the hand check, just inside and just past on both sides, at
+# the corners it holds and at one it does not
+test candidate-8 {the hand check's limit} -body {
+    list [transconductor::judged {{a typical 40 1 1 1.199} {a slow 40 1 1 0.801}}] \
+        [transconductor::judged {{a typical 40 1 1 1.201}}] \
+        [transconductor::judged {{a slow 40 1 1 0.799}}] \
+        [transconductor::judged {{a cold_high 40 1 1 1.5}}]
+} -result {{2 0} {0 1} {0 1} {0 0}}
+
+# mismatch groups: mm_ok=0 on every kit device outside the group
+
+test group-1.1 {the transconductor group keeps the pair and the degeneration} -body {
+    lassign [mismatchgroups::Netlist [read_case candidate.spice] 1] text kept switched
+    list $kept $switched [llength [lsearch -all -regexp [split $text \n] {mm_ok=0$}]]
+} -result {10 0 0}
+
+test group-1.2 {the quad group switches off every device of a netlist without a quad} -body {
+    lassign [mismatchgroups::Netlist [read_case candidate.spice] 2] text kept switched
+    list $kept $switched [lsearch -inline -regexp [split $text \n] {^XQA_1 }] [lsearch -inline -regexp [split $text \n] {^XPAIR }]
+} -result {0 10 {XQA_1 CA BA EA VSS npn13G2 Nx=1 le=0.9u we=0.07u mm_ok=0} {XPAIR QEP QEN IFP IFN EP EN VSS hbt_pair}}
+
+test group-1.3 {every device keeps its draw in group 0 and none in the last} -body {
+    list [lrange [mismatchgroups::Netlist [read_case candidate.spice] 0] 1 2] \
+        [lrange [mismatchgroups::Netlist [read_case candidate.spice] 12] 1 2]
+} -result {{10 0} {0 10}}
+
+test group-1.4 {an unknown group fails} -body {
+    mismatchgroups::Netlist [read_case candidate.spice] 13
+} -returnCodes error -match glob -result {group '13' is not one of 0 all, 1 transconductor, *, 12 none}
+
+test group-1.5 {a netlist without kit devices fails} -body {
+    mismatchgroups::Netlist [read_case no_kit.spice] 1
+} -returnCodes error -result {no kit device in the netlist}
+
+test candidate-5 {an unknown mode fails} -body {
+    transconductor::run noise $scratch
+} -returnCodes error -result {mode 'noise' is not one of offset, feedthrough, conversion, compression}
+
+file delete -force $scratch
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
 cleanupTests
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

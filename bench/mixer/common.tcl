@@ -3,6 +3,7 @@ package require mixmeas
 
 namespace eval mixbench {
     variable settle 20e-9
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
 # runs script in the caller, with the file named in any error it raises
@@ -68,6 +69,18 @@ proc mixbench::subcircuit {lines cell} {
     error "no subcircuit $cell in the netlist"
 }
 
+# a deck with the corner's header and a copy of the netlist included after
+# its title, and $ROOT in its paths replaced, for the command benches
+proc mixbench::deck {deck header netlist name} {
+    variable root
+    set lines [split $deck \n]
+    if {[llength $lines] < 2 || ![regexp -nocase {^\s*\.end\s*$} [lindex [lsearch -all -inline -not -regexp $lines {^\s*$}] end]]} {
+        error "$name has no title line or no .end"
+    }
+    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    return "[lindex $lines 0]\n.include $header\n.include $netlist\n$body"
+}
+
 # LO and both sidebands read together, the IF at the pair bases
 proc mixbench::sidebands {window ifFrequency loFrequency} {
     set frequencies [list [expr {$loFrequency - $ifFrequency}] $loFrequency [expr {$loFrequency + $ifFrequency}]]
@@ -126,7 +139,7 @@ proc mixbench::main {name measure} {
         puts stderr "$name: SIGNOFF_DIR is not set; it must name the run folder"
         exit 2
     }
-    if {[catch {$measure $env(SIGNOFF_DIR)} figures]} {
+    if {[catch {{*}$measure $env(SIGNOFF_DIR)} figures]} {
         puts stderr "$name: $figures"
         exit 1
     }

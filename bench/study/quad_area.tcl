@@ -66,16 +66,8 @@ proc quadarea::Netlist {text emitters} {
     list [join $lines \n] $designed
 }
 
-# the feedthrough deck with the corner's header and the copy of the netlist
-# included after its title, and $ROOT in its paths replaced
 proc quadarea::Deck {deck header netlist} {
-    variable root
-    set lines [split $deck \n]
-    if {[llength $lines] < 2 || ![regexp -nocase {^\s*\.end\s*$} [lindex [lsearch -all -inline -not -regexp $lines {^\s*$}] end]]} {
-        error "the feedthrough deck has no title line or no .end"
-    }
-    set body [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
-    return "[lindex $lines 0]\n.include $header\n.include $netlist\n$body"
+    mixbench::deck $deck $header $netlist "the feedthrough deck"
 }
 
 proc quadarea::run {folder} {

@@ -1,0 +1,330 @@
+#!/usr/bin/env tclsh
+
+# IF transconductor candidates (design review F1). The command copies the
+# netlist with the IF pair and its degeneration redrawn for one candidate
+# and runs one deck on the copy:
+#   signoff sim signoff/mixer.toml candidate_offset --schematic --corner slow --samples 40 --at units=128
+#   signoff sim signoff/mixer.toml candidate_offset --schematic --corner slow --samples 40 --at area=400
+# The benches candidate_offset, candidate_feedthrough, candidate_conversion
+# and candidate_compression run this script with offset, feedthrough,
+# conversion or compression.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here quad_area.tcl]
+source [file join $here mismatch.tcl]
+source [file join [file dirname $here] mixer conversion.tcl]
+source [file join [file dirname $here] mixer compression.tcl]
+
+namespace eval transconductor {
+    variable root [file dirname [file dirname $here]]
+
+    # compression of the wanted sideband at the rated drive, which lowers
+    # the LO against it (design review R5)
+    variable compression_db 0.454
+
+    # npn13G2: units a side. sg13_lv_nmos: one device a side, w and l in um
+    # and 10 um fingers. The last field is the degeneration, rppd units of
+    # 2 x 4 um in parallel a side: 20 as drawn for every npn13G2 pair, whose
+    # gm follows its current alone. Each NMOS pair takes as many as bring its
+    # G_m to the npn13G2 pair's 23 mS at typical, from its own gm of 30.1,
+    # 35.9 and 41.1 mS at 1.63 mA (one device, V_DS 0.4 V, typical).
+    variable candidates {
+        npn64   {npn 64 20}
+        npn128  {npn 128 20}
+        npn192  {npn 192 20}
+        npn256  {npn 256 20}
+        nmos200 {nmos {670 0.3 67} 54}
+        nmos400 {nmos {1330 0.3 133} 35}
+        nmos800 {nmos {2670 0.3 267} 29}
+    }
+    variable modes {offset feedthrough conversion compression}
+}
+
+# the netlist with the pair and the degeneration of candidate NAME
+proc transconductor::Netlist {text name} {
+    variable candidates
+    if {![dict exists $candidates $name]} {
+        error "unknown candidate '$name' (known: [join [dict keys $candidates] {, }])"
+    }
+    lassign [dict get $candidates $name] kind size degeneration
+    set lines [split $text \n]
+
+    # pair: sense sources in series with both collectors or drains
+    lassign [mixbench::subcircuit $lines hbt_pair] start stop
+    set ports [lrange [regexp -all -inline {\S+} [lindex $lines $start]] 2 end]
+    if {[string toupper $ports] ne "CA CB BA BB EA EB VSS"} {
+        error "hbt_pair has ports '$ports', not CA CB BA BB EA EB VSS"
+    }
+    set body [list "VSENSEA CA CAI 0" "VSENSEB CB CBI 0"]
+    if {$kind eq "npn"} {
+        foreach side {A B} {
+            for {set unit 1} {$unit <= $size} {incr unit} {
+                lappend body "XQ${side}_$unit C${side}I B$side E$side VSS npn13G2 Nx=1 le=0.9u we=0.07u"
+            }
+        }
+    } else {
+        lassign $size width length fingers
+        foreach side {A B} {
+            lappend body "XM$side C${side}I B$side E$side VSS sg13_lv_nmos w=${width}u l=${length}u ng=$fingers"
+        }
+    }
+    set lines [lreplace $lines [expr {$start + 1}] [expr {$stop - 1}] {*}$body]
+
+    # degeneration: the drawn unit, as many in parallel as the candidate takes
+    lassign [mixbench::subcircuit $lines rppd_array_degen] start stop
+    set units {}
+    set dummies {}
+    for {set index [expr {$start + 1}]} {$index < $stop} {incr index} {
+        set line [lindex $lines $index]
+        if {[regexp -nocase {^XR([12])_\d+\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+(.*)$} $line - number a b bulk sizes]} {
+            dict set units $number [list $a $b $bulk $sizes]
+        } elseif {[regexp -nocase {^XD\d+\s} $line]} {
+            lappend dummies $line
+        } else {
+            error "rppd_array_degen line '$line' is neither a unit nor a dummy"
+        }
+    }
+    if {[lsort [dict keys $units]] ne {1 2}} {
+        error "rppd_array_degen has no units of two resistors"
+    }
+    set body {}
+    foreach number {1 2} {
+        lassign [dict get $units $number] a b bulk sizes
+        for {set unit 1} {$unit <= $degeneration} {incr unit} {
+            lappend body "XR${number}_$unit $a $b $bulk rppd $sizes"
+        }
+    }
+    set lines [lreplace $lines [expr {$start + 1}] [expr {$stop - 1}] {*}$body {*}$dummies]
+    return [join $lines \n]
+}
+
+# the candidate that --at names: units=N for an npn13G2 pair of N units a
+# side, area=A for an sg13_lv_nmos pair of A um2 a side
+proc transconductor::candidate {} {
+    global env
+    set given {}
+    foreach {parameter kind} {SIGNOFF_UNITS npn SIGNOFF_AREA nmos} {
+        if {[info exists env($parameter)]} {
+            set value $env($parameter)
+            if {![string is double -strict $value] || $value != round($value) || $value <= 0} {
+                error "$parameter '$value' is not a positive whole number"
+            }
+            lappend given $kind[expr {int(round($value))}]
+        }
+    }
+    if {[llength $given] != 1} {
+        error "run with one of --at units=N or --at area=A"
+    }
+    return [lindex $given 0]
+}
+
+# the figures that a deck echoes as "name = number"
+proc transconductor::Echoed {path names} {
+    set text [mixbench::readText $path]
+    set figures {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $text - value]} {
+            error "[file tail $path]: no figure $name"
+        }
+        # nan and inf pass as doubles; a figure must be a finite number
+        if {![string is double -strict $value] || [catch {expr {abs($value) > 1e300}} large] || $large} {
+            error "[file tail $path]: $name '$value' is not a number"
+        }
+        lappend figures $name $value
+    }
+    return $figures
+}
+
+# ngspice's analysis time of every analysis in a log, added up
+proc transconductor::Analysis {path} {
+    set total 0.0
+    set found 0
+    foreach {- seconds} [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)$} [mixbench::readText $path]] {
+        set total [expr {$total + $seconds}]
+        incr found
+    }
+    if {!$found} {
+        error "[file tail $path]: no analysis time"
+    }
+    return $total
+}
+
+# input-referred offset sigma in mV by hand, from the kit's mismatch
+# parameters: 10 % of area for each npn13G2 unit, 3.9 mV um over the root
+# of the gate area for sg13_lv_nmos; the degeneration adds I R_E times the
+# resistors' 0.181 % at 20 units a side (library reference, rppd_array),
+# which falls with the root of the unit count
+proc transconductor::hand {name temperature current} {
+    variable candidates
+    if {![dict exists $candidates $name]} {
+        error "unknown candidate '$name'"
+    }
+    foreach {label value} [list temperature $temperature current $current] {
+        if {![string is double -strict $value] || [catch {expr {abs($value) > 1e300}} large] || $large} {
+            error "$label '$value' is not a number"
+        }
+    }
+    lassign [dict get $candidates $name] kind size degeneration
+    if {$kind eq "npn"} {
+        set thermal [expr {8.617333e-5 * ($temperature + 273.15)}]
+        set device [expr {$thermal * 0.1 * sqrt(2.0 / $size)}]
+    } else {
+        lassign $size width length
+        set device [expr {3.9e-3 * sqrt(2.0 / ($width * $length))}]
+    }
+    set resistance [expr {27.6 * 20.0 / $degeneration}]
+    set resistor [expr {$current / 2.0 * $resistance * 0.00181 * sqrt(20.0 / $degeneration)}]
+    expr {1e3 * hypot($device, $resistor)}
+}
+
+# the offset runs of every candidate and corner under the copies of signoff
+# sim's spec folders given: a dict of {candidate corner} and sample figures
+proc transconductor::Samples {folders} {
+    set runs {}
+    foreach folder $folders {
+        set bench [file join $folder candidate_offset]
+        if {![file isdirectory $bench]} {
+            error "no candidate_offset runs in $folder"
+        }
+        foreach path [lsort [glob -nocomplain -directory $bench -types d *]] {
+            if {![regexp {^(\w+?)_(units|area)_([0-9]+)(?:\.0)?_sample_([0-9]+)$} [file tail $path] - corner parameter value sample]} {
+                error "run folder [file tail $path] is not CORNER_units_N_sample_K or CORNER_area_A_sample_K"
+            }
+            set name [expr {$parameter eq "units" ? "npn" : "nmos"}]$value
+            set figures [mismatch::figures [file join $path command.log] {pair_offset_mv pair_current_ma lo_predicted_dbc}]
+            dict set runs [list $name $corner] [scan $sample %d] $figures
+        }
+    }
+    if {![dict size $runs]} {
+        error "no offset runs in [join $folders {, }]"
+    }
+    return $runs
+}
+
+# one line a candidate and corner: samples, offset sigma simulated and by
+# hand, their ratio, the largest offset and the worst and mean predicted LO
+proc transconductor::summary {folders temperatures} {
+    set lines {}
+    dict for {key samples} [Samples $folders] {
+        lassign $key name corner
+        if {![dict exists $temperatures $corner]} {
+            error "no temperature for corner $corner"
+        }
+        set offsets {}
+        set magnitudes {}
+        set feedthroughs {}
+        set current 0.0
+        dict for {sample figures} $samples {
+            dict set offsets $sample [dict get $figures pair_offset_mv]
+            dict set magnitudes $sample [expr {abs([dict get $figures pair_offset_mv])}]
+            dict set feedthroughs $sample [dict get $figures lo_predicted_dbc]
+            set current [expr {$current + 1e-3 * [dict get $figures pair_current_ma]}]
+        }
+        set count [dict size $samples]
+        set spread [mismatch::stats $offsets]
+        set largest [mismatch::stats $magnitudes]
+        set lo [mismatch::stats $feedthroughs]
+        set byHand [hand $name [dict get $temperatures $corner] [expr {$current / $count}]]
+        lappend lines [list $name $corner $count [dict get $spread sd] $byHand \
+            [expr {[dict get $spread sd] / $byHand}] [dict get $largest worst] [dict get $largest at] \
+            [dict get $lo worst] [dict get $lo mean]]
+    }
+    return $lines
+}
+
+# the hand check of the summary: at typical and slow the simulated sigma
+# lies within 20 % of the hand value; passed and failed lines
+proc transconductor::judged {lines} {
+    set passed 0
+    set failed 0
+    foreach line $lines {
+        lassign $line - corner - - - ratio
+        if {$corner ni {typical slow}} continue
+        if {abs($ratio - 1.0) > 0.2} {
+            incr failed
+        } else {
+            incr passed
+        }
+    }
+    list $passed $failed
+}
+
+proc transconductor::run {mode folder} {
+    global env
+    variable root
+    variable modes
+    variable compression_db
+    if {$mode ni $modes} {
+        error "mode '$mode' is not one of [join $modes {, }]"
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)] || ![file isfile $env($name)]} {
+            error "$name does not name a file"
+        }
+    }
+    set netlist [file join $folder candidate_cells.spice]
+    mixbench::writeText $netlist [Netlist [mixbench::readText $env(SIGNOFF_NETLIST)] [candidate]]
+
+    if {$mode eq "offset"} {
+        set figures {}
+        set retried 0
+        foreach {deck names} {
+            candidate_offset {pair_offset_mv pair_gm_ms pair_current_ma}
+            candidate_caps {pair_input_ff pair_output_ff}
+        } {
+            set text [mixbench::readText [file join $root bench study $deck.cir]]
+            set path [file join $folder $deck.sp]
+            mixbench::writeText $path [mixbench::deck $text $env(SIGNOFF_HEADER) $netlist $deck]
+            # with KLU some samples at slow find no operating point, which
+            # ngspice's own sparse solver finds; it is tried second because
+            # it took minutes for an operating point at typical
+            if {[catch {
+                mixbench::spice $folder $path $deck.log
+                Echoed [file join $folder $deck.log] $names
+            } read]} {
+                set sparse [file join $folder $deck.sparse.sp]
+                mixbench::writeText $sparse [string map [list "\n.include $netlist\n" "\n.include $netlist\n.options sparse\n"] [mixbench::readText $path]]
+                mixbench::spice $folder $sparse $deck.log
+                set read [Echoed [file join $folder $deck.log] $names]
+                incr retried
+            }
+            lappend figures {*}$read
+        }
+        lappend figures lo_predicted_dbc [mismatch::fromOffset [dict get $figures pair_offset_mv] $compression_db] \
+            sparse_retries $retried
+        return $figures
+    }
+
+    set text [mixbench::readText [file join $root bench mixer $mode.cir]]
+    set path [file join $folder $mode.sp]
+    mixbench::writeText $path [mixbench::deck $text $env(SIGNOFF_HEADER) $netlist "the $mode deck"]
+    mixbench::spice $folder $path $mode.log
+    set figures [${mode}::measure $folder]
+    lappend figures analysis_s [Analysis [file join $folder $mode.log]]
+    return $figures
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "summary" && $argc > 1} {
+        # the locked corners' temperatures
+        set temperatures {typical 27 slow 125 fast -40 cold_high -40}
+        if {[catch {transconductor::summary [lrange $argv 1 end] $temperatures} lines]} {
+            puts stderr "transconductor: $lines"
+            exit 1
+        }
+        puts "candidate corner samples sigma_mv hand_mv ratio largest_mv at worst_lo_dbc mean_lo_dbc"
+        foreach line $lines {
+            lassign $line name corner count sigma byHand ratio largest at worst mean
+            puts [format "%s %s %d %.4f %.4f %.3f %.4f %d %.2f %.2f" $name $corner $count $sigma $byHand $ratio $largest $at $worst $mean]
+        }
+        lassign [transconductor::judged $lines] passed failed
+        puts "hand check: $passed passed, $failed failed (typical and slow within 20 %)"
+        exit [expr {$failed > 0}]
+    }
+    if {$argc != 1} {
+        puts stderr "usage: tclsh bench/study/transconductor.tcl offset|feedthrough|conversion|compression"
+        puts stderr "       tclsh bench/study/transconductor.tcl summary FOLDER..."
+        exit 2
+    }
+    mixbench::main candidate_[lindex $argv 0] [list transconductor::run [lindex $argv 0]]
+}
