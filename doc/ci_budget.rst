@@ -536,22 +536,22 @@ Where the time goes was measured on copies of that run's extracted netlist, each
      - 64.6, 56.6
    * - the 76 dummies dropped
      - 44.2
-   * - and the tail mirror's units merged
+   * - the dummies dropped and the tail mirror's 84 devices merged (two runs)
      - 35.8, 37.9
-   * - and the thick-oxide MOS merged as well
+   * - the same and the 149 rppd units merged
+     - 35.3
+   * - the same but the 62 thick-oxide PMOS merged in place of the rppd
      - 24.6
-   * - and the rppd units merged as well
-     - 35.3 (rppd merged, MOS thick-oxide not)
-   * - every parallel MOS and rppd merged, dummies kept in one instance
+   * - every parallel MOS and rppd merged, the dummies into one instance
      - 29.1
    * - the same with every wiring capacitor dropped
      - 24.1
 
-The cost is in the MOS, about 0.2 s a device, while 149 rppd units cost about 2.5 s in all and the wiring capacitors about 4 s. The drawn changes therefore go to the MOS:
+Two runs of one copy differed by up to 14 %, so only the larger steps count. The cost is in the MOS: the dummies and the tail mirror's devices took 20 to 30 s off, about 0.2 s a device, and the thick-oxide PMOS another 11 s. Merging the rppd units or dropping the wiring capacitors moved the time by less than the scatter. The drawn changes therefore go to the MOS:
 
 - **Tail mirror.** nmos_mirror_tail is one row of 21 single-finger units of 10 um (``ref 1 ratio 20 w 10 l 0.3 nf 1``), with a dummy at each end, 23 transistors in place of 160. The unit is the same for the reference and the outputs, so the drawn ratio is 20 exactly as before, and the total gate area of each side is unchanged (3 um2 and 60 um2), so is the mismatch of the ratio. The mirror's order procedure puts a dummy at each end of a core one row high and no rows of dummies above and below it (library reference, nmos_mirror). The tail moved by 1.3 to 1.7 % at the four corners with the wider finger (doc/mixer.rst, Start-up), which puts the supply at typical at 3.66 mA.
 - **Pass device.** 20 fingers of 40 um in place of 40 of 20 um, the same 800 um at l=0.5u. Its saturation margin at the B2 crossing is 0.485 V against 0.49 V (doc/mixer.rst, Bias across corners). The PMOS row grew with the fingers and the block with it, from 72,575 to 77,261 um2.
-- **Resistors.** Wider units were tried for the degeneration (4 units of 10 um a side) and the termination (4 of 13 um). The generator then drew each array 46 um high, 5,515 and 8,698 um2, and both failed rule V2.c1, for about 2.5 s of the transient at best. The arrays stay as they are, and so do the loads and the resistor strings.
+- **Resistors.** Wider units were tried for the degeneration (4 units of 10 um a side) and the termination (4 of 13 um). The generator then drew each array 46 um high, 5,515 and 8,698 um2, and both failed rule V2.c1, for a saving within the scatter above. The arrays stay as they are, and so do the loads and the resistor strings.
 
 Both LVS decks match the redrawn block. The extracted block of commit 0b10057 holds 155 npn13G2, 26 sg13_lv_nmos, 42 thick-oxide PMOS, 8 thick-oxide NMOS and 149 rppd. The same feedthrough transient there took 41.7 s of analysis time and 49.2 s of user time, with signoff's DRC of the library running on six other cores, and 36.1 s of analysis time in a copy of that run started on its own core beside other simulations. Its figures moved by the layout change alone: -43.364 against -43.432 dBc of LO feedthrough, 7.4935 against 7.4421 dB of gain at -10 dBm, 1.2946 against 1.2938 V of V_CE and 0.2131 against 0.2124 V of quad V_BC.
 
@@ -591,7 +591,7 @@ The breakdown row reads the largest V_CE over the run, which the 40 MHz form giv
 Two-core time
 -------------
 
-.. list-table:: Clean clones of commit 0b10057 with an empty HOME and a copy of shared/ beside them
+.. list-table:: Clean clones with an empty HOME and a copy of shared/ beside them, commit 0b10057 unless named
    :header-rows: 1
 
    * - Cores
@@ -612,6 +612,12 @@ Two-core time
      - 1431
      - 1553
      - 664 passed, 0 failed, SIGNOFF OPEN
+   * - 8, nothing else on the machine (commit 87b7487, which adds only study benches, their tests and docs to 0b10057)
+     - 23 min 26 s
+     - 91.6
+     - 529
+     - 407
+     - 705 passed, 0 failed, SIGNOFF OPEN
 
 .. list-table:: ngspice analysis time of both runs, from each run's log (report.json gives the checks' wall seconds only)
    :header-rows: 1
@@ -659,7 +665,9 @@ Two-core time
      -
      - 68.6
 
-The whole run of commit 0b10057 took 80.9 CPU minutes and 56 minutes 49 seconds on two cores, inside the targets of 100 CPU minutes and 60 minutes, against 215 CPU minutes and about 110 minutes for commit 38414bf. Its 120 transients cost 68.6 of those minutes, and the rest went to the test suites, the kit's LVS deck on every cell, the ring check, the leaf values and signoff's DRC, LVS and extraction. The margin to 60 minutes is about 3 minutes, so the next devices of the IF transconductor study must be paid for. The levers left are the 149 rppd units (about 2.5 s of a 36 s transient), the 42 thick-oxide PMOS, the wiring capacitors of a tighter floorplan, and a compression search of fewer runs, each with its agreement check. A run on 8 cores with nothing else on the machine was not made for this commit.
+On 8 cores the 120 transients took 48.0, 38.4, 44.2 and 9.8 s each on average for the conversion, feedthrough, compression and start-up benches and 35.8 s for the fault's samples, 77.1 CPU minutes in all, because eight simulations at once run each one slower than two do. Every figure of the sign-off was the same in both runs to the printed digit.
+
+The whole run of commit 0b10057 took 80.9 CPU minutes and 56 minutes 49 seconds on two cores, inside the targets of 100 CPU minutes and 60 minutes, against 215 CPU minutes and about 110 minutes for commit 38414bf. Its 120 transients cost 68.6 of those minutes, and the rest went to the test suites, the kit's LVS deck on every cell, the ring check, the leaf values and signoff's DRC, LVS and extraction. The margin to 60 minutes is about 3 minutes, so the next devices of the IF transconductor study must be paid for. The levers left are the 42 thick-oxide PMOS, a compression search of fewer runs, and the rppd units and wiring capacitors, whose share was within the scatter of the runs above, each with its agreement check. On 8 cores with nothing else running the whole check took 23 minutes 26 seconds and 91.6 CPU minutes, inside the 25 minutes of the target.
 
 Scope
 -----

@@ -155,3 +155,49 @@ The findings B1 to B5 come from the review of the plan's revised bias (Design re
      - The start-up bench prints the largest V_CE of every HBT and the largest MOS terminal voltages over the whole ramp.
      - startup_vce_max_v and the start-up MOS rows at every corner: 0.996 V at most (make check of commit 60638ed on a clean clone). On earlier schematics the same bench found 2.02 V on the quad and 1.69 V on an npn13G2 LO bias follower at cold_high, and the bias was changed until neither remained (doc/mixer.rst, Start-up). At cross_b2 the IF pair reaches 1.407 V during the ramp, listed under ``crossing:*``.
      - met on the schematic at the four corners; cross_b2 open
+
+Floorplan, mismatch at the extremes and CI time
+-----------------------------------------------
+
+The findings F1 to F5 come from the review of the first extracted block (Design review of the mixer plan, section Floorplan, mismatch at the extremes and CI time). Their fixes are the plan's sections Mixer layout and Budgets, and doc/mixer.rst and doc/ci_budget.rst give the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - About 100 npn13G2 units a side miss -30 dBc at slow, and about 235 are needed for 2 dB of margin, past the area limit.
+     - high
+     - The IF transconductor is chosen by a study of npn13G2 pairs of 64 to 256 units a side against sg13_lv_nmos pairs of 200 to 800 um2 a side, by the worst of 40 samples at typical, slow and cold_high.
+     - F1_RUN
+     - F1_STATUS
+   * - F2
+     - The net budget left out the quad bases behind the coupling capacitors and the quad's own collector buses.
+     - high
+     - Budgets on LOBP, LOBN and the outputs in all, counting twice the mutual coupling, and every pair matched in all and in its cross terms.
+     - the net capacitance table after extraction and conversion_gain_db at slow. Not run: the floorplan that these budgets shape is not drawn yet.
+     - open
+   * - F3
+     - At cold_high three samples reach 1.419 V of V_CE with small pair offsets, so mismatch outside the pair sets them.
+     - high
+     - Mismatch switched on group by group at cold_high, then sizing or window until the 40 samples keep 30 mV to 1.4 V and 0.3 V.
+     - F3_RUN
+     - F3_STATUS
+   * - F4
+     - The bench levers alone leave CI near 107 CPU minutes, and cutting the settling is unsafe for V_BC.
+     - high
+     - The device count first, the settling cut only with V_CE and V_BC within 5 mV of a run settled for five loop time constants.
+     - clean clones of commit 0b10057: 56 min 49 s and 80.9 CPU minutes under taskset -c 0,1, and of commit 87b7487 23 min 26 s on 8 cores, with the tail mirror at 23 transistors for 160 and the pass device at 20 fingers for 40. The settling was not cut, and the 40 MHz IF was not taken because it read V_CE 13 mV lower (doc/ci_budget.rst, Device count, Bench levers and Two-core time).
+     - met
+   * - F5
+     - A larger tail for gain costs supply current the block does not have.
+     - medium
+     - The lever is dropped, and the gain at slow comes from the output pole and the LO at the bases.
+     - supply_current_ma at the S1 crossing and conversion_gain_db at slow. The tail was not enlarged. The redrawn tail mirror carries 1.3 to 1.7 % more current than before (doc/mixer.rst, Start-up), which the S1 crossing was not rerun for, and the gain at slow after extraction is 6.91 dB (clean-clone run of 0b10057).
+     - open

@@ -440,6 +440,123 @@ The same 40 seeds were run at slow and at cold_high outside make check, with ``s
 
 Sample 6 is the worst at all three corners. With the 10 MHz benches of commit 60638ed the same seeds gave -27.44 dBc at slow and 1.423 V at cold_high, in the same samples.
 
+IF transconductor study
+-----------------------
+
+Design review F1 asks for an IF transconductor whose worst sample of 40 stays at -32 dBc or less at typical, slow and cold_high. The candidates are the npn13G2 pair at 64, 128, 192 and 256 units a side and an sg13_lv_nmos pair of 200, 400 and 800 um2 a side. The study runs on copies of the schematic. bench/study/transconductor.tcl redraws the pair and its degeneration in a copy of the netlist that signoff sim gives it, with zero-volt sources in series with both collector or drain nodes, and runs a deck on the copy.
+
+- Every npn13G2 pair keeps the 20 rppd units of 2 x 4 um a side, 27.6 ohm, because its gm follows its current and not its size. The resistors add 0.08 mV of offset sigma at 1.63 mA a side.
+- The NMOS pairs are one device a side at l=0.3u in 10 um fingers, w=670, 1330 and 2670 um. Their gm at 1.63 mA and typical is 30.1, 35.9 and 41.1 mS (one device at a V_DS of 0.4 V), and each takes the degeneration that brings G_m to the npn13G2 pair's 23 mS: 54, 35 and 29 units a side (10.2, 15.8 and 19.0 ohm). The resistors then add 0.03 to 0.05 mV.
+
+The offsets come from the operating-point deck bench/study/candidate_offset.cir, a DC sweep of 1 mV on IFP from rest, whose second point starts from the first. Its rest current over its transconductance is the input-referred offset, and the LO that this offset predicts is 20 log10(2 V_os / V_IF) less 0.454 dB of compression, the hand value of design review R5. With KLU the operating point was not found in 23 of the 840 runs, 9 at slow and 14 at cold_high and none at typical, so the command tries ngspice's own sparse solver second (sparse_retries), which found 22 of them. Sample 3 of the 64-unit pair at cold_high found none with either, and the table leaves it out. The runs were ``signoff sim signoff/mixer.toml candidate_offset --schematic --corner CORNER --samples 40 --at units=64,128,192,256`` and ``--at area=200,400,800``, on the schematic of commit 87b7487, and the table is ``tclsh bench/study/transconductor.tcl summary FOLDER...`` over their folders. The hand sigma is V_T x 0.1 x sqrt(2/N) for N npn13G2 units a side at the corner's temperature, and 3.9 mV um x sqrt(2/A) for an NMOS pair of A um2 a side, each with the resistors' share added.
+
+.. list-table:: Input-referred offset of the 40 samples and the LO feedthrough it predicts
+   :header-rows: 1
+
+   * - Candidate
+     - Corner
+     - Sigma, mV
+     - By hand, mV
+     - Largest, mV (sample)
+     - Worst predicted LO, dBc
+     - Mean predicted LO, dBc
+   * - npn64
+     - typical / slow / cold_high
+     - 0.474 / 0.640 / 0.369
+     - 0.464 / 0.614 / 0.360
+     - 1.281 / 1.730 / 0.984 (6)
+     - -32.28 / -29.67 / -34.57
+     - -46.12 / -43.51 / -48.36
+   * - npn128
+     - typical / slow / cold_high
+     - 0.340 / 0.459 / 0.260
+     - 0.334 / 0.439 / 0.258
+     - 0.968 / 1.307 / 0.744 (31)
+     - -34.71 / -32.11 / -37.00
+     - -50.11 / -47.55 / -52.42
+   * - npn192
+     - typical / slow / cold_high
+     - 0.312 / 0.420 / 0.240
+     - 0.277 / 0.363 / 0.213
+     - 0.938 / 1.261 / 0.721 (18)
+     - -34.99 / -32.42 / -37.28
+     - -51.07 / -47.91 / -53.33
+   * - npn256
+     - typical / slow / cold_high
+     - 0.250 / 0.337 / 0.191
+     - 0.243 / 0.318 / 0.187
+     - 0.429 / 0.579 / 0.328 (11)
+     - -41.79 / -39.19 / -44.12
+     - -50.23 / -47.60 / -52.56
+   * - nmos200
+     - typical / slow / cold_high
+     - 0.570 / 0.523 / 0.665
+     - 0.390 / 0.390 / 0.389
+     - 1.644 / 1.590 / 1.799 (19)
+     - -30.12 / -30.40 / -29.33
+     - -46.88 / -46.42 / -43.22
+   * - nmos400
+     - typical / slow / cold_high
+     - 0.558 / 0.545 / 0.641
+     - 0.279 / 0.280 / 0.278
+     - 1.615 / 1.701 / 1.702 (19)
+     - -30.27 / -29.82 / -29.81
+     - -45.15 / -46.28 / -42.91
+   * - nmos800
+     - typical / slow / cold_high
+     - 0.549 / 0.562 / 0.640
+     - 0.203 / 0.204 / 0.199
+     - 1.537 / 1.684 / 1.597 (19)
+     - -30.70 / -29.91 / -30.37
+     - -44.47 / -43.86 / -42.80
+
+The npn13G2 pairs agree with their hand values within 2 to 16 % at every corner, and their offset grows with absolute temperature as V_T ln(A1/A2) does, by 1.33 from typical to slow. The hand check passes for them at typical and slow and fails for the three NMOS pairs, whose simulated sigma is 1.3 to 2.8 times the hand value and hardly falls with area. Sample 19 is the largest for all three, so the offset comes from outside the pair. The NMOS pair runs at a V_DS of only 0.27 V (nmos400 at typical, sample 1), because its source sits one V_GS of 0.40 V under the 1.2 V IF common mode while its drain is the quad emitter node at 1.07 V. At that V_DS its output conductance turns the difference of the two quad emitter nodes, which the quad's own V_BE mismatch sets (about 1.8 mV of sigma at typical), into a difference of drain current. The excess over the hand value, about 0.48 mV at typical for nmos400, corresponds to an intrinsic gain near 4. The hand value leaves that term out, and no NMOS pair of these sizes reaches -32 dBc from its offset alone.
+
+The capacitance of each candidate on one IF input at 40 MHz and on one quad emitter node at 2.4425 GHz, from bench/study/candidate_caps.cir at typical with the pair's bias of the block, is 159, 315, 467 and 624 fF on the input and 196, 393, 583 and 781 fF on the emitter node for 64 to 256 npn13G2 units a side, and 785, 1345 and 2430 fF on the input and 428, 833 and 1634 fF on the emitter node for the three NMOS pairs. The NMOS pairs also move the tail: their sources sit 0.4 V higher, so the tail mirror's output runs at a larger V_DS and the pair current at typical is 3.82 mA against 3.26 mA (nmos400).
+
+The present design, with the tail mirror and pass device of commit 0b10057, was run over the mismatch samples on the extracted block of commit 87b7487 outside make check, with ``signoff sim signoff/mixer.toml feedthrough --corner slow --samples 40``, ``--corner cold_high --samples 40`` and ``--corner typical --samples 80``. The redrawn devices draw every sample anew, so these are not the draws of the runs above. The table is ``tclsh bench/study/transconductor.tcl feedthroughs feedthrough FOLDER`` over copies of the runs' folders, with samples 41 to 80 copied apart.
+
+.. list-table:: LO feedthrough and HBT voltages over the mismatch samples, extracted block of commit 87b7487
+   :header-rows: 1
+
+   * - Corner and samples
+     - Worst LO, dBc (sample)
+     - Mean, dBc
+     - Sigma, dB
+     - Over -30 dBc
+     - Largest V_CE, V (sample)
+     - Largest V_BC, quad and pair, V
+   * - typical, 1 to 40
+     - -28.82 (18)
+     - -39.17
+     - 6.05
+     - 1
+     - 1.3547 (34)
+     - 0.249, 0.302
+   * - typical, 41 to 80
+     - -30.26 (67)
+     - -39.33
+     - 5.69
+     - 0
+     - 1.3335 (62)
+     - 0.230, 0.275
+   * - slow, 1 to 40
+     - -25.67 (18)
+     - -34.20
+     - 4.59
+     - 10
+     - 1.2756 (34)
+     - 0.242, 0.322 (18)
+   * - cold_high, 1 to 40 but 8
+     - -28.90 (18)
+     - -36.24
+     - 3.43
+     - 1
+     - 1.3892 (34)
+     - 0.270, 0.269 (18)
+
+Every sample at typical and slow found its operating point. At cold_high sample 8 found none ("Transient op failed, timestep too small" with KLU from the start values of bench/mixer/nodeset.spice), so the row's 40 samples at the extremes are one short there. At slow the mean is 5 dB worse than on the schematic, because the layout's own asymmetry, -37 dBc at slow without mismatch, adds to the LO of every sample. The IF pair's V_BC passes 0.3 V in sample 18 at slow.
+
 Quad emitter fault
 ------------------
 

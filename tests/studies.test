@@ -461,21 +461,27 @@ test candidate-7.1 {the summary of two candidates at two corners} -body {
     set lines [transconductor::summary [list [file join $cases candidates]] {typical 27 cold_high -40}]
     set results {}
     foreach line [lsort -index 0 $lines] {
-        lassign $line name corner count sigma byHand ratio largest at worst mean
+        lassign $line name corner count sigma byHand ratio largest at worst mean missing
         lappend results [list $name $corner $count [off $sigma [expr {$name eq "npn64" ? 0.81445 : 0.42426}] 1e-4] \
             [off $byHand [expr {$name eq "npn64" ? 0.46460 : 0.27914}] 1e-4] $largest $at $worst \
-            [off $mean [expr {$name eq "npn64" ? -39.9333 : -45.4}] 1e-3]]
+            [off $mean [expr {$name eq "npn64" ? -39.9333 : -45.4}] 1e-3] $missing]
     }
     set results
-} -result {{nmos400 cold_high 2 {} {} 0.4 2 -42.4 {}} {npn64 typical 3 {} {} 1.0 2 -34.4 {}}}
+} -result {{nmos400 cold_high 2 {} {} 0.4 2 -42.4 {} {}} {npn64 typical 3 {} {} 1.0 2 -34.4 {} {}}}
 
 test candidate-7.2 {a run folder of another name fails} -body {
     transconductor::summary [list [file join $cases candidates_badname]] {typical 27}
-} -returnCodes error -result {run folder typical_units_64_sample_x is not CORNER_units_N_sample_K or CORNER_area_A_sample_K}
+} -returnCodes error -result {run folder typical_units_64_sample_x is not CORNER_sample_K, CORNER_units_N_sample_K or CORNER_area_A_sample_K}
 
-test candidate-7.3 {a run without its current fails} -body {
+test candidate-7.3 {a candidate whose only run has no current fails} -body {
     transconductor::summary [list [file join $cases candidates_missing]] {typical 27}
-} -returnCodes error -match glob -result {*command.log: no figure pair_current_ma}
+} -returnCodes error -result {fewer than 2 samples of npn64 at typical have figures}
+
+test candidate-7.6 {a run without figures is named, and left out of the figures} -body {
+    set lines [transconductor::summary [list [file join $cases candidates] [file join $cases candidates_missing]] {typical 27 cold_high -40}]
+    set line [lsearch -inline -index 0 $lines npn64]
+    list [lindex $line 2] [off [lindex $line 3] 0.81445 1e-4] [lindex $line end]
+} -result {3 {} 4}
 
 test candidate-7.4 {a folder without offset runs fails} -body {
     transconductor::summary [list $cases] {typical 27}
@@ -518,6 +524,18 @@ test group-1.4 {an unknown group fails} -body {
 test group-1.5 {a netlist without kit devices fails} -body {
     mismatchgroups::Netlist [read_case no_kit.spice] 1
 } -returnCodes error -result {no kit device in the netlist}
+
+# feedthrough runs: the worst LO in the first sample and the largest V_CE
+# in the second, the run without mismatch passed over, a run without figures named
+test candidate-9.1 {the feedthrough summary of one corner} -body {
+    set lines [transconductor::feedthroughs [list [file join $cases feedthroughs]] feedthrough]
+    lassign [lindex $lines 0] name corner count worst at mean sigma over vce vceAt quad pair missing
+    list [llength $lines] $name $corner $count $worst $at [off $mean -32.5 1e-9] [off $sigma 4.24264 1e-5] $over $vce $vceAt $quad $pair $missing
+} -result {1 present slow 2 -29.5 1 {} {} 1 1.38 2 0.25 0.31 3}
+
+test candidate-9.2 {a corner with fewer than two samples with figures fails} -body {
+    transconductor::feedthroughs [list [file join $cases candidates_missing]] candidate_offset
+} -returnCodes error -result {fewer than 2 samples of npn64 at typical have figures}
 
 test candidate-5 {an unknown mode fails} -body {
     transconductor::run noise $scratch

@@ -177,32 +177,86 @@ proc transconductor::hand {name temperature current} {
     expr {1e3 * hypot($device, $resistor)}
 }
 
-# the offset runs of every candidate and corner under the copies of signoff
-# sim's spec folders given: a dict of {candidate corner} and sample figures
-proc transconductor::Samples {folders} {
+# the runs of BENCH under the copies of signoff sim's spec folders given: a
+# dict of {candidate corner} and sample figures NAMES. A run of the block as
+# drawn, with no --at, is the candidate "present". A sample whose operating
+# point was not found has no figures and is kept empty, so that the
+# summaries name it.
+proc transconductor::Samples {folders {bench candidate_offset} {names {pair_offset_mv pair_current_ma lo_predicted_dbc}}} {
     set runs {}
     foreach folder $folders {
-        set bench [file join $folder candidate_offset]
-        if {![file isdirectory $bench]} {
-            error "no candidate_offset runs in $folder"
+        set path [file join $folder $bench]
+        if {![file isdirectory $path]} {
+            error "no $bench runs in $folder"
         }
-        foreach path [lsort [glob -nocomplain -directory $bench -types d *]] {
-            if {![regexp {^(\w+?)_(units|area)_([0-9]+)(?:\.0)?_sample_([0-9]+)$} [file tail $path] - corner parameter value sample]} {
-                error "run folder [file tail $path] is not CORNER_units_N_sample_K or CORNER_area_A_sample_K"
+        foreach run [lsort [glob -nocomplain -directory $path -types d *]] {
+            # the run without mismatch sits beside the samples
+            if {[regexp {^[a-z]+(?:_[a-z]+)*(?:_(?:units|area)_[0-9]+(?:\.0)?)?$} [file tail $run]]} {
+                continue
             }
-            set name [expr {$parameter eq "units" ? "npn" : "nmos"}]$value
-            set figures [mismatch::figures [file join $path command.log] {pair_offset_mv pair_current_ma lo_predicted_dbc}]
+            if {![regexp {^(\w+?)(?:_(units|area)_([0-9]+)(?:\.0)?)?_sample_([0-9]+)$} [file tail $run] - corner parameter value sample]} {
+                error "run folder [file tail $run] is not CORNER_sample_K, CORNER_units_N_sample_K or CORNER_area_A_sample_K"
+            }
+            if {$parameter eq ""} {
+                set name present
+            } else {
+                set name [expr {$parameter eq "units" ? "npn" : "nmos"}]$value
+            }
+            set log [file join $run command.log]
+            if {![file exists $log]} {
+                set log [file join $run post.log]
+            }
+            if {[catch {mismatch::figures $log $names} figures]} {
+                set figures {}
+            }
             dict set runs [list $name $corner] [scan $sample %d] $figures
         }
     }
     if {![dict size $runs]} {
-        error "no offset runs in [join $folders {, }]"
+        error "no $bench runs in [join $folders {, }]"
     }
     return $runs
 }
 
-# one line a candidate and corner: samples, offset sigma simulated and by
-# hand, their ratio, the largest offset and the worst and mean predicted LO
+# one line a candidate and corner of feedthrough runs: samples with
+# figures, the worst LO feedthrough and its sample, its mean and sigma, the
+# samples over -30 dBc, the largest V_CE and its sample, the largest V_BC of
+# the quad and of the pair, and the samples that have no figures
+proc transconductor::feedthroughs {folders bench} {
+    set lines {}
+    dict for {key samples} [Samples $folders $bench {lo_feedthrough_dbc vce_max_v vbc_quad_max_v vbc_pair_max_v}] {
+        set figures {}
+        set failed {}
+        dict for {sample values} $samples {
+            if {$values eq {}} {
+                lappend failed $sample
+                continue
+            }
+            dict for {name value} $values {
+                dict set figures $name $sample $value
+            }
+        }
+        if {[llength [dict keys $samples]] - [llength $failed] < 2} {
+            error "fewer than 2 samples of [join $key { at }] have figures"
+        }
+        set lo [mismatch::stats [dict get $figures lo_feedthrough_dbc]]
+        set over 0
+        foreach value [dict values [dict get $figures lo_feedthrough_dbc]] {
+            if {$value > -30.0} { incr over }
+        }
+        set vce [mismatch::stats [dict get $figures vce_max_v]]
+        set quad [mismatch::stats [dict get $figures vbc_quad_max_v]]
+        set pair [mismatch::stats [dict get $figures vbc_pair_max_v]]
+        lappend lines [list {*}$key [expr {[dict size $samples] - [llength $failed]}] \
+            [dict get $lo worst] [dict get $lo at] [dict get $lo mean] [dict get $lo sd] $over \
+            [dict get $vce worst] [dict get $vce at] [dict get $quad worst] [dict get $pair worst] [lsort -integer $failed]]
+    }
+    return $lines
+}
+
+# one line a candidate and corner: samples with figures, offset sigma
+# simulated and by hand, their ratio, the largest offset and the worst and
+# mean predicted LO, and the samples that have no figures
 proc transconductor::summary {folders temperatures} {
     set lines {}
     dict for {key samples} [Samples $folders] {
@@ -213,21 +267,29 @@ proc transconductor::summary {folders temperatures} {
         set offsets {}
         set magnitudes {}
         set feedthroughs {}
+        set failed {}
         set current 0.0
         dict for {sample figures} $samples {
+            if {$figures eq {}} {
+                lappend failed $sample
+                continue
+            }
             dict set offsets $sample [dict get $figures pair_offset_mv]
             dict set magnitudes $sample [expr {abs([dict get $figures pair_offset_mv])}]
             dict set feedthroughs $sample [dict get $figures lo_predicted_dbc]
             set current [expr {$current + 1e-3 * [dict get $figures pair_current_ma]}]
         }
-        set count [dict size $samples]
+        set count [dict size $offsets]
+        if {$count < 2} {
+            error "fewer than 2 samples of $name at $corner have figures"
+        }
         set spread [mismatch::stats $offsets]
         set largest [mismatch::stats $magnitudes]
         set lo [mismatch::stats $feedthroughs]
         set byHand [hand $name [dict get $temperatures $corner] [expr {$current / $count}]]
         lappend lines [list $name $corner $count [dict get $spread sd] $byHand \
             [expr {[dict get $spread sd] / $byHand}] [dict get $largest worst] [dict get $largest at] \
-            [dict get $lo worst] [dict get $lo mean]]
+            [dict get $lo worst] [dict get $lo mean] [lsort -integer $failed]]
     }
     return $lines
 }
@@ -305,6 +367,22 @@ proc transconductor::run {mode folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "feedthroughs" && $argc > 2} {
+        if {[catch {transconductor::feedthroughs [lrange $argv 2 end] [lindex $argv 1]} lines]} {
+            puts stderr "transconductor: $lines"
+            exit 1
+        }
+        puts "candidate corner samples worst_lo_dbc at mean_lo_dbc sigma_db over_30 vce_max_v at vbc_quad_max_v vbc_pair_max_v no_operating_point"
+        set unsolved 0
+        foreach line $lines {
+            lassign $line name corner count worst at mean sigma over vce vceAt quad pair missing
+            puts [format "%s %s %d %.2f %d %.2f %.2f %d %.4f %d %.4f %.4f %s" $name $corner $count $worst $at $mean $sigma \
+                $over $vce $vceAt $quad $pair [expr {$missing eq {} ? "-" : [join $missing ,]}]]
+            incr unsolved [llength $missing]
+        }
+        puts "samples without an operating point: $unsolved"
+        exit [expr {$unsolved > 0}]
+    }
     if {[lindex $argv 0] eq "summary" && $argc > 1} {
         # the locked corners' temperatures
         set temperatures {typical 27 slow 125 fast -40 cold_high -40}
@@ -312,18 +390,23 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts stderr "transconductor: $lines"
             exit 1
         }
-        puts "candidate corner samples sigma_mv hand_mv ratio largest_mv at worst_lo_dbc mean_lo_dbc"
+        puts "candidate corner samples sigma_mv hand_mv ratio largest_mv at worst_lo_dbc mean_lo_dbc no_operating_point"
+        set unsolved 0
         foreach line $lines {
-            lassign $line name corner count sigma byHand ratio largest at worst mean
-            puts [format "%s %s %d %.4f %.4f %.3f %.4f %d %.2f %.2f" $name $corner $count $sigma $byHand $ratio $largest $at $worst $mean]
+            lassign $line name corner count sigma byHand ratio largest at worst mean missing
+            puts [format "%s %s %d %.4f %.4f %.3f %.4f %d %.2f %.2f %s" $name $corner $count $sigma $byHand $ratio \
+                $largest $at $worst $mean [expr {$missing eq {} ? "-" : [join $missing ,]}]]
+            incr unsolved [llength $missing]
         }
         lassign [transconductor::judged $lines] passed failed
         puts "hand check: $passed passed, $failed failed (typical and slow within 20 %)"
-        exit [expr {$failed > 0}]
+        puts "samples without an operating point: $unsolved"
+        exit [expr {$failed > 0 || $unsolved > 0}]
     }
     if {$argc != 1} {
         puts stderr "usage: tclsh bench/study/transconductor.tcl offset|feedthrough|conversion|compression"
         puts stderr "       tclsh bench/study/transconductor.tcl summary FOLDER..."
+        puts stderr "       tclsh bench/study/transconductor.tcl feedthroughs BENCH FOLDER..."
         exit 2
     }
     mixbench::main candidate_[lindex $argv 0] [list transconductor::run [lindex $argv 0]]
