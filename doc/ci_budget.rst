@@ -582,7 +582,7 @@ Bench levers
      - -30.468
      - 20.7
 
-The breakdown row reads the largest V_CE over the run, which the 40 MHz form gives lower. Over the 40 fixed samples at typical on the extracted block of commit 0b10057 (``signoff sim signoff/mixer.toml feedthrough_40m --corner typical --samples 40`` against the feedthrough bench) the 40 MHz form gave 1.3417 V of V_CE at most against 1.3547 V, and 1.2814 against 1.2946 V without mismatch, 13 mV lower, while its worst LO feedthrough was -28.863 against -28.815 dBc. The largest V_BC of the IF pair over the samples was 0.2915 V against 0.3021 V. A peak of the IF lasts half as long at 40 MHz, so fewer LO cycles fall near it and the largest instant is missed by more. That is outside the 5 mV that the plan holds V_CE and V_BC to when the settling is cut, so the row benches stay at 20 MHz. The 40 samples took 17.5 CPU minutes at 40 MHz against 24.6 at 20 MHz, a ratio of 0.71.
+The breakdown row reads the largest V_CE over the run, which the 40 MHz form gives lower. Over the 40 fixed samples at typical on the extracted block (``signoff sim signoff/mixer.toml feedthrough_40m --corner typical --samples 40`` on commit 87b7487, against the feedthrough bench's samples in the clean-clone runs of 0b10057, whose layout is the same) the 40 MHz form gave 1.3417 V of V_CE at most against 1.3547 V, 1.2762 against 1.2921 V on average over the samples, and 1.2814 against 1.2946 V without mismatch, 13 to 16 mV lower, while its worst LO feedthrough was -28.863 against -28.815 dBc. The largest V_BC of the IF pair over the samples was 0.2915 V against 0.3021 V. A peak of the IF lasts half as long at 40 MHz, so fewer LO cycles fall near it and the largest instant is missed by more. That is outside the 5 mV that the plan holds V_CE and V_BC to when the settling is cut, so the row benches stay at 20 MHz. In a first pair of runs of the same 40 samples on six cores, each from copies of the two decks under other names, the 40 MHz form took 17.5 CPU minutes against 24.6 at 20 MHz, a ratio of 0.71.
 
 **Settling, not cut.** The largest V_BC of the quad comes at the first IF peak, inside the 20 ns of settling (design review F4), and the 40 MHz runs above show how much the largest instant moves with the run's length. The settling stays at 20 ns.
 

@@ -175,8 +175,8 @@ The findings F1 to F5 come from the review of the first extracted block (Design 
      - About 100 npn13G2 units a side miss -30 dBc at slow, and about 235 are needed for 2 dB of margin, past the area limit.
      - high
      - The IF transconductor is chosen by a study of npn13G2 pairs of 64 to 256 units a side against sg13_lv_nmos pairs of 200 to 800 um2 a side, by the worst of 40 samples at typical, slow and cold_high.
-     - F1_RUN
-     - F1_STATUS
+     - the IF transconductor study (doc/mixer.rst): offsets of the seven candidates over the 40 samples at typical, slow and cold_high, and the feedthrough bench over the same samples for 64, 192 and 256 units a side, on the schematic of commit 87b7487. No candidate reaches -32 dBc at slow. 256 units give -30.48 dBc there and put V_CE over 1.4 V and the quad's V_BC over 0.3 V, and the NMOS pairs stay near -30 dBc through the quad's mismatch on their drains. After extraction the present block misses -30 dBc in 10 of the 40 samples at slow (study:mismatch_extremes).
+     - open
    * - F2
      - The net budget left out the quad bases behind the coupling capacitors and the quad's own collector buses.
      - high
@@ -187,8 +187,8 @@ The findings F1 to F5 come from the review of the first extracted block (Design 
      - At cold_high three samples reach 1.419 V of V_CE with small pair offsets, so mismatch outside the pair sets them.
      - high
      - Mismatch switched on group by group at cold_high, then sizing or window until the 40 samples keep 30 mV to 1.4 V and 0.3 V.
-     - F3_RUN
-     - F3_STATUS
+     - mismatch of one group at a time over 20 fresh samples at cold_high on the schematic of commit 87b7487 (doc/mixer.rst, IF transconductor study). The core group (PTAT core, reference, core-current PMOS sources, start-up) spreads V_CE by 30.5 mV of sigma alone, against 25.2 mV with every device, and every other group by 5.4 mV or less. The fix was not tried. On the extracted block of commit 87b7487 the largest V_CE of 39 samples at cold_high is 1.389 V, 11 mV from 1.4 V, and sample 8 finds no operating point.
+     - open
    * - F4
      - The bench levers alone leave CI near 107 CPU minutes, and cutting the settling is unsafe for V_BC.
      - high
@@ -199,5 +199,5 @@ The findings F1 to F5 come from the review of the first extracted block (Design 
      - A larger tail for gain costs supply current the block does not have.
      - medium
      - The lever is dropped, and the gain at slow comes from the output pole and the LO at the bases.
-     - supply_current_ma at the S1 crossing and conversion_gain_db at slow. The tail was not enlarged. The redrawn tail mirror carries 1.3 to 1.7 % more current than before (doc/mixer.rst, Start-up), which the S1 crossing was not rerun for, and the gain at slow after extraction is 6.91 dB (clean-clone run of 0b10057).
+     - supply_current_ma at the S1 crossing and conversion_gain_db at slow. The tail was not enlarged. The redrawn tail mirror carries 1.3 to 1.7 % more current than before (doc/mixer.rst, Start-up), and the S1 crossing on the schematic of commit 87b7487 draws 5.78 mA against 5.73 mA before (``signoff sim signoff/mixer_crossings.toml conversion --schematic --corner cross_s1 --samples 0``). The gain at slow after extraction is 6.91 dB (clean-clone run of 0b10057), which waits for the floorplan.
      - open

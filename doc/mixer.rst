@@ -360,7 +360,7 @@ Bias across corners
 The design review of the revised bias plan (findings B1, B2 and S1) names three combinations outside the four locked corners. signoff/mixer_crossings.toml adds them as corners for ``signoff sim``; make check does not run them. Each figure below is from ``signoff sim signoff/mixer_crossings.toml BENCH --schematic --corner NAME --samples 0`` on the schematic of commit 60638ed, with the 10 MHz benches of that commit. They have not been rerun with the 20 MHz benches.
 
 - **cross_b1**: MOS ss, HBT wcs, resistors and capacitors bcs, -40 C, 3.6 V (B1). Conversion gain 9.95 dB at its least and 0.065 dB flat, supply 3.02 mA; at rated drive the quad reaches V_CE 1.342 V and V_BC 0.236 V, the IF pair V_BC 0.245 V, LO feedthrough -72.5 dBc. Over the four corners and this crossing the least conversion gain runs from 9.19 dB (slow) to 10.49 dB (fast), a spread of 1.30 dB, and the gain at rated drive from 8.86 dB (cold_high) to 9.77 dB (fast). The collectors stay inside their window at all five: V_CE at most 1.358 V and V_BC at most 0.263 V.
-- **cross_s1**: everything fast (ff, bcs), 125 C, 3.6 V (S1). supply_ma is 5.73 mA with every bias branch, under the 6 mA row; the tail is 5.14 mA. Conversion gain 10.01 dB at its least, quad V_CE 1.256 V at rated drive.
+- **cross_s1**: everything fast (ff, bcs), 125 C, 3.6 V (S1). supply_ma is 5.73 mA with every bias branch, under the 6 mA row; the tail is 5.14 mA. Conversion gain 10.01 dB at its least, quad V_CE 1.256 V at rated drive. With the tail mirror of commit 0b10057 the conversion bench there gives 5.78 mA and 10.03 dB (schematic of commit 87b7487).
 - **cross_b2**: MOS ss, HBT wcs, resistors and capacitors bcs, -40 C, 3.0 V (B2), the pass device's case. The pass_device bench (bench/study/pass_device.cir) reads one of the 40 pass devices at the operating point: a V_DS of 0.707 V in magnitude against a saturation voltage of 0.216 V, 0.49 V of margin, at 2.39 mA through the 40. The amplifier device that pulls the pass gate down (XMLNY) has 1.74 V of V_DS against 0.088 V of saturation voltage, so its output reaches the 1.02 V of V_SG that the pass devices need. The load node sits at 2.29 V there, and rises 0.18 V per volt of supply over the last 0.3 V below 3.0 V. It follows the quad emitter node, and the core that sets that node has no cascode against the supply; how the 0.18 V/V divides between them was not measured. Since commit 0b10057 the pass device is 20 devices of 40 um in place of 40 of 20 um, and the same bench on that schematic (``signoff sim signoff/mixer_crossings.toml pass_device --schematic --corner cross_b2 --samples 0``) reads 0.703 V against 0.218 V, 0.485 V of margin, at 2.43 mA through the 20, with the amplifier device at 1.74 V against 0.088 V.
 
 The start-up and stability benches were run at these three as well (same command form). The phase margin is 84.1 to 85.2 degrees at all three. Every start-up row holds at cross_b1. At cross_s1 the tail ends at 5.14 mA, above the 4.4 mA of the start-up window, which spans the four locked corners; the supply row holds there, and every other start-up row does too. At cross_b2 the load node ends at 2.29 V, under the 2.3 V of its window, and the largest V_CE during the ramp is 1.407 V, over 1.4 V, in the IF pair. These crossings are not locked corners, and the misses stay under ``crossing:*`` in signoff/pending, with the crossings that have not been run.
@@ -513,6 +513,203 @@ The offsets come from the operating-point deck bench/study/candidate_offset.cir,
 The npn13G2 pairs agree with their hand values within 2 to 16 % at every corner, and their offset grows with absolute temperature as V_T ln(A1/A2) does, by 1.33 from typical to slow. The hand check passes for them at typical and slow and fails for the three NMOS pairs, whose simulated sigma is 1.3 to 2.8 times the hand value and hardly falls with area. Sample 19 is the largest for all three, so the offset comes from outside the pair. The NMOS pair runs at a V_DS of only 0.27 V (nmos400 at typical, sample 1), because its source sits one V_GS of 0.40 V under the 1.2 V IF common mode while its drain is the quad emitter node at 1.07 V. At that V_DS its output conductance turns the difference of the two quad emitter nodes, which the quad's own V_BE mismatch sets (about 1.8 mV of sigma at typical), into a difference of drain current. The excess over the hand value, about 0.48 mV at typical for nmos400, corresponds to an intrinsic gain near 4. The hand value leaves that term out, and no NMOS pair of these sizes reaches -32 dBc from its offset alone.
 
 The capacitance of each candidate on one IF input at 40 MHz and on one quad emitter node at 2.4425 GHz, from bench/study/candidate_caps.cir at typical with the pair's bias of the block, is 159, 315, 467 and 624 fF on the input and 196, 393, 583 and 781 fF on the emitter node for 64 to 256 npn13G2 units a side, and 785, 1345 and 2430 fF on the input and 428, 833 and 1634 fF on the emitter node for the three NMOS pairs. The NMOS pairs also move the tail: their sources sit 0.4 V higher, so the tail mirror's output runs at a larger V_DS and the pair current at typical is 3.82 mA against 3.26 mA (nmos400).
+
+The two npn13G2 pairs with the best offsets, and the present 64 units for comparison, then ran the feedthrough bench over the 40 samples at the three corners (``signoff sim signoff/mixer.toml candidate_feedthrough --schematic --corner CORNER --samples 40 --at units=N``), and the conversion and compression benches at the four corners without mismatch (candidate_conversion and candidate_compression, ``--samples 0 --at units=64,192,256``), all on the schematic of commit 87b7487. The table is ``tclsh bench/study/transconductor.tcl feedthroughs candidate_feedthrough FOLDER...`` over those runs.
+
+.. list-table:: npn13G2 pairs over the 40 samples on the schematic
+   :header-rows: 1
+
+   * - Units a side
+     - Corner
+     - Worst LO, dBc (sample)
+     - Mean, dBc
+     - Largest V_CE, V
+     - Largest V_BC, quad and pair, V
+   * - 64
+     - typical / slow / cold_high
+     - -30.44 / -27.36 / -32.11 (6)
+     - -42.80 / -39.81 / -44.27
+     - 1.3876 / 1.3152 / 1.4239
+     - 0.293, 0.291 / 0.291, 0.306 / 0.309, 0.260
+   * - 192
+     - typical / slow / cold_high
+     - -31.26 / -27.82 / -32.82 (34)
+     - -42.98 / -39.61 / -44.08
+     - 1.4124 / 1.3398 / 1.4264
+     - 0.374, 0.302 / 0.390, 0.315 / 0.414, 0.263
+   * - 256
+     - typical / slow / cold_high
+     - -33.89 / -30.48 / -35.67 (24)
+     - -41.10 / -37.54 / -42.68
+     - 1.4138 / 1.3419 / 1.4246
+     - 0.418, 0.292 / 0.422, 0.302 / 0.464, 0.254
+
+Sample 27 of the 192-unit pair at cold_high and sample 15 of the 256-unit pair at slow found no operating point, and the figures leave them out. The 64-unit pair is the block as drawn, and its worst samples equal those of the earlier schematic within 0.03 dB, because the pair is the first instance of the block and takes the first draws of each seed, which the redrawn tail mirror and pass device do not reach. It passes 1.4 V of V_CE at cold_high in sample 3 and 0.3 V of quad V_BC there.
+
+.. list-table:: npn13G2 pairs without mismatch on the schematic, typical / slow / fast / cold_high
+   :header-rows: 1
+
+   * - Units a side
+     - Least gain, dB
+     - Output P1dB, dBm
+     - Supply, mA
+     - Pair area, um2
+   * - 64
+     - 9.93 / 9.23 / 10.53 / 9.71
+     - 2.08 / 3.76 / 0.83 / -0.30
+     - 3.66 / 4.23 / 3.36 / 2.57
+     - 6,990
+   * - 192
+     - 9.87 / 9.29 / 10.41 / 10.21
+     - 3.47 / over 5.2 / 2.00 / 1.55
+     - 3.71 / 4.29 / 3.40 / 2.60
+     - 20,088
+   * - 256
+     - 10.07 / 9.55 / 10.49 / 10.87
+     - over 3.8 / over 5.4 / 2.53 / 1.60
+     - 3.72 / 4.30 / 3.41 / 2.61
+     - 26,178
+
+The pair areas are the outlines of the ringless hbt_pair leaf that the generator draws for each count, without the degeneration array (2,138 um2 as drawn in the block). The NMOS pairs were not drawn, because the library has no generator for them yet; their gate areas alone are 400 to 1,600 um2 for the pair. Where a P1dB reads "over", the compression search, whose sweep is set for the 64-unit pair, ended 0.99 dB into compression at its largest drive and found no 1-dB point, and the figure is the output there.
+
+No candidate meets the choice. The worst of 40 at slow is -30.48 dBc for 256 units and -27.82 dBc for 192, against -32 dBc, although their offsets alone predict -39.19 and -32.42 dBc. At 256 units the worst sample (24) is not the one with the largest offset (11), so mismatch outside the pair sets the LO there, within about 1.5 dB of the row at slow. The larger pairs also raise the gain at cold_high by 0.5 and 1.2 dB, and with it the swing: V_CE passes 1.4 V at typical and cold_high, and the quad's V_BC reaches 0.37 to 0.46 V at every corner, against 0.3 V. Their 20,000 to 26,000 um2 is twice the plan's RF core budget for the pair alone. The NMOS pairs fit the area but are held near -30 dBc by the quad's mismatch through their drain. The present 64-unit pair therefore stays, and study:mismatch_extremes in signoff/pending holds the figures. The mismatch outside the pair is the next lever: the group study below ranks it.
+
+Without mismatch the quad's largest V_BC grows with the capacitance that the pair puts on the quad emitter nodes. The feedthrough bench at typical (``signoff sim signoff/mixer.toml candidate_feedthrough --schematic --corner typical --samples 0 --at units=64,128,192,256`` and ``--at area=200,400,800``, seven runs at once) gave:
+
+.. list-table:: Candidates at typical without mismatch, rated IF drive
+   :header-rows: 1
+
+   * - Candidate
+     - Emitter-node C, fF
+     - LO feedthrough, dBc
+     - Gain, dB
+     - Largest V_CE, V
+     - Largest quad V_BC, V
+     - Analysis s
+   * - npn64
+     - 196
+     - -75.86
+     - 9.48
+     - 1.332
+     - 0.272
+     - 23.5
+   * - npn128
+     - 393
+     - -76.48
+     - 9.47
+     - 1.348
+     - 0.313
+     - 30.6
+   * - npn192
+     - 583
+     - -70.32
+     - 9.60
+     - 1.351
+     - 0.356
+     - 46.7
+   * - npn256
+     - 781
+     - -69.32
+     - 9.87
+     - 1.350
+     - 0.395
+     - 56.7
+   * - nmos200
+     - 428
+     - -68.08
+     - 9.69
+     - 1.361
+     - 0.336
+     - 14.0
+   * - nmos400
+     - 833
+     - -65.68
+     - 9.67
+     - 1.367
+     - 0.405
+     - 13.4
+   * - nmos800
+     - 1634
+     - -58.56
+     - 10.42
+     - 1.363
+     - 0.500
+     - 13.0
+
+The quad's V_BC rises by about 0.04 V for every 100 fF on the emitter nodes, and already passes 0.3 V at 128 units a side, so any larger or NMOS transconductor needs the collector window moved or its capacitance kept off the quad emitter nodes. The NMOS pairs are cheap to simulate here only because the schematic draws each side as one device; extracted, every 10 um finger is a device of its own (doc/ci_budget.rst, Device count).
+
+V_CE under mismatch at cold_high (design review F3) was traced with ``signoff sim signoff/mixer.toml mismatch_group --schematic --corner cold_high --samples 20 --at group=0,1,...,11``. bench/study/mismatch_groups.tcl keeps the mismatch of one group of devices and sets mm_ok=0 on every other kit device. ngspice draws no number for an agauss of zero sigma, so the devices of a group take other draws than in the full sample of the same seed. Each group's 20 samples are therefore fresh draws of that group alone: they rank the groups by the spread they cause, and cannot say which group led a given sample of the full run, such as samples 7, 14 and 20 of the earlier schematic. The capacitors keep their mismatch in every group.
+
+.. list-table:: V_CE and LO over 20 samples at cold_high with one group's mismatch, schematic of commit 87b7487
+   :header-rows: 1
+
+   * - Group
+     - Largest V_CE, V
+     - Mean V_CE, V
+     - V_CE sigma, mV
+     - Worst LO, dBc
+   * - every device
+     - 1.4239
+     - 1.3559
+     - 25.2
+     - -32.11
+   * - core: PTAT core, reference, the core-current PMOS sources and the start-up
+     - 1.4031
+     - 1.3594
+     - 30.5
+     - -71.70
+   * - tail mirror
+     - 1.3640
+     - 1.3514
+     - 5.4
+     - -72.18
+   * - load regulator's amplifier
+     - 1.3606
+     - 1.3528
+     - 4.2
+     - -72.80
+   * - target and sense dividers
+     - 1.3600
+     - 1.3520
+     - 3.0
+     - -69.89
+   * - LO bias amplifier and follower
+     - 1.3560
+     - 1.3529
+     - 1.3
+     - -72.77
+   * - V_BE replica
+     - 1.3548
+     - 1.3527
+     - 1.2
+     - -72.82
+   * - loads
+     - 1.3547
+     - 1.3531
+     - 0.8
+     - -72.79
+   * - quad
+     - 1.3541
+     - 1.3530
+     - 0.7
+     - -48.45
+   * - transconductor: IF pair and degeneration
+     - 1.3532
+     - 1.3527
+     - 0.3
+     - -33.97
+   * - LO termination and base bias
+     - 1.3529
+     - 1.3527
+     - 0.1
+     - -72.81
+   * - pass device
+     - 1.3527
+     - 1.3527
+     - 0.0
+     - -72.83
+
+The core group alone spreads V_CE about as much as every device together (20 samples give each sigma to about 16 %), and the transconductor and the quad hardly move it. The core sets the tail current, and through REF the level of the quad emitter node, which the output common mode follows through the target divider. Which of these paths carries the spread was not separated, and no fix was tried: larger core units and PMOS sources are the first candidates, because they shrink every path at once. The LO feedthrough at cold_high comes from the transconductor, with the quad some 14 dB lower.
 
 The present design, with the tail mirror and pass device of commit 0b10057, was run over the mismatch samples on the extracted block of commit 87b7487 outside make check, with ``signoff sim signoff/mixer.toml feedthrough --corner slow --samples 40``, ``--corner cold_high --samples 40`` and ``--corner typical --samples 80``. The redrawn devices draw every sample anew, so these are not the draws of the runs above. The table is ``tclsh bench/study/transconductor.tcl feedthroughs feedthrough FOLDER`` over copies of the runs' folders, with samples 41 to 80 copied apart.
 

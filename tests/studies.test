@@ -471,7 +471,7 @@ test candidate-7.1 {the summary of two candidates at two corners} -body {
 
 test candidate-7.2 {a run folder of another name fails} -body {
     transconductor::summary [list [file join $cases candidates_badname]] {typical 27}
-} -returnCodes error -result {run folder typical_units_64_sample_x is not CORNER_sample_K, CORNER_units_N_sample_K or CORNER_area_A_sample_K}
+} -returnCodes error -result {run folder typical_units_64_sample_x is not CORNER_sample_K, CORNER_units_N_sample_K, CORNER_area_A_sample_K or CORNER_group_G_sample_K}
 
 test candidate-7.3 {a candidate whose only run has no current fails} -body {
     transconductor::summary [list [file join $cases candidates_missing]] {typical 27}
@@ -529,13 +529,19 @@ test group-1.5 {a netlist without kit devices fails} -body {
 # in the second, the run without mismatch passed over, a run without figures named
 test candidate-9.1 {the feedthrough summary of one corner} -body {
     set lines [transconductor::feedthroughs [list [file join $cases feedthroughs]] feedthrough]
-    lassign [lindex $lines 0] name corner count worst at mean sigma over vce vceAt quad pair missing
-    list [llength $lines] $name $corner $count $worst $at [off $mean -32.5 1e-9] [off $sigma 4.24264 1e-5] $over $vce $vceAt $quad $pair $missing
-} -result {1 present slow 2 -29.5 1 {} {} 1 1.38 2 0.25 0.31 3}
+    lassign [lindex $lines 0] name corner count worst at mean sigma over vce vceAt quad pair missing vceMean vceSigma
+    list [llength $lines] $name $corner $count $worst $at [off $mean -32.5 1e-9] [off $sigma 4.24264 1e-5] $over $vce $vceAt $quad $pair $missing \
+        [off $vceMean 1.34 1e-9] [off $vceSigma 0.0565685 1e-6]
+} -result {1 present slow 2 -29.5 1 {} {} 1 1.38 2 0.25 0.31 3 {} {}}
 
 test candidate-9.2 {a corner with fewer than two samples with figures fails} -body {
     transconductor::feedthroughs [list [file join $cases candidates_missing]] candidate_offset
 } -returnCodes error -result {fewer than 2 samples of npn64 at typical have figures}
+
+test candidate-9.3 {runs of one mismatch group are read as candidate groupN} -body {
+    lassign [lindex [transconductor::feedthroughs [list [file join $cases groups]] mismatch_group] 0] name corner count worst at - - over vce vceAt
+    list $name $corner $count $worst $at $over $vce $vceAt
+} -result {group2 cold_high 2 -40.0 1 0 1.41 2}
 
 test candidate-5 {an unknown mode fails} -body {
     transconductor::run noise $scratch

@@ -191,16 +191,16 @@ proc transconductor::Samples {folders {bench candidate_offset} {names {pair_offs
         }
         foreach run [lsort [glob -nocomplain -directory $path -types d *]] {
             # the run without mismatch sits beside the samples
-            if {[regexp {^[a-z]+(?:_[a-z]+)*(?:_(?:units|area)_[0-9]+(?:\.0)?)?$} [file tail $run]]} {
+            if {[regexp {^[a-z]+(?:_[a-z]+)*(?:_(?:units|area|group)_[0-9]+(?:\.0)?)?$} [file tail $run]]} {
                 continue
             }
-            if {![regexp {^(\w+?)(?:_(units|area)_([0-9]+)(?:\.0)?)?_sample_([0-9]+)$} [file tail $run] - corner parameter value sample]} {
-                error "run folder [file tail $run] is not CORNER_sample_K, CORNER_units_N_sample_K or CORNER_area_A_sample_K"
+            if {![regexp {^(\w+?)(?:_(units|area|group)_([0-9]+)(?:\.0)?)?_sample_([0-9]+)$} [file tail $run] - corner parameter value sample]} {
+                error "run folder [file tail $run] is not CORNER_sample_K, CORNER_units_N_sample_K, CORNER_area_A_sample_K or CORNER_group_G_sample_K"
             }
             if {$parameter eq ""} {
                 set name present
             } else {
-                set name [expr {$parameter eq "units" ? "npn" : "nmos"}]$value
+                set name [dict get {units npn area nmos group group} $parameter]$value
             }
             set log [file join $run command.log]
             if {![file exists $log]} {
@@ -221,7 +221,8 @@ proc transconductor::Samples {folders {bench candidate_offset} {names {pair_offs
 # one line a candidate and corner of feedthrough runs: samples with
 # figures, the worst LO feedthrough and its sample, its mean and sigma, the
 # samples over -30 dBc, the largest V_CE and its sample, the largest V_BC of
-# the quad and of the pair, and the samples that have no figures
+# the quad and of the pair, the samples that have no figures, and the mean
+# and sigma of the samples' largest V_CE
 proc transconductor::feedthroughs {folders bench} {
     set lines {}
     dict for {key samples} [Samples $folders $bench {lo_feedthrough_dbc vce_max_v vbc_quad_max_v vbc_pair_max_v}] {
@@ -249,7 +250,8 @@ proc transconductor::feedthroughs {folders bench} {
         set pair [mismatch::stats [dict get $figures vbc_pair_max_v]]
         lappend lines [list {*}$key [expr {[dict size $samples] - [llength $failed]}] \
             [dict get $lo worst] [dict get $lo at] [dict get $lo mean] [dict get $lo sd] $over \
-            [dict get $vce worst] [dict get $vce at] [dict get $quad worst] [dict get $pair worst] [lsort -integer $failed]]
+            [dict get $vce worst] [dict get $vce at] [dict get $quad worst] [dict get $pair worst] [lsort -integer $failed] \
+            [dict get $vce mean] [dict get $vce sd]]
     }
     return $lines
 }
@@ -372,12 +374,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             puts stderr "transconductor: $lines"
             exit 1
         }
-        puts "candidate corner samples worst_lo_dbc at mean_lo_dbc sigma_db over_30 vce_max_v at vbc_quad_max_v vbc_pair_max_v no_operating_point"
+        puts "candidate corner samples worst_lo_dbc at mean_lo_dbc sigma_db over_30 vce_max_v at vbc_quad_max_v vbc_pair_max_v no_operating_point vce_mean_v vce_sigma_mv"
         set unsolved 0
         foreach line $lines {
-            lassign $line name corner count worst at mean sigma over vce vceAt quad pair missing
-            puts [format "%s %s %d %.2f %d %.2f %.2f %d %.4f %d %.4f %.4f %s" $name $corner $count $worst $at $mean $sigma \
-                $over $vce $vceAt $quad $pair [expr {$missing eq {} ? "-" : [join $missing ,]}]]
+            lassign $line name corner count worst at mean sigma over vce vceAt quad pair missing vceMean vceSigma
+            puts [format "%s %s %d %.2f %d %.2f %.2f %d %.4f %d %.4f %.4f %s %.4f %.1f" $name $corner $count $worst $at $mean $sigma \
+                $over $vce $vceAt $quad $pair [expr {$missing eq {} ? "-" : [join $missing ,]}] $vceMean [expr {1e3 * $vceSigma}]]
             incr unsolved [llength $missing]
         }
         puts "samples without an operating point: $unsolved"
