@@ -709,7 +709,141 @@ V_CE under mismatch at cold_high (design review F3) was traced with ``signoff si
      - 0.0
      - -72.83
 
-The core group alone spreads V_CE about as much as every device together (20 samples give each sigma to about 16 %), and the transconductor and the quad hardly move it. The core sets the tail current, and through REF the level of the quad emitter node, which the output common mode follows through the target divider. Which of these paths carries the spread was not separated, and no fix was tried: larger core units and PMOS sources are the first candidates, because they shrink every path at once. The LO feedthrough at cold_high comes from the transconductor, with the quad some 14 dB lower.
+The core group alone spreads V_CE about as much as every device together (20 samples give each sigma to about 16 %), and the transconductor and the quad hardly move it. The core sets the tail current through the tail mirror's reference, and with it the gain and the swing at the collectors: over the core group's 20 samples the gain spreads from 8.45 to 9.45 dB, and V_CE follows the swing. The LO feedthrough at cold_high comes from the transconductor, with the quad some 14 dB lower.
+
+The core group was then split into its parts, 20 fresh samples each at cold_high on the same schematic (``--at group=13,...,19``), and the table is ``tclsh bench/study/transconductor.tcl feedthroughs mismatch_group FOLDER...`` over the runs' folders.
+
+.. list-table:: V_CE and gain over 20 samples at cold_high with the mismatch of one part of the core, schematic of commit 03302b4
+   :header-rows: 1
+
+   * - Part
+     - Largest V_CE, V
+     - V_CE sigma, mV
+     - Gain, dB
+   * - core NMOS: the two hv_nmos of 10/1 um that set the voltage across the core resistor
+     - 1.3861
+     - 19.6
+     - 8.49 to 9.29
+   * - core HBTs: 2 and 16 npn13G2 units
+     - 1.3799
+     - 13.5
+     - 8.71 to 9.22
+   * - PMOS sources on CORE_P: the core mirror, reference, replica, tail, amplifier bias and LO bias sources
+     - 1.3632
+     - 6.5
+     - 8.81 to 9.05
+   * - core resistor
+     - 1.3568
+     - 2.2
+     - 8.89 to 8.98
+   * - reference resistor and HBT
+     - 1.3552
+     - 1.3
+     - 8.93
+   * - amplifier-bias NMOS
+     - 1.3536
+     - 0.7
+     - 8.93
+   * - start-up
+     - 1.3527
+     - 0.0
+     - 8.93
+
+The sum of squares of the parts, 24.8 mV, agrees with the core group's 30.5 mV within the scatter of 20 samples. A hand check of the first two parts: the core current is Delta V_BE / R with Delta V_BE = V_T ln 8 = 41.7 mV at -40 C. The kit draws 7 mV / sqrt(W L in um2) of V_T for each hv_nmos, so the two 10 um2 devices put 3.1 mV of sigma in series with Delta V_BE, 7.5 % of the core current. Each npn13G2 unit spreads by 10 % of its area, so the 2 units of one side move their V_BE by 1.4 mV of sigma and the 16 of the other by 0.5 mV, 3.6 % of the core current. The hand ratio of the two, 2.1, stands against 1.45 from the V_CE sigmas of the runs; each sigma holds about 16 % of sampling scatter, so the ratio about 23 %, and the hand values leave out the gain's own compression of the swing. Both say the NMOS lead and the HBTs follow.
+
+bench/study/core_fix.tcl resizes the core in a copy of the netlist, every device keeping its mismatch (``signoff sim signoff/mixer.toml core_fix --schematic --corner cold_high --samples 40 --at fix=N``). A resized device takes other draws than before, so each fix's 40 samples are a draw of their own. The table is ``tclsh bench/study/transconductor.tcl feedthroughs core_fix FOLDER...``.
+
+.. list-table:: Core fixes over 40 samples at cold_high, schematic of commit 03302b4
+   :header-rows: 1
+
+   * - Fix
+     - Largest V_CE, V (sample)
+     - V_CE mean, V
+     - V_CE sigma, mV
+     - Largest V_BC, quad, V
+     - Worst LO, dBc
+     - Samples without an operating point
+   * - 0: present design
+     - 1.4239 (3)
+     - 1.3498
+     - 30.1
+     - 0.3086
+     - -32.11
+     - none
+   * - 1: core NMOS 20/2 um
+     - 1.4017 (3)
+     - 1.3380
+     - 23.3
+     - 0.3105
+     - -32.13
+     - none
+   * - 2: core NMOS 40/4 um
+     - 1.3897 (3)
+     - 1.3324
+     - 21.2
+     - 0.3111
+     - -32.14
+     - 4 and 18
+   * - 3: core HBTs 8 and 64 units
+     - 1.4157 (25)
+     - 1.3524
+     - 27.3
+     - 0.3001
+     - -32.09
+     - none
+   * - 4: fixes 2 and 3
+     - 1.3635 (25)
+     - 1.3348
+     - 14.6
+     - 0.3003
+     - -32.19
+     - none
+   * - 5: fix 2 and every PMOS source on CORE_P at 10/4 um
+     - 1.3822 (3)
+     - 1.3311
+     - 19.6
+     - 0.3110
+     - -32.12
+     - none
+   * - 6: fix 5 and core HBTs of 4 and 32 units
+     - 1.3653 (27)
+     - 1.3339
+     - 13.5
+     - 0.3042
+     - -32.20
+     - none
+
+Two samples of fix 2 found no operating point (the transient's operating point failed with too small a step after gmin and source stepping); the same seeds converge in fixes 4 to 6. A fix that does not converge for every seed is not taken.
+
+Without mismatch (``--samples 0 --corner typical,slow,fast,cold_high --at fix=0,4,6``) the larger core NMOS move the core current a little, because their V_GS differs and the core mirror's two PMOS then see different V_DS:
+
+.. list-table:: Fixes 0, 4 and 6 without mismatch, schematic of commit 03302b4 (gain in dB / largest V_CE / largest V_BC of the quad, V)
+   :header-rows: 1
+
+   * - Fix
+     - typical
+     - slow
+     - fast
+     - cold_high
+   * - 0
+     - 9.48 / 1.332 / 0.272
+     - 8.98 / 1.264 / 0.263
+     - 9.83 / 1.366 / 0.267
+     - 8.93 / 1.353 / 0.287
+   * - 4
+     - 9.45 / 1.329 / 0.272
+     - 9.07 / 1.274 / 0.259
+     - 9.54 / 1.345 / 0.268
+     - 8.73 / 1.334 / 0.288
+   * - 6
+     - 9.44 / 1.328 / 0.272
+     - 9.07 / 1.274 / 0.259
+     - 9.52 / 1.343 / 0.268
+     - 8.71 / 1.333 / 0.288
+
+Fix 6 is the one recorded for the design: it halves the V_CE sigma at cold_high (13.5 against 30.1 mV) and keeps the largest V_CE of 40 samples 35 mV inside 1.4 V, with 18 more HBT units where fix 4 needs 54. Of the 59 mV it gains on the present design, 43 mV come from the narrower spread (its largest sample sits 31 mV above the mean, against 74 mV) and 16 mV from a lower mean V_CE, which comes with 0.22 dB less gain at cold_high and 0.31 dB less at fast (and 0.09 dB more at slow). If the core resistor were trimmed to give back the present gain, the largest V_CE would sit near 1.3498 + 0.0314 = 1.381 V, 19 mV inside; this is an estimate, not a run. It goes into the schematic and the layout with the floorplan.
+
+The V_BC side of the target is not met by any fix: the quad's largest V_BC over 40 samples stays at 0.300 to 0.311 V, because its spread comes from the load regulator's amplifier, the target and sense dividers and the tail mirror (groups 4, 6 and 9, 3.0 to 4.1 mV of sigma each), not from the core. Without mismatch the quad sits at V_CE 1.353 V and V_BC 0.287 V at cold_high, whose sum, 1.640 V, already equals 1.37 + 0.27 V. No position of the collector window therefore keeps 30 mV to both limits, even with no mismatch at all; only less swing (gain) or less LO at the bases would, and both rows are short already after extraction. The target stays listed under study:mismatch_extremes with these figures.
 
 The present design, with the tail mirror and pass device of commit 0b10057, was run over the mismatch samples on the extracted block of commit 87b7487 outside make check, with ``signoff sim signoff/mixer.toml feedthrough --corner slow --samples 40``, ``--corner cold_high --samples 40`` and ``--corner typical --samples 80``. The redrawn devices draw every sample anew, so these are not the draws of the runs above. The table is ``tclsh bench/study/transconductor.tcl feedthroughs feedthrough FOLDER`` over copies of the runs' folders, with samples 41 to 80 copied apart.
 

@@ -10,6 +10,7 @@ source [file join $root bench study quad_area.tcl]
 source [file join $root bench study mismatch.tcl]
 source [file join $root bench study transconductor.tcl]
 source [file join $root bench study mismatch_groups.tcl]
+source [file join $root bench study core_fix.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] studies.[pid]]
 file mkdir $scratch
@@ -471,7 +472,7 @@ test candidate-7.1 {the summary of two candidates at two corners} -body {
 
 test candidate-7.2 {a run folder of another name fails} -body {
     transconductor::summary [list [file join $cases candidates_badname]] {typical 27}
-} -returnCodes error -result {run folder typical_units_64_sample_x is not CORNER_sample_K, CORNER_units_N_sample_K, CORNER_area_A_sample_K or CORNER_group_G_sample_K}
+} -returnCodes error -result {run folder typical_units_64_sample_x is not CORNER_sample_K, CORNER_units_N_sample_K, CORNER_area_A_sample_K, CORNER_group_G_sample_K or CORNER_fix_F_sample_K}
 
 test candidate-7.3 {a candidate whose only run has no current fails} -body {
     transconductor::summary [list [file join $cases candidates_missing]] {typical 27}
@@ -518,8 +519,8 @@ test group-1.3 {every device keeps its draw in group 0 and none in the last} -bo
 } -result {{10 0} {0 10}}
 
 test group-1.4 {an unknown group fails} -body {
-    mismatchgroups::Netlist [read_case candidate.spice] 13
-} -returnCodes error -match glob -result {group '13' is not one of 0 all, 1 transconductor, *, 12 none}
+    mismatchgroups::Netlist [read_case candidate.spice] 20
+} -returnCodes error -match glob -result {group '20' is not one of 0 all, 1 transconductor, *, 19 amplifier_bias}
 
 test group-1.5 {a netlist without kit devices fails} -body {
     mismatchgroups::Netlist [read_case no_kit.spice] 1
@@ -542,6 +543,99 @@ test candidate-9.3 {runs of one mismatch group are read as candidate groupN} -bo
     lassign [lindex [transconductor::feedthroughs [list [file join $cases groups]] mismatch_group] 0] name corner count worst at - - over vce vceAt
     list $name $corner $count $worst $at $over $vce $vceAt
 } -result {group2 cold_high 2 -40.0 1 0 1.41 2}
+
+# core fixes: the PTAT core's devices resized in the mixer only
+
+test fix-1.1 {fix 2 gives the two core NMOS 40/4 um and nothing else} -body {
+    lassign [corefix::Netlist [read_case core/core.spice] 2] text resized
+    set lines [split $text \n]
+    list $resized [lsearch -all -inline -regexp $lines {w=40u l=4u}] \
+        [lsearch -inline -regexp $lines {^XMCOREA A }] [llength [lsearch -all -regexp $lines {^XQCORE}]]
+} -result {2 {{XMCOREA CORE_N CORE_N CORE_A VSS sg13_hv_nmos w=40u l=4u} {XMCOREB CORE_P CORE_N CORE_B VSS sg13_hv_nmos w=40u l=4u}} {XMCOREA A A B B sg13_hv_nmos w=10u l=1u} 5}
+
+test fix-1.2 {fix 3 draws four times the core units where the first stood} -body {
+    lassign [corefix::Netlist [read_case core/core.spice] 3] text resized
+    set lines [split $text \n]
+    set first [lsearch -regexp $lines {^XQCORE}]
+    list $resized [llength [lsearch -all -regexp $lines {^XQCOREA_}]] [llength [lsearch -all -regexp $lines {^XQCOREB_}]] \
+        [lindex $lines $first] [lindex $lines [expr {$first + 8}]] [lindex $lines [expr {$first + 20}]] \
+        [llength [lsort -unique [lsearch -all -inline -regexp $lines {^XQCORE}]]]
+} -result {0 8 12 {XQCOREA_1 CORE_A CORE_A VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u} {XQCOREB_1 CORE_C CORE_C VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u} {XRCORE CORE_B CORE_C VSS rppd w=1u l=8.8u b=0} 20}
+
+test fix-1.3 {fix 5 resizes every PMOS on CORE_P and leaves the amplifier-bias NMOS} -body {
+    lassign [corefix::Netlist [read_case core/core.spice] 5] text resized
+    set lines [split $text \n]
+    list $resized [llength [lsearch -all -regexp $lines {sg13_hv_pmos w=10u l=4u$}]] [lsearch -inline -regexp $lines {^XMAMPN }]
+} -result {10 8 {XMAMPN AMP_BIAS AMP_BIAS VSS VSS sg13_lv_nmos w=8u l=2u}}
+
+test fix-1.4 {fix 0 leaves the netlist as it is} -body {
+    lassign [corefix::Netlist [read_case core/core.spice] 0] text resized
+    list $resized [expr {$text eq [read_case core/core.spice]}]
+} -result {0 1}
+
+test fix-1.5 {an unknown fix fails} -body {
+    corefix::Netlist [read_case core/core.spice] 7
+} -returnCodes error -match glob -result {fix '7' is not one of 0 present, 1 nmos_x4, *, 6 nmos_x16_npn_x2_pmos_x4}
+
+test fix-1.6 {a mixer without its core HBTs fails} -body {
+    corefix::Netlist [read_case core/no_hbt.spice] 0
+} -returnCodes error -result {the core HBTs XQCOREA_N and XQCOREB_N are not both in the mixer}
+
+test fix-1.7 {a fix whose MOS are not in the mixer fails} -body {
+    corefix::Netlist [read_case core/no_nmos.spice] 1
+} -returnCodes error -result {fix 'nmos_x4': no MOS of the mixer matches 'XMCORE[AB]'}
+
+test fix-1.8 {a core MOS line with two widths fails} -body {
+    corefix::Netlist [read_case core/garbled.spice] 1
+} -returnCodes error -result {MOS line 'XMCOREB CORE_P CORE_N CORE_B VSS sg13_hv_nmos w=10u l=1u w=2u' has no single w and l}
+
+test fix-1.9 {a netlist without the mixer fails} -body {
+    corefix::Netlist [read_case core/no_mixer.spice] 0
+} -returnCodes error -result {no subcircuit mixer in the netlist}
+
+test fix-2 {runs of one core fix are read as candidate fixN, the worst LO and the largest V_CE from different samples} -body {
+    lassign [lindex [transconductor::feedthroughs [list [file join $cases fixes]] core_fix] 0] name corner count worst at - - over vce vceAt
+    list $name $corner $count $worst $at $over $vce $vceAt
+} -result {fix2 cold_high 2 -41.0 2 0 1.38 1}
+
+# the study parameter that signoff sim --at sets
+
+test study-value-1 {a study parameter of 2.0 is read as 2} -setup {
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_HEADER) [file join $cases core core.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases core core.spice]
+    set env(SIGNOFF_FIX) 2.0
+} -body {
+    feedthrough::studyValue fix
+} -cleanup {
+    array unset env SIGNOFF_*
+    array set env $saved
+} -result 2
+
+test study-value-2 {a study parameter that is not set fails} -setup {
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+    set env(SIGNOFF_HEADER) [file join $cases core core.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases core core.spice]
+} -body {
+    feedthrough::studyValue fix
+} -cleanup {
+    array unset env SIGNOFF_*
+    array set env $saved
+} -returnCodes error -result {SIGNOFF_FIX is not set; run with --at fix=N}
+
+test study-value-3 {a missing netlist fails before the parameter is read} -setup {
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+    set env(SIGNOFF_HEADER) [file join $cases core core.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases core missing.spice]
+    set env(SIGNOFF_FIX) 1
+} -body {
+    feedthrough::studyValue fix
+} -cleanup {
+    array unset env SIGNOFF_*
+    array set env $saved
+} -returnCodes error -result {SIGNOFF_NETLIST does not name a file}
 
 test candidate-5 {an unknown mode fails} -body {
     transconductor::run noise $scratch

@@ -38,3 +38,34 @@ proc feedthrough::measure {folder} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     mixbench::main feedthrough feedthrough::measure
 }
+
+# for the study commands: the value of the study parameter NAME that
+# signoff sim --at sets as SIGNOFF_<NAME>, once the header and the netlist
+# are there
+proc feedthrough::studyValue {name} {
+    global env
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($variable)] || ![file isfile $env($variable)]} {
+            error "$variable does not name a file"
+        }
+    }
+    set variable SIGNOFF_[string toupper $name]
+    if {![info exists env($variable)]} {
+        error "$variable is not set; run with --at $name=N"
+    }
+    set value $env($variable)
+    expr {[string is double -strict $value] ? int($value) : $value}
+}
+
+# the feedthrough deck run on netlist TEXT, written to STEM_cells.spice in
+# FOLDER, with the figures it measures
+proc feedthrough::runCopy {folder stem text} {
+    global env
+    set netlist [file join $folder ${stem}_cells.spice]
+    mixbench::writeText $netlist $text
+    set deck [mixbench::readText [file join $mixbench::root bench mixer feedthrough.cir]]
+    set path [file join $folder feedthrough.sp]
+    mixbench::writeText $path [mixbench::deck $deck $env(SIGNOFF_HEADER) $netlist "the feedthrough deck"]
+    mixbench::spice $folder $path feedthrough.log
+    measure $folder
+}

@@ -17,7 +17,8 @@ source [file join [file dirname [file normalize [info script]]] quad_area.tcl]
 
 namespace eval mismatchgroups {
     # group number, name and the devices in it, as {subcircuit instance
-    # pattern}; the first is every device, the last none
+    # pattern}; 0 is every device, 12 none, and 13 to 19 split the core
+    # group 8 into its parts
     variable groups {
         0 all         {{* *}}
         1 transconductor {{hbt_pair *} {rppd_array_degen *}}
@@ -32,6 +33,13 @@ namespace eval mismatchgroups {
         10 pass       {{mixer XMPASS_*}}
         11 lo_network {{rppd_array_term *} {rppd_array_bias *}}
         12 none       {}
+        13 core_npn   {{mixer XQCORE*}}
+        14 core_nmos  {{mixer XMCOREA} {mixer XMCOREB}}
+        15 core_pmos  {{mixer XMCOREP*} {mixer XMREF} {mixer XMTAIL_*} {mixer XMAMP}}
+        16 reference  {{mixer XRREF} {mixer XQREF}}
+        17 core_resistor {{mixer XRCORE}}
+        18 startup    {{mixer XMSTART*}}
+        19 amplifier_bias {{mixer XMAMPN}}
     }
     variable models {npn13g2 rppd sg13_lv_nmos sg13_hv_nmos sg13_hv_pmos}
 }
@@ -91,24 +99,9 @@ proc mismatchgroups::Netlist {text number} {
 }
 
 proc mismatchgroups::run {folder} {
-    global env
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)] || ![file isfile $env($name)]} {
-            error "$name does not name a file"
-        }
-    }
-    if {![info exists env(SIGNOFF_GROUP)]} {
-        error "SIGNOFF_GROUP is not set; run with --at group=N"
-    }
-    set number [expr {[string is double -strict $env(SIGNOFF_GROUP)] ? int($env(SIGNOFF_GROUP)) : $env(SIGNOFF_GROUP)}]
-    lassign [Netlist [mixbench::readText $env(SIGNOFF_NETLIST)] $number] copy kept switched
-    set netlist [file join $folder group_cells.spice]
-    mixbench::writeText $netlist $copy
-    set deck [mixbench::readText [file join $mixbench::root bench mixer feedthrough.cir]]
-    set path [file join $folder feedthrough.sp]
-    mixbench::writeText $path [mixbench::deck $deck $env(SIGNOFF_HEADER) $netlist "the feedthrough deck"]
-    mixbench::spice $folder $path feedthrough.log
-    set figures [feedthrough::measure $folder]
+    set number [feedthrough::studyValue group]
+    lassign [Netlist [mixbench::readText $::env(SIGNOFF_NETLIST)] $number] copy kept switched
+    set figures [feedthrough::runCopy $folder group $copy]
     lappend figures group_devices $kept
     return $figures
 }

@@ -191,16 +191,16 @@ proc transconductor::Samples {folders {bench candidate_offset} {names {pair_offs
         }
         foreach run [lsort [glob -nocomplain -directory $path -types d *]] {
             # the run without mismatch sits beside the samples
-            if {[regexp {^[a-z]+(?:_[a-z]+)*(?:_(?:units|area|group)_[0-9]+(?:\.0)?)?$} [file tail $run]]} {
+            if {[regexp {^[a-z]+(?:_[a-z]+)*(?:_(?:units|area|group|fix)_[0-9]+(?:\.0)?)?$} [file tail $run]]} {
                 continue
             }
-            if {![regexp {^(\w+?)(?:_(units|area|group)_([0-9]+)(?:\.0)?)?_sample_([0-9]+)$} [file tail $run] - corner parameter value sample]} {
-                error "run folder [file tail $run] is not CORNER_sample_K, CORNER_units_N_sample_K, CORNER_area_A_sample_K or CORNER_group_G_sample_K"
+            if {![regexp {^(\w+?)(?:_(units|area|group|fix)_([0-9]+)(?:\.0)?)?_sample_([0-9]+)$} [file tail $run] - corner parameter value sample]} {
+                error "run folder [file tail $run] is not CORNER_sample_K, CORNER_units_N_sample_K, CORNER_area_A_sample_K, CORNER_group_G_sample_K or CORNER_fix_F_sample_K"
             }
             if {$parameter eq ""} {
                 set name present
             } else {
-                set name [dict get {units npn area nmos group group} $parameter]$value
+                set name [dict get {units npn area nmos group group fix fix} $parameter]$value
             }
             set log [file join $run command.log]
             if {![file exists $log]} {
