@@ -128,7 +128,8 @@ signoff: layouts
 # Layout)
 mixer-caps: build/gds/mixer.gds
 	signoff extract signoff/mixer.toml mixer
-	tclsh bench/mixer/net_caps.tcl build/extracted/mixer.spice OUTP,OUTN LOP,LON QEP,QEN IFP,IFN
+	tclsh bench/mixer/net_caps.tcl build/extracted/mixer.spice OUTP,OUTN LOBP,LOBN LOP,LON QEP,QEN IFP,IFN \
+		LOBP,LOBN/OUTP,OUTN LOBP,LOBN/QEP,QEN QEP,QEN/OUTP,OUTN
 
 # the mixer's typical figures of the sign-off run against hand values
 mixer-hand:

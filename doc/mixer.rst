@@ -76,12 +76,12 @@ Circuit
      - 4.7 kohm a side
    * - LO bias output
      - sg13_hv_pmos
-     - 3 sources of w=5u, l=2u from VCC, and a follower of w=10u, l=0.5u to VSS
+     - 3 sources of w=10u, l=4u from VCC, and a follower of w=10u, l=0.5u to VSS
      - 3 core currents into LOBIAS
 
 The bias circuits are drawn from kit devices: npn13G2, rppd, cap_cmim, sg13_hv_pmos and sg13_hv_nmos, and sg13_lv_nmos where no terminal can see more than 1.2 V.
 
-- **Core.** Two npn13G2 units (CORE_A) and 16 units (CORE_C), both diode-connected, are held at equal emitter-side voltages by a pair of thick-oxide NMOS devices under a PMOS mirror. The 8:1 density ratio puts V_T ln 8 across XRCORE (rppd, w=1u, l=8.8u, 2.33 kohm), so the core current is 23.1 uA at 27 C and proportional to T/R. Every other bias current is a PMOS copy of it.
+- **Core.** Four npn13G2 units (CORE_A) and 32 units (CORE_C), both diode-connected, are held at equal emitter-side voltages by a pair of thick-oxide NMOS devices (w=40u, l=4u) under a PMOS mirror. The 8:1 density ratio puts V_T ln 8 across XRCORE (rppd, w=1u, l=8.8u, 2.33 kohm), so the core current is proportional to T/R (23.1 uA at 27 C by the levels below, with the earlier core of 2 and 16 units and NMOS of w=10u, l=1u). Every other bias current is a copy of it from a PMOS source of w=10u, l=4u on CORE_P. The sizes are those of core fix 6 of the IF transconductor study, where the V_T offset of the NMOS pair, added straight to the 42 mV of V_T ln 8 at -40 C, set most of the spread of the tail current and so of V_CE under mismatch.
 - **Start-up.** Two weak PMOS devices in series (w=0.5u, l=20u each, gates on REF_D) pull START high, and XMSTART pulls the core's PMOS gates low until the core conducts. CORE_N then turns XMSTARTOFF on, which pulls START to VSS. Two devices in series with their gates on a V_BE node keep every gate and channel of the pull-up under the thick-oxide limit at 3.6 V; a single device with its gate on VSS had the whole supply across its gate.
 - **Reference level.** One core current into XRREF (l=48u) and a diode-connected unit gives REF, 1.049 V at typical (Levels). The length sets the quad emitter node, which the LO bias amplifier holds 17 mV above REF at typical.
 - **Tail.** Seven core currents feed the reference side of the tail mirror, so the tail is 140 core currents, 3.23 mA at typical by hand. Being proportional to T/R, it keeps r_e proportional to the resistors, so R_L / (R_E + r_e) does not move with temperature.
@@ -1035,25 +1035,21 @@ The studies in bench/study run only with ``signoff sim``: the long and short for
 Layout
 ------
 
-layout/cells/mixer.tcl draws every device of the schematic from the library's generators and places them in six rows with device_rows (see the library reference). From the bottom:
+layout/cells/mixer.tcl draws every device of the schematic from the library's generators and places them in five rows with device_rows (see the library reference). From the bottom:
 
-- the tail mirror inside an open p+ tie, the degeneration array and one decoupling bank
-- the quad, the IF pair and the 20 bias npn13G2 units (two rows of ten), inside the one core ring
-- the load, termination and LO bias arrays, the two sense resistors and the output replica strings
-- the thick-oxide PMOS: the core and reference mirrors, the tail and LO bias sources, both error amplifiers' loads, the LO bias follower in a well of its own, the start-up pair, and the pass device as four devices of five 40 um fingers
-- the NMOS, each inside an open p+ tie, the core resistor, the reference and target strings, and two capacitor banks
-- the LO coupling banks and two decoupling banks
+- the tail mirror inside an open p+ tie and the degeneration array
+- the quad, the IF pair and the 38 bias npn13G2 units (four rows), inside the one core ring
+- the load, termination and LO bias arrays, the two sense resistors and the output replica strings, with the two LO coupling banks over the termination
+- the thick-oxide PMOS: the core and reference mirrors, the tail and LO bias sources, both error amplifiers' loads, the LO bias follower in a well of its own, the start-up pair, and the pass device as four devices of five 40 um fingers, with the two load decoupling banks, the LO bias amplifier's bank and the Miller bank over them
+- the NMOS, each inside an open p+ tie, the core resistor, and the reference and target strings, with the LO bias decoupling bank over them
+
+A capacitor bank over a row (device_rows' ``over`` member) takes no width of the row. Its Metal5 plate keeps the row's Metal5 straps away, and the devices under it are wired on Metal1 to Metal3. The LO coupling banks stand with their LOP and LON plates (Metal5) towards the termination under them, which carries the same nets and VSS. The LON bank sits 108 um along the termination rather than at its right end, because the termination's right-hand VSS port leaves on Metal5 there, so the two banks are not mirror images of each other.
 
 The HBT leaves are drawn without rings, so the core ring is the only one round each npn13G2 (design review R4), and it holds every emitter within 30 um of it, as the ring check confirms with the HBT leaves' reach. The resistor arrays keep rings open by 1 um at the top, which tie their dummies to VSS but close no second loop. The NMOS outside the core ring sit in open ties of their own, because LU.b of the kit's deck asks for a p+ tie within 20 um of every n+ region.
 
-The plan put the quad above the pair in the middle of the ring. The pair is 57 um high, and with the quad above it the ring would leave the emitters of the pair's middle rows up to 33 um from it, so the quad is placed beside the pair, its emitter straps next to the pair's collector straps. Each differential net runs as a pair of neighbouring straps and tracks of equal length rather than as mirror images about one axis, and the table below gives the difference this leaves.
+The plan put the quad above the pair in the middle of the ring. The pair is 57 um high, and with the quad above it the ring would leave the emitters of the pair's middle rows up to 33 um from it, so the quad is placed beside the pair, its emitter straps next to the pair's collector straps. Each differential net runs as a pair of neighbouring straps and tracks of equal length rather than as mirror images about one axis, and the net budgets below give the difference this leaves.
 
 Long rppd resistors are drawn as strings of shorter ones: ROUTP and ROUTN as six pieces of 25 um, ROUTB as five of 14.5 um, RTARGETR as five of 18.8 um, RTARGETV as ten of 29 um and RREF as two of 24 um. Both LVS decks merge a string into one resistor and compare its length, so the pieces add up to the schematic's length, each a whole multiple of 0.01 um, the step to which Magic reports lengths. Each joint adds 2 rz/w (280 ohm at w = 0.5 um, with the kit's rzspec of 35 ohm um) to the string, about 1 % of each, and both resistors of each divider gain alike to within 0.1 %.
-
-.. image:: mixer_layout.png
-   :width: 100%
-
-The view is written by layout/view.py from build/gds/mixer.gds.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -1071,7 +1067,12 @@ The view is written by layout/view.py from build/gds/mixer.gds.
    * - OUTP, OUTN
      - Metal5 straps
 
-The block has no bias pin. The sign-off of the commit that added this section passed drc, lvs and pex of the mixer, the kit's KLayout LVS deck matched it (``make kit-lvs``), and the ring check found one closed VSS ring with 164 emitters within 30 um of it (the farthest 25.59 um). The block is 72,575 um2, against the limit of 40,000 um2 (mixer.area_um2 of that run).
+The block has no bias pin. With the core fix and the capacitor banks over the rows, ``signoff run signoff/mixer.toml`` on the working tree passed drc, lvs and pex of the mixer, the kit's KLayout LVS deck matched it (``make kit-lvs``), and the ring check found one closed VSS ring with 182 emitters within 30 um of it (the farthest 25.59 um). The block is 60,095 um2 (mixer.area_um2 of that run), against the limit of 40,000 um2. It was 86,478 um2 with the core fix and the banks still in rows of their own, and 77,261 um2 before the core fix.
+
+Net budgets
+~~~~~~~~~~~
+
+The plan's net budgets are checked on the netlist that ``signoff extract signoff/mixer.toml mixer`` writes from the same layout. ``make mixer-caps`` prints every figure below with bench/mixer/net_caps.tcl, whose sums, couplings and cross terms are checked against hand values in tests/net_caps.test. In all is every capacitor on the net, budget counts the coupling to the other net of the pair twice, as the differential signal sees it.
 
 .. list-table:: Capacitance of the differential nets after extraction, fF
    :header-rows: 1
@@ -1079,25 +1080,79 @@ The block has no bias pin. The sign-off of the commit that added this section pa
    * - Net
      - To VSS
      - In all
+     - Budget figure
+     - Coupling within the pair
      - Difference to VSS within the pair
+     - Plan's budget
    * - OUTP / OUTN
-     - 17.19 / 14.42
-     - 66.72 / 76.35
-     - 2.77
+     - 15.46 / 14.42
+     - 65.25 / 79.65
+     - 99.41 / 113.81
+     - 34.16
+     - 1.04
+     - 20 each, coupling under 2
+   * - LOBP / LOBN (quad bases)
+     - 19.96 / 26.19
+     - 92.82 / 72.69
+     - 124.84 / 104.72
+     - 32.03
+     - 6.23
+     - 60 each
    * - LOP / LON
-     - 37.84 / 43.94
-     - 98.67 / 106.70
-     - 6.10
+     - 38.44 / 50.06
+     - 102.68 / 113.16
+     - 150.84 / 161.33
+     - 48.17
+     - 11.62
+     - none (about 15 ohm source)
    * - QEP / QEN (quad emitters)
-     - 50.74 / 51.77
-     - 287.01 / 301.57
-     - 1.03
+     - 49.45 / 49.47
+     - 286.71 / 297.05
+     - 465.26 / 475.60
+     - 178.55
+     - 0.02
+     - pair within 1
    * - IFP / IFN
-     - 36.36 / 42.50
-     - 233.03 / 243.50
-     - 6.14
+     - 35.92 / 42.05
+     - 229.73 / 241.57
+     - 377.44 / 389.28
+     - 147.71
+     - 6.13
+     - pair within 1
 
-The figures are sums over the capacitors of signoff's extracted netlist of that run (build/signoff/mixer/netlists/mixer.spice), taken by bench/mixer/net_caps.tcl, which ``make mixer-caps`` also runs. Its sums are checked against hand values on a small netlist in tests/net_caps.test. In all includes the coupling to every other net, of which the larger part is between the two nets of a pair, whose straps run side by side (OUTP to OUTN 35 fF).
+.. list-table:: Cross terms after extraction, fF, and the difference of each term from its mirror
+   :header-rows: 1
+
+   * - Terms
+     - Values
+     - Difference
+   * - LOBP-OUTP / LOBN-OUTN
+     - 2.82 / 3.36
+     - 0.55
+   * - LOBP-OUTN / LOBN-OUTP
+     - 23.15 / 0.99
+     - 22.16
+   * - LOBP-QEP / LOBN-QEN
+     - 1.48 / 1.01
+     - 0.47
+   * - LOBP-QEN / LOBN-QEP
+     - 1.72 / 0.86
+     - 0.86
+   * - QEP-OUTP / QEN-OUTN
+     - 1.64 / 0.77
+     - 0.87
+   * - QEP-OUTN / QEN-OUTP
+     - 0.95 / 4.30
+     - 3.36
+
+No net budget is met. The outputs carry five times their budget, a third of it the coupling between OUTP and OUTN, whose straps and tracks run side by side through the rows. The quad bases are twice over theirs. The in-all figures of QEP, QEN, IFP and IFN include the HBTs' own junction capacitance, which the extraction lists on the same nets, and their coupling figures include the pair's base-collector capacitance. The largest asymmetry is LOBP to OUTN, 23.15 fF against 0.99 fF for its mirror LOBN to OUTP. The committed layout of commit db92926, with the banks still in rows of their own, gives 19.39 fF against 1.07 fF there, so the term predates the banks' move. It is a direct path from the LO at the bases to one output. By hand, with the LO at 0.227 V peak differential on the bases (0.114 V on LOBP) and each output's 260 ohm with about 235 fF at 2.465 GHz (about 200 ohm), the 22 fF difference puts about 7 mV of LO on OUTN, some -31 dBc of a 0.25 V peak wanted output, which is of the order of the -37 to -54 dBc of LO feedthrough that the extracted block of commit 38414bf showed without mismatch. That run and this estimate were not compared further.
+
+The output pole after extraction, from ``signoff sim signoff/mixer.toml output_pole --corner typical,slow --samples 0`` on the same layout, is 2.61 GHz at typical (259.4 ohm, 234.8 fF a side) and 2.33 GHz at slow (287.1 ohm, 238.4 fF), against the plan's 3.8 and 3.4 GHz. By hand, 100 fF of load, about 32 fF of the quad collectors and sense resistors (the schematic's 4.58 GHz with 263 ohm) and the mean budget figure of the outputs, 106.6 fF, make 238.6 fF, and with 263 ohm a pole at 2.54 GHz, 3 % below the bench.
+
+.. image:: mixer_layout.png
+   :width: 100%
+
+The view is written by layout/view.py from build/gds/mixer.gds.
 
 Rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1163,6 +1218,8 @@ With the layout in place, signoff judges every row on the netlist it extracts fr
      - 0.270 / 0.243
 
 Over the 40 mismatch samples at typical the LO feedthrough is -39.15 dBc on average, with a standard deviation of 4.37 dB, and -32.45 dBc at worst (sample 18), so lo_feedthrough_dbc is met. The conversion gain misses at three corners by up to 1.13 dB, and it stays in signoff/pending with these figures. Three things lower it together. The output pole falls from 4.58 GHz on the schematic to 2.62 GHz, because each output carries its wiring (67 to 76 fF in all, see the capacitance table) and the collectors of the quad on top of the 100 fF load. The LO amplitude on the quad bases falls by 10 to 12 %, because each LO port now drives 99 to 107 fF of wiring besides the bases. And the feedthrough without mismatch, -37 to -54 dBc against about -70 dBc on the schematic, shows the asymmetry of the wiring. Meeting the gain after extraction, and bringing the layout's own feedthrough nearer the -45 dBc the team aims for, is the next step of the plan. All start-up, MOS voltage, V_BC and regulator rows stay met after extraction.
+
+With the core fix and the capacitor banks over the rows, the sign-off run of the Net budgets section gives a conversion gain of 7.86, 7.00, 8.54 and 7.40 dB at typical, slow, fast and cold_high, the least of the three outputs, so conversion_gain_db still misses at three corners. Its 40 samples at typical are all drawn anew by the resized devices: the worst is -32.44 dBc (sample 25), the mean -41.09 dBc and the standard deviation 5.48 dB (``tclsh bench/study/transconductor.tcl feedthroughs feedthrough build/signoff/mixer/spec``), so lo_feedthrough_dbc is met in this draw, and the quad_emitter_shrunk fault fails it again. The largest V_CE at rated drive is 1.3165 V (fast), and the stretch row over the compression sweep reads 1.4023 V at slow, over its 1.4 V. Every start-up, MOS voltage, V_BC and regulator row is met. The plots below are of the earlier run.
 
 .. figure:: mixer_gain_extracted.png
 

@@ -64,7 +64,7 @@ foreach {name call message} {
     mirror-three-odd  {nmos_mirror t54 -ref 1 -ratio 1 -outputs 2} "nmos_mirror: ref 1 at ratio 1 has no common centroid (counts {1 1 1} cannot be placed point-symmetric in a 1 x 3 array)"
     rows-none         {device_rows t70 -rows {}}  "device_rows: no rows given"
     rows-empty-row    {device_rows t71 -rows {{}}} "device_rows: a row holds no member"
-    rows-kind         {device_rows t72 -rows {{{bjt A B C}}}} "device_rows: unknown member kind 'bjt' (known: mos rppd npn cell tie space)"
+    rows-kind         {device_rows t72 -rows {{{bjt A B C}}}} "device_rows: unknown member kind 'bjt' (known: mos rppd npn cell tie space over)"
     rows-mos-type     {device_rows t73 -rows {{{mos lv_pmos 1 1 1 D G S B}}}} "device_rows: mos type must be lv_nmos, hv_nmos or hv_pmos, got 'lv_pmos'"
     rows-pmos-bulk    {device_rows t74 -rows {{{mos hv_pmos 1 1 1 D G S}}}} "device_rows: an hv_pmos needs its bulk net, got 'mos hv_pmos 1 1 1 D G S'"
     rows-pmos-no-bulk {device_rows t75 -rows {{{mos hv_pmos 1 1 1 D G S VCC X}}}} "device_rows: mos takes TYPE W L NF DRAIN GATE SOURCE ?BULK?, got 'mos hv_pmos 1 1 1 D G S VCC X'"
@@ -81,6 +81,9 @@ foreach {name call message} {
     rows-ring-word    {device_rows t84 -rows {{{npn C B E}}} -ring core} "device_rows: ring must be -1 or a row index below 1, got 'core'"
     rows-tie-space    {device_rows t88 -rows {{{tie {space 2}}}}} "device_rows: a tie holds a device or a cell, got 'space'"
     rows-tie-two      {device_rows t89 -rows {{{tie {npn C B E} {npn C B E}}}}} "device_rows: tie takes one member, got 'tie {npn C B E} {npn C B E}'"
+    rows-over-mos     {device_rows t90 -rows {{{over {mos lv_nmos 1 1 1 D G S}}}}} "device_rows: over takes one cell and a shift, got 'over {mos lv_nmos 1 1 1 D G S}'"
+    rows-over-cell    {device_rows t91 -rows {{{over {cell mixer_load {A1 LOAD up}}}}}} "device_rows: only a capacitor bank stands over other members, got 'mixer_load'"
+    rows-over-shift   {device_rows t92 -rows {{{over {cell mixer_cap {TOP A up}} -3}}}} "device_rows: shift must be a length in um, got '-3'"
     rows-option       {device_rows t85 -rows {{{npn C B E}}} -gap 2} "device_rows: unknown option -gap (known: -rows -ring -ports -wide)"
     type-unknown      {hbt_triple t19}            "unknown cell type hbt_triple"
     name-bad          {hbt_pair 9lives -units 2}  "bad cell name '9lives'"
@@ -133,6 +136,33 @@ test write-ring "a guard ring is written" -body {
     sg13rf::generate guard_ring small_ring -width 5 -height 5
     lsearch -all -inline -glob [written] *small_ring*
 } -result {gds/small_ring.gds mag/small_ring.mag}
+
+# a bank over a row takes no width: the row ends where its MOS end, or at
+# the bank's right edge where the bank's shift carries it past them. The
+# first member of a row starts at x = 0; box values are in um here
+proc edges_um {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x0 - x1
+    select clear
+    list $x0 $x1
+}
+
+test write-over "a capacitor bank over a row starts at the next member and adds no width" -body {
+    sg13rf::generate cmim_bank small_cap -rows 1 -columns 1 -w 5 -l 5 -ring 0
+    set mos {{mos hv_nmos 10 1 4 D G VSS} {mos hv_nmos 10 1 4 D G VSS}}
+    sg13rf::generate device_rows over_none -rows [list $mos] -ports {D G VSS}
+    sg13rf::generate device_rows over_short -rows [list [concat {{over {cell small_cap {TOP T up} {BOT VSS down}}}} $mos]] \
+        -ports {T D G VSS}
+    sg13rf::generate device_rows over_long -rows [list [concat {{over {cell small_cap {TOP T up} {BOT VSS down}} 30}} $mos]] \
+        -ports {T D G VSS}
+    lassign [edges_um small_cap] c0 c1
+    set cap [expr {$c1 - $c0}]
+    set none [lindex [edges_um over_none] 1]
+    list [expr {$cap < $none && $none < 30}] \
+        [format %.2f [expr {[lindex [edges_um over_short] 1] - $none}]] \
+        [format %.2f [expr {[lindex [edges_um over_long] 1] - 30 - $cap}]]
+} -result {1 0.00 0.00}
 
 test write-existing "a second cell of the same name is refused and the first is kept" -body {
     list [catch {sg13rf::generate hbt_pair small_pair -units 2} result] $result \

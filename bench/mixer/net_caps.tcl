@@ -1,7 +1,12 @@
-# capacitance of net pairs in an extracted netlist, to VSS and in all, and
-# the difference within each pair:
-#   tclsh bench/mixer/net_caps.tcl NETLIST A,B ...
-# prints caps.A_vss_ff, caps.A_total_ff, ... and caps.A_B_diff_ff (to VSS)
+# capacitance of net pairs in an extracted netlist, to VSS and in all, the
+# difference within each pair and the coupling between its nets, and the
+# cross terms between two pairs:
+#   tclsh bench/mixer/net_caps.tcl NETLIST A,B ... A,B/X,Y ...
+# prints caps.A_vss_ff, caps.A_total_ff, caps.A_budget_ff (in all, with the
+# coupling to B counted twice, as a differential signal sees it), ...,
+# caps.A_B_diff_ff (to VSS) and caps.A_B_coupling_ff; for A,B/X,Y the four
+# cross terms caps.A_X_ff ... and the differences of mirrored terms,
+# caps.A_X_B_Y_diff_ff and caps.A_Y_B_X_diff_ff
 
 proc fail {message} {
     puts stderr "net_caps: $message"
@@ -57,21 +62,60 @@ proc netCaps {caps net} {
     list [expr {$ground * 1e15}] [expr {$total * 1e15}]
 }
 
-if {[llength $argv] < 2} {
-    fail "usage: tclsh bench/mixer/net_caps.tcl NETLIST A,B ..."
+# capacitance between two nets, in fF
+proc between {caps first second} {
+    set first [string toupper $first]
+    set second [string toupper $second]
+    set sum 0.0
+    foreach cap $caps {
+        lassign $cap a b value
+        if {($a eq $first && $b eq $second) || ($a eq $second && $b eq $first)} {
+            set sum [expr {$sum + $value}]
+        }
+    }
+    expr {$sum * 1e15}
 }
-set caps [readCaps [lindex $argv 0]]
-foreach pair [lrange $argv 1 end] {
+
+proc pairNets {pair} {
     set nets [split $pair ,]
     if {[llength $nets] != 2 || [lindex $nets 0] eq "" || [lindex $nets 1] eq ""} {
         fail "a pair is two nets joined by a comma, got '$pair'"
     }
+    return $nets
+}
+
+if {[llength $argv] < 2} {
+    fail "usage: tclsh bench/mixer/net_caps.tcl NETLIST A,B ..."
+}
+set caps [readCaps [lindex $argv 0]]
+foreach argument [lrange $argv 1 end] {
+    if {[string first / $argument] >= 0} {
+        set halves [split $argument /]
+        if {[llength $halves] != 2} {
+            fail "cross terms are two pairs joined by a slash, got '$argument'"
+        }
+        lassign [pairNets [lindex $halves 0]] a b
+        lassign [pairNets [lindex $halves 1]] x y
+        foreach net [list $a $b $x $y] {
+            netCaps $caps $net
+        }
+        foreach {one other} [list $a $x $a $y $b $x $b $y] {
+            puts [format "caps.%s_%s_ff = %.3f" $one $other [between $caps $one $other]]
+        }
+        puts [format "caps.%s_%s_%s_%s_diff_ff = %.3f" $a $x $b $y [expr {abs([between $caps $a $x] - [between $caps $b $y])}]]
+        puts [format "caps.%s_%s_%s_%s_diff_ff = %.3f" $a $y $b $x [expr {abs([between $caps $a $y] - [between $caps $b $x])}]]
+        continue
+    }
+    set nets [pairNets $argument]
+    set coupling [between $caps {*}$nets]
     set grounds {}
     foreach net $nets {
         lassign [netCaps $caps $net] ground total
         puts [format "caps.%s_vss_ff = %.3f" $net $ground]
         puts [format "caps.%s_total_ff = %.3f" $net $total]
+        puts [format "caps.%s_budget_ff = %.3f" $net [expr {$total + $coupling}]]
         lappend grounds $ground
     }
     puts [format "caps.%s_%s_diff_ff = %.3f" {*}$nets [expr {abs([lindex $grounds 0] - [lindex $grounds 1])}]]
+    puts [format "caps.%s_%s_coupling_ff = %.3f" {*}$nets $coupling]
 }

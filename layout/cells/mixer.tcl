@@ -11,15 +11,25 @@ sg13rf::generate nmos_mirror mixer_tail -ref 1 -ratio 20 -outputs 1 -w 10 -l 0.3
 sg13rf::generate cmim_bank mixer_cap -rows 2 -columns 2 -w 18 -l 18 -ring 0
 sg13rf::generate cmim_bank mixer_cap_lo -rows 1 -columns 2 -w 18 -l 18 -ring 0
 
-# the bias HBTs: two diode-connected core devices of 2 and 16 units, the
-# reference and the V_BE replica
-set units {}
-foreach net [concat [lrepeat 8 CORE_C] CORE_A [lrepeat 8 CORE_C] CORE_A REF_D VBE] {
-    lappend units [list npn $net $net VSS]
+# the bias HBTs: two diode-connected core devices of 4 and 32 units, the
+# reference and the V_BE replica. A CORE_A unit ends each row of CORE_C on
+# the same side, because device_rows finds no channel order for the stubs
+# of CORE_A units in the middle of the rows or at alternating ends
+proc hbt_row {nets} {
+    set row {}
+    foreach net $nets {
+        lappend row [list npn $net $net VSS]
+    }
+    return $row
 }
-# the upper row is set off by half a unit, so the collector stubs of one
-# row and the base stubs of the other meet in their shared channel apart
-sg13rf::generate device_rows mixer_hbt_bias -rows [list [lrange $units 0 9] [concat {{space 3.35}} [lrange $units 10 19]]] \
+set eight [lrepeat 8 CORE_C]
+# every other row is set off by half a unit, so the collector stubs of one
+# row and the base stubs of the next meet in their shared channel apart
+sg13rf::generate device_rows mixer_hbt_bias -rows [list \
+    [hbt_row [concat $eight CORE_A REF_D]] \
+    [concat {{space 3.35}} [hbt_row [concat $eight CORE_A]]] \
+    [hbt_row [concat $eight CORE_A]] \
+    [concat {{space 3.35}} [hbt_row [concat $eight CORE_A VBE]]]] \
     -ports {CORE_A CORE_C REF_D VBE VSS}
 
 # a long rppd is drawn as a string of shorter ones, each turned to meet the
@@ -52,25 +62,34 @@ set core_row [list \
 
 set tail_row [list \
     {tie {cell mixer_tail {G TAIL_REF up} {S VSS up} {DREF TAIL_REF up} {D1 TAIL up}}} \
-    {cell mixer_degen {A1 EP up 0 1} {A2 EN up} {B1 TAIL down 0 1} {B2 TAIL down} {VSS VSS down}} \
-    {cell mixer_cap {TOP LOAD up} {BOT VSS down}}]
+    {cell mixer_degen {A1 EP up 0 1} {A2 EN up} {B1 TAIL down 0 1} {B2 TAIL down} {VSS VSS down}}]
 
+# the LO coupling banks stand over the termination, their LOP and LON
+# plates below the LOBP and LOBN ones. The LON bank keeps clear of the
+# termination's VSS port at the right, which leaves on Metal5
 set load_row [concat [list \
     {cell mixer_load {A1 LOAD up 0 1} {A2 LOAD up} {B1 OUTP down 0 1} {B2 OUTN down} {VSS VSS down}} \
+    {over {cell mixer_cap_lo {TOP LOBP up} {BOT LOP down}}} \
+    {over {cell mixer_cap_lo {TOP LOBN up} {BOT LON down}} 108} \
     {cell mixer_term {A1 LOP up 0 1} {A2 LON up} {B1 VSS down 0 1} {B2 VSS down} {VSS VSS down}} \
     {cell mixer_lobias {A1 LOBIAS up 0 1} {A2 LOBIAS up} {B1 LOBP up 0 1} {B2 LOBN up} {VSS VSS down}} \
     {rppd 0.5 10 QEP QE_SENSE} {rppd 0.5 10 QEN QE_SENSE}] \
     [string_of ROUTP 0.5 150 OUTP OUT_SENSE 6] \
     [string_of ROUTN 0.5 150 OUTN OUT_SENSE 6]]
 
+# decoupling and Miller banks over the PMOS
 set pmos_row [list \
-    {mos hv_pmos 5 2 1 CORE_N CORE_P VCC VCC} \
-    {mos hv_pmos 5 2 1 CORE_P CORE_P VCC VCC} \
-    {mos hv_pmos 5 2 1 REF CORE_P VCC VCC} \
-    {mos hv_pmos 5 2 1 VBE CORE_P VCC VCC} \
-    {mos hv_pmos 35 2 7 TAIL_REF CORE_P VCC VCC} \
-    {mos hv_pmos 5 2 1 AMP_BIAS CORE_P VCC VCC} \
-    {mos hv_pmos 15 2 3 LOBIAS CORE_P VCC VCC} \
+    {over {cell mixer_cap {TOP LB_OUT up} {BOT VSS down}}} \
+    {over {cell mixer_cap {TOP LOAD up} {BOT VSS down}} 44} \
+    {over {cell mixer_cap {TOP LOAD up} {BOT VSS down}} 88} \
+    {over {cell mixer_cap_lo {TOP PASS_GATE up} {BOT LOAD down}} 132} \
+    {mos hv_pmos 10 4 1 CORE_N CORE_P VCC VCC} \
+    {mos hv_pmos 10 4 1 CORE_P CORE_P VCC VCC} \
+    {mos hv_pmos 10 4 1 REF CORE_P VCC VCC} \
+    {mos hv_pmos 10 4 1 VBE CORE_P VCC VCC} \
+    {mos hv_pmos 70 4 7 TAIL_REF CORE_P VCC VCC} \
+    {mos hv_pmos 10 4 1 AMP_BIAS CORE_P VCC VCC} \
+    {mos hv_pmos 30 4 3 LOBIAS CORE_P VCC VCC} \
     {mos hv_pmos 5 2 1 LB_X LB_X VCC VCC} \
     {mos hv_pmos 5 2 1 LB_OUT LB_X VCC VCC} \
     {mos hv_pmos 5 2 1 LN_X LN_X VCC VCC} \
@@ -84,8 +103,9 @@ set pmos_row [list \
     {mos hv_pmos 200 0.5 5 LOAD PASS_GATE VCC VCC}]
 
 set nmos_row [concat [list \
-    {tie {mos hv_nmos 10 1 1 CORE_N CORE_N CORE_A}} \
-    {tie {mos hv_nmos 10 1 1 CORE_P CORE_N CORE_B}} \
+    {over {cell mixer_cap_lo {TOP LOBIAS up} {BOT VSS down}}} \
+    {tie {mos hv_nmos 40 4 4 CORE_N CORE_N CORE_A}} \
+    {tie {mos hv_nmos 40 4 4 CORE_P CORE_N CORE_B}} \
     {tie {mos hv_nmos 1 1 1 CORE_P START VSS}} \
     {tie {mos hv_nmos 2 1 1 START CORE_N VSS}} \
     {tie {mos hv_nmos 20 1 1 LB_X REF LB_TAIL}} \
@@ -99,18 +119,9 @@ set nmos_row [concat [list \
     [string_of RREF 1 48 REF REF_D 2] \
     [string_of RTARGETR 0.5 94 QE_SENSE LOAD_TARGET 5] \
     [string_of RTARGETV 0.5 290 VBE LOAD_TARGET 10] \
-    [string_of ROUTB 0.5 72.5 OUT_SENSE VSS 5] [list \
-    {space 5} {cell mixer_cap_lo {TOP LOBIAS up} {BOT VSS down}} {space 5} \
-    {cell mixer_cap_lo {TOP PASS_GATE up} {BOT LOAD down}}]]
-
-# straps pass between the capacitors, which fill Metal5
-set cap_row [list \
-    {cell mixer_cap_lo {TOP LOBP up} {BOT LOP down}} {space 5} \
-    {cell mixer_cap_lo {TOP LOBN up} {BOT LON down}} {space 5} \
-    {cell mixer_cap {TOP LB_OUT up} {BOT VSS down}} {space 5} \
-    {cell mixer_cap {TOP LOAD up} {BOT VSS down}}]
+    [string_of ROUTB 0.5 72.5 OUT_SENSE VSS 5]]
 
 sg13rf::generate device_rows mixer \
-    -rows [list $tail_row $core_row $load_row $pmos_row $nmos_row $cap_row] \
+    -rows [list $tail_row $core_row $load_row $pmos_row $nmos_row] \
     -ring 1 -wide {VCC VSS LOAD} \
     -ports {VCC VSS IFP IFN LOP LON OUTP OUTN}

@@ -21,6 +21,8 @@ proc sg13rf::device_rows_defaults {} {
 #   rppd W L TOP BOTTOM ?FLIP?
 #   npn COLLECTOR BASE EMITTER
 #   cell NAME {PORT NET up|down ?SHIFT?} ...
+#   over {cell NAME ...} ?SHIFT?   a capacitor bank over the members that
+#                                  follow it, SHIFT um on from the next one
 proc sg13rf::RowsMember {member} {
     set kind [lindex $member 0]
     set size [llength $member]
@@ -82,8 +84,20 @@ proc sg13rf::RowsMember {member} {
             }
             Length device_rows space [lindex $member 1] 0.005
         }
+        over {
+            if {$size ni {2 3} || [lindex $member 1 0] ne "cell"} {
+                error "device_rows: over takes one cell and a shift, got '$member'"
+            }
+            if {$size == 3} {
+                Length device_rows shift [lindex $member 2] 0
+            }
+            if {![string match *cap* [lindex $member 1 1]]} {
+                error "device_rows: only a capacitor bank stands over other members, got '[lindex $member 1 1]'"
+            }
+            RowsMember [lindex $member 1]
+        }
         default {
-            error "device_rows: unknown member kind '$kind' (known: mos rppd npn cell tie space)"
+            error "device_rows: unknown member kind '$kind' (known: mos rppd npn cell tie space over)"
         }
     }
 }
@@ -187,6 +201,11 @@ proc sg13rf::RowsView {member} {
             lassign [RowsView [lindex $member 1]] cell orient bbox terminals pieces
             lassign [OpenRing $bbox] bbox ring tap
             return [list $cell $orient $bbox [concat $terminals [list $tap]] [concat $pieces $ring]]
+        }
+        over {
+            set shift [lindex $member 2]
+            if {$shift eq ""} { set shift 0 }
+            return [concat [RowsView [lindex $member 1]] $shift]
         }
         mos {
             lassign $member - type w l nf drain gate source bulk
@@ -537,9 +556,19 @@ proc sg13rf::device_rows_draw {params} {
         if {$index == $ring} { set x $ring_out }
         set members {}
         set previous {}
+        set right 0.0
         foreach view $line {
-            lassign $view cell orient bbox terms pieces
+            lassign $view cell orient bbox terms pieces over
             lassign $bbox x0 y0 x1 y1
+            # a bank over the row starts where the next member does, or
+            # its shift past that, and takes no width of its own; its
+            # Metal5 keeps straps away
+            if {$over ne ""} {
+                set left [expr {$x + $over}]
+                lappend members [list $cell $orient [expr {$left - $x0}] [expr {-($y0 + $y1) / 2.0}] $terms $pieces $bbox]
+                set right [expr {max($right, $left + $x1 - $x0)}]
+                continue
+            }
             # npn13G2 units abut, their pSD merging, as in the HBT leaves
             if {$cell eq "npn13g2_nx1" && $previous eq $cell} {
                 set x [expr {$x - $rows_gap}]
@@ -550,7 +579,7 @@ proc sg13rf::device_rows_draw {params} {
             lappend members [list $cell $orient $origin_x $origin_y $terms $pieces $bbox]
             set x [expr {$x + $x1 - $x0 + $rows_gap}]
         }
-        set width [expr {$x - $rows_gap}]
+        set width [expr {max($x - $rows_gap, $right)}]
         if {$index == $ring} { set width [expr {$width + $ring_out}] }
         lappend placed [list $members $width $height]
         set extent_x1 [expr {max($extent_x1, $width)}]
