@@ -33,7 +33,13 @@ with open(FIGURES) as file:
             sys.exit("%s:%d: cannot read '%s'" % (FIGURES, number, line.strip()))
         values[match.group(1)] = float(match.group(2))
 
-cells = sorted(name[: -len(".area_um2")] for name in figures if name.endswith(".area_um2"))
+# a drawn cell has both an area and a wiring figure; the specification's own
+# area row (spec.area_um2) has no wiring figure and names no cell, and the
+# blocks have tables of their own
+BLOCKS = {"mixer"}
+cells = sorted(name[: -len(".area_um2")] for name in figures
+               if name.endswith(".area_um2") and name[: -len(".area_um2")] + ".wiring_fF" in figures
+               and name[: -len(".area_um2")] not in BLOCKS)
 if not cells:
     sys.exit("%s holds no cell areas" % REPORT)
 

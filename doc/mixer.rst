@@ -1067,7 +1067,7 @@ Long rppd resistors are drawn as strings of shorter ones: ROUTP and ROUTN as six
    * - OUTP, OUTN
      - Metal5 straps
 
-The block has no bias pin. With the core fix and the capacitor banks over the rows, ``signoff run signoff/mixer.toml`` on the working tree passed drc, lvs and pex of the mixer, the kit's KLayout LVS deck matched it (``make kit-lvs``), and the ring check found one closed VSS ring with 182 emitters within 30 um of it (the farthest 25.59 um). The block is 60,095 um2 (mixer.area_um2 of that run), against the limit of 40,000 um2. It was 86,478 um2 with the core fix and the banks still in rows of their own, and 77,261 um2 before the core fix.
+The block has no bias pin. With the core fix, the shielded quad and the capacitor banks over the rows, ``signoff run signoff/mixer.toml`` on the working tree passed drc, lvs and pex of the mixer and both faults, the kit's KLayout LVS deck matched it (``make kit-lvs``), and the ring check found one closed VSS ring with 182 emitters within 30 um of it (the farthest 25.84 um). The block is 61,228 um2 (mixer.area_um2 of that run), against the limit of 40,000 um2. It was 60,095 um2 before the quad's shields widened it, 86,478 um2 with the core fix and the banks still in rows of their own, and 77,261 um2 before the core fix.
 
 Net budgets
 ~~~~~~~~~~~
@@ -1085,39 +1085,39 @@ The plan's net budgets are checked on the netlist that ``signoff extract signoff
      - Difference to VSS within the pair
      - Plan's budget
    * - OUTP / OUTN
-     - 15.46 / 14.42
-     - 65.25 / 79.65
-     - 99.41 / 113.81
-     - 34.16
-     - 1.04
+     - 43.37 / 49.10
+     - 78.67 / 95.40
+     - 99.91 / 116.64
+     - 21.24
+     - 5.72
      - 20 each, coupling under 2
    * - LOBP / LOBN (quad bases)
-     - 19.96 / 26.19
-     - 92.82 / 72.69
-     - 124.84 / 104.72
-     - 32.03
-     - 6.23
+     - 62.65 / 57.45
+     - 115.26 / 85.31
+     - 131.56 / 101.61
+     - 16.29
+     - 5.20
      - 60 each
    * - LOP / LON
-     - 38.44 / 50.06
-     - 102.68 / 113.16
-     - 150.84 / 161.33
-     - 48.17
-     - 11.62
+     - 38.44 / 50.14
+     - 102.65 / 113.01
+     - 150.83 / 161.19
+     - 48.18
+     - 11.70
      - none (about 15 ohm source)
    * - QEP / QEN (quad emitters)
-     - 49.45 / 49.47
-     - 286.71 / 297.05
-     - 465.26 / 475.60
-     - 178.55
-     - 0.02
+     - 55.23 / 56.37
+     - 285.41 / 301.57
+     - 456.58 / 472.74
+     - 171.17
+     - 1.14
      - pair within 1
    * - IFP / IFN
-     - 35.92 / 42.05
-     - 229.73 / 241.57
-     - 377.44 / 389.28
+     - 35.90 / 42.11
+     - 229.74 / 241.62
+     - 377.45 / 389.33
      - 147.71
-     - 6.13
+     - 6.21
      - pair within 1
 
 .. list-table:: Cross terms after extraction, fF, and the difference of each term from its mirror
@@ -1127,27 +1127,31 @@ The plan's net budgets are checked on the netlist that ``signoff extract signoff
      - Values
      - Difference
    * - LOBP-OUTP / LOBN-OUTN
-     - 2.82 / 3.36
-     - 0.55
+     - 2.70 / 0.96
+     - 1.74
    * - LOBP-OUTN / LOBN-OUTP
-     - 23.15 / 0.99
-     - 22.16
+     - 19.80 / 0.91
+     - 18.89
    * - LOBP-QEP / LOBN-QEN
-     - 1.48 / 1.01
-     - 0.47
+     - 0.90 / 0.93
+     - 0.02
    * - LOBP-QEN / LOBN-QEP
-     - 1.72 / 0.86
-     - 0.86
+     - 1.13 / 0.81
+     - 0.31
    * - QEP-OUTP / QEN-OUTN
-     - 1.64 / 0.77
-     - 0.87
+     - 1.11 / 0.68
+     - 0.43
    * - QEP-OUTN / QEN-OUTP
-     - 0.95 / 4.30
-     - 3.36
+     - 0.79 / 3.50
+     - 2.71
 
-No net budget is met. The outputs carry five times their budget, a third of it the coupling between OUTP and OUTN, whose straps and tracks run side by side through the rows. The quad bases are twice over theirs. The in-all figures of QEP, QEN, IFP and IFN include the HBTs' own junction capacitance, which the extraction lists on the same nets, and their coupling figures include the pair's base-collector capacitance. The largest asymmetry is LOBP to OUTN, 23.15 fF against 0.99 fF for its mirror LOBN to OUTP. The committed layout of commit db92926, with the banks still in rows of their own, gives 19.39 fF against 1.07 fF there, so the term predates the banks' move. It is a direct path from the LO at the bases to one output. By hand, with the LO at 0.227 V peak differential on the bases (0.114 V on LOBP) and each output's 260 ohm with about 235 fF at 2.465 GHz (about 200 ohm), the 22 fF difference puts about 7 mV of LO on OUTN, some -31 dBc of a 0.25 V peak wanted output, which is of the order of the -37 to -54 dBc of LO feedthrough that the extracted block of commit 38414bf showed without mismatch. That run and this estimate were not compared further.
+No net budget is met. The outputs carry five times their budget, and their coupling, 21.24 fF, comes from their straps and tracks, which run side by side through the rows. The quad bases are about twice over theirs. The QE and IF nets' coupling is the IF pair leaf's own: its two collector buses and its two base buses run side by side, 0.3 um apart, along each of its eight rows, and the leaf alone extracts 140.7 fF between CA and CB and 147.3 fF between BA and BB (``signoff extract signoff/mixer.toml hbt_pair``). At the IF the pair is driven from low impedances and this coupling costs nothing, so the pair is left as it is.
 
-The output pole after extraction, from ``signoff sim signoff/mixer.toml output_pole --corner typical,slow --samples 0`` on the same layout, is 2.61 GHz at typical (259.4 ohm, 234.8 fF a side) and 2.33 GHz at slow (287.1 ohm, 238.4 fF), against the plan's 3.8 and 3.4 GHz. By hand, 100 fF of load, about 32 fF of the quad collectors and sense resistors (the schematic's 4.58 GHz with 263 ohm) and the mean budget figure of the outputs, 106.6 fF, make 238.6 fF, and with 263 ohm a pole at 2.54 GHz, 3 % below the bench.
+The largest asymmetry is LOBP to OUTN, 19.80 fF against 0.91 fF for its mirror LOBN to OUTP, and it predates the banks' move (19.39 against 1.07 fF in the committed layout of commit db92926). It lies in the block's wiring, not in the quad leaf, whose own four cross terms agree within 0.06 fF. It is a direct path from the LO at the bases to one output. By hand, with the LO at 0.227 V peak differential on the bases (0.114 V on LOBP) and each output's 260 ohm with about 235 fF at 2.465 GHz (about 200 ohm), the 19 fF difference puts about 7 mV of LO on OUTN, some -31 dBc of a 0.25 V peak wanted output. The extracted block without mismatch shows -49.3 dBc at typical and -41.2 dBc at slow (``signoff sim signoff/mixer.toml feedthrough --corner typical,slow --samples 0``). The hand figure lies 10 dB above the slow one and 18 dB above the typical one, so either the quad's own leakage partly cancels the term or the estimate is too simple, and the two were not separated.
+
+The quad leaf is drawn with VSS shields: a Metal2 track on both sides of each collector and base bus in every row and a VSS strap between neighbouring straps (library reference, HBT leaves). In the leaf alone this takes the coupling between OUTP and OUTN from 12.69 to 0.97 fF and between LOP and LON from 15.81 to 0.93 fF, and its LO-to-output cross terms from 2.04 fF apart to 0.06 fF, but the shields add to-VSS capacitance, so each output's budget figure in the leaf rises from 34.4 and 37.2 fF to 36.9 and 43.4 fF. On the block, without mismatch, the shields bring the LO feedthrough from -47.3 to -49.3 dBc at typical and from -39.5 to -41.2 dBc at slow, and take 0.03 dB of gain and 0.7 % of the output pole (the same commands on the layout drawn with ``-shield 0`` and with the shields). They are kept for the LO feedthrough.
+
+The output pole after extraction, from ``signoff sim signoff/mixer.toml output_pole --corner typical,slow --samples 0`` on the shielded layout, is 2.59 GHz at typical (259.4 ohm, 236.4 fF a side) and 2.31 GHz at slow (287.1 ohm, 240.1 fF), against the plan's 3.8 and 3.4 GHz. By hand, 100 fF of load, about 32 fF of the quad collectors and sense resistors (the schematic's 4.58 GHz with 263 ohm) and the mean budget figure of the outputs, 108.3 fF, make 240.3 fF, and with 263 ohm a pole at 2.52 GHz, 3 % below the bench.
 
 .. image:: mixer_layout.png
    :width: 100%
@@ -1219,7 +1223,7 @@ With the layout in place, signoff judges every row on the netlist it extracts fr
 
 Over the 40 mismatch samples at typical the LO feedthrough is -39.15 dBc on average, with a standard deviation of 4.37 dB, and -32.45 dBc at worst (sample 18), so lo_feedthrough_dbc is met. The conversion gain misses at three corners by up to 1.13 dB, and it stays in signoff/pending with these figures. Three things lower it together. The output pole falls from 4.58 GHz on the schematic to 2.62 GHz, because each output carries its wiring (67 to 76 fF in all, see the capacitance table) and the collectors of the quad on top of the 100 fF load. The LO amplitude on the quad bases falls by 10 to 12 %, because each LO port now drives 99 to 107 fF of wiring besides the bases. And the feedthrough without mismatch, -37 to -54 dBc against about -70 dBc on the schematic, shows the asymmetry of the wiring. Meeting the gain after extraction, and bringing the layout's own feedthrough nearer the -45 dBc the team aims for, is the next step of the plan. All start-up, MOS voltage, V_BC and regulator rows stay met after extraction.
 
-With the core fix and the capacitor banks over the rows, the sign-off run of the Net budgets section gives a conversion gain of 7.86, 7.00, 8.54 and 7.40 dB at typical, slow, fast and cold_high, the least of the three outputs, so conversion_gain_db still misses at three corners. Its 40 samples at typical are all drawn anew by the resized devices: the worst is -32.44 dBc (sample 25), the mean -41.09 dBc and the standard deviation 5.48 dB (``tclsh bench/study/transconductor.tcl feedthroughs feedthrough build/signoff/mixer/spec``), so lo_feedthrough_dbc is met in this draw, and the quad_emitter_shrunk fault fails it again. The largest V_CE at rated drive is 1.3165 V (fast), and the stretch row over the compression sweep reads 1.4023 V at slow, over its 1.4 V. Every start-up, MOS voltage, V_BC and regulator row is met. The plots below are of the earlier run.
+With the core fix, the shielded quad and the capacitor banks over the rows, the sign-off run of the Layout section gives a conversion gain of 7.82, 6.96, 8.51 and 7.37 dB at typical, slow, fast and cold_high, the least of the three outputs, so conversion_gain_db still misses at three corners. Its 40 samples at typical are drawn anew by the resized and added devices: the worst is -30.74 dBc (sample 38), the mean -41.00 dBc and the standard deviation 5.39 dB (``tclsh bench/study/transconductor.tcl feedthroughs feedthrough build/signoff/mixer/spec``), so lo_feedthrough_dbc is met in this draw by 0.74 dB, and the quad_emitter_shrunk fault fails it. The largest V_CE at rated drive over the 40 samples is 1.3072 V. Every start-up, MOS voltage, V_BC and regulator row is met. The plots below are of the earlier run.
 
 .. figure:: mixer_gain_extracted.png
 

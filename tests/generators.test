@@ -39,7 +39,8 @@ foreach {name call message} {
     quad-fraction     {gilbert_quad t15 -units 1.0} "gilbert_quad: units must be a whole number, got '1.0'"
     quad-nx-zero      {gilbert_quad t16 -nx 0}    "gilbert_quad: nx must be at least 1, got 0"
     quad-ring         {gilbert_quad t17 -ring yes} "gilbert_quad: ring must be 0 or 1, got 'yes'"
-    quad-option       {gilbert_quad t18 -lo 1}    "gilbert_quad: unknown option -lo (known: -units -nx -ring)"
+    quad-option       {gilbert_quad t18 -lo 1}    "gilbert_quad: unknown option -lo (known: -units -nx -ring -shield)"
+    quad-shield       {gilbert_quad t93 -shield 2} "gilbert_quad: shield must be 0 or 1, got '2'"
     ring-width-narrow {guard_ring t30 -ring 0.9}  "guard_ring: ring must be at least 1.0 um, got 0.9"
     ring-inner-zero   {guard_ring t31 -width 0}   "guard_ring: width must be at least 1.0 um, got 0"
     ring-inner-word   {guard_ring t32 -height tall} "guard_ring: height must be a length in um, got 'tall'"
@@ -136,6 +137,21 @@ test write-ring "a guard ring is written" -body {
     sg13rf::generate guard_ring small_ring -width 5 -height 5
     lsearch -all -inline -glob [written] *small_ring*
 } -result {gds/small_ring.gds mag/small_ring.mag}
+
+# a shielded quad without its ring brings its shields out as a VSS port,
+# and one drawn without shields has no VSS port at all
+proc labels_of {cell} {
+    set file [open [file join $::out mag $cell.mag]]
+    set text [read $file]
+    close $file
+    lsort [lmap line [lsearch -all -inline [split $text \n] flabel*] {lindex $line end}]
+}
+
+test write-shield "the quad's shields and their VSS port" -body {
+    sg13rf::generate gilbert_quad shielded_quad -units 1 -nx 1 -ring 0
+    sg13rf::generate gilbert_quad plain_quad -units 1 -nx 1 -ring 0 -shield 0
+    list [labels_of shielded_quad] [labels_of plain_quad]
+} -result {{EA EB LON LOP OUTN OUTP VSS} {EA EB LON LOP OUTN OUTP}}
 
 # a bank over a row takes no width: the row ends where its MOS end, or at
 # the bank's right edge where the bank's shift carries it past them. The

@@ -56,7 +56,7 @@ proc string_of {name w l top bottom pieces} {
 }
 
 set core_row [list \
-    {cell mixer_quad {OUTP OUTP up} {OUTN OUTN up} {LOP LOBP up} {LON LOBN up} {EA QEP down} {EB QEN down}} \
+    {cell mixer_quad {OUTP OUTP up} {OUTN OUTN up} {LOP LOBP up} {LON LOBN up} {EA QEP down} {EB QEN down} {VSS VSS down}} \
     {cell mixer_pair {CA QEP down} {CB QEN down} {BA IFP down} {BB IFN down} {EA EP down} {EB EN down}} \
     {cell mixer_hbt_bias {CORE_A CORE_A down} {CORE_C CORE_C down} {REF_D REF_D down} {VBE VBE down} {VSS VSS down}}]
 

@@ -26,7 +26,7 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 
 `make mixer-plots` draws the gain and compression plots of doc/mixer.rst from the last sign-off run. It stops at once when gnuplot is not installed, since .ci/run does not install it.
 
-`make mixer-caps` extracts the mixer and prints the capacitance of its differential nets (doc/mixer.rst, Layout).
+`make mixer-caps` extracts the mixer and prints the capacitance of its differential nets, the coupling within each pair and the cross terms between the base, emitter and output pairs (doc/mixer.rst, Net budgets).
 
 `make timing` runs the three transients of the CI time study (doc/ci_budget.rst), one at a time with one ngspice thread. It takes a few minutes and is not part of `make check`.
 
