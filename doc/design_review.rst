@@ -187,8 +187,8 @@ The findings F1 to F5 come from the review of the first extracted block (Design 
      - At cold_high three samples reach 1.419 V of V_CE with small pair offsets, so mismatch outside the pair sets them.
      - high
      - Mismatch switched on group by group at cold_high, then sizing or window until the 40 samples keep 30 mV to 1.4 V and 0.3 V.
-     - mismatch of one group at a time over 20 fresh samples at cold_high on the schematic of commit 87b7487 (doc/mixer.rst, IF transconductor study). The core group (PTAT core, reference, core-current PMOS sources, start-up) spreads V_CE by 30.5 mV of sigma alone, against 25.2 mV with every device, and every other group by 5.4 mV or less. Split into its parts on the schematic of commit 03302b4, the core NMOS spread V_CE by 19.6 mV of sigma and the core HBTs by 13.5 mV. Of six core fixes over 40 samples at cold_high, fix 6 (core NMOS 40/4 um, PMOS sources on CORE_P 10/4 um, core HBTs of 4 and 32 units) keeps the largest V_CE at 1.3653 V, 35 mV inside 1.4 V, with 13.5 mV of sigma against 30.1 mV. It costs 0.22 dB of gain at cold_high, and it goes into the design with the floorplan. The quad's V_BC stays at 0.300 to 0.311 V in every fix, because the sum of V_CE and V_BC without mismatch, 1.640 V, leaves no window with 30 mV to both limits (doc/mixer.rst, IF transconductor study). On the extracted block of commit 87b7487 the largest V_CE of 39 samples at cold_high is 1.389 V, 11 mV from 1.4 V, and sample 8 finds no operating point.
-     - open
+     - mismatch of one group at a time over 20 fresh samples at cold_high on the schematic of commit 87b7487 (doc/mixer.rst, IF transconductor study). The core group (PTAT core, reference, core-current PMOS sources, start-up) spreads V_CE by 30.5 mV of sigma alone, against 25.2 mV with every device, and every other group by 5.4 mV or less. Split into its parts on the schematic of commit 03302b4, the core NMOS spread V_CE by 19.6 mV of sigma and the core HBTs by 13.5 mV. Of six core fixes over 40 samples at cold_high, fix 6 (core NMOS 40/4 um, PMOS sources on CORE_P 10/4 um, core HBTs of 4 and 32 units) keeps the largest V_CE at 1.3653 V, 35 mV inside 1.4 V, with 13.5 mV of sigma against 30.1 mV. It costs 0.22 dB of gain at cold_high, and it goes into the design with the floorplan. The quad's V_BC stays at 0.300 to 0.311 V in every fix, because the sum of V_CE and V_BC without mismatch, 1.640 V, leaves no window with 30 mV to both limits (doc/mixer.rst, IF transconductor study). With fix 6 in the design, the extracted block of commit f2ce367 keeps V_CE at most 1.3159 V and the quad's V_BC at most 0.2601 V over the 40 samples at cold_high, every sample converging, so the 30 mV target holds after extraction (doc/mixer.rst, IF transconductor study).
+     - met after extraction
    * - F4
      - The bench levers alone leave CI near 107 CPU minutes, and cutting the settling is unsafe for V_BC.
      - high

@@ -888,6 +888,49 @@ The present design, with the tail mirror and pass device of commit 0b10057, was 
 
 Every sample at typical and slow found its operating point. At cold_high sample 8 found none ("Transient op failed, timestep too small" with KLU from the start values of bench/mixer/nodeset.spice), so the row's 40 samples at the extremes are one short there. At slow the mean is 5 dB worse than on the schematic, because the layout's own asymmetry, -37 dBc at slow without mismatch, adds to the LO of every sample. The IF pair's V_BC passes 0.3 V in sample 18 at slow.
 
+The present design, with the core fix, the shielded quad and the capacitor banks over the rows, was run the same way on the extracted block of commit f2ce367. The resized and added devices draw every sample anew once more.
+
+.. list-table:: LO feedthrough and HBT voltages over the mismatch samples, extracted block of commit f2ce367
+   :header-rows: 1
+
+   * - Corner and samples
+     - Worst LO, dBc (sample)
+     - Mean, dBc
+     - Sigma, dB
+     - Over -30 dBc
+     - Largest V_CE, V (sample)
+     - Largest V_BC, quad and pair, V
+   * - typical, 1 to 40 (sign-off run)
+     - -30.74 (38)
+     - -41.00
+     - 5.39
+     - 0
+     - 1.3072 (34)
+     - 0.231, 0.268
+   * - typical, 41 to 80
+     - -31.84 (74)
+     - -40.13
+     - 5.73
+     - 0
+     - 1.3040 (66)
+     - 0.236, 0.268
+   * - slow, 1 to 40
+     - -27.14 (38)
+     - -36.81
+     - 5.64
+     - 2
+     - 1.2464 (34)
+     - 0.212, 0.270
+   * - cold_high, 1 to 40
+     - -30.83 (38)
+     - -38.21
+     - 3.56
+     - 0
+     - 1.3159 (32)
+     - 0.260, 0.246
+
+Every sample found its operating point at every corner. At cold_high the largest V_CE is 84 mV inside 1.4 V and the quad's largest V_BC 40 mV inside 0.3 V, so the 30 mV target of the core fix holds on the extracted block, where the gain is some 1.5 dB lower than on the schematic. The LO feedthrough still misses -32 dBc at all three corners, and misses -30 dBc in two samples at slow. An intermediate layout, with the core fix and the banks over the rows but without the quad's shields (commit cd00a14), gave -29.36 dBc (sample 25) at slow with sample 30 finding no operating point, and -32.47 dBc (sample 17) at cold_high with V_CE at most 1.3334 V (the same commands).
+
 Quad emitter fault
 ------------------
 
