@@ -557,6 +557,8 @@ Both LVS decks match the redrawn block. The extracted block of commit 0b10057 ho
 
 The redrawn devices renumber the extracted netlist, so each of the 40 fixed mismatch samples draws every device anew. Sample 18 now reaches -28.82 dBc of LO feedthrough at typical, against -32.45 dBc before, as the fresh draw of 40 at review had reached -28.88 dBc on the block of 38414bf. The row lo_feedthrough_dbc and with it the quad emitter fault are listed in signoff/pending until the IF transconductor study (doc/mixer.rst, LO feedthrough under mismatch) gives the pair the margin it lacks.
 
+The core fix of the IF transconductor study (commit d1fcf11) adds 18 bias npn13G2 units and six thick-oxide NMOS fingers (the two core NMOS in four fingers each), and the quad gained its shields and the capacitor banks moved over the rows. Its extracted block holds 174 npn13G2 (128 in the IF pair, 8 in the quad and 38 bias units), 26 sg13_lv_nmos, 42 thick-oxide PMOS, 14 thick-oxide NMOS, 149 rppd and 20 cap_cmim, with 1,265 wiring capacitors. The same feedthrough transient took 24.95 s of analysis time on a core of its own (``taskset -c 4``), with the two-core run below on cores 0 and 1.
+
 Bench levers
 ------------
 
@@ -618,6 +620,18 @@ Two-core time
      - 529
      - 407
      - 705 passed, 0 failed, SIGNOFF OPEN
+   * - 8, nothing else on the machine (commit d1fcf11: the core fix, the shielded quad and the banks over the rows)
+     - 14 min 49 s
+     - 58.2
+     - 318
+     - 281
+     - 733 passed, 0 failed, SIGNOFF OPEN
+   * - ``taskset -c 0,1`` (2), commit d1fcf11, with one 25 s transient on core 4 and no other simulation
+     - 40 min 50 s
+     - 59.0
+     - 1066
+     - 1087
+     - 733 passed, 0 failed, SIGNOFF OPEN
 
 .. list-table:: ngspice analysis time of both runs, from each run's log (report.json gives the checks' wall seconds only)
    :header-rows: 1
@@ -667,7 +681,7 @@ Two-core time
 
 On 8 cores the 120 transients took 48.0, 38.4, 44.2 and 9.8 s each on average for the conversion, feedthrough, compression and start-up benches and 35.8 s for the fault's samples, 77.1 CPU minutes in all, because eight simulations at once run each one slower than two do. Every figure of the sign-off was the same in both runs to the printed digit.
 
-The whole run of commit 0b10057 took 80.9 CPU minutes and 56 minutes 49 seconds on two cores, inside the targets of 100 CPU minutes and 60 minutes, against 215 CPU minutes and about 110 minutes for commit 38414bf. Its 120 transients cost 68.6 of those minutes, and the rest went to the test suites, the kit's LVS deck on every cell, the ring check, the leaf values and signoff's DRC, LVS and extraction. The margin to 60 minutes is about 3 minutes, so the next devices of the IF transconductor study must be paid for. The levers left are the 42 thick-oxide PMOS, a compression search of fewer runs, and the rppd units and wiring capacitors, whose share was within the scatter of the runs above, each with its agreement check. On 8 cores with nothing else running the whole check took 23 minutes 26 seconds and 91.6 CPU minutes, inside the 25 minutes of the target.
+The whole run of commit 0b10057 took 80.9 CPU minutes and 56 minutes 49 seconds on two cores, inside the targets of 100 CPU minutes and 60 minutes, against 215 CPU minutes and about 110 minutes for commit 38414bf. Its 120 transients cost 68.6 of those minutes, and the rest went to the test suites, the kit's LVS deck on every cell, the ring check, the leaf values and signoff's DRC, LVS and extraction. The margin to 60 minutes is about 3 minutes, so the next devices of the IF transconductor study must be paid for. The levers left are the 42 thick-oxide PMOS, a compression search of fewer runs, and the rppd units and wiring capacitors, whose share was within the scatter of the runs above, each with its agreement check. On 8 cores with nothing else running the whole check took 23 minutes 26 seconds and 91.6 CPU minutes, inside the 25 minutes of the target. Commit d1fcf11, with 18 more bias HBT units, six more NMOS fingers and the shielded quad, took 40 minutes 50 seconds and 59.0 CPU minutes on two cores with the rest of the machine idle, and 14 minutes 49 seconds on 8. The two-core run of 0b10057 shared the machine with other simulations, so the two do not compare directly.
 
 Scope
 -----

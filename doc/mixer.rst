@@ -749,7 +749,7 @@ The core group was then split into its parts, 20 fresh samples each at cold_high
      - 0.0
      - 8.93
 
-The sum of squares of the parts, 24.8 mV, agrees with the core group's 30.5 mV within the scatter of 20 samples. A hand check of the first two parts: the core current is Delta V_BE / R with Delta V_BE = V_T ln 8 = 41.7 mV at -40 C. The kit draws 7 mV / sqrt(W L in um2) of V_T for each hv_nmos, so the two 10 um2 devices put 3.1 mV of sigma in series with Delta V_BE, 7.5 % of the core current. Each npn13G2 unit spreads by 10 % of its area, so the 2 units of one side move their V_BE by 1.4 mV of sigma and the 16 of the other by 0.5 mV, 3.6 % of the core current. The hand ratio of the two, 2.1, stands against 1.45 from the V_CE sigmas of the runs; each sigma holds about 16 % of sampling scatter, so the ratio about 23 %, and the hand values leave out the gain's own compression of the swing. Both say the NMOS lead and the HBTs follow.
+The root sum of squares of the parts, 24.8 mV, is 19 % below the core group's 30.5 mV, about the scatter of a sigma from 20 samples. A hand check of the first two parts: the core current is Delta V_BE / R with Delta V_BE = V_T ln 8 = 41.7 mV at -40 C. The kit draws 7 mV / sqrt(W L in um2) of V_T for each hv_nmos, so the two 10 um2 devices put 3.1 mV of sigma in series with Delta V_BE, 7.5 % of the core current. Each npn13G2 unit spreads by 10 % of its area, so the 2 units of one side move their V_BE by 1.4 mV of sigma and the 16 of the other by 0.5 mV, 3.6 % of the core current. The hand ratio of the two, 2.1, stands against 1.45 from the V_CE sigmas of the runs; each sigma holds about 16 % of sampling scatter, so the ratio about 23 %, and the hand values leave out the gain's own compression of the swing. Both say the NMOS lead and the HBTs follow.
 
 bench/study/core_fix.tcl resizes the core in a copy of the netlist, every device keeping its mismatch (``signoff sim signoff/mixer.toml core_fix --schematic --corner cold_high --samples 40 --at fix=N``). A resized device takes other draws than before, so each fix's 40 samples are a draw of their own. The table is ``tclsh bench/study/transconductor.tcl feedthroughs core_fix FOLDER...``.
 
@@ -1081,10 +1081,12 @@ Layout
 layout/cells/mixer.tcl draws every device of the schematic from the library's generators and places them in five rows with device_rows (see the library reference). From the bottom:
 
 - the tail mirror inside an open p+ tie and the degeneration array
-- the quad, the IF pair and the 38 bias npn13G2 units (four rows), inside the one core ring
+- the quad, the IF pair and the 38 bias npn13G2 units (four rows, each of eight CORE_C units and one CORE_A unit at its right end, with REF_D and VBE at the ends of the bottom and top rows), inside the one core ring
 - the load, termination and LO bias arrays, the two sense resistors and the output replica strings, with the two LO coupling banks over the termination
 - the thick-oxide PMOS: the core and reference mirrors, the tail and LO bias sources, both error amplifiers' loads, the LO bias follower in a well of its own, the start-up pair, and the pass device as four devices of five 40 um fingers, with the two load decoupling banks, the LO bias amplifier's bank and the Miller bank over them
 - the NMOS, each inside an open p+ tie, the core resistor, and the reference and target strings, with the LO bias decoupling bank over them
+
+The CORE_A units sit at the same end of every row, not among the CORE_C units, because device_rows finds no order for their tracks with CORE_A in the middle of the rows or at alternating ends. The two core devices therefore share no centroid, and a gradient along the rows would move the core current. The mismatch model draws no gradient, so the study's figures do not show it.
 
 A capacitor bank over a row (device_rows' ``over`` member) takes no width of the row. Its Metal5 plate keeps the row's Metal5 straps away, and the devices under it are wired on Metal1 to Metal3. The LO coupling banks stand with their LOP and LON plates (Metal5) towards the termination under them, which carries the same nets and VSS. The LON bank sits 108 um along the termination rather than at its right end, because the termination's right-hand VSS port leaves on Metal5 there, so the two banks are not mirror images of each other.
 
@@ -1190,7 +1192,7 @@ The plan's net budgets are checked on the netlist that ``signoff extract signoff
 
 No net budget is met. The outputs carry five times their budget, and their coupling, 21.24 fF, comes from their straps and tracks, which run side by side through the rows. The quad bases are about twice over theirs. The QE and IF nets' coupling is the IF pair leaf's own: its two collector buses and its two base buses run side by side, 0.3 um apart, along each of its eight rows, and the leaf alone extracts 140.7 fF between CA and CB and 147.3 fF between BA and BB (``signoff extract signoff/mixer.toml hbt_pair``). At the IF the pair is driven from low impedances and this coupling costs nothing, so the pair is left as it is.
 
-The largest asymmetry is LOBP to OUTN, 19.80 fF against 0.91 fF for its mirror LOBN to OUTP, and it predates the banks' move (19.39 against 1.07 fF in the committed layout of commit db92926). It lies in the block's wiring, not in the quad leaf, whose own four cross terms agree within 0.06 fF. It is a direct path from the LO at the bases to one output. By hand, with the LO at 0.227 V peak differential on the bases (0.114 V on LOBP) and each output's 260 ohm with about 235 fF at 2.465 GHz (about 200 ohm), the 19 fF difference puts about 7 mV of LO on OUTN, some -31 dBc of a 0.25 V peak wanted output. The extracted block without mismatch shows -49.3 dBc at typical and -41.2 dBc at slow (``signoff sim signoff/mixer.toml feedthrough --corner typical,slow --samples 0``). The hand figure lies 10 dB above the slow one and 18 dB above the typical one, so either the quad's own leakage partly cancels the term or the estimate is too simple, and the two were not separated.
+The largest asymmetry is LOBP to OUTN, 19.80 fF against 0.91 fF for its mirror LOBN to OUTP, and it predates the banks' move (19.39 against 1.07 fF in the committed layout of commit db92926). It lies in the block's wiring, not in the quad leaf, whose own four cross terms agree within 0.06 fF. device_rows puts the LOBP and OUTN tracks on neighbouring levels, 0.6 um apart, over 73 um of the channel above the core row and 115 um of the channel above the load row, and their straps across the load row 0.68 um apart, while LOBN and OUTP stay 1.7 um or more from each other (the straps and track levels of this layout, dumped from a copy of the generator). In the channel above the core row the nets reached only from below come first and in name order, so LOBP ends up next to OUTN, the lowest of the nets reached from both rows. It is a direct path from the LO at the bases to one output. By hand, with the LO at 0.227 V peak differential on the bases (0.114 V on LOBP) and each output's 260 ohm with about 235 fF at 2.465 GHz (about 200 ohm), the 19 fF difference puts about 7 mV of LO on OUTN, some -31 dBc of a 0.25 V peak wanted output. The extracted block without mismatch shows -49.3 dBc at typical and -41.2 dBc at slow (``signoff sim signoff/mixer.toml feedthrough --corner typical,slow --samples 0``). The hand figure lies 10 dB above the slow one and 18 dB above the typical one, so either the quad's own leakage partly cancels the term or the estimate is too simple, and the two were not separated.
 
 The quad leaf is drawn with VSS shields: a Metal2 track on both sides of each collector and base bus in every row and a VSS strap between neighbouring straps (library reference, HBT leaves). In the leaf alone this takes the coupling between OUTP and OUTN from 12.69 to 0.97 fF and between LOP and LON from 15.81 to 0.93 fF, and its LO-to-output cross terms from 2.04 fF apart to 0.06 fF, but the shields add to-VSS capacitance, so each output's budget figure in the leaf rises from 34.4 and 37.2 fF to 36.9 and 43.4 fF. On the block, without mismatch, the shields bring the LO feedthrough from -47.3 to -49.3 dBc at typical and from -39.5 to -41.2 dBc at slow, and take 0.03 dB of gain and 0.7 % of the output pole (the same commands on the layout drawn with ``-shield 0`` and with the shields). They are kept for the LO feedthrough.
 
