@@ -181,7 +181,7 @@ The findings F1 to F5 come from the review of the first extracted block (Design 
      - The net budget left out the quad bases behind the coupling capacitors and the quad's own collector buses.
      - high
      - Budgets on LOBP, LOBN and the outputs in all, counting twice the mutual coupling, and every pair matched in all and in its cross terms.
-     - the net capacitance and cross-term tables after extraction (``make mixer-caps``, with the budget figure and cross terms added to bench/mixer/net_caps.tcl and its tests) and the output pole at typical and slow, on the row placement with the core fix, the shielded quad leaf and the capacitor banks over the rows (doc/mixer.rst, Net budgets). The quad leaf's collector and base buses now have VSS tracks between them, which takes the leaf's OUTP to OUTN coupling from 12.69 to 0.97 fF and LOP to LON from 15.81 to 0.93 fF. No budget of the block is met: the outputs carry 99.9 and 116.6 fF against 20, the bases 131.6 and 101.6 fF against 60, LOBP to OUTN in the block's wiring is 19.80 fF against 0.91 fF for its mirror, and the pole is 2.59 GHz at typical and 2.31 GHz at slow. The floorplan that these budgets shape is not drawn yet.
+     - the net capacitance and cross-term tables after extraction (``make mixer-caps``, with the budget figure and cross terms added to bench/mixer/net_caps.tcl and its tests) and the output pole at typical and slow, on the row placement of commit f2ce367, with the core fix, the shielded quad leaf and the capacitor banks over the rows (doc/mixer.rst, Net budgets). The quad leaf's collector and base buses now have VSS tracks between them, which takes the leaf's OUTP to OUTN coupling from 12.69 to 0.97 fF and LOP to LON from 15.81 to 0.93 fF. No budget of the block is met: the outputs carry 99.9 and 116.6 fF against 20, the bases 131.6 and 101.6 fF against 60, LOBP to OUTN in the block's wiring is 19.80 fF against 0.91 fF for its mirror, and the pole is 2.59 GHz at typical and 2.31 GHz at slow. The floorplan that these budgets shape is not drawn yet.
      - open
    * - F3
      - At cold_high three samples reach 1.419 V of V_CE with small pair offsets, so mismatch outside the pair sets them.

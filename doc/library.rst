@@ -165,7 +165,7 @@ Array wiring
 
 Both HBT leaves share one wiring scheme. Each row of units has two Metal2 collector buses above it and two Metal2 base buses below it, reached from each unit by a Metal1 stub and a via. Two Metal3 emitter buses cross the middle of the row and land on each unit's Metal2 emitter plate through Via2. Collector and base buses run to 2 um Metal3 straps at the left of the array, emitter buses to 2 um Metal4 straps at the right, and the port labels sit at the lower end of each strap. Every unit therefore sees the same wiring whichever device it belongs to.
 
-gilbert_quad is drawn with ``shield 1`` by default. Every collector and base bus then has a 0.2 um Metal2 VSS track on both sides, 0.24 um away (M2.e), and the buses move closer to the units to make room, so the row pitch stays 7.11 um. A 1 um VSS strap stands between each two neighbouring straps at the left, each shield track joins a strap through a pad over the band of a bus that ends short of it, and a Metal4 bar under the straps joins them. With a ring the bar drops to the ring's Metal1 through a via stack, and without one it carries a VSS port. The shields take the coupling between the two collector nets of the default quad from 12.7 to 1.0 fF and between the two base nets from 15.8 to 0.9 fF, and balance its LO-to-output cross terms to 0.06 fF, at the cost of more capacitance to VSS (``signoff extract`` of gilbert_quad with each setting, doc/mixer.rst, Net budgets). hbt_pair is drawn without shields, because the IF and the quad emitter nodes see low impedances.
+gilbert_quad is drawn with ``shield 1`` by default. Every collector and base bus then has a 0.2 um Metal2 VSS track on both sides, 0.24 um away (M2.e), and the buses move closer to the units to make room, so the row pitch stays 7.11 um. A 1 um VSS strap stands between each two neighbouring straps at the left, each shield track joins a strap through a pad over the band of a bus that ends short of it, and a Metal4 bar under the straps joins them. With a ring the bar drops to the ring's Metal1 through a via stack, and without one it carries a VSS port. The shields take the coupling between the two collector nets of the default quad from 12.7 to 1.0 fF and between the two base nets from 15.8 to 0.9 fF, and balance its LO-to-output cross terms to 0.06 fF, at the cost of more capacitance to VSS (``signoff extract`` of gilbert_quad with each setting on the tree of commit f2ce367, doc/mixer.rst, Net budgets). hbt_pair is drawn without shields, because the IF and the quad emitter nodes see low impedances.
 
 A cell drawn with ``ring 0`` has no substrate contact, and no VSS port unless it is a shielded quad. It is meant for placement inside the mixer's single core ring and cannot pass LVS alone, so no ringless cell is listed for sign-off by itself.
 

@@ -1112,12 +1112,12 @@ Long rppd resistors are drawn as strings of shorter ones: ROUTP and ROUTN as six
    * - OUTP, OUTN
      - Metal5 straps
 
-The block has no bias pin. With the core fix, the shielded quad and the capacitor banks over the rows, ``signoff run signoff/mixer.toml`` on the working tree passed drc, lvs and pex of the mixer and both faults, the kit's KLayout LVS deck matched it (``make kit-lvs``), and the ring check found one closed VSS ring with 182 emitters within 30 um of it (the farthest 25.84 um). The block is 61,228 um2 (mixer.area_um2 of that run), against the limit of 40,000 um2. It was 60,095 um2 before the quad's shields widened it, 86,478 um2 with the core fix and the banks still in rows of their own, and 77,261 um2 before the core fix.
+The block has no bias pin. With the core fix, the shielded quad and the capacitor banks over the rows, ``signoff run signoff/mixer.toml`` on the tree of commit f2ce367 passed drc, lvs and pex of the mixer and both faults, the kit's KLayout LVS deck matched it (``make kit-lvs``), and the ring check found one closed VSS ring with 182 emitters within 30 um of it (the farthest 25.84 um). The block is 61,228 um2 (mixer.area_um2 of that run), against the limit of 40,000 um2. It was 60,095 um2 before the quad's shields widened it, 86,478 um2 with the core fix and the banks still in rows of their own, and 77,261 um2 before the core fix.
 
 Net budgets
 ~~~~~~~~~~~
 
-The plan's net budgets are checked on the netlist that ``signoff extract signoff/mixer.toml mixer`` writes from the same layout. ``make mixer-caps`` prints every figure below with bench/mixer/net_caps.tcl, whose sums, couplings and cross terms are checked against hand values in tests/net_caps.test. In all is every capacitor on the net, budget counts the coupling to the other net of the pair twice, as the differential signal sees it.
+The plan's net budgets are checked on the netlist that ``signoff extract signoff/mixer.toml mixer`` writes from the same layout (commit f2ce367). ``make mixer-caps`` prints every figure below with bench/mixer/net_caps.tcl, whose sums, couplings and cross terms are checked against hand values in tests/net_caps.test. In all is every capacitor on the net, budget counts the coupling to the other net of the pair twice, as the differential signal sees it.
 
 .. list-table:: Capacitance of the differential nets after extraction, fF
    :header-rows: 1
@@ -1196,7 +1196,7 @@ The largest asymmetry is LOBP to OUTN, 19.80 fF against 0.91 fF for its mirror L
 
 The quad leaf is drawn with VSS shields: a Metal2 track on both sides of each collector and base bus in every row and a VSS strap between neighbouring straps (library reference, HBT leaves). In the leaf alone this takes the coupling between OUTP and OUTN from 12.69 to 0.97 fF and between LOP and LON from 15.81 to 0.93 fF, and its LO-to-output cross terms from 2.04 fF apart to 0.06 fF, but the shields add to-VSS capacitance, so each output's budget figure in the leaf rises from 34.4 and 37.2 fF to 36.9 and 43.4 fF. On the block, without mismatch, the shields bring the LO feedthrough from -47.3 to -49.3 dBc at typical and from -39.5 to -41.2 dBc at slow, and take 0.03 dB of gain and 0.7 % of the output pole (the same commands on the layout drawn with ``-shield 0`` and with the shields). They are kept for the LO feedthrough.
 
-The output pole after extraction, from ``signoff sim signoff/mixer.toml output_pole --corner typical,slow --samples 0`` on the shielded layout, is 2.59 GHz at typical (259.4 ohm, 236.4 fF a side) and 2.31 GHz at slow (287.1 ohm, 240.1 fF), against the plan's 3.8 and 3.4 GHz. By hand, 100 fF of load, about 32 fF of the quad collectors and sense resistors (the schematic's 4.58 GHz with 263 ohm) and the mean budget figure of the outputs, 108.3 fF, make 240.3 fF, and with 263 ohm a pole at 2.52 GHz, 3 % below the bench.
+The output pole after extraction, from ``signoff sim signoff/mixer.toml output_pole --corner typical,slow --samples 0`` on the shielded layout of commit f2ce367, is 2.59 GHz at typical (259.4 ohm, 236.4 fF a side) and 2.31 GHz at slow (287.1 ohm, 240.1 fF), against the plan's 3.8 and 3.4 GHz. By hand, 100 fF of load, about 32 fF of the quad collectors and sense resistors (the schematic's 4.58 GHz with 263 ohm) and the mean budget figure of the outputs, 108.3 fF, make 240.3 fF, and with 263 ohm a pole at 2.52 GHz, 3 % below the bench.
 
 .. image:: mixer_layout.png
    :width: 100%
