@@ -4,10 +4,13 @@
 
 The ring is where Activ and pSD overlap. It must be one piece with a hole,
 carry contacts and Metal1 all the way round, and the net's label (Metal1
-label or pin layer) must sit on that Metal1. With --within, every npn13G2
-emitter window (EmWind) of the cell must lie inside the ring's hole and no
-further than UM from the ring. Prints one line and exits 0 only when every
-condition holds.
+label or pin layer) must sit on that Metal1. Bars of p+ across the ring
+that join it make one piece with several holes; the sides are those of the
+box round all the holes. With --within, every npn13G2 emitter window
+(EmWind) of the cell must lie inside one of the holes and no further than
+UM from the ring or a bar joined to it; the farthest figure is the
+emitter's distance to the nearest edge of its own hole's box. Prints one
+line and exits 0 only when every condition holds.
 """
 
 import argparse
@@ -73,7 +76,10 @@ def main(arguments):
     contacts = cuts & loop
     metal = region(layout, cell, METAL1)
     tied = metal.interacting(contacts)
-    box = db.Polygon(list(rings[0].each_point_hole(0))).bbox()
+    holes = [db.Polygon(list(rings[0].each_point_hole(k))) for k in range(rings[0].holes())]
+    box = db.Box()
+    for hole in holes:
+        box += hole.bbox()
     outer = loop.bbox()
     sides = {
         "left": db.Box(outer.left, box.bottom, box.left, box.top),
@@ -107,10 +113,11 @@ def main(arguments):
                 box.bottom - outer.bottom, outer.top - box.top) * layout.dbu
     line = "ring %s: closed, %d contacts, tied to %s, inner %.3f x %.3f um, narrowest side %.3f um" % (
         name, contacts.count(), net, box.width() * layout.dbu, box.height() * layout.dbu, width)
+    if len(holes) > 1:
+        line += ", %d holes" % len(holes)
 
     # every emitter inside the hole and near the ring
     if options.within is not None:
-        hole = db.Region(db.Polygon(list(rings[0].each_point_hole(0))))
         emitters = region(layout, cell, EMITTER)
         if emitters.is_empty():
             fail(name, "no npn13G2 emitter (EmWind) to enclose")
@@ -120,13 +127,15 @@ def main(arguments):
             piece = db.Region(emitter)
             centre = emitter.bbox().center()
             where = "(%.3f, %.3f)" % (centre.x * layout.dbu, centre.y * layout.dbu)
-            if not (piece - hole).is_empty():
+            inside = [hole.bbox() for hole in holes if (piece - db.Region(hole)).is_empty()]
+            if not inside:
                 fail(name, "the emitter at %s is not inside the ring" % where)
+            own = inside[0]
             if piece.sized(reach).interacting(loop).is_empty():
                 fail(name, "the emitter at %s is more than %g um from the ring" % (where, options.within))
             box = emitter.bbox()
-            gap = min(box.left - hole.bbox().left, hole.bbox().right - box.right,
-                      box.bottom - hole.bbox().bottom, hole.bbox().top - box.top) * layout.dbu
+            gap = min(box.left - own.left, own.right - box.right,
+                      box.bottom - own.bottom, own.top - box.top) * layout.dbu
             farthest = max(farthest, gap)
         line += ", %d emitters within %g um (farthest %.3f um)" % (emitters.count(), options.within, farthest)
     print(line)

@@ -83,6 +83,14 @@ Two npn13G2 devices, A and B, of ``units`` units each, in a checkerboard common 
      - 1
      - 0 or 1
      - substrate ring around the array
+   * - shield
+     - 0
+     - 0 or 1
+     - VSS shields beside the collector and base buses, as in gilbert_quad
+   * - interleave
+     - 0
+     - 0 or 1
+     - every other row takes the two buses of each kind in the other order; not with shield
 
 .. list-table:: Ports
    :header-rows: 1
@@ -165,9 +173,11 @@ Array wiring
 
 Both HBT leaves share one wiring scheme. Each row of units has two Metal2 collector buses above it and two Metal2 base buses below it, reached from each unit by a Metal1 stub and a via. Two Metal3 emitter buses cross the middle of the row and land on each unit's Metal2 emitter plate through Via2. Collector and base buses run to 2 um Metal3 straps at the left of the array, emitter buses to 2 um Metal4 straps at the right, and the port labels sit at the lower end of each strap. Every unit therefore sees the same wiring whichever device it belongs to.
 
-gilbert_quad is drawn with ``shield 1`` by default. Every collector and base bus then has a 0.2 um Metal2 VSS track on both sides, 0.24 um away (M2.e), and the buses move closer to the units to make room, so the row pitch stays 7.11 um. A 1 um VSS strap stands between each two neighbouring straps at the left, each shield track joins a strap through a pad over the band of a bus that ends short of it, and a Metal4 bar under the straps joins them. With a ring the bar drops to the ring's Metal1 through a via stack, and without one it carries a VSS port. The shields take the coupling between the two collector nets of the default quad from 12.7 to 1.0 fF and between the two base nets from 15.8 to 0.9 fF, and balance its LO-to-output cross terms to 0.06 fF, at the cost of more capacitance to VSS (``signoff extract`` of gilbert_quad with each setting on the tree of commit f2ce367, doc/mixer.rst, Net budgets). hbt_pair is drawn without shields, because the IF and the quad emitter nodes see low impedances.
+gilbert_quad is drawn with ``shield 1`` by default. Every collector and base bus then has a 0.2 um Metal2 VSS track on both sides, 0.24 um away (M2.e), and the buses move closer to the units to make room, so the row pitch stays 7.11 um. A 1 um VSS strap stands between each two neighbouring straps at the left, each shield track joins a strap through a pad over the band of a bus that ends short of it, and a Metal4 bar under the straps joins them. With a ring the bar drops to the ring's Metal1 through a via stack, and without one it carries a VSS port. The shields take the coupling between the two collector nets of the default quad from 12.7 to 1.0 fF and between the two base nets from 15.8 to 0.9 fF, and balance its LO-to-output cross terms to 0.06 fF, at the cost of more capacitance to VSS (``signoff extract`` of gilbert_quad with each setting on the tree of commit f2ce367, doc/mixer.rst, Net budgets). hbt_pair is drawn without shields by default.
 
-A cell drawn with ``ring 0`` has no substrate contact, and no VSS port unless it is a shielded quad. It is meant for placement inside the mixer's single core ring and cannot pass LVS alone, so no ringless cell is listed for sign-off by itself.
+Drawn plainly, the pair's second collector bus (CB) lies next to the second base bus (BB) of the row above along every row, while the first collector bus (CA) lies next to its own units, so the leaf alone extracts 34.6 fF between CB and BB and about 10 fF between CA and BA (``signoff extract signoff/mixer.toml hbt_pair``). In the mixer the quad emitter nodes, which the collectors are, carry the quad's 2 f_LO, and the uneven coupling takes it to the IF bases. With ``interleave 1`` every other row takes the two collector buses, the two base buses and the two emitter buses in the other order, so each collector net faces each base net on half of the row boundaries. The mixer's pair is drawn so: with it the extracted block without mismatch shows -49.5 dBc of LO feedthrough at typical, against -42.8 dBc with ``shield 1``, which also adds about 330 fF to each quad emitter node, on the same layout otherwise, and -40.7 dBc with the plain pair on the layout before its last two wiring changes (``signoff sim signoff/mixer.toml feedthrough --samples 0`` on each layout, doc/mixer.rst, Layout). Shields and interleaving are not combined, because a shield track joins its strap over the band of a bus that the other order would put there.
+
+A cell drawn with ``ring 0`` has no substrate contact, and no VSS port unless it is shielded. It is meant for placement inside the mixer's single core ring and cannot pass LVS alone, so no ringless cell is listed for sign-off by itself.
 
 device_rows
 -----------
@@ -188,9 +198,9 @@ Member                                                 Drawn as
 
 Every terminal leaves its member straight up or down into the channel between its row and the next: MOS source and drain strips on Metal3 through Via1 and Via2 at the strip's middle, gates on Metal2 from the kit's top gate contact, a PMOS body on Metal3 from the kit's vias on the left side of its guard ring, rppd heads on Metal2, npn13G2 collector and base on Metal2 and the emitter on Metal3. A strip shorter than 1.5 um lies between the Metal2 of both gate contacts, so its Via2 moves 0.45 um along a thin Metal2 pad, into the channel under a guard ring and outwards without one, and such a device can have no inner strip. A cell port on Metal3 goes on as Metal3, one on Metal4 drops to Metal3 at its end, one on Metal5 or TopMetal1 leaves from a 4 um piece of its rail, and one on Metal1 (a ring's label) gets Via1 and leaves on Metal2. SHIFT moves a port's exit along its track, and LIFT takes it up to Metal5 there, so a port can leave across a neighbouring Metal3 track.
 
-Each net has a Metal4 track in each channel it reaches. Nets reached only from the row below lie lowest, nets reached from both rows next and nets reached only from the row above highest, and within a group nets whose stubs are on Metal3 lie nearest their row. A net reached from below is put under every net reached from above whose stub it would cross on a shared layer. Nets whose spans, 1 um apart, do not meet share a level. A net with tracks in more than one channel is joined by a vertical Metal5 strap near the mean position of its terminals, clear of capacitors, other straps and Metal5 stubs. A bank placed with ``over`` adds no width to its row (the row reaches to the bank's right edge only where the bank reaches past the other members), and its Metal5 plate keeps straps away as a bank in the row does. The members under it must leave Metal5 and TopMetal1 free, which the MOS and rppd members do, and a cell port lifted to Metal5 under it would join the bank's bottom plate. Two stubs of different nets that would still meet, or nets that would each have to lie under the other, stop the generator with an error. Nets in ``wide`` get 1 um tracks and 2 um straps. ``ring`` names a row that is enclosed by a closed 1 um VSS p+ ring, which carries the VSS port, and ``ports`` names the nets labelled as ports, on their strap or track. After the GDS is written, EXTBlock is added as for rppd_array when the cell holds an rppd.
+Each net has a Metal4 track in each channel it reaches. Nets reached only from the row below lie lowest, nets reached from both rows next and nets reached only from the row above highest, and within a group nets whose stubs are on Metal3 lie nearest their row. A net reached from below is put under every net reached from above whose stub it would cross on a shared layer. Nets whose spans, 1 um apart, do not meet share a level. A net with tracks in more than one channel is joined by a vertical Metal5 strap near the mean position of its terminals, clear of capacitors, other straps and Metal5 stubs. A bank placed with ``over`` adds no width to its row (the row reaches to the bank's right edge only where the bank reaches past the other members), and its Metal5 plate keeps straps away as a bank in the row does. The members under it must leave Metal5 and TopMetal1 free, which the MOS and rppd members do, and a cell port lifted to Metal5 under it would join the bank's bottom plate. Two stubs of different nets that would still meet, or nets that would each have to lie under the other, stop the generator with an error. Two stubs of one net that land side by side on its track, one from each row, closer than 0.3 um, get the gap between them filled, as a notch that narrow breaks the layer's spacing rule. Neighbouring rppd members stand 1 um apart rather than the 2 um between other members, because their stubs and pads lie within the bodies' width. Nets in ``wide`` get 1 um tracks and 2 um straps. ``ring`` names a row that is enclosed by a closed 1 um VSS p+ ring, which carries the VSS port, and ``ports`` names the nets labelled as ports, on their strap or track. After the GDS is written, EXTBlock is added as for rppd_array when the cell holds an rppd.
 
-A finished cell is read back from its GDS rather than placed from Magic's memory, because Magic leaves out the pSD of the rppd heads when it writes such a cell again inside another, and the resistors are then not extracted. The parameters of a whole block exceed Magic's limit of 2048 characters a command, so a cell whose parameters are that long does not keep them as a property.
+A finished cell is read back from its GDS rather than placed from Magic's memory, because Magic leaves out the pSD of the rppd heads when it writes such a cell again inside another, and the resistors are then not extracted. The same holds for a kit rppd view shared by two cells drawn in one session: the second cell's GDS carries the view without pSD. layout/cells/mixer.tcl therefore deletes the first output sense string and its rppd view from the session before it draws the second. The parameters of a whole block exceed Magic's limit of 2048 characters a command, so a cell whose parameters are that long does not keep them as a property.
 
 rows_bias is the signed-off variant: a thick-oxide PMOS mirror fed through a string of two rppd into two diode-connected npn13G2, with a thick-oxide and a thin-oxide NMOS output, the npn13G2 row inside the ring.
 

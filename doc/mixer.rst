@@ -3,7 +3,7 @@ Gilbert up-conversion mixer
 
 The mixer is a double-balanced Gilbert cell of npn13G2 transistors with resistive loads. It runs from 3.3 V (3.0 to 3.6 V) over -40 to 125 C and moves the baseband IF of the transmitter in Bluetooth Transmitter Design for IoT Nodes (sections 3.2 and 5.1) to the 2.400 to 2.485 GHz band. An IF pair of 64 units a side with rppd emitter degeneration drives a cross-coupled quad. The loads hang from a common node that a thick-oxide PMOS pass device and an error amplifier hold at the middle of the quad's collector window, following the quad emitter node. The LO is terminated on chip and reaches the quad bases through cap_cmim coupling capacitors. The tail current is proportional to T/R, from a V_T ln 8 core over an rppd resistor, so the gain holds across temperature. The bias levels are stated once, under Levels below. The specification is signoff/mixer.limits.toml.
 
-The schematic is schematic/mixer.spice, written by schematic/mixer.tcl from the leaf cells and the kit devices of the bias. The layout is not drawn yet, so every figure on this page is from the schematic.
+The schematic is schematic/mixer.spice, written by schematic/mixer.tcl from the leaf cells and the kit devices of the bias. The layout is layout/cells/mixer.tcl (Layout below). Figures up to Hand checks are from the schematic unless a section says otherwise; from Layout on, each names the run that made it.
 
 Ports
 -----
@@ -1078,23 +1078,32 @@ The studies in bench/study run only with ``signoff sim``: the long and short for
 Layout
 ------
 
-layout/cells/mixer.tcl draws every device of the schematic from the library's generators and places them in five rows with device_rows (see the library reference). From the bottom:
+layout/cells/mixer.tcl draws every device of the schematic from the library's generators. The RF core is one cell, mixer_core, whose parts the script places by position; the bias band is placed and wired in rows by device_rows (see the library reference), with the core as its top row.
 
-- the tail mirror inside an open p+ tie and the degeneration array
-- the quad, the IF pair and the 38 bias npn13G2 units (four rows, each of eight CORE_C units and one CORE_A unit at its right end, with REF_D and VBE at the ends of the bottom and top rows), inside the one core ring
-- the load, termination and LO bias arrays, the two sense resistors and the output replica strings, with the two LO coupling banks over the termination
-- the thick-oxide PMOS: the core and reference mirrors, the tail and LO bias sources, both error amplifiers' loads, the LO bias follower in a well of its own, the start-up pair, and the pass device as four devices of five 40 um fingers, with the two load decoupling banks, the LO bias amplifier's bank and the Miller bank over them
-- the NMOS, each inside an open p+ tie, the core resistor, and the reference and target strings, with the LO bias decoupling bank over them
+The core, from the bottom:
 
-The CORE_A units sit at the same end of every row, not among the CORE_C units, because device_rows finds no order for their tracks with CORE_A in the middle of the rows or at alternating ends. The two core devices therefore share no centroid, and a gradient along the rows would move the core current. The mismatch model draws no gradient, so the study's figures do not show it.
+- the 38 bias npn13G2 units in three rows of 13, 12 and 13 (device_rows cell mixer_hbt_bias), every net with a unit in the bottom row so that every strap ends in the cell's bottom channel and goes straight down to the core's foot;
+- a p+ bar on VSS across the ring;
+- the IF pair, 64 units a side in 8 rows of 16 with its buses interleaved (library reference, hbt_pair), drawn mirrored, so that its collector and base straps stand at its right end and its emitter straps at its left end;
+- a second p+ bar, with the two quad emitter nets above it on Metal4 runs of about 38 um from the pair's collector straps to the quad's emitter straps;
+- the quad, centred on the core's axis, with the LO coupling banks beside it, LOP's at the left and LON's at the right, each over its side's termination of two arrays (rppd_array_term4);
+- the top side of the ring, and above it the load, directly over the quad's output straps, the two output sense strings on either side of it (ten pieces of 15 um each), and the LO bias resistors at the left.
 
-A capacitor bank over a row (device_rows' ``over`` member) takes no width of the row. Its Metal5 plate keeps the row's Metal5 straps away, and the devices under it are wired on Metal1 to Metal3. The LO coupling banks stand with their LOP and LON plates (Metal5) towards the termination under them, which carries the same nets and VSS. The LON bank sits 108 um along the termination rather than at its right end, because the termination's right-hand VSS port leaves on Metal5 there, so the two banks are not mirror images of each other.
+Two load decoupling banks stand over the pair, clear of the three risers that take LOAD, LOBIAS and OUT_SENSE from the top of the core down to its foot. The bias band below holds five rows, from the core down: the degeneration array with the two quad emitter sense resistors; the pass device as four devices of ten 20 um fingers, the tail reference and LO bias sources and the LO bias follower, under the LO bias amplifier's bank (one row of four capacitors); the NMOS, each inside an open p+ tie, and the core resistor, under the Miller bank and the LO bias decoupling bank; the core, reference, replica and amplifier-bias sources, the error amplifiers' loads and the start-up pair; and the tail mirror with the reference, target and output divider strings.
 
-The HBT leaves are drawn without rings, so the core ring is the only one round each npn13G2 (design review R4), and it holds every emitter within 30 um of it, as the ring check confirms with the HBT leaves' reach. The resistor arrays keep rings open by 1 um at the top, which tie their dummies to VSS but close no second loop. The NMOS outside the core ring sit in open ties of their own, because LU.b of the kit's deck asks for a p+ tie within 20 um of every n+ region.
+The core ring with its two bars is one p+ piece with three holes, and the ring check (checks/ring_check.py, which measures each emitter from the box of its own hole) finds every emitter within 30 um of the ring or a bar. The HBT leaves are drawn without rings, so the core ring is the only loop round each npn13G2 (design review R4). The resistor arrays keep rings open by 1 um at the top, which tie their dummies to VSS but close no second loop, and the NMOS outside the ring sit in open ties of their own, because LU.b of the kit's deck asks for a p+ tie within 20 um of every n+ region.
 
-The plan put the quad above the pair in the middle of the ring. The pair is 57 um high, and with the quad above it the ring would leave the emitters of the pair's middle rows up to 33 um from it, so the quad is placed beside the pair, its emitter straps next to the pair's collector straps. Each differential net runs as a pair of neighbouring straps and tracks of equal length rather than as mirror images about one axis, and the net budgets below give the difference this leaves.
+What is not as the plan asks:
 
-Long rppd resistors are drawn as strings of shorter ones: ROUTP and ROUTN as six pieces of 25 um, ROUTB as five of 14.5 um, RTARGETR as five of 18.8 um, RTARGETV as ten of 29 um and RREF as two of 24 um. Both LVS decks merge a string into one resistor and compare its length, so the pieces add up to the schematic's length, each a whole multiple of 0.01 um, the step to which Magic reports lengths. Each joint adds 2 rz/w (280 ohm at w = 0.5 um, with the kit's rzspec of 35 ohm um) to the string, about 1 % of each, and both resistors of each divider gain alike to within 0.1 %.
+- The core is not a mirror image about one axis. The HBT leaves have all their collector and base straps at one end, so both LO straps of the quad lie at its left: LOBP reaches its strap from the left bank in about 10 um, and LOBN crosses over the quad on TopMetal1 from the right bank, about 44 um. The quad's emitter straps do not abut the pair's collector straps; they meet them through the two Metal4 runs over the pair's top edge.
+- The LO bias resistors stand at the left of the load only. The two LO base nets leave them on Metal4 0.6 um apart for about 2.5 um, then LOBP turns away.
+- IFP and IFN leave the pair's base straps on TopMetal2 and run over the bias band to the bottom edge, over no capacitor bank.
+- OUTP and OUTN leave at the top edge 22 um apart on Metal4, with OUT_SENSE on Metal5 across both, not with VCC or LOAD between them. From the quad to the strings they run 2.2 um apart on Metal4 with a VSS shield between them, up from the quad's own shield strap.
+- Two load decoupling banks stand over the IF pair, which the plan does not list among the places for them. Their bottom plates are on VSS and cover the pair's Metal2 buses, not its collector straps.
+
+Long rppd resistors are drawn as strings of shorter ones: ROUTP and ROUTN as ten pieces of 15 um, ROUTB as five of 14.5 um, RTARGETR as eight of 11.75 um, RTARGETV as twenty of 14.5 um and RREF as four of 12 um. Both LVS decks merge a string into one resistor and compare its length, so the pieces add up to the schematic's length, each a whole multiple of 0.01 um, the step to which Magic reports lengths. Each joint adds 2 rz/w (140 ohm at w = 0.5 um, with the kit's rzspec of 35 ohm um) to the string, 1.5 to 2.0 % of each, and the two resistors of each divider gain within 0.3 % of each other.
+
+The termination of each side is now two arrays of two resistors of four units of 2 x 2.35 um in parallel, 21.3 ohm, in place of one array of 26 units of 2 x 4 um (21.3 ohm), so that it fits under its coupling bank; schematic/mixer.spice holds the same four arrays. The pass device's 20 fingers of 40 um are drawn as 40 fingers of 20 um, which both LVS decks merge to the schematic's total width.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -1102,22 +1111,22 @@ Long rppd resistors are drawn as strings of shorter ones: ROUTP and ROUTN as six
    * - Port
      - Labelled on
    * - VCC
-     - Metal5 strap
+     - Metal5 strap of the bias band
    * - VSS
-     - Metal1 of the core ring
+     - Metal5 strap of the bias band and Metal1 of the core ring
    * - IFP, IFN
-     - Metal4 tracks below the core ring
+     - TopMetal2 at the bottom edge
    * - LOP, LON
-     - Metal5 straps
+     - Metal5 at the left and right edges of the core
    * - OUTP, OUTN
-     - Metal5 straps
+     - Metal4 at the top edge, 22 um apart
 
-The block has no bias pin. With the core fix, the shielded quad and the capacitor banks over the rows, ``signoff run signoff/mixer.toml`` on the tree of commit f2ce367 passed drc, lvs and pex of the mixer and both faults, the kit's KLayout LVS deck matched it (``make kit-lvs``), and the ring check found one closed VSS ring with 182 emitters within 30 um of it (the farthest 25.84 um). The block is 61,228 um2 (mixer.area_um2 of that run), against the limit of 40,000 um2. It was 60,095 um2 before the quad's shields widened it, 86,478 um2 with the core fix and the banks still in rows of their own, and 77,261 um2 before the core fix.
+The block has no bias pin. ``signoff run signoff/mixer.toml`` on the tree committed with this section passed drc, lvs and pex of the mixer, the kit's KLayout LVS deck matched it (``bash checks/kit_lvs.sh mixer``), and the ring check found one closed VSS ring in three holes with 182 emitters within 30 um of the ring or a bar (the farthest 25.59 um). The block is 127.46 um wide, 42,541.75 um2 (mixer.area_um2 of that run) against the limit of 40,000 um2; it was 61,228 um2 with the core in a row of device_rows (commit f2ce367). Area below gives the parts.
 
 Net budgets
 ~~~~~~~~~~~
 
-The plan's net budgets are checked on the netlist that ``signoff extract signoff/mixer.toml mixer`` writes from the same layout (commit f2ce367). ``make mixer-caps`` prints every figure below with bench/mixer/net_caps.tcl, whose sums, couplings and cross terms are checked against hand values in tests/net_caps.test. In all is every capacitor on the net, budget counts the coupling to the other net of the pair twice, as the differential signal sees it.
+The plan's net budgets are checked on the netlist that ``signoff extract signoff/mixer.toml mixer`` writes from the layout committed with this section. ``make mixer-caps`` prints every figure below with bench/mixer/net_caps.tcl, whose sums, couplings and cross terms are checked against hand values in tests/net_caps.test. In all is every capacitor on the net, budget counts the coupling to the other net of the pair twice, as the differential signal sees it. The figures of the row layout of commit f2ce367 follow in brackets.
 
 .. list-table:: Capacitance of the differential nets after extraction, fF
    :header-rows: 1
@@ -1130,39 +1139,39 @@ The plan's net budgets are checked on the netlist that ``signoff extract signoff
      - Difference to VSS within the pair
      - Plan's budget
    * - OUTP / OUTN
-     - 43.37 / 49.10
-     - 78.67 / 95.40
-     - 99.91 / 116.64
-     - 21.24
-     - 5.72
+     - 39.22 / 46.32
+     - 53.36 / 58.63
+     - 58.86 / 64.13 (99.91 / 116.64)
+     - 5.50 (21.24)
+     - 7.10
      - 20 each, coupling under 2
    * - LOBP / LOBN (quad bases)
-     - 62.65 / 57.45
-     - 115.26 / 85.31
-     - 131.56 / 101.61
-     - 16.29
-     - 5.20
+     - 53.03 / 49.73
+     - 69.67 / 67.82
+     - 74.89 / 73.04 (131.56 / 101.61)
+     - 5.22 (16.29)
+     - 3.30
      - 60 each
    * - LOP / LON
-     - 38.44 / 50.14
-     - 102.65 / 113.01
-     - 150.83 / 161.19
-     - 48.18
-     - 11.70
+     - 35.59 / 35.78
+     - 46.42 / 44.53
+     - 46.42 / 44.53 (150.83 / 161.19)
+     - 0.00 (48.18)
+     - 0.19
      - none (about 15 ohm source)
    * - QEP / QEN (quad emitters)
-     - 55.23 / 56.37
-     - 285.41 / 301.57
-     - 456.58 / 472.74
-     - 171.17
-     - 1.14
+     - 60.81 / 58.63
+     - 272.28 / 279.27
+     - 435.41 / 442.40
+     - 163.13
+     - 2.18
      - pair within 1
    * - IFP / IFN
-     - 35.90 / 42.11
-     - 229.74 / 241.62
-     - 377.45 / 389.33
-     - 147.71
-     - 6.21
+     - 51.22 / 58.34
+     - 265.68 / 261.71
+     - 424.49 / 420.52
+     - 158.81
+     - 7.12
      - pair within 1
 
 .. list-table:: Cross terms after extraction, fF, and the difference of each term from its mirror
@@ -1172,31 +1181,29 @@ The plan's net budgets are checked on the netlist that ``signoff extract signoff
      - Values
      - Difference
    * - LOBP-OUTP / LOBN-OUTN
-     - 2.70 / 0.96
-     - 1.74
+     - 0.66 / 1.02
+     - 0.37 (1.74)
    * - LOBP-OUTN / LOBN-OUTP
-     - 19.80 / 0.91
-     - 18.89
+     - 0.64 / 0.95
+     - 0.31 (18.89)
    * - LOBP-QEP / LOBN-QEN
-     - 0.90 / 0.93
-     - 0.02
+     - 0.56 / 0.82
+     - 0.26
    * - LOBP-QEN / LOBN-QEP
-     - 1.13 / 0.81
-     - 0.31
+     - 0.81 / 0.94
+     - 0.13
    * - QEP-OUTP / QEN-OUTN
-     - 1.11 / 0.68
-     - 0.43
+     - 0.87 / 0.54
+     - 0.33
    * - QEP-OUTN / QEN-OUTP
-     - 0.79 / 3.50
-     - 2.71
+     - 0.65 / 0.57
+     - 0.09
 
-No net budget is met. The outputs carry five times their budget, and their coupling, 21.24 fF, comes from their straps and tracks, which run side by side through the rows. The quad bases are about twice over theirs. The QE and IF nets' coupling is the IF pair leaf's own: its two collector buses and its two base buses run side by side, 0.3 um apart, along each of its eight rows, and the leaf alone extracts 140.7 fF between CA and CB and 147.3 fF between BA and BB (``signoff extract signoff/mixer.toml hbt_pair``). At the IF the pair is driven from low impedances and this coupling costs nothing, so the pair is left as it is.
+No net budget is met, and each is nearer than on the row layout. The outputs carry 59 and 64 fF against 20 fF, and the quad leaf sets nearly all of it: the shielded leaf alone has budget figures of 36.9 and 43.4 fF (its collector buses, shields and straps), and the 6.5 fF by which OUTN exceeds OUTP in the leaf is most of the 7.1 fF difference on the block, because the leaf's OUTN strap stands between two VSS shield straps and OUTP's next to one. The wiring above the quad adds about 21 fF a side, the first piece of each sense string included. The coupling between the outputs, 5.50 fF, is where they run 2.2 um apart through the load row; the VSS shield between them there took it from 6.16 fF. The quad bases carry 75 and 73 fF against 60 fF; the LO coupling banks' top plates and the quad leaf's base buses take most of it, and LOBP and LOBN differ by 1.9 fF in all despite LOBN's 44 um crossing over the quad. The LO-to-output and LO-to-emitter cross terms now agree with their mirrors within 0.37 fF; the 18.9 fF difference of the row layout came from device_rows' track order in the channel above the core row, which the core no longer uses.
 
-The largest asymmetry is LOBP to OUTN, 19.80 fF against 0.91 fF for its mirror LOBN to OUTP, and it predates the banks' move (19.39 against 1.07 fF in the committed layout of commit db92926). It lies in the block's wiring, not in the quad leaf, whose own four cross terms agree within 0.06 fF. device_rows puts the LOBP and OUTN tracks on neighbouring levels, 0.6 um apart, over 73 um of the channel above the core row and 115 um of the channel above the load row, and their straps across the load row 0.68 um apart, while LOBN and OUTP stay 1.7 um or more from each other (the straps and track levels of this layout, dumped from a copy of the generator). In the channel above the core row the nets reached only from below come first and in name order, so LOBP ends up next to OUTN, the lowest of the nets reached from both rows. It is a direct path from the LO at the bases to one output. By hand, with the LO at 0.227 V peak differential on the bases (0.114 V on LOBP) and each output's 260 ohm with about 235 fF at 2.465 GHz (about 200 ohm), the 19 fF difference puts about 7 mV of LO on OUTN, some -31 dBc of a 0.25 V peak wanted output. The extracted block without mismatch shows -49.3 dBc at typical and -41.2 dBc at slow (``signoff sim signoff/mixer.toml feedthrough --corner typical,slow --samples 0``). The hand figure lies 10 dB above the slow one and 18 dB above the typical one, so either the quad's own leakage partly cancels the term or the estimate is too simple, and the two were not separated.
+The quad emitter and IF nets' coupling within the pair is the IF pair leaf's own (140.7 fF between CA and CB, 147.3 fF between BA and BB in the leaf alone). Their couplings to each other decide the layout's own LO feedthrough: drawn plainly, the pair leaf puts CB next to BB of the row above in every row (34.6 fF in the leaf against about 10 fF between CA and BA), and the extracted block without mismatch showed -40.7 dBc at typical and -40.4 dBc at slow (``signoff sim signoff/mixer.toml feedthrough --corner typical,slow --samples 0``). Copies of that run's typical folder, with every parasitic capacitor of QEP and QEN taken out of the extracted netlist, rerun with ngspice and measured with bench/mixer/feedthrough.tcl, gave -74.0 dBc; with those of LOBP and LOBN taken out instead, -40.5 dBc, and with those of OUTP and OUTN, -40.2 dBc. The quad emitter nodes set it: they carry the quad's 2 f_LO, which the uneven coupling puts on the IF bases, and the quad turns it back into LO. The pair is therefore drawn with its buses interleaved (library reference, hbt_pair): the extracted block without mismatch then shows -49.5, -49.5, -50.3 and -51.1 dBc at typical, slow, fast and cold_high, against -49.3 and -41.2 dBc at typical and slow on the row layout. The pair with VSS shields instead gave -42.8 dBc at typical and added about 330 fF to each quad emitter node.
 
-The quad leaf is drawn with VSS shields: a Metal2 track on both sides of each collector and base bus in every row and a VSS strap between neighbouring straps (library reference, HBT leaves). In the leaf alone this takes the coupling between OUTP and OUTN from 12.69 to 0.97 fF and between LOP and LON from 15.81 to 0.93 fF, and its LO-to-output cross terms from 2.04 fF apart to 0.06 fF, but the shields add to-VSS capacitance, so each output's budget figure in the leaf rises from 34.4 and 37.2 fF to 36.9 and 43.4 fF. On the block, without mismatch, the shields bring the LO feedthrough from -47.3 to -49.3 dBc at typical and from -39.5 to -41.2 dBc at slow, and take 0.03 dB of gain and 0.7 % of the output pole (the same commands on the layout drawn with ``-shield 0`` and with the shields). They are kept for the LO feedthrough.
-
-The output pole after extraction, from ``signoff sim signoff/mixer.toml output_pole --corner typical,slow --samples 0`` on the shielded layout of commit f2ce367, is 2.59 GHz at typical (259.4 ohm, 236.4 fF a side) and 2.31 GHz at slow (287.1 ohm, 240.1 fF), against the plan's 3.8 and 3.4 GHz. By hand, 100 fF of load, about 32 fF of the quad collectors and sense resistors (the schematic's 4.58 GHz with 263 ohm) and the mean budget figure of the outputs, 108.3 fF, make 240.3 fF, and with 263 ohm a pole at 2.52 GHz, 3 % below the bench.
+The output pole after extraction, from ``signoff sim signoff/mixer.toml output_pole --corner typical,slow --samples 0`` on the layout committed with this section, is 3.23 GHz at typical (259.5 ohm, 189.9 fF a side) and 2.86 GHz at slow (287.2 ohm, 193.6 fF), against the plan's 3.8 and 3.4 GHz and 2.59 and 2.31 GHz on the row layout. By hand, 100 fF of load, about 32 fF of the quad collectors and sense resistors (the schematic's 4.58 GHz with 263 ohm) and the mean budget figure of the outputs, 61.5 fF, make 193.5 fF, and with 263 ohm a pole at 3.13 GHz, 3 % below the bench.
 
 .. image:: mixer_layout.png
    :width: 100%
@@ -1268,7 +1275,9 @@ With the layout in place, signoff judges every row on the netlist it extracts fr
 
 Over the 40 mismatch samples at typical the LO feedthrough is -39.15 dBc on average, with a standard deviation of 4.37 dB, and -32.45 dBc at worst (sample 18), so lo_feedthrough_dbc is met. The conversion gain misses at three corners by up to 1.13 dB, and it stays in signoff/pending with these figures. Three things lower it together. The output pole falls from 4.58 GHz on the schematic to 2.62 GHz, because each output carries its wiring (67 to 76 fF in all, see the capacitance table) and the collectors of the quad on top of the 100 fF load. The LO amplitude on the quad bases falls by 10 to 12 %, because each LO port now drives 99 to 107 fF of wiring besides the bases. And the feedthrough without mismatch, -37 to -54 dBc against about -70 dBc on the schematic, shows the asymmetry of the wiring. Meeting the gain after extraction, and bringing the layout's own feedthrough nearer the -45 dBc the team aims for, is the next step of the plan. All start-up, MOS voltage, V_BC and regulator rows stay met after extraction.
 
-With the core fix, the shielded quad and the capacitor banks over the rows, the sign-off run of the Layout section gives a conversion gain of 7.82, 6.96, 8.51 and 7.37 dB at typical, slow, fast and cold_high, the least of the three outputs, so conversion_gain_db still misses at three corners. Its 40 samples at typical are drawn anew by the resized and added devices: the worst is -30.74 dBc (sample 38), the mean -41.00 dBc and the standard deviation 5.39 dB (``tclsh bench/study/transconductor.tcl feedthroughs feedthrough build/signoff/mixer/spec``), so lo_feedthrough_dbc is met in this draw by 0.74 dB, and the quad_emitter_shrunk fault fails it. The largest V_CE at rated drive over the 40 samples is 1.3072 V. Every start-up, MOS voltage, V_BC and regulator row is met. The plots below are of the earlier run.
+With the core fix, the shielded quad and the capacitor banks over the rows, the sign-off run of the Layout section gives a conversion gain of 7.82, 6.96, 8.51 and 7.37 dB at typical, slow, fast and cold_high, the least of the three outputs, so conversion_gain_db still misses at three corners. Its 40 samples at typical are drawn anew by the resized and added devices: the worst is -30.74 dBc (sample 38), the mean -41.00 dBc and the standard deviation 5.39 dB (``tclsh bench/study/transconductor.tcl feedthroughs feedthrough build/signoff/mixer/spec``), so lo_feedthrough_dbc is met in this draw by 0.74 dB, and the quad_emitter_shrunk fault fails it. The largest V_CE at rated drive over the 40 samples is 1.3072 V. Every start-up, MOS voltage, V_BC and regulator row is met.
+
+With the RF core placed by position and the pair's buses interleaved (Layout), ``signoff run signoff/mixer.toml`` on the tree committed with this paragraph gives a conversion gain of 8.67, 7.92, 9.25 and 8.26 dB at typical, slow, fast and cold_high, 0.85 to 0.96 dB more than the row layout, so conversion_gain_db misses only at slow, by 0.08 dB. The output pole moved from 2.59 to 3.23 GHz at typical (Net budgets). Over the 40 samples at typical the LO feedthrough is -31.23 dBc at worst (sample 13), -40.48 dBc on average with a standard deviation of 6.76 dB, so lo_feedthrough_dbc is met by 1.23 dB; the same samples gave -29.84 dBc at worst with the pair drawn plainly, the run that led to the interleaved buses. The largest V_CE at rated drive over the 40 samples is 1.3369 V (sample 34). The 1-dB output power is -0.52 dBm at worst (cold_high) and the supply current 4.34 mA at worst (slow). Every start-up, MOS voltage, V_BC and regulator row is met. The stretch row hbt_vce_sweep_v reaches 1.418 V at slow, over its 1.4 V, where the row layout reached 1.375 V: the higher gain swings the outputs further. The plots below are of this run, drawn with gnuplot 6 (Debian package gnuplot-nox).
 
 .. figure:: mixer_gain_extracted.png
 
@@ -1285,21 +1294,37 @@ With the core fix, the shielded quad and the capacitor banks over the rows, the 
 Area
 ~~~~
 
-The area row is not met. Three placements were built and measured by signoff's lvs check on the same schematic:
+The area row is not met. Two placements count as attempts at it, each measured as mixer.area_um2 by ``signoff run signoff/mixer.toml``:
 
 .. list-table:: Attempts at the area
    :header-rows: 1
 
    * - Placement
      - Area, um2
-   * - separate channels above and below every row, one track level a net, capacitors in a row of their own
-     - 126,440
-   * - one shared channel between rows, nets sharing track levels where their spans do not meet
-     - 96,377
-   * - rows evened out: a decoupling bank beside the tail mirror, two banks in the NMOS row, ROUTB moved to it
-     - 72,575
+   * - every part in rows of device_rows, the core row with the quad beside the pair: 126,440, 96,377 and 72,575 um2 in its first three forms, then 77,261, 86,478, 60,095 and 61,228 um2 as the pass device, the core fix, the banks over the rows and the quad's shields changed it (commit f2ce367 for the last)
+     - 61,228
+   * - the RF core placed by position and the bias band in rows of the core's width below it (Layout)
+     - 42,542
 
-The devices alone leave little room under the limit. The core row is 234 um wide and 61 um high with its ring (14,300 um2), because the pair takes 128 units in 8 rows of 16 and the ring must pass within 30 um of its middle rows, which allows nothing above or below it in the ring. The seven capacitor banks take 9,200 um2, the tail mirror with its tie 2,000 um2 and the degeneration and termination arrays with their rings 4,900 um2 (outlines in build/gds/mixer.gds). The rows are 234 um wide at most, and their heights add up to 230 um with the ring, so any placement in rows of this width needs about 54,000 um2 before the channels. Meeting 40,000 um2 needs the capacitor banks over the bias rows, on Metal5 and TopMetal1 above the devices, and the PMOS and NMOS rows folded beside the arrays, which this generator does not do yet.
+The block is 127.5 um wide, the width of the core, which the IF pair sets (123.2 um with its straps, 8 rows of 16 units). Its height splits as follows, from Magic's boxes of the rows of build/gds/mixer.gds; they add up to 334.3 um, Magic's box of the block, 0.5 um more than signoff's area over the width:
+
+.. list-table:: Heights of the second attempt
+   :header-rows: 1
+
+   * - Part
+     - Height, um
+     - Area, um2
+   * - core: ring and bars, bias HBTs (36), IF pair (57), quad and LO banks over the terminations (35), load, strings and LO bias resistors (20)
+     - 158.3
+     - 20,180
+   * - bias band rows: degeneration (18), pass devices and sources (25), NMOS (25), PMOS sources and start-up (13), strings and tail mirror (15)
+     - 96.5
+     - 12,300
+   * - channels of the bias band, six, the lowest below its bottom row
+     - 79.5
+     - 10,130
+
+The channels, which device_rows sizes by the nets that cross them, take a quarter of the block, and the bias HBTs take a strip of the core 39 um high and 123 um wide that they fill to about two thirds. The band's five rows cannot become four as they are: they are 102 to 125 um wide, 569 um together, against four rows of at most 125 um. The next attempt is the bias band itself: shared p+ ties in the NMOS row in place of one open tie a device (each adds 3.2 um to its device's width, and the row has 13), the pieces of the strings closer, and fewer channels. The bias HBTs' strip is the other place where area is to be won.
 
 Crossings
 ---------

@@ -66,7 +66,12 @@ line XTAIL TAIL_REF VSS TAIL_REF TAIL VSS nmos_mirror_tail
 line XLOAD LOAD OUTP LOAD OUTN VSS rppd_array
 
 # lo termination, coupling and base bias
-line XTERM LOP VSS LON VSS VSS rppd_array_term
+# each side's termination: two arrays of two resistors of four units in
+# parallel, 21.3 ohm, under the side's coupling bank
+line XTERMP1 LOP VSS LOP VSS VSS rppd_array_term4
+line XTERMP2 LOP VSS LOP VSS VSS rppd_array_term4
+line XTERMN1 LON VSS LON VSS VSS rppd_array_term4
+line XTERMN2 LON VSS LON VSS VSS rppd_array_term4
 line XCOUPLEP LOBP LOP cmim_bank_lo
 line XCOUPLEN LOBN LON cmim_bank_lo
 line XBASE LOBIAS LOBP LOBIAS LOBN VSS rppd_array_bias

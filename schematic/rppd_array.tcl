@@ -9,6 +9,7 @@ set cells {
     rppd_array         {2  2 2.0 3.8 parallel 1}
     rppd_array_degen   {2 20 2.0 4.0 parallel 1}
     rppd_array_term    {2 26 2.0 4.0 parallel 1}
+    rppd_array_term4   {2  4 2.0 2.35 parallel 1}
     rppd_array_bias    {2  4 1.0 4.5 series   1}
     rppd_array_r4      {4  2 0.5 2.0 series   1}
     rppd_array_n4_bare {2  4 1.0 1.0 parallel 0}

@@ -30,8 +30,11 @@ foreach {name call message} {
     pair-nx-over      {hbt_pair t6 -nx 11}        "hbt_pair: nx must be at most 10, got 11"
     pair-nx-fraction  {hbt_pair t7 -nx 1.5}       "hbt_pair: nx must be a whole number, got '1.5'"
     pair-ring         {hbt_pair t8 -ring 2}       "hbt_pair: ring must be 0 or 1, got '2'"
-    pair-option       {hbt_pair t9 -emitters 2}   "hbt_pair: unknown option -emitters (known: -units -nx -ring)"
-    pair-bare-option  {hbt_pair t10 units 2}      "hbt_pair: unknown option units (known: -units -nx -ring)"
+    pair-shield       {hbt_pair t94 -shield on}   "hbt_pair: shield must be 0 or 1, got 'on'"
+    pair-interleave   {hbt_pair t95 -interleave 2} "hbt_pair: interleave must be 0 or 1, got '2'"
+    pair-both         {hbt_pair t96 -shield 1 -interleave 1} "hbt_pair: shield and interleave cannot both be 1"
+    pair-option       {hbt_pair t9 -emitters 2}   "hbt_pair: unknown option -emitters (known: -units -nx -ring -shield -interleave)"
+    pair-bare-option  {hbt_pair t10 units 2}      "hbt_pair: unknown option units (known: -units -nx -ring -shield -interleave)"
     pair-no-value     {hbt_pair t11 -units}       "hbt_pair: option -units has no value"
     quad-zero         {gilbert_quad t12 -units 0} "gilbert_quad: units must be at least 1, got 0"
     quad-negative     {gilbert_quad t13 -units -2} "gilbert_quad: units must be at least 1, got -2"
@@ -152,6 +155,13 @@ test write-shield "the quad's shields and their VSS port" -body {
     sg13rf::generate gilbert_quad plain_quad -units 1 -nx 1 -ring 0 -shield 0
     list [labels_of shielded_quad] [labels_of plain_quad]
 } -result {{EA EB LON LOP OUTN OUTP VSS} {EA EB LON LOP OUTN OUTP}}
+
+test write-pair-shield "a shielded pair's VSS port, and none on the plain or interleaved pair" -body {
+    sg13rf::generate hbt_pair shielded_pair -units 2 -nx 1 -ring 0 -shield 1
+    sg13rf::generate hbt_pair plain_pair -units 2 -nx 1 -ring 0
+    sg13rf::generate hbt_pair interleaved_pair -units 4 -nx 1 -ring 0 -interleave 1
+    list [labels_of shielded_pair] [labels_of plain_pair] [labels_of interleaved_pair]
+} -result {{BA BB CA CB EA EB VSS} {BA BB CA CB EA EB} {BA BB CA CB EA EB}}
 
 # a bank over a row takes no width: the row ends where its MOS end, or at
 # the bank's right edge where the bank's shift carries it past them. The

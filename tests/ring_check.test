@@ -101,4 +101,42 @@ test within-zero "a distance that is not positive" -body {
     lindex [case enclosed --within 0] 0
 } -result 1
 
+# bars of p+ across the ring: the upper window is 1.8 um from the bar and
+# from the ring's top, the lower one 1.1 um from the bar
+
+test barred-exact "a barred ring, the farther window exactly at the distance" -body {
+    case barred --within 1.8
+} -result {0 {ring ring_case: closed, 144 contacts, tied to VSS, inner 10.000 x 10.000 um, narrowest side 1.000 um, 2 holes, 2 emitters within 1.8 um (farthest 1.800 um)}}
+
+test barred-swapped "the same windows listed the other way round" -body {
+    case barred_swapped --within 1.8
+} -result {0 {ring ring_case: closed, 144 contacts, tied to VSS, inner 10.000 x 10.000 um, narrowest side 1.000 um, 2 holes, 2 emitters within 1.8 um (farthest 1.800 um)}}
+
+test barred-one-step "a barred ring, one 5 nm step past the farther window" -body {
+    case barred --within 1.795
+} -result {1 {ring ring_case: FAIL (the emitter at (0.000, 2.750) is more than 1.795 um from the ring)}}
+
+test barred-swapped-one-step "the swapped windows one step past" -body {
+    case barred_swapped --within 1.795
+} -result {1 {ring ring_case: FAIL (the emitter at (0.000, 2.750) is more than 1.795 um from the ring)}}
+
+test barred-on-bar "a window on the bar lies in no hole" -body {
+    case barred_on_bar --within 50
+} -result {1 {ring ring_case: FAIL (the emitter at (1.035, 0.000) is not inside the ring)}}
+
+test barred-plain "a barred ring without the distance" -body {
+    case barred
+} -result {0 {ring ring_case: closed, 144 contacts, tied to VSS, inner 10.000 x 10.000 um, narrowest side 1.000 um, 2 holes}}
+
+# a bar that joins neither side is no part of the ring: the window 1.1 um
+# below it counts its 2.5 um to the ring's bottom
+
+test bar-loose-exact "a loose bar, the window exactly at its distance to the ring" -body {
+    case bar_loose --within 2.5
+} -result {0 {ring ring_case: closed, 118 contacts, tied to VSS, inner 10.000 x 10.000 um, narrowest side 1.000 um, 1 emitters within 2.5 um (farthest 2.500 um)}}
+
+test bar-loose-one-step "a loose bar, one step past" -body {
+    case bar_loose --within 2.495
+} -result {1 {ring ring_case: FAIL (the emitter at (0.000, -2.050) is more than 2.495 um from the ring)}}
+
 cleanupTests

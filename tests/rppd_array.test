@@ -233,7 +233,7 @@ foreach path [lsort [glob -directory $schematics *.spice]] {
     } -result 1
 }
 
-foreach {cell instances} {rppd_array 6 rppd_array_degen 42 rppd_array_bias 10 rppd_array_r4 10 rppd_array_term 54} {
+foreach {cell instances} {rppd_array 6 rppd_array_degen 42 rppd_array_bias 10 rppd_array_r4 10 rppd_array_term 54 rppd_array_term4 10} {
     test units-$cell "$cell has $instances rppd instances, none multiplied" -body {
         set count 0
         set multiplied 0

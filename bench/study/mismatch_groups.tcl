@@ -31,7 +31,7 @@ namespace eval mismatchgroups {
         8 core        {{mixer XQCORE*} {mixer XRCORE} {mixer XMCORE*} {mixer XMREF} {mixer XRREF} {mixer XQREF} {mixer XMTAIL_*} {mixer XMAMP*} {mixer XMSTART*}}
         9 tail        {{nmos_mirror_tail *}}
         10 pass       {{mixer XMPASS_*}}
-        11 lo_network {{rppd_array_term *} {rppd_array_bias *}}
+        11 lo_network {{rppd_array_term4 *} {rppd_array_bias *}}
         12 none       {}
         13 core_npn   {{mixer XQCORE*}}
         14 core_nmos  {{mixer XMCOREA} {mixer XMCOREB}}

@@ -13,8 +13,13 @@ proc sg13rf::HbtPitchX {nx} {
 # grid: device index per unit; nets: {collector base emitter} per device;
 # buses: the two nets of each terminal kind, as {c {..} b {..} e {..}};
 # shield: a VSS track on both sides of every collector and base bus, and a
-# VSS strap between neighbouring straps
-proc sg13rf::HbtArray {grid nx nets buses ring {shield 0}} {
+# VSS strap between neighbouring straps; interleave: every other row takes
+# the two buses of each kind in the other order, so that each net lies next
+# to each neighbouring bus on half the rows
+proc sg13rf::HbtArray {grid nx nets buses ring {shield 0} {interleave 0}} {
+    if {$shield && $interleave} {
+        error "an HBT array is drawn with shields or with interleaved buses, not both"
+    }
     set unit npn13g2_nx$nx
     RequireCell $unit
 
@@ -76,6 +81,13 @@ proc sg13rf::HbtArray {grid nx nets buses ring {shield 0}} {
     set last_x [expr {($cols - 1) * $pitch_x + $middle}]
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $pitch_y}]
+        set row_track $track
+        if {$interleave && $row % 2} {
+            foreach {a b} {c0 c1 b0 b1 e0 e1} {
+                dict set row_track $a [dict get $track $b]
+                dict set row_track $b [dict get $track $a]
+            }
+        }
         for {set col 0} {$col < $cols} {incr col} {
             set device [lindex $grid $row $col]
             if {$device < 0} {
@@ -91,27 +103,27 @@ proc sg13rf::HbtArray {grid nx nets buses ring {shield 0}} {
             set b [Track $buses b $base]
             set e [Track $buses e $emitter]
 
-            lassign [dict get $track $c] t0 t1
+            lassign [dict get $row_track $c] t0 t1
             Paint m1 [expr {$xm - 0.15}] [expr {$y + 1.10}] [expr {$xm + 0.15}] [expr {$y + $t1}]
             Via m2c [expr {$xm - 0.2}] [expr {$y + $t0}] [expr {$xm + 0.2}] [expr {$y + $t1}]
 
-            lassign [dict get $track $b] t0 t1
+            lassign [dict get $row_track $b] t0 t1
             Paint m1 [expr {$xm - 0.15}] [expr {$y + $t0}] [expr {$xm + 0.15}] [expr {$y - 1.10}]
             Via m2c [expr {$xm - 0.2}] [expr {$y + $t0}] [expr {$xm + 0.2}] [expr {$y + $t1}]
 
-            lassign [dict get $track $e] t0 t1
+            lassign [dict get $row_track $e] t0 t1
             Via m3c [expr {$xm - 0.2}] [expr {$y + $t0}] [expr {$xm + 0.2}] [expr {$y + $t1}]
         }
 
         # row buses out to their straps
         foreach key {c0 c1 b0 b1} {
-            lassign [dict get $track $key] t0 t1
+            lassign [dict get $row_track $key] t0 t1
             lassign [dict get $straps $key] s0 s1
             Paint m2 $s0 [expr {$y + $t0}] [expr {$last_x + 0.4}] [expr {$y + $t1}]
             Via m3c $s0 [expr {$y + $t0}] $s1 [expr {$y + $t1}]
         }
         foreach key {e0 e1} {
-            lassign [dict get $track $key] t0 t1
+            lassign [dict get $row_track $key] t0 t1
             lassign [dict get $straps $key] s0 s1
             Paint m3 [expr {$middle - 0.4}] [expr {$y + $t0}] $s1 [expr {$y + $t1}]
             Via via3 $s0 [expr {$y + $t0}] $s1 [expr {$y + $t1}]
@@ -194,14 +206,23 @@ proc sg13rf::Track {buses kind net} {
 
 # hbt_pair: two devices of units npn13G2 units each
 
+# shield 1 draws the quad's VSS shields beside every collector and base bus
+# and between the straps; interleave 1 swaps the two buses of each kind in
+# every other row instead. Both are off by default, so that the signed-off
+# pair variants keep their layout
 proc sg13rf::hbt_pair_defaults {} {
-    return {units 64 nx 1 ring 1}
+    return {units 64 nx 1 ring 1 shield 0 interleave 0}
 }
 
 proc sg13rf::hbt_pair_check {params} {
     set units [Whole hbt_pair units [dict get $params units] 1]
     Whole hbt_pair nx [dict get $params nx] 1 10
     Flag hbt_pair ring [dict get $params ring]
+    Flag hbt_pair shield [dict get $params shield]
+    Flag hbt_pair interleave [dict get $params interleave]
+    if {[dict get $params shield] && [dict get $params interleave]} {
+        error "hbt_pair: shield and interleave cannot both be 1"
+    }
     if {$units % 2} {
         error "hbt_pair: units must be even for a common centroid, got $units"
     }
@@ -212,7 +233,7 @@ proc sg13rf::hbt_pair_draw {params} {
     dict with params {}
     set grid [order::pair $units [HbtPitchX $nx] $sg13rf::hbt_pitch_y]
     HbtArray $grid $nx {{CA BA EA} {CB BB EB}} \
-        {c {CA CB} b {BA BB} e {EA EB}} $ring
+        {c {CA CB} b {BA BB} e {EA EB}} $ring $shield $interleave
 }
 
 # gilbert_quad: Q1 and Q2 switch the EA current, Q3 and Q4 the EB current

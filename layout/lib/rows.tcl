@@ -4,6 +4,7 @@
 
 namespace eval sg13rf {
     variable rows_gap 2.0
+    variable rows_rppd_gap 1.0
     variable rows_track 0.5
     variable rows_wide_track 2.0
     variable rows_space 0.6
@@ -164,6 +165,25 @@ proc sg13rf::RowsMag {path} {
     set box {}
     foreach value $m1 { lappend box [expr {$value * $scale}] }
     list $labels $box
+}
+
+# reads a finished cell back from its GDS, read-only, and loads it; its bbox
+proc sg13rf::RowsRead {cell gds} {
+    gds readonly true
+    gds flatten false
+    gds read $gds
+    load $cell -silent
+    select top cell
+    box values
+}
+
+# the last label of a cell's labels with the given text, or nothing
+proc sg13rf::RowsLabel {labels name} {
+    set found {}
+    foreach label $labels {
+        if {[lindex $label 0] eq $name} { set found $label }
+    }
+    return $found
 }
 
 proc sg13rf::RowsSave {cell} {
@@ -360,19 +380,11 @@ proc sg13rf::RowsView {member} {
             if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
                 cellname delete $cell
             }
-            gds readonly true
-            gds flatten false
-            gds read $gds
-            load $cell -silent
-            select top cell
-            set bbox [box values]
+            set bbox [RowsRead $cell $gds]
             foreach port [lrange $member 2 end] {
                 lassign $port name net dir shift lift
                 if {$shift eq ""} { set shift 0 }
-                set found {}
-                foreach label $labels {
-                    if {[lindex $label 0] eq $name} { set found $label }
-                }
+                set found [RowsLabel $labels $name]
                 if {$found eq {}} {
                     error "device_rows: cell $cell has no port $name"
                 }
@@ -519,6 +531,7 @@ proc sg13rf::RowsPriority {layer} {
 
 proc sg13rf::device_rows_draw {params} {
     variable rows_gap
+    variable rows_rppd_gap
     variable rows_track
     variable rows_wide_track
     variable rows_space
@@ -572,6 +585,11 @@ proc sg13rf::device_rows_draw {params} {
             # npn13G2 units abut, their pSD merging, as in the HBT leaves
             if {$cell eq "npn13g2_nx1" && $previous eq $cell} {
                 set x [expr {$x - $rows_gap}]
+            }
+            # neighbouring rppd bodies, as in the pieces of a string, stand
+            # closer: their stubs and pads lie within the bodies' width
+            if {[string match rppd_* $cell] && [string match rppd_* $previous]} {
+                set x [expr {$x - $rows_gap + $rows_rppd_gap}]
             }
             set previous $cell
             set origin_x [expr {$x - $x0}]
@@ -899,7 +917,26 @@ proc sg13rf::device_rows_draw {params} {
             }
             foreach other $drawn {
                 lassign $other other_net other_shapes
-                if {$net eq $other_net} continue
+                if {$net eq $other_net} {
+                    # stubs of one net from above and below that land side
+                    # by side on its track leave a notch narrower than the
+                    # layer's spacing; the gap between them is filled
+                    foreach a $shapes {
+                        foreach b $other_shapes {
+                            lassign $a la a0 b0 a1 b1
+                            lassign $b lb c0 d0 c1 d1
+                            if {$la ne $lb || $b0 >= $d1 || $d0 >= $b1} continue
+                            set y0 [expr {max($b0, $d0)}]
+                            set y1 [expr {min($b1, $d1)}]
+                            if {$a1 < $c0 && $c0 - $a1 < 0.3} {
+                                Paint $la $a1 $y0 $c0 $y1
+                            } elseif {$c1 < $a0 && $a0 - $c1 < 0.3} {
+                                Paint $la $c1 $y0 $a0 $y1
+                            }
+                        }
+                    }
+                    continue
+                }
                 foreach a $shapes {
                     foreach b $other_shapes {
                         lassign $a la a0 b0 a1 b1
