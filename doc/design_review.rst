@@ -175,20 +175,20 @@ The findings F1 to F5 come from the review of the first extracted block (Design 
      - About 100 npn13G2 units a side miss -30 dBc at slow, and about 235 are needed for 2 dB of margin, past the area limit.
      - high
      - The IF transconductor is chosen by a study of npn13G2 pairs of 64 to 256 units a side against sg13_lv_nmos pairs of 200 to 800 um2 a side, by the worst of 40 samples at typical, slow and cold_high.
-     - the IF transconductor study (doc/mixer.rst): offsets of the seven candidates over the 40 samples at typical, slow and cold_high, and the feedthrough bench over the same samples for 64, 192 and 256 units a side, on the schematic of commit 87b7487. No candidate reaches -32 dBc at slow. 256 units give -30.48 dBc there and put V_CE over 1.4 V and the quad's V_BC over 0.3 V, and the NMOS pairs stay near -30 dBc through the quad's mismatch on their drains. After extraction the present block misses -30 dBc in 10 of the 40 samples at slow (study:mismatch_extremes).
+     - the IF transconductor study (doc/mixer.rst): offsets of the seven candidates over the 40 samples at typical, slow and cold_high, and the feedthrough bench over the same samples for 64, 192 and 256 units a side, on the schematic of commit 87b7487. No candidate reaches -32 dBc at slow. 256 units give -30.48 dBc there and put V_CE over 1.4 V and the quad's V_BC over 0.3 V, and the NMOS pairs stay near -30 dBc through the quad's mismatch on their drains. After extraction the block of commit 3a07ce1, with the RF core placed by position and the pair's buses interleaved, misses -30 dBc in 2 of the 40 samples at slow (worst -28.72 dBc) and meets -32 dBc at cold_high only (study:mismatch_extremes).
      - open
    * - F2
      - The net budget left out the quad bases behind the coupling capacitors and the quad's own collector buses.
      - high
      - Budgets on LOBP, LOBN and the outputs in all, counting twice the mutual coupling, and every pair matched in all and in its cross terms.
-     - the net capacitance and cross-term tables after extraction (``make mixer-caps``, with the budget figure and cross terms added to bench/mixer/net_caps.tcl and its tests) and the output pole at typical and slow, on the row placement of commit f2ce367, with the core fix, the shielded quad leaf and the capacitor banks over the rows (doc/mixer.rst, Net budgets). The quad leaf's collector and base buses now have VSS tracks between them, which takes the leaf's OUTP to OUTN coupling from 12.69 to 0.97 fF and LOP to LON from 15.81 to 0.93 fF. No budget of the block is met: the outputs carry 99.9 and 116.6 fF against 20, the bases 131.6 and 101.6 fF against 60, LOBP to OUTN in the block's wiring is 19.80 fF against 0.91 fF for its mirror, and the pole is 2.59 GHz at typical and 2.31 GHz at slow. The floorplan that these budgets shape is not drawn yet.
+     - the net capacitance and cross-term tables after extraction (``make mixer-caps``, with the budget figure and cross terms added to bench/mixer/net_caps.tcl and its tests) and the output pole at typical and slow, on the row placement of commit f2ce367, with the core fix, the shielded quad leaf and the capacitor banks over the rows (doc/mixer.rst, Net budgets). The quad leaf's collector and base buses now have VSS tracks between them, which takes the leaf's OUTP to OUTN coupling from 12.69 to 0.97 fF and LOP to LON from 15.81 to 0.93 fF. No budget of the block is met: the outputs carry 99.9 and 116.6 fF against 20, the bases 131.6 and 101.6 fF against 60, LOBP to OUTN in the block's wiring is 19.80 fF against 0.91 fF for its mirror, and the pole is 2.59 GHz at typical and 2.31 GHz at slow. With the RF core placed by position (commit 3a07ce1) the outputs carry 58.9 and 64.1 fF, most of it in the quad leaf, the bases 74.9 and 73.0 fF, every LO cross term agrees with its mirror within 0.37 fF, and the pole is 3.23 GHz at typical and 2.86 GHz at slow; no budget is met yet.
      - open
    * - F3
      - At cold_high three samples reach 1.419 V of V_CE with small pair offsets, so mismatch outside the pair sets them.
      - high
      - Mismatch switched on group by group at cold_high, then sizing or window until the 40 samples keep 30 mV to 1.4 V and 0.3 V.
-     - mismatch of one group at a time over 20 fresh samples at cold_high on the schematic of commit 87b7487 (doc/mixer.rst, IF transconductor study). The core group (PTAT core, reference, core-current PMOS sources, start-up) spreads V_CE by 30.5 mV of sigma alone, against 25.2 mV with every device, and every other group by 5.4 mV or less. Split into its parts on the schematic of commit 03302b4, the core NMOS spread V_CE by 19.6 mV of sigma and the core HBTs by 13.5 mV. Of six core fixes over 40 samples at cold_high, fix 6 (core NMOS 40/4 um, PMOS sources on CORE_P 10/4 um, core HBTs of 4 and 32 units) keeps the largest V_CE at 1.3653 V, 35 mV inside 1.4 V, with 13.5 mV of sigma against 30.1 mV. It costs 0.22 dB of gain at cold_high, and it goes into the design with the floorplan. The quad's V_BC stays at 0.300 to 0.311 V in every fix, because the sum of V_CE and V_BC without mismatch, 1.640 V, leaves no window with 30 mV to both limits (doc/mixer.rst, IF transconductor study). With fix 6 in the design, the extracted block of commit f2ce367 keeps V_CE at most 1.3159 V and the quad's V_BC at most 0.2601 V over the 40 samples at cold_high, every sample converging, so the 30 mV target holds after extraction (doc/mixer.rst, IF transconductor study).
-     - met after extraction
+     - mismatch of one group at a time over 20 fresh samples at cold_high on the schematic of commit 87b7487 (doc/mixer.rst, IF transconductor study). The core group (PTAT core, reference, core-current PMOS sources, start-up) spreads V_CE by 30.5 mV of sigma alone, against 25.2 mV with every device, and every other group by 5.4 mV or less. Split into its parts on the schematic of commit 03302b4, the core NMOS spread V_CE by 19.6 mV of sigma and the core HBTs by 13.5 mV. Of six core fixes over 40 samples at cold_high, fix 6 (core NMOS 40/4 um, PMOS sources on CORE_P 10/4 um, core HBTs of 4 and 32 units) keeps the largest V_CE at 1.3653 V, 35 mV inside 1.4 V, with 13.5 mV of sigma against 30.1 mV. It costs 0.22 dB of gain at cold_high, and it goes into the design with the floorplan. The quad's V_BC stays at 0.300 to 0.311 V in every fix, because the sum of V_CE and V_BC without mismatch, 1.640 V, leaves no window with 30 mV to both limits (doc/mixer.rst, IF transconductor study). With fix 6 in the design, the extracted block of commit f2ce367 keeps V_CE at most 1.3159 V and the quad's V_BC at most 0.2601 V over the 40 samples at cold_high, every sample converging, so the 30 mV target held after extraction (doc/mixer.rst, IF transconductor study). On the block of commit 3a07ce1, whose gain is about 0.9 dB higher, V_CE stays at most 1.3480 V but the quad's V_BC reaches 0.283 V at cold_high, 17 mV inside 0.3 V (doc/mixer.rst, LO feedthrough under mismatch).
+     - met for V_CE, open for V_BC
    * - F4
      - The bench levers alone leave CI near 107 CPU minutes, and cutting the settling is unsafe for V_BC.
      - high
@@ -199,5 +199,5 @@ The findings F1 to F5 come from the review of the first extracted block (Design 
      - A larger tail for gain costs supply current the block does not have.
      - medium
      - The lever is dropped, and the gain at slow comes from the output pole and the LO at the bases.
-     - supply_current_ma at the S1 crossing and conversion_gain_db at slow. The tail was not enlarged. The redrawn tail mirror carries 1.3 to 1.7 % more current than before (doc/mixer.rst, Start-up), and the S1 crossing on the schematic of commit 87b7487 draws 5.78 mA against 5.73 mA before (``signoff sim signoff/mixer_crossings.toml conversion --schematic --corner cross_s1 --samples 0``). The gain at slow after extraction is 6.91 dB (clean-clone run of 0b10057), which waits for the floorplan.
+     - supply_current_ma at the S1 crossing and conversion_gain_db at slow. The tail was not enlarged. The redrawn tail mirror carries 1.3 to 1.7 % more current than before (doc/mixer.rst, Start-up), and the S1 crossing on the schematic of commit 87b7487 draws 5.78 mA against 5.73 mA before (``signoff sim signoff/mixer_crossings.toml conversion --schematic --corner cross_s1 --samples 0``). The gain at slow after extraction is 6.91 dB (clean-clone run of 0b10057), and 7.92 dB with the RF core placed by position (sign-off run of commit 3a07ce1), 0.08 dB short.
      - open
