@@ -63,9 +63,9 @@ Circuit
      - 2 units in parallel a side
      - 263 ohm a side
    * - LO termination
-     - rppd_array_term
-     - 26 units in parallel a side, LOP and LON to VSS
-     - 21.2 ohm a side
+     - rppd_array_term4
+     - two arrays a side, each of two resistors of four units (w 2, l 2.35) in parallel, 16 units in parallel a side, LOP and LON to VSS
+     - 21.28 ohm a side by the hand value of Layout
    * - LO coupling
      - cmim_bank_lo
      - 2 x 18 um x 18 um a side, top plate on the base
@@ -1139,7 +1139,7 @@ What is not as the plan asks:
 
 Long rppd resistors are drawn as strings of shorter ones: ROUTP and ROUTN as ten pieces of 15 um, ROUTB as five of 14.5 um, RTARGETR as eight of 11.75 um, RTARGETV as twenty of 14.5 um and RREF as four of 12 um. Both LVS decks merge a string into one resistor and compare its length, so the pieces add up to the schematic's length, each a whole multiple of 0.01 um, the step to which Magic reports lengths. Each joint adds 2 rz/w (140 ohm at w = 0.5 um, with the kit's rzspec of 35 ohm um) to the string, 1.5 to 2.0 % of each, and the two resistors of each divider gain within 0.3 % of each other.
 
-The termination of each side is now two arrays of two resistors of four units of 2 x 2.35 um in parallel, 21.3 ohm, in place of one array of 26 units of 2 x 4 um (21.3 ohm), so that it fits under its coupling bank; schematic/mixer.spice holds the same four arrays. The pass device's 20 fingers of 40 um are drawn as 40 fingers of 20 um, which both LVS decks merge to the schematic's total width.
+The termination of each side is now two arrays of two resistors of four units of 2 x 2.35 um, 16 units in parallel, in place of 26 units of 2 x 4 um, so that it fits under its coupling bank; schematic/mixer.spice holds the same four arrays. By hand, with 260 ohm a square and 35 ohm um of head resistance at each end, a side is 21.28 ohm against 21.35 ohm before. The pass device's 20 fingers of 40 um are drawn as 40 fingers of 20 um, which both LVS decks merge to the schematic's total width.
 
 .. list-table:: Ports
    :header-rows: 1

@@ -434,7 +434,7 @@ proc sg13rf::mixer_core_draw {params} {
     Via via4 $load_rx0 $riser_top $load_rx1 [expr {$riser_top + 1.0}]
 
     # LO bias: the A pins joined and up to a Metal5 line over the row; the
-    # B pins out to the right and down on Metal4 to the two LO base nets
+    # B pins down on Metal4 from their buses to the two LO base nets
     lassign [dict get $lobias_ports A1] ax0 ay0 ax1 ay1
     lassign [dict get $lobias_ports A2] - - - ay3
     set lobias_y0 [expr {[lindex $lobias 3] + 0.5}]
