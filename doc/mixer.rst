@@ -931,7 +931,7 @@ The present design, with the core fix, the shielded quad and the capacitor banks
 
 Every sample found its operating point at every corner. At cold_high the largest V_CE is 84 mV inside 1.4 V and the quad's largest V_BC 40 mV inside 0.3 V, so the 30 mV target of the core fix holds on the extracted block, where the gain is some 1.5 dB lower than on the schematic. The LO feedthrough still misses -32 dBc at all three corners, and misses -30 dBc in two samples at slow. An intermediate layout, with the core fix and the banks over the rows but without the quad's shields (commit cd00a14), gave -29.36 dBc (sample 25) at slow with sample 30 finding no operating point, and -32.47 dBc (sample 17) at cold_high with V_CE at most 1.3334 V (the same commands).
 
-The block with the RF core placed by position and the pair's buses interleaved (commit 3a07ce1, Layout) was run the same way at slow and cold_high (``signoff sim signoff/mixer.toml feedthrough --corner slow,cold_high --samples 40``); its typical samples are those of the sign-off run. The new layout numbers the extracted devices afresh, so every sample is drawn anew; the layout's own LO feedthrough without mismatch is -49.5 dBc at slow, against -41.2 dBc on the row layout.
+The block with the RF core placed by position and the pair's buses interleaved (commit 3a07ce1, Layout) was run the same way at slow and cold_high (``signoff sim signoff/mixer.toml feedthrough --corner slow,cold_high --samples 40``); its typical samples 1 to 40 are those of the sign-off run. The new layout numbers the extracted devices afresh, so every sample is drawn anew; the layout's own LO feedthrough without mismatch is -49.5 dBc at slow, against -41.2 dBc on the row layout.
 
 .. list-table:: LO feedthrough and HBT voltages over the mismatch samples, extracted block of commit 3a07ce1
    :header-rows: 1
@@ -950,6 +950,13 @@ The block with the RF core placed by position and the pair's buses interleaved (
      - 0
      - 1.3369 (34)
      - 0.252, 0.277
+   * - typical, 41 to 80
+     - -31.28 (79)
+     - -44.05
+     - 7.83
+     - 0
+     - 1.3342 (61)
+     - 0.252, 0.266
    * - slow, 1 to 40
      - -28.72 (13)
      - -37.28
@@ -965,7 +972,7 @@ The block with the RF core placed by position and the pair's buses interleaved (
      - 1.3480 (5)
      - 0.283, 0.255
 
-Every sample found its operating point. The LO feedthrough meets -32 dBc at cold_high now and misses it at typical and slow, and at slow two samples stay over -30 dBc. With the higher gain the outputs swing further: at cold_high the largest V_CE is 52 mV inside 1.4 V, but the quad's largest V_BC is 0.283 V, 17 mV inside 0.3 V, so the 30 mV target of the core fix no longer holds for V_BC. Samples 41 to 80 at typical were not run on this layout.
+Every sample found its operating point. The LO feedthrough meets -32 dBc at cold_high now and misses it at typical and slow, and at slow two samples stay over -30 dBc. With the higher gain the outputs swing further: at cold_high the largest V_CE is 52 mV inside 1.4 V, but the quad's largest V_BC is 0.283 V, 17 mV inside 0.3 V, so the 30 mV target of the core fix no longer holds for V_BC. Samples 41 to 80 at typical come from ``signoff sim signoff/mixer.toml feedthrough --corner typical --samples 80`` on the same block, whose samples 1 to 40 repeat the sign-off run's to the printed digit; the table takes them from copies of the run's folders, 41 to 80 apart.
 
 Quad emitter fault
 ------------------
