@@ -198,7 +198,7 @@ Member                                                 Drawn as
 
 Every terminal leaves its member straight up or down into the channel between its row and the next: MOS source and drain strips on Metal3 through Via1 and Via2 at the strip's middle, gates on Metal2 from the kit's top gate contact, a PMOS body on Metal3 from the kit's vias on the left side of its guard ring, rppd heads on Metal2, npn13G2 collector and base on Metal2 and the emitter on Metal3. A strip shorter than 1.5 um lies between the Metal2 of both gate contacts, so its Via2 moves 0.45 um along a thin Metal2 pad, into the channel under a guard ring and outwards without one, and such a device can have no inner strip. A cell port on Metal3 goes on as Metal3, one on Metal4 drops to Metal3 at its end, one on Metal5 or TopMetal1 leaves from a 4 um piece of its rail, and one on Metal1 (a ring's label) gets Via1 and leaves on Metal2. SHIFT moves a port's exit along its track, and LIFT takes it up to Metal5 there, so a port can leave across a neighbouring Metal3 track.
 
-Each net has a Metal4 track in each channel it reaches. Nets reached only from the row below lie lowest, nets reached from both rows next and nets reached only from the row above highest, and within a group nets whose stubs are on Metal3 lie nearest their row. A net reached from below is put under every net reached from above whose stub it would cross on a shared layer. Nets whose spans, 1 um apart, do not meet share a level. A net with tracks in more than one channel is joined by a vertical Metal5 strap near the mean position of its terminals, clear of capacitors, other straps and Metal5 stubs. A bank placed with ``over`` adds no width to its row (the row reaches to the bank's right edge only where the bank reaches past the other members), and its Metal5 plate keeps straps away as a bank in the row does. The members under it must leave Metal5 and TopMetal1 free, which the MOS and rppd members do, and a cell port lifted to Metal5 under it would join the bank's bottom plate. Two stubs of different nets that would still meet, or nets that would each have to lie under the other, stop the generator with an error. Two stubs of one net that land side by side on its track, one from each row, closer than 0.3 um, get the gap between them filled, as a notch that narrow breaks the layer's spacing rule. Neighbouring rppd members stand 1 um apart rather than the 2 um between other members, because their stubs and pads lie within the bodies' width. Nets in ``wide`` get 1 um tracks and 2 um straps. ``ring`` names a row that is enclosed by a closed 1 um VSS p+ ring, which carries the VSS port, and ``ports`` names the nets labelled as ports, on their strap or track. After the GDS is written, EXTBlock is added as for rppd_array when the cell holds an rppd.
+Each net has a Metal4 track in each channel it reaches. The nets of a channel are given levels in one pass: a net reached from below is put under every net reached from above whose stub it would cross on a shared layer, and of two nets reached from the same side whose stubs meet, the one whose stub is on the layer of the other's pad lies nearer the row, so that the pad passes over its track and not through its stub. Of the nets whose lower neighbours all have their levels, the one whose span starts leftmost goes next, on the lowest level above them where no other net's span, 1 um apart, meets its own. Nets whose spans do not meet so share a level, whichever rows they are reached from. A net with tracks in more than one channel is joined by a vertical Metal5 strap near the mean position of its terminals, clear of capacitors, other straps and Metal5 stubs. A bank placed with ``over`` adds no width to its row (the row reaches to the bank's right edge only where the bank reaches past the other members), and its Metal5 plate keeps straps away as a bank in the row does. The members under it must leave Metal5 and TopMetal1 free, which the MOS and rppd members do, and a cell port lifted to Metal5 under it would join the bank's bottom plate. Two stubs of different nets that would still meet, or nets that would each have to lie under the other, stop the generator with an error. Two stubs of one net that land side by side on its track, one from each row, closer than 0.3 um, get the gap between them filled, as a notch that narrow breaks the layer's spacing rule. Neighbouring rppd members stand 1 um apart rather than the 2 um between other members, because their stubs and pads lie within the bodies' width. Nets in ``wide`` get 1 um tracks and 2 um straps. ``ring`` names a row that is enclosed by a closed 1 um VSS p+ ring, which carries the VSS port, and ``ports`` names the nets labelled as ports, on their strap or track. After the GDS is written, EXTBlock is added as for rppd_array when the cell holds an rppd.
 
 A finished cell is read back from its GDS rather than placed from Magic's memory, because Magic leaves out the pSD of the rppd heads when it writes such a cell again inside another, and the resistors are then not extracted. The same holds for a kit rppd view shared by two cells drawn in one session: the second cell's GDS carries the view without pSD. layout/cells/mixer.tcl therefore deletes the first output sense string and its rppd view from the session before it draws the second. The parameters of a whole block exceed Magic's limit of 2048 characters a command, so a cell whose parameters are that long does not keep them as a property.
 

@@ -1125,14 +1125,14 @@ layout/cells/mixer.tcl draws every device of the schematic from the library's ge
 
 The core, from the bottom:
 
-- the 38 bias npn13G2 units in three rows of 13, 12 and 13 (device_rows cell mixer_hbt_bias), every net with a unit in the bottom row so that every strap ends in the cell's bottom channel and goes straight down to the core's foot;
+- the 38 bias npn13G2 units in one array of three rows of 13, 13 and 12 units on the pitch of the pair's units (cell mixer_hbt_bias, drawn in layout/cells/mixer.tcl), 21.3 um high: each row carries two of the nets CORE_C, CORE_A, REF_D and VBE, each on a collector track above the row and a base track below it, the four CORE_A units stand in the middle row mirrored about its centre, REF_D in the middle of the bottom row and VBE in the top row; a Metal3 strap of each net at the left goes down over the ring to Metal5 at the core's foot, and the emitters' tracks end on a VSS strap at the right that joins the ring;
 - a p+ bar on VSS across the ring;
 - the IF pair, 64 units a side in 8 rows of 16 with its buses interleaved (library reference, hbt_pair), drawn mirrored, so that its collector and base straps stand at its right end and its emitter straps at its left end;
 - a second p+ bar, with the two quad emitter nets above it on Metal4 runs of about 38 um from the pair's collector straps to the quad's emitter straps;
 - the quad, centred on the core's axis, with the LO coupling banks beside it, LOP's at the left and LON's at the right, each over its side's termination of two arrays (rppd_array_term4);
 - the top side of the ring, and above it the load, directly over the quad's output straps, the two output sense strings on either side of it (ten pieces of 15 um each), and the LO bias resistors at the left.
 
-Two load decoupling banks stand over the pair, clear of the three risers that take LOAD, LOBIAS and OUT_SENSE from the top of the core down to its foot. The bias band below holds five rows, from the core down: the degeneration array with the two quad emitter sense resistors; the pass device as four devices of ten 20 um fingers, the tail reference and LO bias sources and the LO bias follower, under the LO bias amplifier's bank (one row of four capacitors); the NMOS, each inside an open p+ tie, and the core resistor, under the Miller bank and the LO bias decoupling bank; the core, reference, replica and amplifier-bias sources, the error amplifiers' loads and the start-up pair; and the tail mirror with the reference, target and output divider strings.
+Two load decoupling banks stand over the pair, clear of the three risers that take LOAD, LOBIAS and OUT_SENSE on Metal5 from the top of the core straight down over the pair and the bias HBTs to its foot. The bias band below holds five rows, from the core down: the degeneration array with the two quad emitter sense resistors; the pass device as four devices of ten 20 um fingers, the tail reference and LO bias sources and the LO bias follower, under the LO bias amplifier's bank (one row of four capacitors of 20.9 by 15.5 um, 1,295.8 um2 against the 1,296 um2 of four 18 um squares, so that the bank is no higher than the pass devices; schematic/mixer.spice holds the same four units); the NMOS, each inside an open p+ tie, and the core resistor, under the Miller bank and the LO bias decoupling bank; the core, reference, replica and amplifier-bias sources, the error amplifiers' loads and the start-up pair; and the tail mirror with the reference, target and output divider strings.
 
 The core ring with its two bars is one p+ piece with three holes, and the ring check (checks/ring_check.py, which measures each emitter from the box of its own hole) finds every emitter within 30 um of the ring or a bar. The HBT leaves are drawn without rings, so the core ring is the only loop round each npn13G2 (design review R4). The resistor arrays keep rings open by 1 um at the top, which tie their dummies to VSS but close no second loop, and the NMOS outside the ring sit in open ties of their own, because LU.b of the kit's deck asks for a p+ tie within 20 um of every n+ region.
 
@@ -1164,12 +1164,12 @@ The termination of each side is now two arrays of two resistors of four units of
    * - OUTP, OUTN
      - Metal4 at the top edge, 22 um apart
 
-The block has no bias pin. ``signoff run signoff/mixer.toml`` on the tree committed with this section passed drc, lvs and pex of the mixer, the kit's KLayout LVS deck matched it (``bash checks/kit_lvs.sh mixer``), and the ring check found one closed VSS ring in three holes with 182 emitters within 30 um of the ring or a bar (the farthest 25.59 um). The block is 127.46 um wide, 42,541.75 um2 (mixer.area_um2 of that run) against the limit of 40,000 um2; it was 61,228 um2 with the core in a row of device_rows (commit f2ce367). Area below gives the parts.
+The block has no bias pin. ``signoff run signoff/mixer.toml`` on the tree committed with this paragraph passed drc, lvs and pex of the mixer and both faults, the kit's KLayout LVS deck matched it (``make kit-lvs``), and the ring check (``make ring-check``) found one closed VSS ring in three holes with 182 emitters within 30 um of the ring or a bar (the farthest 25.59 um). The block is 127.26 um wide and 39,115.91 um2 (mixer.area_um2 of that run), inside the limit of 40,000 um2; it was 42,541.75 um2 with the bias HBTs in three rows of device_rows (commit 3a07ce1) and 61,228 um2 with the core in a row of device_rows (commit f2ce367). Area below gives the parts.
 
 Net budgets
 ~~~~~~~~~~~
 
-The plan's net budgets are checked on the netlist that ``signoff extract signoff/mixer.toml mixer`` writes from the layout committed with this section. ``make mixer-caps`` prints every figure below with bench/mixer/net_caps.tcl, whose sums, couplings and cross terms are checked against hand values in tests/net_caps.test. In all is every capacitor on the net, budget counts the coupling to the other net of the pair twice, as the differential signal sees it. The figures of the row layout of commit f2ce367 follow in brackets.
+The plan's net budgets are checked on the netlist that ``signoff extract signoff/mixer.toml mixer`` writes from the layout committed with the Area section's third attempt; the LO and cross-term figures are those of commit 3a07ce1 to 0.01 fF and the output figures within 0.1 fF, because the floorplan above the pair did not change, and the quad emitter and IF figures are 0.4 to 1.6 % lower, the pair's straps to the foot being 14.6 um shorter. ``make mixer-caps`` prints every figure below with bench/mixer/net_caps.tcl, whose sums, couplings and cross terms are checked against hand values in tests/net_caps.test. In all is every capacitor on the net, budget counts the coupling to the other net of the pair twice, as the differential signal sees it. The figures of the row layout of commit f2ce367 follow in brackets.
 
 .. list-table:: Capacitance of the differential nets after extraction, fF
    :header-rows: 1
@@ -1182,9 +1182,9 @@ The plan's net budgets are checked on the netlist that ``signoff extract signoff
      - Difference to VSS within the pair
      - Plan's budget
    * - OUTP / OUTN
-     - 39.22 / 46.32
-     - 53.36 / 58.63
-     - 58.86 / 64.13 (99.91 / 116.64)
+     - 39.16 / 46.25
+     - 53.27 / 58.53
+     - 58.77 / 64.03 (99.91 / 116.64)
      - 5.50 (21.24)
      - 7.10
      - 20 each, coupling under 2
@@ -1203,18 +1203,18 @@ The plan's net budgets are checked on the netlist that ``signoff extract signoff
      - 0.19
      - none (about 15 ohm source)
    * - QEP / QEN (quad emitters)
-     - 60.81 / 58.63
-     - 272.28 / 279.27
-     - 435.41 / 442.40
-     - 163.13
-     - 2.18
+     - 60.30 / 57.85
+     - 269.38 / 276.14
+     - 430.54 / 437.30
+     - 161.16
+     - 2.45
      - pair within 1
    * - IFP / IFN
-     - 51.22 / 58.34
-     - 265.68 / 261.71
-     - 424.49 / 420.52
-     - 158.81
-     - 7.12
+     - 50.28 / 56.76
+     - 263.04 / 259.19
+     - 420.54 / 416.69
+     - 157.50
+     - 6.48
      - pair within 1
 
 .. list-table:: Cross terms after extraction, fF, and the difference of each term from its mirror
@@ -1246,7 +1246,7 @@ No net budget is met, and each is nearer than on the row layout. The outputs car
 
 The quad emitter and IF nets' coupling within the pair is the IF pair leaf's own (140.7 fF between CA and CB, 147.3 fF between BA and BB in the leaf alone). Their couplings to each other decide the layout's own LO feedthrough: drawn plainly, the pair leaf puts CB next to BB of the row above in every row (34.6 fF in the leaf against about 10 fF between CA and BA), and the extracted block without mismatch showed -40.7 dBc at typical and -40.4 dBc at slow (``signoff sim signoff/mixer.toml feedthrough --corner typical,slow --samples 0``). Copies of that run's typical folder, with every parasitic capacitor of QEP and QEN taken out of the extracted netlist, rerun with ngspice and measured with bench/mixer/feedthrough.tcl, gave -74.0 dBc; with those of LOBP and LOBN taken out instead, -40.5 dBc, and with those of OUTP and OUTN, -40.2 dBc. The quad emitter nodes set it: they carry the quad's 2 f_LO, which the uneven coupling puts on the IF bases, and the quad turns it back into LO. The pair is therefore drawn with its buses interleaved (library reference, hbt_pair): the extracted block without mismatch then shows -49.5, -49.5, -50.3 and -51.1 dBc at typical, slow, fast and cold_high, against -49.3 and -41.2 dBc at typical and slow on the row layout. The pair with VSS shields instead gave -42.8 dBc at typical and added about 330 fF to each quad emitter node.
 
-The output pole after extraction, from ``signoff sim signoff/mixer.toml output_pole --corner typical,slow --samples 0`` on the layout committed with this section, is 3.23 GHz at typical (259.5 ohm, 189.9 fF a side) and 2.86 GHz at slow (287.2 ohm, 193.6 fF), against the plan's 3.8 and 3.4 GHz and 2.59 and 2.31 GHz on the row layout. By hand, 100 fF of load, about 32 fF of the quad collectors and sense resistors (the schematic's 4.58 GHz with 263 ohm) and the mean budget figure of the outputs, 61.5 fF, make 193.5 fF, and with 263 ohm a pole at 3.13 GHz, 3 % below the bench.
+The output pole after extraction, from ``signoff sim signoff/mixer.toml output_pole --corner typical,slow --samples 0`` on the layout of the Area section's third attempt, is 3.23 GHz at typical (259.47 ohm, 189.84 fF a side) and 2.86 GHz at slow (287.16 ohm, 193.47 fF), as on commit 3a07ce1 and against the plan's 3.8 and 3.4 GHz and 2.59 and 2.31 GHz on the row layout. By hand, 100 fF of load, about 32 fF of the quad collectors and sense resistors (the schematic's 4.58 GHz with 263 ohm) and the mean budget figure of the outputs, 61.4 fF, make 193.4 fF, and with 263 ohm a pole at 3.13 GHz, 3 % below the bench.
 
 .. image:: mixer_layout.png
    :width: 100%
@@ -1322,6 +1322,8 @@ With the core fix, the shielded quad and the capacitor banks over the rows, the 
 
 With the RF core placed by position and the pair's buses interleaved (Layout), ``signoff run signoff/mixer.toml`` on the tree committed with this paragraph gives a conversion gain of 8.67, 7.92, 9.25 and 8.26 dB at typical, slow, fast and cold_high, 0.85 to 0.96 dB more than the row layout, so conversion_gain_db misses only at slow, by 0.08 dB. The output pole moved from 2.59 to 3.23 GHz at typical (Net budgets). Over the 40 samples at typical the LO feedthrough is -31.23 dBc at worst (sample 13), -40.48 dBc on average with a standard deviation of 6.76 dB, so lo_feedthrough_dbc is met by 1.23 dB; the same samples gave -29.84 dBc at worst with the pair drawn plainly, the run that led to the interleaved buses. The largest V_CE at rated drive over the 40 samples is 1.3369 V (sample 34). The 1-dB output power is -0.52 dBm at worst (cold_high) and the supply current 4.34 mA at worst (slow). Every start-up, MOS voltage, V_BC and regulator row is met. The stretch row hbt_vce_sweep_v reaches 1.418 V at slow, over its 1.4 V, where the row layout reached 1.375 V: the higher gain swings the outputs further. The plots below are of this run, drawn with gnuplot 6 (Debian package gnuplot-nox).
 
+With the third floorplan of Area (the bias HBTs in one array, the packed channels and the lower bank), ``signoff run signoff/mixer.toml`` on the tree committed with this paragraph gives a conversion gain of 8.67, 7.92, 9.25 and 8.27 dB at typical, slow, fast and cold_high, within 0.01 dB of the run above, so conversion_gain_db still misses at slow only, by 0.08 dB. Over the 40 samples at typical the LO feedthrough is -31.82 dBc at worst (sample 13), -40.83 dBc on average with a standard deviation of 6.14 dB, and both faults fail their rows. The largest V_CE at rated drive is 1.3288 V (fast), the 1-dB output power -0.53 dBm at worst (cold_high) and the supply current 4.34 mA at worst (slow); every start-up, MOS voltage, V_BC and regulator row is met, and the stretch row hbt_vce_sweep_v again reaches 1.417 V at slow. Without mismatch the same tree gives -49.76 dBc at typical and -49.72 dBc at slow (``signoff sim signoff/mixer.toml feedthrough --corner typical,slow --samples 0``), against -49.5 dBc at both on commit 3a07ce1, so the layout's own balance did not change. The margin under mismatch did: the same run on the tree before the bank over the pass devices was redrawn, whose RF core is the same, gave -29.38 dBc at typical (sample 17), 0.62 dB over the row, and failed quad_emitter_shrunk for want of a passing row. The RF core and its figure without mismatch are the same in both runs, so the difference lies in the draw: redrawing the bank reorders the extracted netlist, and the samples' mismatch numbers then fall on other devices (the per-device draws of the two runs were not compared). The row holds in one draw and misses in the next, as the fresh samples of LO feedthrough under mismatch show (study:mismatch_extremes in signoff/pending).
+
 .. figure:: mixer_gain_extracted.png
 
    Conversion gain of the extracted block at the three band points, IF at -30 dBm, each corner (``tclsh bench/mixer/plot.tcl build/signoff/mixer/spec DIR`` on the sign-off run above).
@@ -1337,7 +1339,7 @@ With the RF core placed by position and the pair's buses interleaved (Layout), `
 Area
 ~~~~
 
-The area row is not met. Two placements count as attempts at it, each measured as mixer.area_um2 by ``signoff run signoff/mixer.toml``:
+The area row is met on the third attempt, each measured as mixer.area_um2 by ``signoff run signoff/mixer.toml``:
 
 .. list-table:: Attempts at the area
    :header-rows: 1
@@ -1346,28 +1348,32 @@ The area row is not met. Two placements count as attempts at it, each measured a
      - Area, um2
    * - every part in rows of device_rows, the core row with the quad beside the pair: 126,440, 96,377 and 72,575 um2 in its first three forms, then 77,261, 86,478, 60,095 and 61,228 um2 as the pass device, the core fix, the banks over the rows and the quad's shields changed it (commit f2ce367 for the last)
      - 61,228
-   * - the RF core placed by position and the bias band in rows of the core's width below it (Layout)
+   * - the RF core placed by position and the bias band in rows of the core's width below it (commit 3a07ce1)
      - 42,542
+   * - the same floorplan with the bias HBTs in one array of three rows on the pair's pitch in place of three rows of device_rows (36 um high with their channels, now 21.3 um), device_rows' channels packed in one pass (library reference, device_rows), and the LO bias amplifier's bank drawn in units of 20.9 by 15.5 um so that the pass device row is no higher than its devices
+     - 39,116
 
-The block is 127.5 um wide, the width of the core, which the IF pair sets (123.2 um with its straps, 8 rows of 16 units). Its height splits as follows, from Magic's boxes of the rows of build/gds/mixer.gds; they add up to 334.3 um, Magic's box of the block, 0.5 um more than signoff's area over the width:
+The three changes of the third attempt were measured one by one on build/gds/mixer.gds, with KLayout's box of the block: the channel packing alone took the block from 42,542 to 41,422 um2, the HBT array then to 39,699 um2, one micrometre less above the load row to 39,571 um2, and the lower bank to 39,116 um2. The bias band's other two banks were tried in units of 18 by 12 um as well, three a bank side by side over the NMOS row; device_rows then found no room for the straps of CORE_N and VSS between them, so they stay as they were.
 
-.. list-table:: Heights of the second attempt
+The block is 127.26 um wide, the width of the core, which the IF pair sets (123.2 um with its straps, 8 rows of 16 units). Its height splits as follows, from KLayout's boxes of the rows of build/gds/mixer.gds; they add up to 307.37 um, the area over the width:
+
+.. list-table:: Heights of the third attempt
    :header-rows: 1
 
    * - Part
      - Height, um
      - Area, um2
-   * - core: ring and bars, bias HBTs (36), IF pair (57), quad and LO banks over the terminations (35), load, strings and LO bias resistors (20)
-     - 158.3
-     - 20,180
-   * - bias band rows: degeneration (18), pass devices and sources (25), NMOS (25), PMOS sources and start-up (13), strings and tail mirror (15)
-     - 96.5
-     - 12,300
-   * - channels of the bias band, six, the lowest below its bottom row
-     - 79.5
-     - 10,130
+   * - core: ring and bars, bias HBTs (21.3), IF pair (56.9), quad and LO banks over the terminations (33.4), load, strings and LO bias resistors (19)
+     - 142.6
+     - 18,150
+   * - bias band rows: degeneration (17.8), pass devices and sources (22.7), NMOS (25.2), PMOS sources and start-up (12.7), strings and tail mirror (15.7)
+     - 94.1
+     - 11,980
+   * - channels of the bias band, six, the lowest below its bottom row (4.2, 16.5, 13.5, 18.7, 9.1 and 8.7 from the bottom)
+     - 70.6
+     - 8,990
 
-The channels, which device_rows sizes by the nets that cross them, take a quarter of the block, and the bias HBTs take a strip of the core 39 um high and 123 um wide that they fill to about two thirds. The band's five rows cannot become four as they are: they are 102 to 125 um wide, 569 um together, against four rows of at most 125 um. The next attempt is the bias band itself: shared p+ ties in the NMOS row in place of one open tie a device (each adds 3.2 um to its device's width, and the row has 13), the pieces of the strings closer, and fewer channels. The bias HBTs' strip is the other place where area is to be won.
+The channels still take 23 % of the block. The team's aim of 20,000 um2 and the plan's budget of 27,000 um2 are not reached: the bias band alone, rows and channels, takes 20,960 um2, against the plan's 8,000 um2 with its routing. The band's five rows cannot become four as they are (102 to 125 um of devices each, 569 um together, against four rows of at most 125 um), and its NMOS row is as high as the two 18 um banks over it.
 
 Crossings
 ---------

@@ -113,7 +113,10 @@ line XMAMPN AMP_BIAS AMP_BIAS VSS VSS sg13_lv_nmos w=8u l=2u
 rppd RSENSEP QEP QE_SENSE 0.5 $size(sense_l)
 rppd RSENSEN QEN QE_SENSE 0.5 $size(sense_l)
 amplifier LB REF QE_SENSE LB_OUT
-line XCLB LB_OUT VSS cmim_bank
+# four units of 20.9 um by 15.5 um, so that the bank stands over the pass
+# devices no higher than they are; 1,295.8 um2 against the 1,296 um2 of
+# four 18 um squares
+units CLB 4 LB_OUT VSS cap_cmim w=20.9u l=15.5u
 # LOBIAS is the source of a thick-oxide PMOS follower under a PMOS current
 # source, not the emitter of an npn13G2 follower: LOBIAS then rises with
 # VCC from the first core current, and no HBT of the LO bias sees the

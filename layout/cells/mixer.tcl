@@ -15,32 +15,109 @@ sg13rf::generate rppd_array mixer_term_side -resistors 2 -units 4 -w 2.0 -l 2.35
 sg13rf::generate rppd_array mixer_lobias -resistors 2 -units 4 -w 1.0 -l 4.5 -grouping series -ring 1 -open 1
 sg13rf::generate nmos_mirror mixer_tail -ref 1 -ratio 20 -outputs 1 -w 10 -l 0.3 -nf 1 -ring 0
 sg13rf::generate cmim_bank mixer_cap -rows 2 -columns 2 -w 18 -l 18 -ring 0
-# the LO bias amplifier's bank in one row, to stand over the PMOS
-sg13rf::generate cmim_bank mixer_cap_row -rows 1 -columns 4 -w 18 -l 18 -ring 0
+# the LO bias amplifier's bank in one row of four units of 20.9 um by
+# 15.5 um, as large as the schematic's 18 um squares within 0.02 % and no
+# higher than the pass devices under it
+sg13rf::generate cmim_bank mixer_cap_row -rows 1 -columns 4 -w 20.9 -l 15.5 -ring 0
 sg13rf::generate cmim_bank mixer_cap_lo -rows 1 -columns 2 -w 18 -l 18 -ring 0
 
-# the bias HBTs: two diode-connected core devices of 4 and 32 units, the
-# reference and the V_BE replica, in three rows. Every net has a unit in
-# the bottom row, so that every strap ends in the bottom channel, where the
-# core takes it down to its foot. A CORE_A unit ends each row of CORE_C on
-# the same side, because device_rows finds no channel order for the stubs
-# of CORE_A units in the middle of the rows or at alternating ends
-proc hbt_row {nets} {
-    set row {}
-    foreach net $nets {
-        lappend row [list npn $net $net VSS]
-    }
-    return $row
+# the bias HBTs: the two diode-connected core devices of 4 and 32 units
+# (CORE_A and CORE_C), the reference (REF_D) and the V_BE replica (VBE), in
+# one array of three rows on the pitch of the pair's units, so that
+# neighbouring pSD regions abut and merge as in the HBT leaves. Each row
+# carries two nets, each on a collector track above the row and a base
+# track below it; a Metal3 strap of each net at the left joins its
+# tracks, and the emitters' Metal3 tracks run to a VSS strap on Metal4 at
+# the right. The four CORE_A units stand in the middle row, mirrored about
+# its centre.
+proc sg13rf::mixer_hbts_defaults {} {
+    return {}
 }
-set ten [lrepeat 10 CORE_C]
-set eleven [lrepeat 11 CORE_C]
-# every other row is set off by half a unit, so the collector stubs of one
-# row and the base stubs of the next meet in their shared channel apart
-sg13rf::generate device_rows mixer_hbt_bias -rows [list \
-    [hbt_row [concat $ten CORE_A REF_D VBE]] \
-    [concat {{space 3.35}} [hbt_row [concat $eleven CORE_A]]] \
-    [hbt_row [concat $eleven CORE_A CORE_A]]] \
-    -ports {CORE_A CORE_C REF_D VBE VSS}
+
+proc sg13rf::mixer_hbts_check {params} {
+    return $params
+}
+
+proc sg13rf::mixer_hbts_draw {params} {
+    set unit npn13g2_nx1
+    RequireCell $unit
+    set pitch_x [HbtPitchX 1]
+    set pitch_y $sg13rf::hbt_pitch_y
+    set six [lrepeat 6 CORE_C]
+    set four [lrepeat 4 CORE_C]
+    # units of each row from the left, and the row's two nets
+    set rows [list \
+        [list [concat $six REF_D $six] {CORE_C REF_D}] \
+        [list [concat $four CORE_A CORE_A CORE_C CORE_A CORE_A $four] {CORE_C CORE_A}] \
+        [list [concat $six VBE [lrepeat 5 CORE_C]] {CORE_C VBE}]]
+    set cols 0
+    foreach row $rows {
+        set cols [expr {max($cols, [llength [lindex $row 0]])}]
+    }
+    set left -3.35
+    set right [expr {$cols * $pitch_x - 3.35}]
+    set strap_bottom -3.05
+    set strap_top [expr {([llength $rows] - 1) * $pitch_y + 3.05}]
+
+    # straps: one a net at the left on Metal3, VSS at the right on Metal4
+    set straps {}
+    set x1 [expr {$left - 0.8}]
+    foreach net {CORE_C CORE_A REF_D VBE} {
+        dict set straps $net [list [expr {$x1 - 2.0}] $x1]
+        set x1 [expr {$x1 - 2.6}]
+    }
+    set vss0 [expr {$right + 0.8}]
+    set vss1 [expr {$vss0 + 2.0}]
+
+    # collector tracks above the row, base tracks below, the emitter
+    # track through the units' middle, as in the HBT leaves
+    set c_tracks {{1.75 2.25} {2.55 3.05}}
+    set b_tracks {{-2.25 -1.75} {-3.05 -2.55}}
+    set e_track {0.15 0.65}
+    foreach row $rows r [lsearch -all $rows *] {
+        lassign $row units nets
+        set y [expr {$r * $pitch_y}]
+        set last_x 0.0
+        foreach net $units col [lsearch -all $units *] {
+            set x [expr {$col * $pitch_x}]
+            set last_x $x
+            Box $x $y $x $y
+            getcell $unit child 0 0 parent [Snap $x] [Snap $y]
+            set k [lsearch -exact $nets $net]
+            lassign [lindex $c_tracks $k] t0 t1
+            Paint m1 [expr {$x - 0.15}] [expr {$y + 1.10}] [expr {$x + 0.15}] [expr {$y + $t1}]
+            Via m2c [expr {$x - 0.2}] [expr {$y + $t0}] [expr {$x + 0.2}] [expr {$y + $t1}]
+            lassign [lindex $b_tracks $k] t0 t1
+            Paint m1 [expr {$x - 0.15}] [expr {$y + $t0}] [expr {$x + 0.15}] [expr {$y - 1.10}]
+            Via m2c [expr {$x - 0.2}] [expr {$y + $t0}] [expr {$x + 0.2}] [expr {$y + $t1}]
+            lassign $e_track t0 t1
+            Via m3c [expr {$x - 0.2}] [expr {$y + $t0}] [expr {$x + 0.2}] [expr {$y + $t1}]
+        }
+        foreach net $nets c $c_tracks b $b_tracks {
+            lassign [dict get $straps $net] s0 s1
+            foreach track [list $c $b] {
+                lassign $track t0 t1
+                Paint m2 $s0 [expr {$y + $t0}] [expr {$last_x + 0.4}] [expr {$y + $t1}]
+                Via m3c $s0 [expr {$y + $t0}] $s1 [expr {$y + $t1}]
+            }
+        }
+        lassign $e_track t0 t1
+        Paint m3 -0.4 [expr {$y + $t0}] $vss1 [expr {$y + $t1}]
+        Via via3 $vss0 [expr {$y + $t0}] $vss1 [expr {$y + $t1}]
+    }
+
+    set index 1
+    dict for {net strap} $straps {
+        lassign $strap s0 s1
+        Paint m3 $s0 $strap_bottom $s1 $strap_top
+        Port $net m3 $s0 $strap_bottom $s1 [expr {$strap_bottom + 1.0}] $index
+        incr index
+    }
+    Paint m4 $vss0 $strap_bottom $vss1 $strap_top
+    Port VSS m4 $vss0 $strap_bottom $vss1 [expr {$strap_bottom + 1.0}] $index
+}
+
+sg13rf::generate mixer_hbts mixer_hbt_bias
 
 # a long rppd is drawn as a string of shorter ones, each turned to meet the
 # next in one channel. The bodies add up to the schematic's length, which
@@ -233,10 +310,10 @@ proc sg13rf::mixer_core_draw {params} {
     set left 2.0
     set bottom 2.0
 
-    # bias HBTs: their straps end on the bottom channel; the emitter straps
-    # of the pair pass at the left of them and the risers at the right
+    # bias HBTs: their straps go down to the foot; the emitter straps of
+    # the pair pass at the left of them and the risers over them
     lassign [lindex [CoreCell mixer_hbt_bias] 0] hx0 hy0 hx1 hy1
-    set hbt_x [expr {9.0 - $hx0}]
+    set hbt_x [expr {8.0 - $hx0}]
     set hbt_y [expr {$bottom - $hy0}]
     lassign [CorePlace mixer_hbt_bias 0 $hbt_x $hbt_y] hbt hbt_ports
     set bar1 [expr {[lindex $hbt 3] + 1.0}]
@@ -389,7 +466,7 @@ proc sg13rf::mixer_core_draw {params} {
     lassign [lindex [CoreCell mixer_lobias] 0] bx0 by0 bx1 by1
     lassign [CorePlace mixer_lobias 0 [expr {0.5 - $bx0}] [expr {$row_c - $by0}]] lobias lobias_ports
 
-    set top [expr {$row_c + 20.0}]
+    set top [expr {$row_c + 19.0}]
     set foot -1.0
     # outputs: the quad's straps up on Metal4, into the load's B buses and
     # out to the strings, then to the top edge
@@ -478,21 +555,14 @@ proc sg13rf::mixer_core_draw {params} {
     Paint m5 [lindex $os_l 0] $os_y0 [lindex $os_r 2] $os_y1
     set os_rx0 [expr {$load_rx1 + 1.5}]
 
-    # risers over the quad and the pair, then to lanes right of the bias
-    # HBTs, the leftmost turning lowest
-    set lane [expr {[lindex $hbt 2] + 2.0}]
-    set jog [expr {[lindex $pair 1] + 0.7}]
+    # risers over the quad, the pair and the bias HBTs down to the foot
     set bottom_ports {}
     foreach {net rx0 rx1 from} [list \
             LOBIAS $lobias_rx0 [expr {$lobias_rx0 + 1.0}] $lobias_y1 \
             LOAD $load_rx0 $load_rx1 [expr {$riser_top + 1.0}] \
             OUT_SENSE $os_rx0 [expr {$os_rx0 + 1.0}] $os_y1] {
-        Paint m5 $rx0 $jog $rx1 $from
-        Paint m5 $rx0 $jog [expr {$lane + 1.0}] [expr {$jog + 1.0}]
-        Paint m5 $lane $foot [expr {$lane + 1.0}] [expr {$jog + 1.0}]
-        lappend bottom_ports $net m5 $lane [expr {$lane + 1.0}]
-        set lane [expr {$lane + 2.5}]
-        set jog [expr {$jog + 2.0}]
+        Paint m5 $rx0 $foot $rx1 $from
+        lappend bottom_ports $net m5 $rx0 $rx1
     }
 
     # the pair's emitter straps and the quad emitter nodes down to the foot
@@ -502,15 +572,19 @@ proc sg13rf::mixer_core_draw {params} {
         lappend bottom_ports $net $layer $x0 $x1
     }
 
-    # the bias HBTs' straps down to the foot, their VSS to the ring
+    # the bias HBTs' straps down over the ring to Metal5 at the foot, their
+    # VSS strap into the ring
     foreach net {CORE_A CORE_C REF_D VBE} {
         lassign [dict get $hbt_ports $net] x0 y0 x1
-        Paint m5 $x0 $foot $x1 $y0
+        Paint m3 $x0 0 $x1 $y0
+        Stack m3 m5 $x0 0 $x1 1.0
+        Paint m5 $x0 $foot $x1 1.0
         lappend bottom_ports $net m5 $x0 $x1
     }
     lassign [dict get $hbt_ports VSS] x0 y0 x1
-    Paint m5 $x0 $foot $x1 $y0
+    Paint m4 $x0 0 $x1 $y0
     Stack m1 m5 $x0 0 $x1 1.0
+    Paint m5 $x0 $foot $x1 1.0
     lappend bottom_ports VSS m5 $x0 $x1
 
     # IFP and IFN: TopMetal2 from pads on the base straps near the pair's

@@ -481,39 +481,6 @@ proc sg13rf::OpenRing {bbox} {
     list [list $a0 $b0 $a1 $b1] $pieces $tap
 }
 
-# the nets reached from both rows in an order that puts every net under
-# the ones that must lie above it
-proc sg13rf::RowsOrder {order under channel} {
-    set names [lmap entry $order {lindex $entry 0}]
-    set result {}
-    set left $order
-    while {[llength $left]} {
-        set picked {}
-        foreach entry $left {
-            set net [lindex $entry 0]
-            set ready 1
-            if {[dict exists $under $net]} {
-                foreach below [dict keys [dict get $under $net]] {
-                    if {$below in $names && $below ni [lmap done $result {lindex $done 0}]} {
-                        set ready 0
-                        break
-                    }
-                }
-            }
-            if {$ready} {
-                set picked $entry
-                break
-            }
-        }
-        if {$picked eq {}} {
-            error "device_rows: the stubs of [join [lmap entry $left {lindex $entry 0}] {, }] cross each other in channel $channel"
-        }
-        lappend result $picked
-        set left [lsearch -all -inline -not -exact $left $picked]
-    }
-    return $result
-}
-
 # layers that a stub crosses on its way to the Metal4 track, and the vias
 proc sg13rf::RowsStack {layer} {
     switch -- $layer {
@@ -523,10 +490,6 @@ proc sg13rf::RowsStack {layer} {
         m6 { return {pads m5 vias {via5 via4}} }
     }
     error "device_rows: no stack from $layer"
-}
-
-proc sg13rf::RowsPriority {layer} {
-    dict get {m3 0 m5 1 m2 2 m6 3} $layer
 }
 
 proc sg13rf::device_rows_draw {params} {
@@ -714,29 +677,24 @@ proc sg13rf::device_rows_draw {params} {
         dict set straps $net [list $x0 $x1 $channels]
     }
 
-    # tracks: in each channel the nets of the row below come first, those
-    # of both rows next and those of the row above last, each group packed
-    # on levels that nets whose spans do not meet may share; nets with
-    # Metal3 stubs lie nearest their row
+    # tracks: every net of a channel in one pass, on the lowest level that
+    # clears the nets already placed there and every net that must lie
+    # under it; of the nets ready to place, the one whose span starts
+    # leftmost goes first, so that nets whose spans do not meet share levels
     set channel_levels {}
     set channel_heights {}
     set channel 0
     foreach terms $channel_terms {
         set spans {}
-        set sides {}
-        set priorities {}
         set sizes {}
         foreach term $terms {
             lassign $term net layer x0 x1 y dir
             if {![dict exists $spans $net]} {
                 dict set spans $net [list $x0 $x1]
-                dict set priorities $net [RowsPriority $layer]
                 dict set sizes $net [expr {$net in $wide ? 1.0 : $rows_track}]
             }
             lassign [dict get $spans $net] a0 a1
             dict set spans $net [list [expr {min($a0, $x0)}] [expr {max($a1, $x1)}]]
-            dict set priorities $net [expr {min([dict get $priorities $net], [RowsPriority $layer])}]
-            dict lappend sides $net $dir
             if {$layer eq "m6"} { dict set sizes $net $rows_wide_track }
         }
         dict for {net strap} $straps {
@@ -745,13 +703,6 @@ proc sg13rf::device_rows_draw {params} {
                 lassign [dict get $spans $net] a0 a1
                 dict set spans $net [list [expr {min($a0, $x0)}] [expr {max($a1, $x1)}]]
             }
-        }
-        set groups {{} {} {}}
-        dict for {net list} $sides {
-            set up [expr {1 in $list}]
-            set down [expr {-1 in $list}]
-            set group [expr {$up && $down ? 1 : ($up ? 0 : 2)}]
-            lset groups $group [concat [lindex $groups $group] [list [list $net [dict get $priorities $net]]]]
         }
         # a net reached from below must lie under every net reached from
         # above whose stub it would cross
@@ -775,39 +726,66 @@ proc sg13rf::device_rows_draw {params} {
         }
         set levels {}
         set floor 0
-        foreach group $groups which {0 1 2} {
-            set order [lsort -index 0 $group]
-            set order [lsort -integer -index 1 [expr {$which == 2 ? "-decreasing" : "-increasing"}] $order]
-            if {$which == 1} {
-                set order [RowsOrder $order $under $channel]
+        # stubs from one side: a plain stub must end nearer its row than
+        # the pad of another net's stub on the same layer
+        foreach a $terms {
+            lassign $a net_a layer_a a0 a1 - dir_a
+            foreach b $terms {
+                lassign $b net_b layer_b b0 b1 - dir_b
+                if {$dir_a != $dir_b || $net_a eq $net_b} continue
+                if {!($a0 < $b1 + 0.3 && $b0 < $a1 + 0.3)} continue
+                if {$layer_a ni [dict get [RowsStack $layer_b] pads]} continue
+                if {$dir_a > 0} {
+                    dict set under $net_b $net_a 1
+                } else {
+                    dict set under $net_a $net_b 1
+                }
             }
-            set highest [expr {$floor - 1}]
-            foreach entry $order {
-                set net [lindex $entry 0]
-                lassign [dict get $spans $net] x0 x1
-                set level $floor
+        }
+        # a net is ready once every net that must lie under it has its
+        # level
+        set waiting [dict keys $spans]
+        while {[llength $waiting]} {
+            set pick {}
+            foreach net $waiting {
+                set ready 1
                 if {[dict exists $under $net]} {
                     foreach below [dict keys [dict get $under $net]] {
-                        if {[dict exists $levels $below]} {
-                            set level [expr {max($level, [lindex [dict get $levels $below] 0] + 1)}]
-                        }
+                        if {$below in $waiting} { set ready 0; break }
                     }
                 }
-                while 1 {
-                    set clash 0
-                    foreach other [dict keys $levels] {
-                        lassign [dict get $levels $other] other_level
-                        if {$other_level != $level} continue
-                        lassign [dict get $spans $other] a0 a1
-                        if {$x0 < $a1 + 1.0 && $a0 < $x1 + 1.0} { set clash 1; break }
-                    }
-                    if {!$clash} break
-                    incr level
+                if {!$ready} continue
+                if {$pick eq {} || [lindex [dict get $spans $net] 0] < [lindex [dict get $spans $pick] 0]} {
+                    set pick $net
                 }
-                dict set levels $net [list $level [dict get $sizes $net]]
-                set highest [expr {max($highest, $level)}]
             }
-            set floor [expr {$highest + 1}]
+            if {$pick eq {}} {
+                error "device_rows: the stubs of [join $waiting {, }] cross each other in channel $channel"
+            }
+            set waiting [lsearch -all -inline -not -exact $waiting $pick]
+            set net $pick
+            lassign [dict get $spans $net] x0 x1
+            set level 0
+            if {[dict exists $under $net]} {
+                foreach below [dict keys [dict get $under $net]] {
+                    if {[dict exists $levels $below]} {
+                        set level [expr {max($level, [lindex [dict get $levels $below] 0] + 1)}]
+                    }
+                }
+            }
+            while 1 {
+                set clash 0
+                foreach other [dict keys $levels] {
+                    lassign [dict get $levels $other] other_level
+                    if {$other_level != $level} continue
+                    lassign [dict get $spans $other] a0 a1
+                    if {$x0 < $a1 + 1.0 && $a0 < $x1 + 1.0} { set clash 1; break }
+                }
+                if {!$clash} break
+                incr level
+            }
+            dict set levels $net [list $level [dict get $sizes $net]]
+            set floor [expr {max($floor, $level + 1)}]
         }
         set heights [lrepeat $floor 0]
         dict for {net entry} $levels {
