@@ -27,7 +27,7 @@ foreach path [lsort [glob -directory $out *.spice]] {
 foreach {cell units} {
     hbt_pair 128 hbt_pair_n4 8 gilbert_quad 8 gilbert_quad_m1 4 gilbert_quad_m4 16
     nmos_mirror 52 nmos_mirror_2out 40 rppd_array_degen 42 cmim_bank 4
-    nmos_mirror_tail 23 rppd_array_term 54 rppd_array_term4 10 mixer 117
+    nmos_mirror_tail 23 rppd_array_term 54 rppd_array_term4 10 mixer 120
 } {
     test units-$cell "$cell has $units unit instances" -body {
         set count 0
