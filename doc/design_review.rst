@@ -201,3 +201,9 @@ The findings F1 to F5 come from the review of the first extracted block (Design 
      - The lever is dropped, and the gain at slow comes from the output pole and the LO at the bases.
      - supply_current_ma at the S1 crossing and conversion_gain_db at slow. The tail was not enlarged. The redrawn tail mirror carries 1.3 to 1.7 % more current than before (doc/mixer.rst, Start-up), and the S1 crossing on the schematic of commit 87b7487 draws 5.78 mA against 5.73 mA before (``signoff sim signoff/mixer_crossings.toml conversion --schematic --corner cross_s1 --samples 0``). The gain at slow after extraction is 6.91 dB (clean-clone run of 0b10057), and 7.92 dB with the RF core placed by position (sign-off run of commit 3a07ce1), 0.08 dB short.
      - open
+   * - L3
+     - LO feedthrough at 125 C by the wrong mechanism: a quad V_BE offset adds only odd harmonics to the emitter node, so the path is the common 2 f_LO ripple times the difference of the quad emitter nodes' capacitances, which the kit's area factor spreads with the pair's size while the offset falls with it; more LO and more quad units raise that path.
+     - high
+     - Each path is measured on the extracted block before a transconductor lever is chosen; more LO is a cost; the wiring's own imbalance of the two nodes is trimmed.
+     - bench/study/paths.tcl on the extracted block of commit 70d58d7 at slow without mismatch (doc/mixer.rst, LO feedthrough paths): 2 to 10 fF on QEP and on QEN follow a linear model within 0.32 dB, with the null at 5.85 fF on QEP and -65.1 dBc a femtofarad; 1 and 2 mV in series with one quad base move the LO by 0.13 dB at most; 0.3 and 0.45 V of LO at the bases raise it by 1.4 and 3.1 dB as drawn and by 6.2 and 17.8 dB at the null. The layout's trim of 5.89 fF on QEP then gives -78.4, -75.4, -71.2 and -80.2 dBc without mismatch at the four corners, and the sign-off run of the trimmed block -31.85 dBc at worst of the 40 samples at typical (sample 33) against -31.82 dBc without the trim. The mismatch of one group at a time with draws kept is not run, because the kit's models cannot scale a device's mismatch by 1e-6; the hand model against the samples and the transconductor candidates are not run.
+     - open

@@ -440,6 +440,47 @@ The same 40 seeds were run at slow and at cold_high outside make check, with ``s
 
 Sample 6 is the worst at all three corners. With the 10 MHz benches of commit 60638ed the same seeds gave -27.44 dBc at slow and 1.423 V at cold_high, in the same samples.
 
+LO feedthrough paths
+--------------------
+
+bench/study/paths.tcl runs the feedthrough deck on a copy of the extracted netlist with one numbered change (``signoff sim signoff/mixer.toml paths --corner slow --samples 0 --at case=N``): a capacitor from QEP or QEN to VSS, a DC source in series with the base of quad transistor Q1 (both units of collector OUTP, base LOBP and emitter QEP), or the LO sources scaled, by 1.1822 and 1.7733 to take the 0.2538 V peak at the quad bases that the conversion bench prints at slow to 0.3 and 0.45 V. The runs below are at slow, without mismatch, on the layout of commit 70d58d7 (the third floorplan of Area, before the trim below).
+
+.. list-table:: LO feedthrough at slow without mismatch, extracted block of commit 70d58d7
+   :header-rows: 1
+
+   * - Change
+     - LO feedthrough, dBc
+     - Linear model, dBc
+   * - none
+     - -49.72
+     - (reference)
+   * - 2, 3, 4, 5, 6, 7 and 10 fF on QEP
+     - -53.37, -55.99, -59.73, -66.27, -74.98, -63.48, -52.68
+     - -53.35, -55.97, -59.73, -66.51, -81.27, -63.80, (fit)
+   * - 2, 5 and 10 fF on QEN
+     - -47.18, -44.39, -41.13
+     - -47.16, -44.35, -41.05
+   * - 1 and 2 mV in series with Q1's base
+     - -49.81, -49.85
+     -
+   * - LO at 0.3 and 0.45 V at the bases
+     - -48.32, -46.57
+     -
+   * - LO at 0.3 and 0.45 V, 6 fF on QEP (the null)
+     - -68.82, -57.22
+     -
+   * - LO at 0.3 and 0.45 V, 1 fF on QEP (5 fF off the null)
+     - -50.03, -48.50
+     -
+
+The capacitance path is linear. The LO of the block is a phasor that a capacitor on one quad emitter node moves along a line, so its size is proportional to the distance of the added capacitance from a null. paths::predict in bench/study/paths.tcl gives that model, and paths::null finds the null from the run with nothing added and one run past it; both have short tests in tests/studies.test against hand values. From the runs with 0 and 10 fF on QEP the null is 5.85 fF, and the model then meets every other run within 0.32 dB, on QEP and on QEN, except at the null itself, where a remainder of about -75 dBc lies across the line. The sensitivity is the reference over the null, 5.6e-4 of the wanted sideband a femtofarad, or -65.1 dBc a femtofarad, as the earlier runs on commit 395d1c1 found. The wiring's own imbalance is therefore worth 5.85 fF of capacitance missing on QEP.
+
+The quad's own offset is not a path at this level: 1 and 2 mV in series with Q1's base move the LO by 0.09 and 0.13 dB, against the 12 dB a doubling that a second-order path would give only once it leads. More LO raises the capacitance path, by 1.4 and 3.1 dB at 0.3 and 0.45 V with the block as drawn and by 6.2 and 17.8 dB at the null, where the remainder across the line grows faster than the rest; 0.45 V also puts the quad's V_BC at 0.369 V, over 0.3 V. The LO at the bases stays as it is.
+
+The layout now trims the two nodes: a Metal3 tab of QEP over a Metal2 plate on VSS, tied to the ring, stands left of QEP's strap under the pair (layout/cells/mixer.tcl). ``make mixer-caps`` gives QEP 66.18 fF to VSS against 60.30 fF without it, 5.89 fF more and 6.02 fF more in all; every other figure of the net tables moved by less than 0.08 fF (IFP's to VSS by the most), and the QEP to QEN difference to VSS in the table of Net budgets is now 8.29 fF, the trim's. Without mismatch the extracted block then gives -78.42, -75.35, -71.16 and -80.21 dBc at typical, slow, fast and cold_high (``signoff sim signoff/mixer.toml feedthrough --corner typical,slow,fast,cold_high --samples 0``), against -49.76 and -49.72 dBc at typical and slow without the tab, well inside the -45 dBc that the team aims for (fast and cold_high were not run without the tab on this floorplan; on commit 3a07ce1 they gave -50.3 and -51.1 dBc). At typical and slow the gain and the largest V_CE of those runs are those without the tab within 0.001 dB and 0.2 mV. Under mismatch the as-drawn figure was a phasor of about 3.3e-3 of the wanted sideband, so the trim moves a sample of -32 dBc (2.5e-2) by at most 1.2 dB either way; the worst samples are led by the pair's offset (LO feedthrough under mismatch), which the trim does not touch.
+
+Not run yet of design review L3: the mismatch of one group at a time with the others keeping their draws. The kit's models take their mismatch from agauss with a third argument of (mm_ok != 1 ? 0 : 1), so an instance can switch its mismatch off but cannot scale it by 1e-6, and ngspice draws no number for a zero sigma (bench/study/mismatch_groups.tcl), so every device after a switched one would draw anew; scaling needs a change to the kit's model text, which the project does not make. The hand model of both paths against the samples, and the transconductor candidates of L3 (the 128 and 256 unit pairs with the collector window recentred, an sg13_lv_nmos pair at a higher V_DS, less emitter-node capacitance per unit of offset), are not run yet; study:mismatch_extremes in signoff/pending holds them.
+
 IF transconductor study
 -----------------------
 
@@ -1126,6 +1167,7 @@ layout/cells/mixer.tcl draws every device of the schematic from the library's ge
 The core, from the bottom:
 
 - the 38 bias npn13G2 units in one array of three rows of 13, 13 and 12 units on the pitch of the pair's units (cell mixer_hbt_bias, drawn in layout/cells/mixer.tcl), 21.3 um high: each row carries two of the nets CORE_C, CORE_A, REF_D and VBE, each on a collector track above the row and a base track below it, the four CORE_A units stand in the middle row mirrored about its centre, REF_D in the middle of the bottom row and VBE in the top row; a Metal3 strap of each net at the left goes down over the ring to Metal5 at the core's foot, and the emitters' tracks end on a VSS strap at the right that joins the ring;
+- a Metal3 tab of QEP over a Metal2 plate on VSS, right of the bias HBTs and left of QEP's strap, which trims the wiring's imbalance of the two quad emitter nodes (LO feedthrough paths);
 - a p+ bar on VSS across the ring;
 - the IF pair, 64 units a side in 8 rows of 16 with its buses interleaved (library reference, hbt_pair), drawn mirrored, so that its collector and base straps stand at its right end and its emitter straps at its left end;
 - a second p+ bar, with the two quad emitter nets above it on Metal4 runs of about 38 um from the pair's collector straps to the quad's emitter straps;
@@ -1169,7 +1211,7 @@ The block has no bias pin. ``signoff run signoff/mixer.toml`` on the tree commit
 Net budgets
 ~~~~~~~~~~~
 
-The plan's net budgets are checked on the netlist that ``signoff extract signoff/mixer.toml mixer`` writes from the layout committed with the Area section's third attempt; the LO and cross-term figures are those of commit 3a07ce1 to 0.01 fF and the output figures within 0.1 fF, because the floorplan above the pair did not change, and the quad emitter and IF figures are 0.4 to 1.6 % lower, the pair's straps to the foot being 14.6 um shorter. ``make mixer-caps`` prints every figure below with bench/mixer/net_caps.tcl, whose sums, couplings and cross terms are checked against hand values in tests/net_caps.test. In all is every capacitor on the net, budget counts the coupling to the other net of the pair twice, as the differential signal sees it. The figures of the row layout of commit f2ce367 follow in brackets.
+The plan's net budgets are checked on the netlist that ``signoff extract signoff/mixer.toml mixer`` writes from the layout committed with the trim of the quad emitter nodes (LO feedthrough paths), the third floorplan of Area; the LO and cross-term figures are those of commit 3a07ce1 to 0.01 fF and the output figures within 0.1 fF, because the floorplan above the pair did not change, the IF figures are 0.4 to 1.6 % lower, the pair's straps to the foot being 14.6 um shorter, and QEP carries the trim's 5.89 fF to VSS. ``make mixer-caps`` prints every figure below with bench/mixer/net_caps.tcl, whose sums, couplings and cross terms are checked against hand values in tests/net_caps.test. In all is every capacitor on the net, budget counts the coupling to the other net of the pair twice, as the differential signal sees it. The figures of the row layout of commit f2ce367 follow in brackets.
 
 .. list-table:: Capacitance of the differential nets after extraction, fF
    :header-rows: 1
@@ -1203,18 +1245,18 @@ The plan's net budgets are checked on the netlist that ``signoff extract signoff
      - 0.19
      - none (about 15 ohm source)
    * - QEP / QEN (quad emitters)
-     - 60.30 / 57.85
-     - 269.38 / 276.14
-     - 430.54 / 437.30
+     - 66.18 / 57.89
+     - 275.40 / 276.18
+     - 436.56 / 437.34
      - 161.16
-     - 2.45
+     - 8.29
      - pair within 1
    * - IFP / IFN
-     - 50.28 / 56.76
-     - 263.04 / 259.19
-     - 420.54 / 416.69
+     - 50.20 / 56.75
+     - 263.09 / 259.18
+     - 420.59 / 416.68
      - 157.50
-     - 6.48
+     - 6.55
      - pair within 1
 
 .. list-table:: Cross terms after extraction, fF, and the difference of each term from its mirror
@@ -1323,6 +1365,8 @@ With the core fix, the shielded quad and the capacitor banks over the rows, the 
 With the RF core placed by position and the pair's buses interleaved (Layout), ``signoff run signoff/mixer.toml`` on the tree committed with this paragraph gives a conversion gain of 8.67, 7.92, 9.25 and 8.26 dB at typical, slow, fast and cold_high, 0.85 to 0.96 dB more than the row layout, so conversion_gain_db misses only at slow, by 0.08 dB. The output pole moved from 2.59 to 3.23 GHz at typical (Net budgets). Over the 40 samples at typical the LO feedthrough is -31.23 dBc at worst (sample 13), -40.48 dBc on average with a standard deviation of 6.76 dB, so lo_feedthrough_dbc is met by 1.23 dB; the same samples gave -29.84 dBc at worst with the pair drawn plainly, the run that led to the interleaved buses. The largest V_CE at rated drive over the 40 samples is 1.3369 V (sample 34). The 1-dB output power is -0.52 dBm at worst (cold_high) and the supply current 4.34 mA at worst (slow). Every start-up, MOS voltage, V_BC and regulator row is met. The stretch row hbt_vce_sweep_v reaches 1.418 V at slow, over its 1.4 V, where the row layout reached 1.375 V: the higher gain swings the outputs further. The plots below are of this run, drawn with gnuplot 6 (Debian package gnuplot-nox).
 
 With the third floorplan of Area (the bias HBTs in one array, the packed channels and the lower bank), ``signoff run signoff/mixer.toml`` on the tree committed with this paragraph gives a conversion gain of 8.67, 7.92, 9.25 and 8.27 dB at typical, slow, fast and cold_high, within 0.01 dB of the run above, so conversion_gain_db still misses at slow only, by 0.08 dB. Over the 40 samples at typical the LO feedthrough is -31.82 dBc at worst (sample 13), -40.83 dBc on average with a standard deviation of 6.14 dB, and both faults fail their rows. The largest V_CE at rated drive is 1.3288 V (fast), the 1-dB output power -0.53 dBm at worst (cold_high) and the supply current 4.34 mA at worst (slow); every start-up, MOS voltage, V_BC and regulator row is met, and the stretch row hbt_vce_sweep_v again reaches 1.417 V at slow. Without mismatch the same tree gives -49.76 dBc at typical and -49.72 dBc at slow (``signoff sim signoff/mixer.toml feedthrough --corner typical,slow --samples 0``), against -49.5 dBc at both on commit 3a07ce1, so the layout's own balance did not change. The margin under mismatch did: the same run on the tree before the bank over the pass devices was redrawn, whose RF core is the same, gave -29.38 dBc at typical (sample 17), 0.62 dB over the row, and failed quad_emitter_shrunk for want of a passing row. The RF core and its figure without mismatch are the same in both runs, so the difference lies in the draw: redrawing the bank reorders the extracted netlist, and the samples' mismatch numbers then fall on other devices (the per-device draws of the two runs were not compared). The row holds in one draw and misses in the next, as the fresh samples of LO feedthrough under mismatch show (study:mismatch_extremes in signoff/pending).
+
+With the trim of the quad emitter nodes (LO feedthrough paths) and nothing else changed, ``signoff run signoff/mixer.toml`` on the tree committed with that section gives 8.67, 7.92, 9.25 and 8.27 dB of conversion gain, 39,115.91 um2 and both faults failing their rows, as without the trim. Over the 40 samples at typical the LO feedthrough is -31.85 dBc at worst (sample 33), -41.58 dBc on average with a standard deviation of 6.55 dB. The trim adds no device, and the samples keep their draws: the five worst samples move by -0.92 to +1.04 dB, sample 13 from -31.82 to -32.62 dBc and sample 33 from -32.77 to -31.85 dBc, within the 1.2 dB that the as-drawn phasor allows, while the samples under -44 dBc move by up to 10 dB either way. The largest quad V_BC without mismatch is 0.266 V (cold_high).
 
 .. figure:: mixer_gain_extracted.png
 

@@ -11,6 +11,7 @@ source [file join $root bench study mismatch.tcl]
 source [file join $root bench study transconductor.tcl]
 source [file join $root bench study mismatch_groups.tcl]
 source [file join $root bench study core_fix.tcl]
+source [file join $root bench study paths.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] studies.[pid]]
 file mkdir $scratch
@@ -640,6 +641,147 @@ test study-value-3 {a missing netlist fails before the parameter is read} -setup
 test candidate-5 {an unknown mode fails} -body {
     transconductor::run noise $scratch
 } -returnCodes error -result {mode 'noise' is not one of offset, feedthrough, conversion, compression}
+
+# LO feedthrough paths: cases, netlist copies and the deck
+
+test paths-1.1 {a case as signoff passes it, 2.0 for 2} -body {
+    paths::case 2.0
+} -result {qep_ff 5 qen_ff 0 base_mv 0 lo_scale 1}
+
+test paths-1.2 {a case that is not listed fails} -body {
+    paths::case 99
+} -returnCodes error -result {case '99' is not one of 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18}
+
+test paths-1.3 {a garbled case fails} -body {
+    paths::case two
+} -returnCodes error -match glob -result {case 'two' is not one of 0, 1, *}
+
+proc paths_lines {text} {
+    lmap line [split $text \n] {
+        if {[regexp {^(Cpaths|Vpaths|X44)} $line]} { set line } else { continue }
+    }
+}
+
+test paths-2.1 {5 fF on QEP, before the end of the mixer, and nothing else} -body {
+    lassign [paths::Netlist [read_case paths/mixer.spice] {qep_ff 5 qen_ff 0 base_mv 0 lo_scale 1}] copy moved
+    list [paths_lines $copy] $moved [lindex [split [string trim $copy] \n] end-1]
+} -result {{{X440 OUTP lobp qep VSS npn13g2 nx=2} {X441 OUTP lobp qep VSS npn13g2 nx=2} {X448 OUTN lobp qen VSS npn13g2 nx=2} {X449 OUTN lobp qen VSS npn13g2 nx=2} {Cpaths_qep qep VSS 5f}} 0 {Cpaths_qep qep VSS 5f}}
+
+test paths-2.2 {2.5 fF on QEN, QEP untouched} -body {
+    lassign [paths::Netlist [read_case paths/mixer.spice] {qep_ff 0 qen_ff 2.5 base_mv 0 lo_scale 1}] copy
+    lsearch -all -inline -regexp [split $copy \n] {^Cpaths}
+} -result {{Cpaths_qen qen VSS 2.5f}}
+
+test paths-2.3 {1 mV moves both units of Q1 and no unit of Q4 or the pair} -body {
+    lassign [paths::Netlist [read_case paths/mixer.spice] {qep_ff 0 qen_ff 0 base_mv 1 lo_scale 1}] copy moved
+    list [paths_lines $copy] $moved [llength [lsearch -all [split $copy \n] {X28*}]]
+} -result {{{X440 OUTP lobp_paths qep VSS npn13g2 nx=2} {X441 OUTP lobp_paths qep VSS npn13g2 nx=2} {X448 OUTN lobp qen VSS npn13g2 nx=2} {X449 OUTN lobp qen VSS npn13g2 nx=2} {Vpaths_base lobp_paths lobp DC 1m}} 2 2}
+
+test paths-2.4 {a negative source moves Q1 the other way} -body {
+    lassign [paths::Netlist [read_case paths/mixer.spice] {qep_ff 0 qen_ff 0 base_mv -2 lo_scale 1}] copy
+    lsearch -all -inline -regexp [split $copy \n] {^Vpaths}
+} -result {{Vpaths_base lobp_paths lobp DC -2m}}
+
+foreach {name file changes message} {
+    no_q1      no_q1.spice  {qep_ff 0 qen_ff 0 base_mv 1 lo_scale 1}    {no npn13G2 unit of collector OUTP, base LOBP and emitter QEP}
+    no_qen     no_qen.spice {qep_ff 0 qen_ff 0 base_mv 0 lo_scale 1}    {the mixer has no net QEN}
+    negative   mixer.spice  {qep_ff -1 qen_ff 0 base_mv 0 lo_scale 1}   {qep_ff must be a capacitance of at least 0 fF, got '-1'}
+    garbled    mixer.spice  {qep_ff 0 qen_ff 5ff base_mv 0 lo_scale 1}  {qen_ff must be a capacitance of at least 0 fF, got '5ff'}
+    base_text  mixer.spice  {qep_ff 0 qen_ff 0 base_mv one lo_scale 1}  {base_mv must be a number of mV, got 'one'}
+    no_mixer   deck.cir     {qep_ff 0 qen_ff 0 base_mv 0 lo_scale 1}    {the netlist holds no subcircuit mixer}
+} {
+    test paths-3.$name "$name fails" -body {
+        paths::Netlist [read_case paths/$file] $changes
+    } -returnCodes error -result $message
+}
+
+test paths-4.1 {the LO sources scaled, the rest of the deck as it was} -body {
+    set deck [paths::Deck [read_case paths/deck.cir] 1.7733]
+    list [lsearch -all -inline [split $deck \n] {.param*}] [llength [split $deck \n]]
+} -result {{{.param fif=20meg flo=2.465g} {.param vlo=1.5860874}} 6}
+
+test paths-4.2 {factor 1 leaves the amplitude} -body {
+    lsearch -inline [split [paths::Deck [read_case paths/deck.cir] 1] \n] {.param vlo*}
+} -result {.param vlo=0.894427}
+
+foreach {name text factor message} {
+    zero     deck.cir    0     {lo_scale must be a positive number, got '0'}
+    garbled  deck.cir    x2    {lo_scale must be a positive number, got 'x2'}
+    no_vlo   mixer.spice 1     {the feedthrough deck has no line .param vlo=VALUE}
+} {
+    test paths-4.$name "$name fails" -body {
+        paths::Deck [read_case paths/$text] $factor
+    } -returnCodes error -result $message
+}
+
+test paths-5.1 {the command without a case fails} -setup {
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+    set env(SIGNOFF_HEADER) [file join $cases paths mixer.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases paths mixer.spice]
+} -body {
+    paths::run $scratch
+} -cleanup {
+    array unset env SIGNOFF_*
+    array set env $saved
+} -returnCodes error -result {SIGNOFF_CASE is not set; run with --at case=N}
+
+test paths-5.2 {the command without a netlist fails} -setup {
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+    set env(SIGNOFF_HEADER) [file join $cases paths mixer.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases paths missing.spice]
+    set env(SIGNOFF_CASE) 1
+} -body {
+    paths::run $scratch
+} -cleanup {
+    array unset env SIGNOFF_*
+    array set env $saved
+} -returnCodes error -result {SIGNOFF_NETLIST does not name a file}
+
+# the capacitance path's hand model, against hand values
+
+foreach {name reference null added expected} {
+    past_null    -50 5 10 -50.0
+    nothing      -50 5 0  -50.0
+    half_below   -50 4 2  -56.0206
+    half_above   -50 4 6  -56.0206
+    on_qen       -50 4 -4 -43.9794
+} {
+    test paths-6.$name "the model at $added fF with the null at $null fF" -body {
+        off [paths::predict $reference $null $added] $expected 1e-4
+    } -result {}
+}
+
+foreach {name arguments message} {
+    at_null   {-50 5 5}     {at the null the linear model gives no figure}
+    zero_null {-50 0 2}     {the null must lie above 0 fF, got 0}
+    garbled   {-50 5 2fF}   {added must be a number, got '2fF'}
+    missing   {{} 5 2}      {reference must be a number, got ''}
+} {
+    test paths-6.$name "$name fails" -body {
+        paths::predict {*}$arguments
+    } -returnCodes error -result $message
+}
+
+foreach {name figure added expected} {
+    equal  -50      10 5.0
+    half   -56.0206 6  4.0
+    double -43.9794 12 4.0
+} {
+    test paths-7.$name "the null from a run past it, $name" -body {
+        off [paths::null -50 $figure $added] $expected 1e-4
+    } -result {}
+}
+
+foreach {name arguments message} {
+    zero_added {-50 -50 0}   {the added capacitance must lie above 0 fF, got 0}
+    garbled    {-50 x 10}    {figure must be a number, got 'x'}
+} {
+    test paths-7.$name "$name fails" -body {
+        paths::null {*}$arguments
+    } -returnCodes error -result $message
+}
 
 file delete -force $scratch
 

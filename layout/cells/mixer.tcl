@@ -572,6 +572,20 @@ proc sg13rf::mixer_core_draw {params} {
         lappend bottom_ports $net $layer $x0 $x1
     }
 
+    # the trim of the quad emitter nodes: a Metal3 tab of QEP over a Metal2
+    # plate on VSS, tied to the ring, left of QEP's strap under the pair.
+    # Without mismatch the extracted block's LO feedthrough falls to its
+    # least with about 6 fF added from QEP to VSS (doc/mixer.rst, LO
+    # feedthrough paths), the wiring's own imbalance of the two nodes
+    set trim_w 4.0
+    set trim_h 17.0
+    lassign [dict get $pair_ports CA] qx0
+    set trim_x1 [expr {$qx0 - 0.5}]
+    set trim_x0 [expr {$trim_x1 - $trim_w}]
+    Paint m3 $trim_x0 3.0 $qx0 [expr {3.0 + $trim_h}]
+    Paint m2 $trim_x0 0 $trim_x1 [expr {3.5 + $trim_h}]
+    Via m2c $trim_x0 0 $trim_x1 1.0
+
     # the bias HBTs' straps down over the ring to Metal5 at the foot, their
     # VSS strap into the ring
     foreach net {CORE_A CORE_C REF_D VBE} {
