@@ -683,7 +683,7 @@ On 8 cores the 120 transients took 48.0, 38.4, 44.2 and 9.8 s each on average fo
 
 The whole run of commit 0b10057 took 80.9 CPU minutes and 56 minutes 49 seconds on two cores, inside the targets of 100 CPU minutes and 60 minutes, against 215 CPU minutes and about 110 minutes for commit 38414bf. Its 120 transients cost 68.6 of those minutes, and the rest went to the test suites, the kit's LVS deck on every cell, the ring check, the leaf values and signoff's DRC, LVS and extraction. The margin to 60 minutes is about 3 minutes, so the next devices of the IF transconductor study must be paid for. The levers left are the 42 thick-oxide PMOS, a compression search of fewer runs, and the rppd units and wiring capacitors, whose share was within the scatter of the runs above, each with its agreement check. On 8 cores with nothing else running the whole check took 23 minutes 26 seconds and 91.6 CPU minutes, inside the 25 minutes of the target. Commit d1fcf11, with 18 more bias HBT units, six more NMOS fingers and the shielded quad, took 40 minutes 50 seconds and 59.0 CPU minutes on two cores with the rest of the machine idle, and 14 minutes 49 seconds on 8. The two-core run of 0b10057 shared the machine with other simulations, so the two do not compare directly. Commit 554c7ca, with the RF core placed by position (doc/mixer.rst, Layout), took 42 minutes 14 seconds on two cores (``taskset -c 0,1``, the rest of the machine idle), 60.0 minutes of user and 1.1 of system CPU time, with 1105 s for the spec check and 1132 s for the faults check, and 15 minutes 43 seconds on 8 cores with 61.6 minutes of user CPU time, while a layout search in Magic ran at low priority on one core for part of it. Both clean-clone runs (``HOME`` empty) exited 0 with 751 checks passed and SIGNOFF OPEN.
 
-Commit 70d58d7, the third floorplan of the mixer (doc/mixer.rst, Area), took 18 minutes 1 second on 8 cores on a clean clone with ``HOME`` empty, 69.1 minutes of user and 1.4 of system CPU time, with 371 s for the spec check and 350 s for the faults check; it exited 0 with 751 checks passed and SIGNOFF OPEN. For part of it nine transients of the LO feedthrough path study (doc/mixer.rst, LO feedthrough paths) ran beside it at low priority, which lengthened its wall time but not its own CPU time. One typical feedthrough transient of the extracted mixer, run alone on the same machine right after (``signoff sim signoff/mixer.toml feedthrough --corner typical --samples 0``), took 34.0 CPU seconds, 27.7 s of them ngspice's analysis, so the whole run cost about 124 such transients, as 395d1c1 did, against the budget of 80 (Gilbert up-conversion mixer and SG13G2 RF cell library, section Budgets, CI time). The floorplan moved no device in or out of the benches, so the count of 120 transients is unchanged. The two-core time of this tree was not measured.
+Commit 70d58d7, the third floorplan of the mixer (doc/mixer.rst, Area), took 18 minutes 1 second on 8 cores on a clean clone with ``HOME`` empty, 69.1 minutes of user and 1.4 of system CPU time, with 371 s for the spec check and 350 s for the faults check; it exited 0 with 751 checks passed and SIGNOFF OPEN. For part of it nine transients of the LO feedthrough path study (doc/mixer.rst, LO feedthrough paths) ran beside it at low priority, which lengthened its wall time but not its own CPU time. One typical feedthrough transient of the extracted mixer, run alone on the same machine right after (``signoff sim signoff/mixer.toml feedthrough --corner typical --samples 0``), took 34.0 CPU seconds, 27.7 s of them ngspice's analysis, so the whole run cost about 124 such transients, as 395d1c1 did, against the budget of 80 (Gilbert up-conversion mixer and SG13G2 RF cell library, section Budgets, CI time). The floorplan moved no device in or out of the benches, so the count of 120 transients is unchanged. The two-core time of this tree was not measured. A clean clone of commit dbfba0c, which adds the trim of the quad emitter nodes and a study bench that CI does not run, exited 0 with 785 checks passed and SIGNOFF OPEN in 25 minutes 29 seconds and 79.2 minutes of user CPU time on 8 cores, while 120 feedthrough transients of the mismatch study ran beside it for most of its length; that run's times are the machine's load and not the tree's.
 
 Scope
 -----

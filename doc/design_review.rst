@@ -205,5 +205,5 @@ The findings F1 to F5 come from the review of the first extracted block (Design 
      - LO feedthrough at 125 C by the wrong mechanism: a quad V_BE offset adds only odd harmonics to the emitter node, so the path is the common 2 f_LO ripple times the difference of the quad emitter nodes' capacitances, which the kit's area factor spreads with the pair's size while the offset falls with it; more LO and more quad units raise that path.
      - high
      - Each path is measured on the extracted block before a transconductor lever is chosen; more LO is a cost; the wiring's own imbalance of the two nodes is trimmed.
-     - bench/study/paths.tcl on the extracted block of commit 70d58d7 at slow without mismatch (doc/mixer.rst, LO feedthrough paths): 2 to 10 fF on QEP and on QEN follow a linear model within 0.32 dB, with the null at 5.85 fF on QEP and -65.1 dBc a femtofarad; 1 and 2 mV in series with one quad base move the LO by 0.13 dB at most; 0.3 and 0.45 V of LO at the bases raise it by 1.4 and 3.1 dB as drawn and by 6.2 and 17.8 dB at the null. The layout's trim of 5.89 fF on QEP then gives -78.4, -75.4, -71.2 and -80.2 dBc without mismatch at the four corners, and the sign-off run of the trimmed block -31.85 dBc at worst of the 40 samples at typical (sample 33) against -31.82 dBc without the trim. The mismatch of one group at a time with draws kept is not run, because the kit's models cannot scale a device's mismatch by 1e-6; the hand model against the samples and the transconductor candidates are not run.
+     - bench/study/paths.tcl on the extracted block of commit 70d58d7 at slow without mismatch (doc/mixer.rst, LO feedthrough paths): 2 to 10 fF on QEP and on QEN follow a linear model within 0.32 dB, with the null at 5.85 fF on QEP and -65.1 dBc a femtofarad; 1 and 2 mV in series with one quad base move the LO by 0.13 dB at most; 0.3 and 0.45 V of LO at the bases raise it by 1.4 and 3.1 dB as drawn and by 6.2 and 17.8 dB at the null. The layout's trim of 5.89 fF on QEP then gives -78.4, -75.4, -71.2 and -80.2 dBc without mismatch at the four corners, and the sign-off run of the trimmed block -31.85 dBc at worst of the 40 samples at typical (sample 33) against -31.82 dBc without the trim; outside CI the trimmed block's worst of the 40 samples is -28.69 dBc at slow and -33.86 dBc at cold_high, and -30.97 dBc over samples 41 to 80 at typical, so -32 dBc is met at cold_high only. The mismatch of one group at a time with draws kept is not run, because the kit's models cannot scale a device's mismatch by 1e-6; the hand model against the samples and the transconductor candidates are not run.
      - open

@@ -479,6 +479,44 @@ The quad's own offset is not a path at this level: 1 and 2 mV in series with Q1'
 
 The layout now trims the two nodes: a Metal3 tab of QEP over a Metal2 plate on VSS, tied to the ring, stands left of QEP's strap under the pair (layout/cells/mixer.tcl). ``make mixer-caps`` gives QEP 66.18 fF to VSS against 60.30 fF without it, 5.89 fF more and 6.02 fF more in all; every other figure of the net tables moved by less than 0.08 fF (IFP's to VSS by the most), and the QEP to QEN difference to VSS in the table of Net budgets is now 8.29 fF, the trim's. Without mismatch the extracted block then gives -78.42, -75.35, -71.16 and -80.21 dBc at typical, slow, fast and cold_high (``signoff sim signoff/mixer.toml feedthrough --corner typical,slow,fast,cold_high --samples 0``), against -49.76 and -49.72 dBc at typical and slow without the tab, well inside the -45 dBc that the team aims for (fast and cold_high were not run without the tab on this floorplan; on commit 3a07ce1 they gave -50.3 and -51.1 dBc). At typical and slow the gain and the largest V_CE of those runs are those without the tab within 0.001 dB and 0.2 mV. Under mismatch the as-drawn figure was a phasor of about 3.3e-3 of the wanted sideband, so the trim moves a sample of -32 dBc (2.5e-2) by at most 1.2 dB either way; the worst samples are led by the pair's offset (LO feedthrough under mismatch), which the trim does not touch.
 
+On the trimmed block, outside CI, the 40 fixed samples ran at slow and at cold_high (``signoff sim signoff/mixer.toml feedthrough --corner slow,cold_high --samples 40``) and samples 1 to 80 at typical (``--corner typical --samples 80``), on the tree committed with this section; every sample found its operating point.
+
+.. list-table:: LO feedthrough under mismatch on the trimmed block, extracted
+   :header-rows: 1
+
+   * - Corner and samples
+     - Worst, dBc (sample)
+     - Mean, dBc
+     - Standard deviation, dB
+     - Over -30 dBc
+     - Over -32 dBc
+   * - typical, 1 to 40 (the sign-off's)
+     - -31.85 (33)
+     - -41.58
+     - 6.55
+     - 0
+     - 1
+   * - typical, 41 to 80
+     - -30.97 (79)
+     - -42.65
+     - 6.97
+     - 0
+     - 2
+   * - slow, 1 to 40
+     - -28.69 (33)
+     - -38.40
+     - 6.42
+     - 1
+     - 5
+   * - cold_high, 1 to 40
+     - -33.86 (33)
+     - -43.25
+     - 6.49
+     - 0
+     - 0
+
+Against the untrimmed block of commit 3a07ce1 (study:mismatch_extremes) the worst sample at slow is the same within 0.03 dB and one sample instead of two passes -30 dBc there; cold_high gains 0.85 dB and samples 41 to 80 at typical lose 0.31 dB. At cold_high the largest V_CE over the samples is 1.3407 V (sample 29), 59 mV inside 1.4 V, and the largest quad V_BC 0.284 V (sample 38), 16 mV inside 0.3 V against the 30 mV sought; at slow they are 1.2767 V and 0.237 V. The -32 dBc asked of the transconductor is met at cold_high only, as before the trim: the worst samples are led by the pair's offset, which the trim does not reach.
+
 Not run yet of design review L3: the mismatch of one group at a time with the others keeping their draws. The kit's models take their mismatch from agauss with a third argument of (mm_ok != 1 ? 0 : 1), so an instance can switch its mismatch off but cannot scale it by 1e-6, and ngspice draws no number for a zero sigma (bench/study/mismatch_groups.tcl), so every device after a switched one would draw anew; scaling needs a change to the kit's model text, which the project does not make. The hand model of both paths against the samples, and the transconductor candidates of L3 (the 128 and 256 unit pairs with the collector window recentred, an sg13_lv_nmos pair at a higher V_DS, less emitter-node capacitance per unit of offset), are not run yet; study:mismatch_extremes in signoff/pending holds them.
 
 IF transconductor study

@@ -136,6 +136,16 @@ proc paths::Deck {text factor} {
     return $text
 }
 
+# every NAME VALUE pair a number, or an error that names the first that
+# is not
+proc paths::Numbers {args} {
+    foreach {name value} $args {
+        if {![string is double -strict $value]} {
+            error "$name must be a number, got '$value'"
+        }
+    }
+}
+
 # the capacitance path's hand model: the LO of the block without mismatch
 # is a phasor that a capacitor from QEP to VSS moves along one line, so its
 # size is proportional to the distance of the added capacitance from the
@@ -143,11 +153,7 @@ proc paths::Deck {text factor} {
 # NULL fF, the figure with ADDED fF on QEP (negative on QEN) is
 # REFERENCE + 20 log10(|ADDED - NULL| / NULL)
 proc paths::predict {reference null added} {
-    foreach {name value} [list reference $reference null $null added $added] {
-        if {![string is double -strict $value]} {
-            error "$name must be a number, got '$value'"
-        }
-    }
+    Numbers reference $reference null $null added $added
     if {$null <= 0} {
         error "the null must lie above 0 fF, got $null"
     }
@@ -160,11 +166,7 @@ proc paths::predict {reference null added} {
 # the null in fF from the figure REFERENCE with nothing added and FIGURE with
 # ADDED fF on QEP, where ADDED lies past the null (the phasor changed sign)
 proc paths::null {reference figure added} {
-    foreach {name value} [list reference $reference figure $figure added $added] {
-        if {![string is double -strict $value]} {
-            error "$name must be a number, got '$value'"
-        }
-    }
+    Numbers reference $reference figure $figure added $added
     if {$added <= 0} {
         error "the added capacitance must lie above 0 fF, got $added"
     }
