@@ -1324,6 +1324,8 @@ The plan's net budgets are checked on the netlist that ``signoff extract signoff
 
 No net budget is met, and each is nearer than on the row layout. The outputs carry 59 and 64 fF against 20 fF, and the quad leaf sets nearly all of it: the shielded leaf alone has budget figures of 36.9 and 43.4 fF (its collector buses, shields and straps), and the 6.5 fF by which OUTN exceeds OUTP in the leaf is most of the 7.1 fF difference on the block, because the leaf's OUTN strap stands between two VSS shield straps and OUTP's next to one. The wiring above the quad adds about 21 fF a side, the first piece of each sense string included. The coupling between the outputs, 5.50 fF, is where they run 2.2 um apart through the load row; the VSS shield between them there took it from 6.16 fF. The quad bases carry 75 and 73 fF against 60 fF; the LO coupling banks' top plates and the quad leaf's base buses take most of it, and LOBP and LOBN differ by 1.9 fF in all despite LOBN's 44 um crossing over the quad. The LO-to-output and LO-to-emitter cross terms now agree with their mirrors within 0.37 fF; the 18.9 fF difference of the row layout came from device_rows' track order in the channel above the core row, which the core no longer uses.
 
+The two differential pairs of the pair leaf miss the 1 fF asked of every pair as well. The quad emitter nodes differ by 8.29 fF to VSS, which is the trim's 5.89 fF on QEP and 2.45 fF of the wiring: the trim is placed by the LO feedthrough that it nulls (LO feedthrough paths), not by the capacitance to VSS, because the coupling of each node to the IF bases counts and the total does not. The IF nets differ by 6.55 fF to VSS and 3.91 fF in all; they leave the pair's base straps on TopMetal2 over the bias band to the bottom edge, IFN nearer the block's right edge than IFP, and which part of that run sets the difference was not traced.
+
 The quad emitter and IF nets' coupling within the pair is the IF pair leaf's own (140.7 fF between CA and CB, 147.3 fF between BA and BB in the leaf alone). Their couplings to each other decide the layout's own LO feedthrough: drawn plainly, the pair leaf puts CB next to BB of the row above in every row (34.6 fF in the leaf against about 10 fF between CA and BA), and the extracted block without mismatch showed -40.7 dBc at typical and -40.4 dBc at slow (``signoff sim signoff/mixer.toml feedthrough --corner typical,slow --samples 0``). Copies of that run's typical folder, with every parasitic capacitor of QEP and QEN taken out of the extracted netlist, rerun with ngspice and measured with bench/mixer/feedthrough.tcl, gave -74.0 dBc; with those of LOBP and LOBN taken out instead, -40.5 dBc, and with those of OUTP and OUTN, -40.2 dBc. The quad emitter nodes set it: they carry the quad's 2 f_LO, which the uneven coupling puts on the IF bases, and the quad turns it back into LO. The pair is therefore drawn with its buses interleaved (library reference, hbt_pair): the extracted block without mismatch then shows -49.5, -49.5, -50.3 and -51.1 dBc at typical, slow, fast and cold_high, against -49.3 and -41.2 dBc at typical and slow on the row layout. The pair with VSS shields instead gave -42.8 dBc at typical and added about 330 fF to each quad emitter node.
 
 The output pole after extraction, from ``signoff sim signoff/mixer.toml output_pole --corner typical,slow --samples 0`` on the layout of the Area section's third attempt, is 3.23 GHz at typical (259.47 ohm, 189.84 fF a side) and 2.86 GHz at slow (287.16 ohm, 193.47 fF), as on commit 3a07ce1 and against the plan's 3.8 and 3.4 GHz and 2.59 and 2.31 GHz on the row layout. By hand, 100 fF of load, about 32 fF of the quad collectors and sense resistors (the schematic's 4.58 GHz with 263 ohm) and the mean budget figure of the outputs, 61.4 fF, make 193.4 fF, and with 263 ohm a pole at 3.13 GHz, 3 % below the bench.
@@ -1455,7 +1457,7 @@ The block is 127.26 um wide, the width of the core, which the IF pair sets (123.
      - 70.6
      - 8,990
 
-The channels still take 23 % of the block. The team's aim of 20,000 um2 and the plan's budget of 27,000 um2 are not reached: the bias band alone, rows and channels, takes 20,960 um2, against the plan's 8,000 um2 with its routing. The band's five rows cannot become four as they are (102 to 125 um of devices each, 569 um together, against four rows of at most 125 um), and its NMOS row is as high as the two 18 um banks over it.
+Against the plan's area budget, the core with the loads, the LO coupling and the terminations takes 18,150 um2 against 16,000 um2 (10,000 for the RF core and 6,000 for the loads, LO coupling, terminations and bias resistors), and the bias band with its channels 20,960 um2 against 11,000 um2 (8,000 for the band with its routing and 3,000 for the channels to the ports). The channels still take 23 % of the block. The team's aim of 20,000 um2 and the plan's budget of 27,000 um2 are not reached: the bias band alone, rows and channels, takes 20,960 um2, against the plan's 8,000 um2 with its routing. The band's five rows cannot become four as they are (102 to 125 um of devices each, 569 um together, against four rows of at most 125 um), and its NMOS row is as high as the two 18 um banks over it.
 
 Crossings
 ---------
