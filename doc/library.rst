@@ -349,7 +349,7 @@ where 0.012 um is the width offset of the kit's rppd subcircuit and of its r3_cm
    * - the script ran and added no EXTBlock
      - ``rppd_array: GDS has no EXTBlock (111/0) after SCRIPT ran``
 
-The LO termination of the mixer was rppd_array_term, two resistors of 26 units in parallel (w 2, l 4), 21.2 ohm each by hand; it is now four rppd_array_term4, two resistors of four units (w 2, l 2.35) each, two arrays a side (doc/mixer.rst, Layout). The kit's mismatch model gives rppd_array_degen 0.18 % sigma between its two resistors, which is 0.10 mV of offset sigma at 2 mA a side (bench/leaf/rppd_mismatch.tcl, 200 copies, seed 1, against 0.181 % from the model's coefficients by hand). The capacitance-only extraction of signoff leaves out the track resistance, which adds about 4 ohm to each degeneration resistor in Magic's "rc" extraction.
+The LO termination of the mixer was rppd_array_term, two resistors of 26 units in parallel (w 2, l 4), 21.2 ohm each by hand; it is now four rppd_array_term4, two resistors of four units (w 2, l 2.35) each, two arrays a side (doc/mixer.rst, Layout). The kit's mismatch model gives rppd_array_degen, with its units of 2 x 3.8 um, 0.187 % sigma between its two resistors, which is 0.10 mV of offset sigma at 2 mA a side (``tclsh bench/leaf/rppd_mismatch.tcl``, 200 copies, seed 1), against 0.186 % by hand: 0.181 % from the model's coefficients for the earlier unit of 2 x 4 um, times the root of the area ratio. The capacitance-only extraction of signoff leaves out the track resistance, which adds about 4 ohm to each degeneration resistor in Magic's "rc" extraction.
 
 cmim_bank
 ---------

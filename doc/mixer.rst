@@ -48,8 +48,8 @@ Circuit
      - 1.6 mA a side
    * - Degeneration
      - rppd_array_degen
-     - 20 units in parallel a side
-     - 27.6 ohm a side
+     - 20 units of 2 x 3.8 um in parallel a side
+     - 26.3 ohm a side
    * - Tail mirror
      - nmos_mirror_tail
      - sg13_lv_nmos, 1 reference and 20 output units in one row, w=10u in 1 finger, l=0.3u, a dummy at each end
@@ -517,7 +517,177 @@ On the trimmed block, outside CI, the 40 fixed samples ran at slow and at cold_h
 
 Against the untrimmed block of commit 3a07ce1 (study:mismatch_extremes) the worst sample at slow is the same within 0.03 dB and one sample instead of two passes -30 dBc there; cold_high gains 0.85 dB and samples 41 to 80 at typical lose 0.31 dB. At cold_high the largest V_CE over the samples is 1.3407 V (sample 29), 59 mV inside 1.4 V, and the largest quad V_BC 0.284 V (sample 38), 16 mV inside 0.3 V against the 30 mV sought; at slow they are 1.2767 V and 0.237 V. The -32 dBc asked of the transconductor is met at cold_high only, as before the trim: the worst samples are led by the pair's offset, which the trim does not reach.
 
-Not run yet of design review L3: the mismatch of one group at a time with the others keeping their draws. The kit's models take their mismatch from agauss with a third argument of (mm_ok != 1 ? 0 : 1), so an instance can switch its mismatch off but cannot scale it by 1e-6, and ngspice draws no number for a zero sigma (bench/study/mismatch_groups.tcl), so every device after a switched one would draw anew; scaling needs a change to the kit's model text, which the project does not make. The hand model of both paths against the samples, and the transconductor candidates of L3 (the 128 and 256 unit pairs with the collector window recentred, an sg13_lv_nmos pair at a higher V_DS, less emitter-node capacitance per unit of offset), are not run yet; study:mismatch_extremes in signoff/pending holds them.
+Mismatch of one group at a time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's models take their mismatch from agauss with a third argument of (mm_ok != 1 ? 0 : 1), so an instance can switch its mismatch off but cannot scale it, and ngspice then draws no number for it. bench/study/mismatch_kept.tcl therefore puts a twin in front of every device that it switches off, the same kit device with every terminal on VSS, which draws the numbers the device drew in the full sample, so that every later device keeps its own draw. For one sample the command runs the feedthrough deck once for each of twelve groups, each run with the mismatch of that group alone (``signoff sim signoff/mixer.toml mismatch_kept --corner slow --samples 0 --at sample=K``; signoff sim takes no single sample, so the command writes the sample's header itself, the kit's mismatch sections and seed K, as signoff does for sample K). The groups are found by connectivity in the extracted netlist: the IF pair (base on IFP or IFN), the degeneration, the quad, the loads, the LO termination, the tail mirror, and the rest of the bias by device type (npn13G2, thick-oxide MOS, rppd, sg13_lv_nmos). The cap_cmim instances set mm_ok inside their own body and keep their mismatch in every group. A sample whose operating point KLU does not find is run again with ngspice's own sparse solver.
+
+Two checks hold the method. The run with every device's mismatch reproduces the feedthrough bench's own run of the same sample to the printed digit (sample 17: -29.05 dBc in both), and the command stops with an error unless the pair's area factors, read with ``show`` after the run, are the same in the run of the pair alone, where every device in front of the pair units has been switched off behind its twin, as in the full run.
+
+The 8 worst of the 40 fixed samples at slow were run on the block with the shorter degeneration units of Rows after extraction. The table is ``tclsh bench/study/mismatch_kept.tcl table FOLDER`` over the runs' folder. Offset and capacitance difference are those of the pair's area factors, V_T ln of the IFP side's area over the IFN side's and 2.48 fF a unit (the kit's cbco, cjc and cjcp of an Nx=1 unit at zero bias) times the difference of the areas. The last two columns are the hand values of the two paths below.
+
+.. list-table:: LO feedthrough at slow with the mismatch of one group, extracted block, dBc
+   :header-rows: 1
+
+   * - Sample
+     - Offset, mV
+     - C_QEP - C_QEN, fF
+     - Every device
+     - Pair
+     - Quad
+     - Degeneration
+     - Bias rppd
+     - No device
+     - Offset path, hand
+     - Capacitance path, hand
+   * - 17
+     - -1.41
+     - -6.59
+     - -29.05
+     - -29.50
+     - -53.12
+     - -70.74
+     - -71.99
+     - -75.05
+     - -31.42
+     - -48.68
+   * - 33
+     - 1.23
+     - 5.65
+     - -29.52
+     - -30.75
+     - -42.15
+     - -59.16
+     - -76.64
+     - -75.04
+     - -32.65
+     - -50.03
+   * - 11
+     - -0.90
+     - -4.24
+     - -29.62
+     - -33.38
+     - -37.08
+     - -64.68
+     - -76.39
+     - -75.07
+     - -35.31
+     - -52.51
+   * - 18
+     - -1.05
+     - -4.81
+     - -30.93
+     - -32.07
+     - -45.69
+     - -68.72
+     - -71.96
+     - -75.06
+     - -33.98
+     - -51.41
+   * - 16
+     - 1.11
+     - 5.16
+     - -31.54
+     - -31.59
+     - -50.02
+     - -54.63
+     - -72.64
+     - -75.06
+     - -33.49
+     - -50.81
+   * - 39
+     - -0.98
+     - -4.45
+     - -32.21
+     - -32.72
+     - -57.81
+     - -60.20
+     - -73.90
+     - -75.08
+     - -34.63
+     - -52.10
+   * - 14
+     - 0.91
+     - 4.18
+     - -32.78
+     - -33.32
+     - -57.79
+     - -59.00
+     - -72.74
+     - -75.04
+     - -35.22
+     - -52.65
+   * - 30
+     - 0.36
+     - 1.68
+     - -33.06
+     - -41.41
+     - -36.63
+     - -55.39
+     - -74.86
+     - -75.07
+     - -43.31
+     - -60.58
+
+The loads, the LO termination, the tail mirror and the bias npn13G2, thick-oxide MOS and sg13_lv_nmos each stay between -72.77 and -76.13 dBc in every sample, at the level of the run with no device's mismatch (-75.04 to -75.08 dBc, the layout's own imbalance with the capacitors' mismatch), so they carry no path of their own. The IF pair leads in seven of the eight samples. The quad is a path of its own: alone it reaches -36.63 dBc in sample 30, where it leads, and -37.08 dBc in sample 11, where it adds to the pair's -33.38 dBc to give -29.62 dBc. Its mechanism has not been traced. It is not the quad's V_BE offset, which moved the LO by at most 0.13 dB in the paths study, and the kit's area factor also scales the quad's junction capacitances, resistances and transit charge, which the runs do not separate. The degeneration stays below -54.6 dBc.
+
+The hand model of the LO is the sum of two paths of the pair: the offset path, 2 V_os / V_IF less the 0.454 dB of compression at the rated drive (Hand checks), and the capacitance path, 5.58e-4 of the wanted sideband a femtofarad of C_QEP - C_QEN (-49.72 dBc over the 5.85 fF null of the paths study at slow), times the pair's capacitance difference. Both paths grow with the same difference of the two sides' areas, so the capacitance path stays 17.2 to 17.5 dB under the offset path in every sample (4.6 fF a millivolt of offset at 125 C) and leads none. The offset path leads by the most in sample 39, where its hand value is -34.63 dBc against -32.72 dBc for the pair alone, 1.91 dB within the 3 dB that the model is held to. The pair alone lies 1.90 to 1.93 dB over the offset path's hand value in all eight samples. The capacitance path, coherent with the offset path because both come from the same area difference, can add up to 1.1 dB of that; the rest has not been traced to a part, as on the schematic (LO feedthrough under mismatch). The procedures (mismatchkept::predict, mismatchkept::model) have short tests in tests/studies.test against hand values.
+
+Sample 22 found no operating point with KLU in the feedthrough bench at slow; its run of mismatch_kept tried the sparse solver for each group (LO feedthrough on the present block, below). The 8 samples above needed the sparse solver in 2 to 4 of their 12 group runs each.
+
+Transconductor candidates after the group runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The group runs put the worst samples at slow on the pair's offset, with the quad second. The candidates of design review L3 were weighed against them.
+
+- **The layout's imbalance trimmed.** Done in the layout (above); with no device's mismatch the block gives -75.06 dBc at slow. It does not touch the offset path, and the worst of the 40 samples at slow is -29.05 dBc (sample 17) in the draw of the present block.
+- **npn13G2 pairs of 128 and 256 units a side, the collector window recentred.** Not rerun. The pair is eight rows of 16 units on a pitch of 6.7 by 7.11 um and sets the core's width, so 128 units a side take eight more rows, 56.9 um over the 127.26 um core, about 7,240 um2, which puts the block near 46,300 um2 against the 40,000 um2 of area_um2; 256 units take four times that. On the schematic they gave -27.82 (192 units) and -30.48 dBc (256 units) at slow, with the quad partly saturated (IF transconductor study).
+- **An sg13_lv_nmos pair with its V_DS raised.** A longer channel at the same W/L puts more drain capacitance on the quad emitter nodes, already 833 fF for nmos400 at l=0.3 um, and the quad's V_BC rises by about 0.04 V for every 100 fF (IF transconductor study). A higher quad emitter node is bound by Revised bias of the plan (near 1.0 V, for the pass device's saturation at ss, -40 C and 3.0 V). A cascode was run instead: nmos400 with an sg13_lv_nmos cascode of w=330u, l=0.3u on each drain, the gates on CASC, one core current through an rppd of w=1u, l=100u above a diode-connected npn13G2, decoupled by a cap_cmim (``signoff sim signoff/mixer.toml candidate_offset --schematic --corner CORNER --samples 40 --at cascode=100``, bench/study/transconductor.tcl). Between the pair's sources, one V_GS under the 1.2 V IF common mode, and the quad emitter node there are only 0.26 to 0.35 V for both devices. CASC moves from 1.29 V at -40 C to 1.47 V at 125 C, and the pair sits at 0.045 to 0.14 V of V_DS, in triode, with 15.8 to 19.4 mS of G_m against 23 mS. The cascode's own threshold mismatch then reaches the current: the offset sigma over the 40 samples is 0.80, 0.74 and 0.96 mV at typical, slow and cold_high (0.28 mV by hand for the pair's threshold alone), against 0.47, 0.64 and 0.37 mV for the present pair, and the worst predicted LO is -29.93, -30.09 and -28.54 dBc. Its feedthrough, conversion and compression benches were not run, because its offsets alone are worse than those of the present pair.
+- **Less emitter-node capacitance per unit of offset.** The pair's capacitance path stays 17 dB under its offset path in every sample, so it can move a worst sample by about 1 dB at most.
+- **The quad.** Twice the quad units would lower the quad's own path by about 3 dB and add their junction capacitance to the emitter nodes. In sample 11, where both paths add, that moves the figure by about 0.5 dB. Not run.
+
+No candidate inside the area row and the bias of the plan reaches -32 dBc at slow, so the present 64-unit pair stays. study:mismatch_extremes in signoff/pending keeps the figures, with three recorded attempts: the layout's imbalance trimmed (-29.05 dBc at slow, this block), the larger npn13G2 pairs (-30.48 dBc at slow for 256 units on the schematic, and out of the area row), and the sg13_lv_nmos pairs plain and cascoded (-29.82 and -30.09 dBc predicted from their offsets at slow).
+
+LO feedthrough of the present block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pair unchanged, the block with the shorter degeneration units of Rows after extraction ran the 40 fixed samples at slow and at cold_high (``signoff sim signoff/mixer.toml feedthrough --corner slow --samples 40``, then ``--corner cold_high``) and samples 1 to 80 at typical (``--corner typical --samples 80``), on the tree committed with this section. Samples 1 to 40 at typical are those of the sign-off run of Rows after extraction.
+
+.. list-table:: LO feedthrough under mismatch on the present block, extracted
+   :header-rows: 1
+
+   * - Corner and samples
+     - Worst, dBc (sample)
+     - Mean, dBc
+     - Standard deviation, dB
+     - Over -30 dBc
+     - Over -32 dBc
+   * - typical, 1 to 40 (the sign-off's)
+     - -31.92 (17)
+     - -42.04
+     - 7.07
+     - 0
+     - 1
+   * - typical, 41 to 80
+     - -31.70 (66)
+     - -44.20
+     - 7.09
+     - 0
+     - 2
+   * - slow, 1 to 40
+     - -29.05 (17)
+     - -38.95
+     - 7.22
+     - 3
+     - 5
+   * - cold_high, 1 to 40
+     - -34.02 (17)
+     - -43.61
+     - 6.92
+     - 0
+     - 0
+
+Sample 22 at slow found no operating point with KLU in the feedthrough bench, and found it with ngspice's own sparse solver in its run of mismatch_kept: -38.84 dBc with every device's mismatch, which the slow row of the table leaves out. Every other sample found its operating point with KLU. At cold_high the largest V_CE over the samples is 1.3358 V (sample 15), 64 mV inside 1.4 V, and the largest quad V_BC 0.2860 V, 14 mV inside 0.3 V against the 30 mV sought; at slow they are 1.2797 V and 0.2381 V, and at typical over samples 1 to 80 1.3406 V and 0.2630 V. The -32 dBc asked of the transconductor is met at cold_high only, and lo_feedthrough_dbc itself, at typical, holds over all 80 samples.
 
 IF transconductor study
 -----------------------
@@ -1133,7 +1303,7 @@ On the schematic of commit 0b10057, with the tail mirror and the pass device red
 Hand checks
 -----------
 
-``make mixer-hand`` (bench/mixer/hand_check.tcl) compares three typical figures of the sign-off run with hand values taken from the schematic's sizes. The core current is V_T ln 8 over the rppd hand value of XRCORE (260 ohm per square, 12 nm of width offset and 35 ohm um at each end), the tail is 140 core currents, R_L and R_E are the hand values of the leaf arrays, and the output pole comes from the output_pole bench, which ``make mixer-hand`` runs with signoff sim on the extracted block, as the sign-off now runs the other benches. The procedures and their tests are bench/mixer/hand.tcl and tests/mixer_hand.test. The figures below are from ``make mixer-hand`` after the sign-off run of Rows after extraction (below), on the same tree. The schematic's figures of the make check of commit e2cec75 were 9.917 dB against 10.443, 1.930 dBm against 2.405 and 3.6131 mA against 3.6032, with the pole at 4.58 GHz.
+``make mixer-hand`` (bench/mixer/hand_check.tcl) compares three typical figures of the sign-off run with hand values taken from the schematic's sizes. The core current is V_T ln 8 over the rppd hand value of XRCORE (260 ohm per square, 12 nm of width offset and 35 ohm um at each end), the tail is 140 core currents, R_L and R_E are the hand values of the leaf arrays, and the output pole comes from the output_pole bench, which ``make mixer-hand`` runs with signoff sim on the extracted block, as the sign-off now runs the other benches. The procedures and their tests are bench/mixer/hand.tcl and tests/mixer_hand.test. The figures below are from ``make mixer-hand`` after the sign-off run of Rows after extraction (below), on the same tree. The schematic's figures of the make check of commit e2cec75, with the degeneration units of 2 x 4 um, were 9.917 dB against 10.443, 1.930 dBm against 2.405 and 3.6131 mA against 3.6032, with the pole at 4.58 GHz.
 
 .. list-table:: Typical figures after extraction against hand values
    :header-rows: 1
@@ -1143,26 +1313,26 @@ Hand checks
      - Hand
      - Difference
    * - gain_2442_db (dB)
-     - 7.928
-     - 8.765
-     - -0.837 dB
+     - 8.990
+     - 9.804
+     - -0.814 dB
    * - op1db_dbm (dBm)
-     - 0.601
-     - 0.728
-     - -0.127 dB
+     - 1.342
+     - 1.435
+     - -0.093 dB
    * - supply_ma (mA)
-     - 3.6125
+     - 3.6202
      - 3.6032
-     - ratio 1.0026
+     - ratio 1.0047
 
-- The gain is (2/pi) R_L / (R_E + r_e), with r_e = V_T / (I_tail / 2), times the fundamental of a tanh pair at the measured LO amplitude on the bases (0.227 V peak after extraction) over that of hard switching, times a single pole (2.617 GHz from the output_pole bench on the extracted block, 259.5 ohm and 234.4 fF). Its limit is 1.5 dB. The hand value thus explains 1.68 dB of the 1.99 dB that the gain at 2.4425 GHz lost on extraction by the lower pole and the smaller LO swing alone.
+- The gain is (2/pi) R_L / (R_E + r_e), with r_e = V_T / (I_tail / 2), times the fundamental of a tanh pair at the measured LO amplitude on the bases (0.237 V peak after extraction) over that of hard switching, times a single pole (3.231 GHz from the output_pole bench on the extracted block, 259.5 ohm and 189.8 fF). Its limit is 1.5 dB. The gain at 2.4425 GHz lost 1.19 dB on extraction (10.182 dB on the schematic of the same tree, Rows after extraction), and the hand value gives 0.90 dB of that from the lower pole and the smaller LO swing alone, with the schematic's pole of 4.58 GHz and its 0.254 V of LO.
 - The 1-dB point is that of the degenerated pair alone, v = 2 V_T atanh(d / I_tail) + R_E d, where the fundamental of d falls 1 dB, taken to the output at the hand gain less 1 dB. Its limit is 1.5 dB.
 - The supply current is the core current times the PMOS mirror branches (among them the three LOBIAS sources), the tail and the two amplifier tails, plus the output sense divider at an output common mode of 2.0 V. Its limit is 5 %.
 
 Three figures of the studies have hand checks of their own, outside ``make mixer-hand``.
 
 - LO feedthrough (design review R5). A DC offset V_os reaches the LO frequency as the IF reaches each sideband but with twice the weight, so the LO tone is 2 V_os / V_IF against the sideband with no compression. At the rated drive the sideband's gain is compressed by C, the small-signal gain at 2.485 GHz less the gain at -10 dBm, while the offset sees the mean incremental gain over the IF swing, which a third-order compression lowers twice as much, so the ratio falls by C. ``tclsh bench/study/offset_hand.tcl`` reads the 20 MHz short form with its 1.6 mV offset (``signoff sim signoff/mixer.toml short_form_20m --schematic --corner typical --samples 0`` on the schematic of commit c3b2446) and the conversion bench at typical (make check of commit e2cec75 on a clean clone). The hand value is -30.351 dBc with C = 0.454 dB, and the short form gives -30.351 dBc, within 0.001 dB. Its limit is 1 dB. Without the compression term the hand value would be -29.90 dBc.
-- The IF pair's transconductance, which the pair_offset bench uses to refer each sample's rest current to the input. The pair carries 3.217 mA at typical, so r_e = V_T / I_side = 16.07 ohm, and R_E is 27.59 ohm a side (20 rppd of 2 um by 4 um at their hand value of 551.9 ohm). 1 / (r_e + R_E) is 22.90 mS against 22.42 mS simulated (``signoff sim signoff/mixer.toml pair_offset --schematic --corner typical --samples 0``).
+- The IF pair's transconductance, which the pair_offset bench uses to refer each sample's rest current to the input. The pair carries 3.229 mA at typical, so r_e = V_T / I_side = 16.01 ohm, and R_E is 26.30 ohm a side (20 rppd of 2 um by 3.8 um at their hand value of 526.1 ohm). 1 / (r_e + R_E) is 23.63 mS against 23.12 mS simulated (``signoff sim signoff/mixer.toml pair_offset --schematic --corner typical --samples 0`` on the tree committed with the shorter degeneration units of Rows after extraction).
 - The quad area imbalance of the same bench is 0 with no mismatch. Over the 40 samples its standard deviation is 0.132 against 0.141 expected from eight units of 10 % area sigma, (sqrt(8) 0.1) / 2.
 
 Testbenches
@@ -1338,9 +1508,9 @@ The view is written by layout/view.py from build/gds/mixer.gds.
 Rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
-With the layout in place, signoff judges every row on the netlist it extracts from build/gds/mixer.gds, with the capacitance of every wire, and the schematic is no longer simulated by the sign-off. The figures below are from ``signoff run signoff/mixer.toml`` on the tree committed with this section, run on this machine (8 cores), next to the schematic's of the make check of commit e2cec75.
+signoff judges every row on the netlist it extracts from build/gds/mixer.gds, with the capacitance of every wire; the schematic is no longer simulated by the sign-off. In the table the extracted figures are from ``signoff run signoff/mixer.toml`` on the tree committed with this paragraph, on this machine (8 cores), and the schematic's from ``signoff sim signoff/mixer.toml BENCH --schematic --corner typical,slow,fast,cold_high --samples 0`` for the conversion, feedthrough and compression benches on the same tree.
 
-.. list-table:: Rows on the schematic and after extraction (schematic / extracted)
+.. list-table:: Rows on the schematic and after extraction (schematic / extracted), degeneration units of 2 x 3.8 um
    :header-rows: 1
 
    * - Row
@@ -1351,62 +1521,62 @@ With the layout in place, signoff judges every row on the netlist it extracts fr
      - cold_high
    * - conversion_gain_db (dB)
      - at least 8
-     - 9.88 / **7.85**
-     - 9.19 / **6.87**
-     - 10.48 / 8.72
-     - 9.66 / **7.50**
+     - 10.15 / 8.93
+     - 9.56 / 8.18
+     - 10.58 / 9.51
+     - 9.80 / 8.52
    * - gain_flatness_db (dB)
      - at most 1
-     - 0.075 / 0.155
-     - 0.089 / 0.169
-     - 0.062 / 0.139
-     - 0.090 / 0.157
+     - 0.075 / 0.124
+     - 0.088 / 0.139
+     - 0.062 / 0.110
+     - 0.090 / 0.122
    * - supply_current_ma (mA)
      - at most 6
-     - 3.61 / 3.61
-     - 4.18 / 4.18
-     - 3.31 / 3.31
-     - 2.53 / 2.53
+     - 3.62 / 3.62
+     - 4.35 / 4.35
+     - 3.15 / 3.15
+     - 2.45 / 2.45
    * - lo_feedthrough_dbc (dBc), no mismatch
      - at most -30
-     - -76.0 / -43.4
-     - -70.2 / -37.2
-     - -70.0 / -54.4
-     - -72.7 / -37.1
+     - -75.2 / -79.3
+     - -71.8 / -75.4
+     - -69.7 / -71.1
+     - -71.7 / -78.8
    * - hbt_vce_max_v (V)
      - at most 1.4
-     - 1.330 / 1.294
-     - 1.263 / 1.223
-     - 1.363 / 1.331
-     - 1.349 / 1.316
+     - 1.333 / 1.314
+     - 1.279 / 1.255
+     - 1.348 / 1.332
+     - 1.335 / 1.316
    * - output_p1db_dbm (dBm)
      - at least -12
-     - 1.93 / 0.60
-     - 3.63 / 2.11
-     - 0.68 / -0.62
-     - -0.46 / -1.16
+     - 1.88 / 1.34
+     - 3.93 / 3.25
+     - 0.08 / -0.45
+     - -0.80 / -0.57
    * - hbt_vce_sweep_v (V), stretch
      - at most 1.4
-     - 1.395 / 1.368
-     - 1.412 / 1.375
-     - 1.382 / 1.356
-     - 1.359 / 1.345
+     - 1.392 / 1.381
+     - **1.433** / **1.415**
+     - 1.355 / 1.347
+     - 1.340 / 1.338
    * - LO at the quad bases (V peak differential)
      - about 0.3
-     - 0.254 / 0.227
-     - 0.272 / 0.245
-     - 0.237 / 0.209
-     - 0.270 / 0.243
+     - 0.254 / 0.237
+     - 0.270 / 0.254
+     - 0.238 / 0.220
+     - 0.269 / 0.253
 
-Over the 40 mismatch samples at typical the LO feedthrough is -39.15 dBc on average, with a standard deviation of 4.37 dB, and -32.45 dBc at worst (sample 18), so lo_feedthrough_dbc is met. The conversion gain misses at three corners by up to 1.13 dB, and it stays in signoff/pending with these figures. Three things lower it together. The output pole falls from 4.58 GHz on the schematic to 2.62 GHz, because each output carries its wiring (67 to 76 fF in all, see the capacitance table) and the collectors of the quad on top of the 100 fF load. The LO amplitude on the quad bases falls by 10 to 12 %, because each LO port now drives 99 to 107 fF of wiring besides the bases. And the feedthrough without mismatch, -37 to -54 dBc against about -70 dBc on the schematic, shows the asymmetry of the wiring. Meeting the gain after extraction, and bringing the layout's own feedthrough nearer the -45 dBc the team aims for, is the next step of the plan. All start-up, MOS voltage, V_BC and regulator rows stay met after extraction.
+Every binding row is met after extraction at every corner. Over the 40 mismatch samples at typical the LO feedthrough is -31.92 dBc at worst (sample 17), -42.04 dBc on average with a standard deviation of 7.07 dB, so lo_feedthrough_dbc is met, by 1.92 dB, and both faults fail their rows. The extracted block loses 1.07 to 1.38 dB of gain against the schematic, most of it at slow. The output pole accounts for most of that: each output carries 59 to 64 fF of wiring besides the 100 fF load (Net budgets), and the output pole falls to 3.23 GHz at typical and 2.86 GHz at slow (3.13 GHz by hand from R_L and the extracted output capacitance, Hand checks); each LO port drives its wiring besides the quad bases, which lowers the LO there by 6 to 8 %. The stretch row hbt_vce_sweep_v misses at slow, by 15 mV after extraction and 33 mV on the schematic, because the compression sweep drives the outputs harder than the rated IF. The LO feedthrough without mismatch is the layout's imbalance alone after the trim of LO feedthrough paths, -71.1 dBc at worst, well inside the -45 dBc that the team aims for.
 
-With the core fix, the shielded quad and the capacitor banks over the rows, the sign-off run of the Layout section gives a conversion gain of 7.82, 6.96, 8.51 and 7.37 dB at typical, slow, fast and cold_high, the least of the three outputs, so conversion_gain_db still misses at three corners. Its 40 samples at typical are drawn anew by the resized and added devices: the worst is -30.74 dBc (sample 38), the mean -41.00 dBc and the standard deviation 5.39 dB (``tclsh bench/study/transconductor.tcl feedthroughs feedthrough build/signoff/mixer/spec``), so lo_feedthrough_dbc is met in this draw by 0.74 dB, and the quad_emitter_shrunk fault fails it. The largest V_CE at rated drive over the 40 samples is 1.3072 V. Every start-up, MOS voltage, V_BC and regulator row is met.
+conversion_gain_db was met at slow on the third attempt, each the least gain of the four corners' sign-off runs:
 
-With the RF core placed by position and the pair's buses interleaved (Layout), ``signoff run signoff/mixer.toml`` on the tree committed with this paragraph gives a conversion gain of 8.67, 7.92, 9.25 and 8.26 dB at typical, slow, fast and cold_high, 0.85 to 0.96 dB more than the row layout, so conversion_gain_db misses only at slow, by 0.08 dB. The output pole moved from 2.59 to 3.23 GHz at typical (Net budgets). Over the 40 samples at typical the LO feedthrough is -31.23 dBc at worst (sample 13), -40.48 dBc on average with a standard deviation of 6.76 dB, so lo_feedthrough_dbc is met by 1.23 dB; the same samples gave -29.84 dBc at worst with the pair drawn plainly, the run that led to the interleaved buses. The largest V_CE at rated drive over the 40 samples is 1.3369 V (sample 34). The 1-dB output power is -0.52 dBm at worst (cold_high) and the supply current 4.34 mA at worst (slow). Every start-up, MOS voltage, V_BC and regulator row is met. The stretch row hbt_vce_sweep_v reaches 1.418 V at slow, over its 1.4 V, where the row layout reached 1.375 V: the higher gain swings the outputs further. The plots below are of this run, drawn with gnuplot 6 (Debian package gnuplot-nox).
+- the first extracted layout, every part in rows: 7.85, 6.87, 8.72 and 7.50 dB at typical, slow, fast and cold_high, the outputs carrying 67 to 76 fF of wiring, 35 fF of it between OUTP and OUTN;
+- the RF core placed by position with the pair's buses interleaved (commit 3a07ce1), and after it the third floorplan of Area: 8.67, 7.92, 9.25 and 8.27 dB, 0.08 dB short at slow, the output pole at 3.23 GHz at typical;
+- the degeneration units shortened from 2 x 4 um to 2 x 3.8 um, R_E from 27.6 to 26.3 ohm a side (the hand values of the leaf array, checked by ``make leaf-values``): 8.93, 8.18, 9.51 and 8.52 dB, the table above. The largest V_CE rises by 3 mV at fast, to 1.3323 V, and the supply current does not change. The resistors' own offset sigma rises from 0.181 % to 0.187 % (library reference, rppd_array), 0.10 mV at the pair's current.
 
-With the third floorplan of Area (the bias HBTs in one array, the packed channels and the lower bank), ``signoff run signoff/mixer.toml`` on the tree committed with this paragraph gives a conversion gain of 8.67, 7.92, 9.25 and 8.27 dB at typical, slow, fast and cold_high, within 0.01 dB of the run above, so conversion_gain_db still misses at slow only, by 0.08 dB. Over the 40 samples at typical the LO feedthrough is -31.82 dBc at worst (sample 13), -40.83 dBc on average with a standard deviation of 6.14 dB, and both faults fail their rows. The largest V_CE at rated drive is 1.3288 V (fast), the 1-dB output power -0.53 dBm at worst (cold_high) and the supply current 4.34 mA at worst (slow); every start-up, MOS voltage, V_BC and regulator row is met, and the stretch row hbt_vce_sweep_v again reaches 1.417 V at slow. Without mismatch the same tree gives -49.76 dBc at typical and -49.72 dBc at slow (``signoff sim signoff/mixer.toml feedthrough --corner typical,slow --samples 0``), against -49.5 dBc at both on commit 3a07ce1, so the layout's own balance did not change. The margin under mismatch did: the same run on the tree before the bank over the pass devices was redrawn, whose RF core is the same, gave -29.38 dBc at typical (sample 17), 0.62 dB over the row, and failed quad_emitter_shrunk for want of a passing row. The RF core and its figure without mismatch are the same in both runs, so the difference lies in the draw: redrawing the bank reorders the extracted netlist, and the samples' mismatch numbers then fall on other devices (the per-device draws of the two runs were not compared). The row holds in one draw and misses in the next, as the fresh samples of LO feedthrough under mismatch show (study:mismatch_extremes in signoff/pending).
-
-With the trim of the quad emitter nodes (LO feedthrough paths) and nothing else changed, ``signoff run signoff/mixer.toml`` on the tree committed with that section gives 8.67, 7.92, 9.25 and 8.27 dB of conversion gain, 39,115.91 um2 and both faults failing their rows, as without the trim. Over the 40 samples at typical the LO feedthrough is -31.85 dBc at worst (sample 33), -41.58 dBc on average with a standard deviation of 6.55 dB. The trim adds no device, and the samples keep their draws: the five worst samples move by -0.92 to +1.04 dB, sample 13 from -31.82 to -32.62 dBc and sample 33 from -32.77 to -31.85 dBc, within the 1.2 dB that the as-drawn phasor allows, while the samples under -44 dBc move by up to 10 dB either way. The largest quad V_BC without mismatch is 0.266 V (cold_high).
+Redrawing the degeneration array reordered the extracted netlist, so the 40 fixed samples drew anew, as after every layout edit (LO feedthrough under mismatch); in this draw the worst at typical is -31.92 dBc against -31.85 dBc before.
 
 .. figure:: mixer_gain_extracted.png
 

@@ -7,7 +7,7 @@ set folder [expr {$argc > 0 ? [lindex $argv 0] : "schematic"}]
 # cell: resistors, units a resistor, w and l in um, grouping, ring
 set cells {
     rppd_array         {2  2 2.0 3.8 parallel 1}
-    rppd_array_degen   {2 20 2.0 4.0 parallel 1}
+    rppd_array_degen   {2 20 2.0 3.8 parallel 1}
     rppd_array_term    {2 26 2.0 4.0 parallel 1}
     rppd_array_term4   {2  4 2.0 2.35 parallel 1}
     rppd_array_bias    {2  4 1.0 4.5 series   1}

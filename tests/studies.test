@@ -12,6 +12,7 @@ source [file join $root bench study transconductor.tcl]
 source [file join $root bench study mismatch_groups.tcl]
 source [file join $root bench study core_fix.tcl]
 source [file join $root bench study paths.tcl]
+source [file join $root bench study mismatch_kept.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] studies.[pid]]
 file mkdir $scratch
@@ -376,6 +377,32 @@ test candidate-1.2 {an NMOS candidate: one device a side and its own degeneratio
         [llength [lines_of $text {^XR1_\d+ }]] [llength [lines_of $text {^XR2_\d+ A2 B2 VSS rppd w=2u l=4u$}]]
 } -result {{{XMA CAI BA EA VSS sg13_lv_nmos w=1330u l=0.3u ng=133} {XMB CBI BB EB VSS sg13_lv_nmos w=1330u l=0.3u ng=133}} 0 35 35}
 
+test candidate-1.7 {a cascode candidate: pair and cascode a side, the CASC port and its bias} -body {
+    set text [transconductor::Netlist [read_case candidate.spice] cascode100]
+    list [lines_of $text {^XMC?[AB] }] [lines_of $text {^\.subckt hbt_pair}] [lines_of $text {^XPAIR }] \
+        [lines_of $text {^X[MRQC]CASC }] [llength [lines_of $text {^XR1_\d+ }]]
+} -result {{{XMA DA BA EA VSS sg13_lv_nmos w=1330u l=0.3u ng=133} {XMCA CAI CASC DA VSS sg13_lv_nmos w=330u l=0.3u ng=33} {XMB DB BB EB VSS sg13_lv_nmos w=1330u l=0.3u ng=133} {XMCB CBI CASC DB VSS sg13_lv_nmos w=330u l=0.3u ng=33}} {{.subckt hbt_pair CA CB BA BB EA EB VSS CASC}} {{XPAIR QEP QEN IFP IFN EP EN VSS CASC hbt_pair}} {{XMCASC CASC CORE_P VCC VCC sg13_hv_pmos w=10u l=4u} {XRCASC CASC CASC_D VSS rppd w=1u l=100u b=0} {XQCASC CASC_D CASC_D VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u} {XCCASC CASC VSS cap_cmim w=20u l=20u}} 35}
+
+test candidate-1.8 {a cascode candidate without the pair's instance fails} -body {
+    transconductor::Netlist [read_case candidate_no_pair.spice] cascode100
+} -returnCodes error -result {the subcircuit mixer holds no hbt_pair instance}
+
+test candidate-1.9 {a cascode of zero length is no candidate} -body {
+    transconductor::Netlist [read_case candidate.spice] cascode0
+} -returnCodes error -match glob -result {unknown candidate 'cascode0' *}
+
+test candidate-1.10 {the decks of a cascode candidate} -body {
+    set offset [transconductor::CascodeDeck "t\nop\n.endc\n.end" candidate_offset]
+    set caps [transconductor::CascodeDeck "t\nxpair qea qeb ba bb ea eb 0 hbt_pair\n.end" candidate_caps]
+    list [llength [lines_of $offset {^(let|echo) }]] [lindex [split $offset \n] end-1] [lines_of $caps {casc}]
+} -result {6 .endc {{xpair qea qeb ba bb ea eb 0 casc hbt_pair} {vcasc casc 0 1.33}}}
+
+foreach {name deck} {offset candidate_offset caps candidate_caps} {
+    test candidate-1.11.$name "a $name deck without the place for the cascode fails" -body {
+        transconductor::CascodeDeck "t\nop\n.end" $deck
+    } -returnCodes error -result "$deck: no place for the cascode's lines"
+}
+
 test candidate-1.3 {an unknown candidate fails} -body {
     transconductor::Netlist [read_case candidate.spice] nokit64
 } -returnCodes error -match glob -result {unknown candidate 'nokit64' (known: npn64, *)}
@@ -395,8 +422,9 @@ test candidate-1.6 {a degeneration of one resistor fails} -body {
 foreach {name settings result code} {
     units   {SIGNOFF_UNITS 128}         npn128 0
     area    {SIGNOFF_AREA 400.0}        nmos400 0
-    both    {SIGNOFF_UNITS 64 SIGNOFF_AREA 200} {run with one of --at units=N or --at area=A} 1
-    none    {}                          {run with one of --at units=N or --at area=A} 1
+    cascode {SIGNOFF_CASCODE 100.0}     cascode100 0
+    both    {SIGNOFF_UNITS 64 SIGNOFF_AREA 200} {run with one of --at units=N, --at area=A or --at cascode=L} 1
+    none    {}                          {run with one of --at units=N, --at area=A or --at cascode=L} 1
     word    {SIGNOFF_UNITS many}        {SIGNOFF_UNITS 'many' is not a positive whole number} 1
     zero    {SIGNOFF_AREA 0}            {SIGNOFF_AREA '0' is not a positive whole number} 1
     part    {SIGNOFF_UNITS 63.5}        {SIGNOFF_UNITS '63.5' is not a positive whole number} 1
@@ -473,7 +501,7 @@ test candidate-7.1 {the summary of two candidates at two corners} -body {
 
 test candidate-7.2 {a run folder of another name fails} -body {
     transconductor::summary [list [file join $cases candidates_badname]] {typical 27}
-} -returnCodes error -result {run folder typical_units_64_sample_x is not CORNER_sample_K, CORNER_units_N_sample_K, CORNER_area_A_sample_K, CORNER_group_G_sample_K or CORNER_fix_F_sample_K}
+} -returnCodes error -result {run folder typical_units_64_sample_x is not CORNER_sample_K, CORNER_units_N_sample_K, CORNER_area_A_sample_K, CORNER_group_G_sample_K, CORNER_fix_F_sample_K or CORNER_cascode_L_sample_K}
 
 test candidate-7.3 {a candidate whose only run has no current fails} -body {
     transconductor::summary [list [file join $cases candidates_missing]] {typical 27}
@@ -782,6 +810,159 @@ foreach {name arguments message} {
         paths::null {*}$arguments
     } -returnCodes error -result $message
 }
+
+# mismatch of one group with every draw kept: each switched device behind
+# a twin on VSS
+
+proc kept_lines {text pattern} {
+    lsearch -all -inline -regexp [split $text \n] $pattern
+}
+
+test kept-1.1 {the pair group: both units kept, every other kit device behind its twin} -body {
+    lassign [mismatchkept::Netlist [read_case kept/mixer.spice] 1] text kept switched pair
+    list $kept $switched $pair [kept_lines $text {^XTWIN_X[02] }] [kept_lines $text {^X[02] }] \
+        [llength [kept_lines $text {mm_ok=0$}]] [kept_lines $text {^X1[01] }]
+} -result {2 9 {{X1 ifp} {X3 ifn}} {{XTWIN_X0 VSS VSS VSS VSS sg13_hv_pmos w=10u l=4u pre_layout=0} {XTWIN_X2 VSS VSS VSS rppd l=3.8u w=2u}} {{X0 VCC core_p tail_ref VCC sg13_hv_pmos w=10u l=4u pre_layout=0 mm_ok=0} {X2 en tail VSS rppd l=3.8u w=2u mm_ok=0}} 9 {{X10 VSS amp_bias ln_tail VSS sg13_lv_nmos w=2u l=2u mm_ok=0} {X11 lobp LOP cap_cmim w=18u l=18u}}}
+
+test kept-1.2 {each twin stands just before its device} -body {
+    lassign [mismatchkept::Netlist [read_case kept/mixer.spice] 3] text
+    set lines [split $text \n]
+    set order {}
+    foreach line $lines {
+        if {[regexp {^(X\S+)} $line - name]} {
+            lappend order $name
+        }
+    }
+    lrange $order 0 9
+} -result {XTWIN_X0 X0 XTWIN_X1 X1 XTWIN_X2 X2 XTWIN_X3 X3 X4 XTWIN_X5}
+
+foreach {number name count} {
+    2 degeneration 1  3 quad 1  4 loads 1  5 termination 1  6 tail 1
+    7 bias_npn 1  8 bias_hv_mos 1  9 bias_rppd 1  10 bias_lv_nmos 1
+} {
+    test kept-2.$name "group $number keeps its $count device" -body {
+        lrange [mismatchkept::Netlist [read_case kept/mixer.spice] $number] 1 2
+    } -result [list $count [expr {11 - $count}]]
+}
+
+test kept-2.all_none {group 0 keeps every device and leaves the text, group 11 none} -body {
+    set all [mismatchkept::Netlist [read_case kept/mixer.spice] 0]
+    list [lrange $all 1 2] [expr {[lindex $all 0] eq [read_case kept/mixer.spice]}] \
+        [lrange [mismatchkept::Netlist [read_case kept/mixer.spice] 11] 1 2]
+} -result {{11 0} 1 {0 11}}
+
+test kept-2.unknown {an unknown group fails} -body {
+    mismatchkept::Netlist [read_case kept/mixer.spice] 12
+} -returnCodes error -match glob -result {group '12' is not one of 0 all, 1 pair, *, 11 none}
+
+test kept-2.no_pair {a netlist without the IF pair fails} -body {
+    mismatchkept::Netlist [read_case kept/no_pair.spice] 0
+} -returnCodes error -result {no IF pair unit (npn13G2 with its base on IFP or IFN) in the subcircuit mixer}
+
+test kept-2.no_mixer {a netlist without the subcircuit mixer fails} -body {
+    mismatchkept::Netlist [read_case quad.spice] 0
+} -returnCodes error -result {no subcircuit mixer in the netlist}
+
+test kept-3.1 {the sample's header: the mismatch sections and its seed} -body {
+    expr {[mismatchkept::Header [read_case kept/header.spice] 33] eq [string map {seed=1 seed=33} [read_case kept/header_mismatch.spice]]}
+} -result 1
+
+foreach {name file sample message} {
+    zero      header.spice           0  {sample '0' is not a whole number from 1}
+    garbled   header.spice           3x {sample '3x' is not a whole number from 1}
+    mismatch  header_mismatch.spice  5  {the header holds mismatch libraries already; run with --samples 0}
+    two_seeds header_two_seeds.spice 5  {the header sets the seed on 2 lines, not on one}
+    four_libs header_four_libs.spice 5  {the header names 4 of the five corner libraries with mismatch sections}
+} {
+    test kept-3.$name "$name fails" -body {
+        mismatchkept::Header [read_case kept/$file] $sample
+    } -returnCodes error -result $message
+}
+
+# V_T at 125 C is 34.310 mV; ln(1.1 / 0.9) = 0.20067; one unit's collector
+# capacitance 0.59 + 0.3825 + 4.56 x 0.25^0.8 = 2.4767 fF, times 0.2
+foreach {name pair offset capacitance} {
+    ifp_larger {{X1 ifp} {X3 ifn}} 6.8850 0.49535
+    ifn_larger {{X1 ifn} {X3 ifp}} -6.8850 -0.49535
+} {
+    test kept-4.$name "offset and capacitance difference from the areas, $name" -body {
+        lassign [mismatchkept::Pair [read_case kept/areas.log] $pair 125] mv ff
+        list [off $mv $offset 1e-3] [off $ff $capacitance 1e-4]
+    } -result {{} {}}
+}
+
+foreach {name file message} {
+    garbled areas_garbled.log {area '0.9x' of q.xdut.x1.qnpn13g2 is not a positive number}
+    short   areas_short.log   {the areas deck shows no area for q.xdut.x3.qnpn13g2}
+} {
+    test kept-4.$name "a $name areas log fails" -body {
+        mismatchkept::Pair [read_case kept/$file] {{X1 ifp} {X3 ifn}} 125
+    } -returnCodes error -result $message
+}
+
+test kept-4.one_side {a pair with units on one side only fails} -body {
+    mismatchkept::Pair [read_case kept/areas.log] {{X1 ifp} {X3 ifp}} 125
+} -returnCodes error -result {the IF pair has no unit on one side}
+
+# hand values of both paths: 2 x 1 mV over 100 mV is -33.98 dB, less the
+# 0.454 dB of compression; 3.2659e-3 of the wanted sideband over 5.85 fF is
+# 5.5828e-4 a fF, -65.063 dBc, and 8 fF add 18.062 dB
+foreach {name arguments offset capacitance} {
+    one_each  {1.0 1.0}   -34.433 -65.063
+    signs     {-1.0 -8.0} -34.433 -47.001
+    zero      {0 0}       -300.0  -300.0
+} {
+    test kept-5.$name "both paths by hand, $name" -body {
+        lassign [mismatchkept::predict {*}$arguments] a b
+        list [off $a $offset 2e-3] [off $b $capacitance 2e-3]
+    } -result {{} {}}
+}
+
+test kept-5.garbled {a garbled capacitance fails} -body {
+    mismatchkept::predict 1.0 8x
+} -returnCodes error -result {capacitance '8x' is not a number}
+
+test kept-6.1 {samples of the runs in sample order, with both hand values} -body {
+    lmap line [mismatchkept::Samples [file join $cases kept runs]] {
+        lmap value [lrange $line 0 6] {format %.2f $value}
+    }
+} -result {{3.00 1.00 0.50 -34.43 -71.08 -34.00 -34.20} {12.00 0.01 -8.00 -74.43 -47.00 -46.00 -46.50}}
+
+test kept-6.missing {a run without one group's figure fails} -body {
+    mismatchkept::Samples [file join $cases kept runs_missing]
+} -returnCodes error -match glob -result {*lo_quad_dbc*}
+
+test kept-6.none {a folder without runs fails} -body {
+    mismatchkept::Samples [file join $cases kept]
+} -returnCodes error -result "no mismatch_kept runs in [file join $cases kept]"
+
+# each path is judged where it leads the other by the most, whichever
+# order the samples come in
+foreach {name order} {rising {0 1} falling {1 0}} {
+    test kept-7.$name "the sample where each path leads most, $name" -body {
+        set lines [mismatchkept::Samples [file join $cases kept runs]]
+        set model [mismatchkept::model [lmap index $order {lindex $lines $index}]]
+        lmap entry $model {lassign $entry path sample lead hand run difference; list $path $sample [format %.2f $lead] [format %.2f $difference]}
+    } -result {{offset 3 36.65 0.23} {capacitance 12 27.43 0.50}}
+}
+
+test kept-7.no_lead {a path that leads no sample has a negative lead} -body {
+    set lines [lrange [mismatchkept::Samples [file join $cases kept runs]] 0 0]
+    lappend lines [lreplace [lindex $lines 0] 0 0 4]
+    lmap entry [mismatchkept::model $lines] {format %.2f [lindex $entry 2]}
+} -result {36.65 -36.65}
+
+test kept-7.limit {3 dB either way is within, 3.01 dB outside} -body {
+    lmap difference {3.0 -3.0 3.01 -3.01} {mismatchkept::verdict $difference}
+} -result {within within outside outside}
+
+test kept-7.garbled {a garbled difference fails} -body {
+    mismatchkept::verdict 3dB
+} -returnCodes error -result {difference '3dB' is not a number}
+
+test kept-7.one {one sample fails} -body {
+    mismatchkept::model [lrange [mismatchkept::Samples [file join $cases kept runs]] 0 0]
+} -returnCodes error -result {the hand model needs at least 2 samples}
 
 file delete -force $scratch
 

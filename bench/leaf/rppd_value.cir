@@ -31,9 +31,8 @@ let degen_r2 = 0.1 / i(vdegen_b2)
 * offset (6 nm in the kit's rppd subcircuit and 6 nm more in res_rppd) and
 * the end resistance of 35 ohm um at each contact
 let unit_2u_3u8 = 260 * 3.8 / (2 + 0.012) + 2 * 35 / 2
-let unit_2u_4u = 260 * 4 / (2 + 0.012) + 2 * 35 / 2
 let load_hand = unit_2u_3u8 / 2
-let degen_hand = unit_2u_4u / 20
+let degen_hand = unit_2u_3u8 / 20
 let load_ratio = load_r1 / load_hand
 let degen_ratio = degen_r1 / degen_hand
 

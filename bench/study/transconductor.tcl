@@ -38,15 +38,31 @@ namespace eval transconductor {
         nmos800 {nmos {2670 0.3 267} 29}
     }
     variable modes {offset feedthrough conversion compression}
+
+    # sg13_lv_nmos pair of nmos400 with an sg13_lv_nmos cascode on each
+    # drain, w l and fingers of pair and cascode, and the degeneration of
+    # nmos400. The cascode gates sit on CASC, one core current through an
+    # rppd of w=1u and the length that the candidate names (cascodeL, L in
+    # um) above a diode-connected npn13G2, decoupled by a cap_cmim
+    variable cascode {cascode {1330 0.3 133 330 0.3 33} 35}
+}
+
+# kind, size and degeneration of candidate NAME
+proc transconductor::Lookup {name} {
+    variable candidates
+    variable cascode
+    if {[regexp {^cascode([0-9]+)$} $name - length] && $length > 0} {
+        return [linsert $cascode end $length]
+    }
+    if {![dict exists $candidates $name]} {
+        error "unknown candidate '$name' (known: [join [dict keys $candidates] {, }], cascodeL)"
+    }
+    dict get $candidates $name
 }
 
 # the netlist with the pair and the degeneration of candidate NAME
 proc transconductor::Netlist {text name} {
-    variable candidates
-    if {![dict exists $candidates $name]} {
-        error "unknown candidate '$name' (known: [join [dict keys $candidates] {, }])"
-    }
-    lassign [dict get $candidates $name] kind size degeneration
+    lassign [Lookup $name] kind size degeneration length
     set lines [split $text \n]
 
     # pair: sense sources in series with both collectors or drains
@@ -62,13 +78,22 @@ proc transconductor::Netlist {text name} {
                 lappend body "XQ${side}_$unit C${side}I B$side E$side VSS npn13G2 Nx=1 le=0.9u we=0.07u"
             }
         }
-    } else {
+    } elseif {$kind eq "nmos"} {
         lassign $size width length fingers
         foreach side {A B} {
             lappend body "XM$side C${side}I B$side E$side VSS sg13_lv_nmos w=${width}u l=${length}u ng=$fingers"
         }
+    } else {
+        lassign $size width channel fingers cascodeWidth cascodeChannel cascodeFingers
+        foreach side {A B} {
+            lappend body "XM$side D$side B$side E$side VSS sg13_lv_nmos w=${width}u l=${channel}u ng=$fingers" \
+                "XMC$side C${side}I CASC D$side VSS sg13_lv_nmos w=${cascodeWidth}u l=${cascodeChannel}u ng=$cascodeFingers"
+        }
     }
     set lines [lreplace $lines [expr {$start + 1}] [expr {$stop - 1}] {*}$body]
+    if {$kind eq "cascode"} {
+        set lines [Cascode $lines $start $length]
+    }
 
     # degeneration: the drawn unit, as many in parallel as the candidate takes
     lassign [mixbench::subcircuit $lines rppd_array_degen] start stop
@@ -98,12 +123,37 @@ proc transconductor::Netlist {text name} {
     return [join $lines \n]
 }
 
+# the cascode gate port on the pair and its bias in the mixer: a core
+# current through an rppd of LENGTH um above a diode-connected npn13G2
+proc transconductor::Cascode {lines start length} {
+    lset lines $start "[lindex $lines $start] CASC"
+    lassign [mixbench::subcircuit $lines mixer] first last
+    set found 0
+    for {set index [expr {$first + 1}]} {$index < $last} {incr index} {
+        set words [regexp -all -inline {\S+} [lindex $lines $index]]
+        if {[string tolower [lindex $words end]] eq "hbt_pair"} {
+            lset lines $index [join [linsert $words end-1 CASC] " "]
+            set lines [linsert $lines [expr {$index + 1}] \
+                "XMCASC CASC CORE_P VCC VCC sg13_hv_pmos w=10u l=4u" \
+                "XRCASC CASC CASC_D VSS rppd w=1u l=${length}u b=0" \
+                "XQCASC CASC_D CASC_D VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u" \
+                "XCCASC CASC VSS cap_cmim w=20u l=20u"]
+            incr found
+            break
+        }
+    }
+    if {!$found} {
+        error "the subcircuit mixer holds no hbt_pair instance"
+    }
+    return $lines
+}
+
 # the candidate that --at names: units=N for an npn13G2 pair of N units a
 # side, area=A for an sg13_lv_nmos pair of A um2 a side
 proc transconductor::candidate {} {
     global env
     set given {}
-    foreach {parameter kind} {SIGNOFF_UNITS npn SIGNOFF_AREA nmos} {
+    foreach {parameter kind} {SIGNOFF_UNITS npn SIGNOFF_AREA nmos SIGNOFF_CASCODE cascode} {
         if {[info exists env($parameter)]} {
             set value $env($parameter)
             if {![string is double -strict $value] || $value != round($value) || $value <= 0} {
@@ -113,9 +163,34 @@ proc transconductor::candidate {} {
         }
     }
     if {[llength $given] != 1} {
-        error "run with one of --at units=N or --at area=A"
+        error "run with one of --at units=N, --at area=A or --at cascode=L"
     }
     return [lindex $given 0]
+}
+
+# a study deck for a cascode candidate: the offset deck also echoes the
+# rest V_DS of pair and cascode (side A) and CASC, and the capacitance deck
+# holds the cascode gates at 1.33 V, CASC at typical
+proc transconductor::CascodeDeck {text deck} {
+    if {$deck eq "candidate_offset"} {
+        set lines {
+            "let pair_vds_v = v(xdut.xpair.da)[0] - v(xdut.ep)[0]"
+            "let cascode_vds_v = v(xdut.qep)[0] - v(xdut.xpair.da)[0]"
+            "let casc_v = v(xdut.casc)[0]"
+            {echo "pair_vds_v = $&pair_vds_v"}
+            {echo "cascode_vds_v = $&cascode_vds_v"}
+            {echo "casc_v = $&casc_v"}
+        }
+        set at [string first "\n.endc" $text]
+        set count [expr {$at >= 0}]
+        set copy [string replace $text $at $at "\n[join $lines \n]\n"]
+    } else {
+        set count [regsub {\nxpair qea qeb ba bb ea eb 0 hbt_pair} $text "\nxpair qea qeb ba bb ea eb 0 casc hbt_pair\nvcasc casc 0 1.33" copy]
+    }
+    if {$count != 1} {
+        error "$deck: no place for the cascode's lines"
+    }
+    return $copy
 }
 
 # the figures that a deck echoes as "name = number"
@@ -155,8 +230,7 @@ proc transconductor::Analysis {path} {
 # resistors' 0.181 % at 20 units a side (library reference, rppd_array),
 # which falls with the root of the unit count
 proc transconductor::hand {name temperature current} {
-    variable candidates
-    if {![dict exists $candidates $name]} {
+    if {[catch {Lookup $name} found]} {
         error "unknown candidate '$name'"
     }
     foreach {label value} [list temperature $temperature current $current] {
@@ -164,7 +238,7 @@ proc transconductor::hand {name temperature current} {
             error "$label '$value' is not a number"
         }
     }
-    lassign [dict get $candidates $name] kind size degeneration
+    lassign $found kind size degeneration
     if {$kind eq "npn"} {
         set thermal [expr {8.617333e-5 * ($temperature + 273.15)}]
         set device [expr {$thermal * 0.1 * sqrt(2.0 / $size)}]
@@ -191,16 +265,16 @@ proc transconductor::Samples {folders {bench candidate_offset} {names {pair_offs
         }
         foreach run [lsort [glob -nocomplain -directory $path -types d *]] {
             # the run without mismatch sits beside the samples
-            if {[regexp {^[a-z]+(?:_[a-z]+)*(?:_(?:units|area|group|fix)_[0-9]+(?:\.0)?)?$} [file tail $run]]} {
+            if {[regexp {^[a-z]+(?:_[a-z]+)*(?:_(?:units|area|group|fix|cascode)_[0-9]+(?:\.0)?)?$} [file tail $run]]} {
                 continue
             }
-            if {![regexp {^(\w+?)(?:_(units|area|group|fix)_([0-9]+)(?:\.0)?)?_sample_([0-9]+)$} [file tail $run] - corner parameter value sample]} {
-                error "run folder [file tail $run] is not CORNER_sample_K, CORNER_units_N_sample_K, CORNER_area_A_sample_K, CORNER_group_G_sample_K or CORNER_fix_F_sample_K"
+            if {![regexp {^(\w+?)(?:_(units|area|group|fix|cascode)_([0-9]+)(?:\.0)?)?_sample_([0-9]+)$} [file tail $run] - corner parameter value sample]} {
+                error "run folder [file tail $run] is not CORNER_sample_K, CORNER_units_N_sample_K, CORNER_area_A_sample_K, CORNER_group_G_sample_K, CORNER_fix_F_sample_K or CORNER_cascode_L_sample_K"
             }
             if {$parameter eq ""} {
                 set name present
             } else {
-                set name [dict get {units npn area nmos group group fix fix} $parameter]$value
+                set name [dict get {units npn area nmos group group fix fix cascode cascode} $parameter]$value
             }
             set log [file join $run command.log]
             if {![file exists $log]} {
@@ -326,17 +400,22 @@ proc transconductor::run {mode folder} {
             error "$name does not name a file"
         }
     }
+    set name [candidate]
     set netlist [file join $folder candidate_cells.spice]
-    mixbench::writeText $netlist [Netlist [mixbench::readText $env(SIGNOFF_NETLIST)] [candidate]]
+    mixbench::writeText $netlist [Netlist [mixbench::readText $env(SIGNOFF_NETLIST)] $name]
 
     if {$mode eq "offset"} {
         set figures {}
         set retried 0
-        foreach {deck names} {
-            candidate_offset {pair_offset_mv pair_gm_ms pair_current_ma}
-            candidate_caps {pair_input_ff pair_output_ff}
-        } {
+        set offsetNames {pair_offset_mv pair_gm_ms pair_current_ma}
+        if {[string match cascode* $name]} {
+            lappend offsetNames pair_vds_v cascode_vds_v casc_v
+        }
+        foreach {deck names} [list candidate_offset $offsetNames candidate_caps {pair_input_ff pair_output_ff}] {
             set text [mixbench::readText [file join $root bench study $deck.cir]]
+            if {[string match cascode* $name]} {
+                set text [CascodeDeck $text $deck]
+            }
             set path [file join $folder $deck.sp]
             mixbench::writeText $path [mixbench::deck $text $env(SIGNOFF_HEADER) $netlist $deck]
             # with KLU some samples at slow find no operating point, which

@@ -7,7 +7,7 @@
 # emitter nodes reaches the IF bases unevenly
 sg13rf::generate hbt_pair mixer_pair -units 64 -nx 1 -ring 0 -interleave 1
 sg13rf::generate gilbert_quad mixer_quad -units 2 -nx 2 -ring 0
-sg13rf::generate rppd_array mixer_degen -resistors 2 -units 20 -w 2.0 -l 4.0 -grouping parallel -ring 1 -open 1
+sg13rf::generate rppd_array mixer_degen -resistors 2 -units 20 -w 2.0 -l 3.8 -grouping parallel -ring 1 -open 1
 sg13rf::generate rppd_array mixer_load -resistors 2 -units 2 -w 2.0 -l 3.8 -grouping parallel -ring 1 -open 1
 # the LO termination of each side: two arrays of two resistors of four
 # units, 21.3 ohm a side, under the side's coupling bank

@@ -30,7 +30,7 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 
 `make timing` runs the three transients of the CI time study (doc/ci_budget.rst), one at a time with one ngspice thread. It takes a few minutes and is not part of `make check`.
 
-The mixer's studies run one at a time with `signoff sim`, outside `make check`: `signoff sim signoff/mixer.toml BENCH --schematic` for the benches of bench/study, and `signoff sim signoff/mixer_crossings.toml BENCH --schematic --corner NAME` for the corners besides the four locked ones (doc/mixer.rst, Bias across corners). The quad-area sweep takes its emitter counts from `--at emitters=1,2,3,4,5,6`. The IF transconductor candidates run as candidate_offset, candidate_feedthrough, candidate_conversion and candidate_compression with `--at units=64,128,192,256` (npn13G2 pairs) or `--at area=200,400,800` (sg13_lv_nmos pairs), and `tclsh bench/study/transconductor.tcl summary FOLDER...` tabulates the offset runs against their hand values. mismatch_group takes `--at group=N` and keeps the mismatch of one group of devices (bench/study/mismatch_groups.tcl lists them). core_fix takes `--at fix=N` and resizes the PTAT core's devices in a copy of the netlist (bench/study/core_fix.tcl lists the fixes). paths runs on the extracted block, without `--schematic`, and takes `--at case=N`: a capacitor on one quad emitter node, a source in series with one quad base or the LO scaled (bench/study/paths.tcl lists the cases; doc/mixer.rst, LO feedthrough paths). `tclsh bench/study/mismatch.tcl` and `tclsh bench/study/offset_hand.tcl` read those runs for the mismatch study and the hand check of the LO feedthrough (doc/mixer.rst, LO feedthrough under mismatch). `tclsh bench/study/mismatch.tcl histogram build/signoff/mixer/spec/feedthrough FILE.png` draws the LO feedthrough histogram of the sign-off's own 40 samples.
+The mixer's studies run one at a time with `signoff sim`, outside `make check`: `signoff sim signoff/mixer.toml BENCH --schematic` for the benches of bench/study, and `signoff sim signoff/mixer_crossings.toml BENCH --schematic --corner NAME` for the corners besides the four locked ones (doc/mixer.rst, Bias across corners). The quad-area sweep takes its emitter counts from `--at emitters=1,2,3,4,5,6`. The IF transconductor candidates run as candidate_offset, candidate_feedthrough, candidate_conversion and candidate_compression with `--at units=64,128,192,256` (npn13G2 pairs), `--at area=200,400,800` (sg13_lv_nmos pairs) or `--at cascode=L` (the 400 um2 sg13_lv_nmos pair with a cascode whose gate bias takes L um of rppd), and `tclsh bench/study/transconductor.tcl summary FOLDER...` tabulates the offset runs against their hand values. mismatch_group takes `--at group=N` and keeps the mismatch of one group of devices (bench/study/mismatch_groups.tcl lists them). core_fix takes `--at fix=N` and resizes the PTAT core's devices in a copy of the netlist (bench/study/core_fix.tcl lists the fixes). paths runs on the extracted block, without `--schematic`, and takes `--at case=N`: a capacitor on one quad emitter node, a source in series with one quad base or the LO scaled (bench/study/paths.tcl lists the cases; doc/mixer.rst, LO feedthrough paths). mismatch_kept also runs on the extracted block, with `--samples 0 --at sample=K`: for sample K it runs the feedthrough deck once for each group of bench/study/mismatch_kept.tcl with the mismatch of that group alone, every device keeping the draw it takes in the full sample, and `tclsh bench/study/mismatch_kept.tcl table FOLDER` tabulates those runs with the hand model of the two LO paths (doc/mixer.rst, Mismatch of one group at a time). `tclsh bench/study/mismatch.tcl` and `tclsh bench/study/offset_hand.tcl` read those runs for the mismatch study and the hand check of the LO feedthrough (doc/mixer.rst, LO feedthrough under mismatch). `tclsh bench/study/mismatch.tcl histogram build/signoff/mixer/spec/feedthrough FILE.png` draws the LO feedthrough histogram of the sign-off's own 40 samples.
 
 ## Layout
 
