@@ -70,6 +70,7 @@ SUITES := \
 	"tclsh tests/mixer_benches.test" \
 	"tclsh tests/mixer_hand.test" \
 	"tclsh tests/studies.test" \
+	"tclsh tests/lna_feasibility.test" \
 	"bash tests/default_goal.test" \
 	"tclsh tests/view.test" \
 	"tclsh tests/net_caps.test"

@@ -388,7 +388,7 @@ Schematic testbenches
 
 The sign-off step of that run reported 1967 s for its spec check, and the whole ``.ci/run`` took 41 minutes 37 seconds of wall time and 227 minutes of user CPU time (``/usr/bin/time -v``). During design a transient took 110 to 133 CPU seconds with two to four runs side by side, against 37 to 66 seconds for the timing netlist, because the schematic adds the bias devices, 121 rppd instances, each with its own thermal node, and the decoupling and coupling banks.
 
-At the CPU times of this machine, two cores would need about half of the CPU minutes above, well over the 40 minutes of simulation in the plan. The project's 2-core CI took less than that: with KLU it ran the spec check of commit b37a762 in 2062 s (34 minutes) and the whole run in 2654 s, inside the 60 minutes of the plan but with little room for the benches of the extracted block. Why its transients ran faster than the ones here was not measured. The long form is still open, under study:long_form in signoff/pending. Two changes cut the time:
+At the CPU times of this machine, two cores would need about half of the CPU minutes above, well over the 40 minutes of simulation in the plan. The project's 2-core CI took less than that: with KLU it ran the spec check of commit b37a762 in 2062 s (34 minutes) and the whole run in 2654 s, inside the 60 minutes of the plan but with little room for the benches of the extracted block. Why its transients ran faster than the ones here was not measured. The long form was run later, on the schematic and on the extracted block (Gilbert up-conversion mixer, Long form). Two changes cut the time:
 
 - The 20 MHz short form halves the window. With the known 1.6 mV IF offset at typical it agrees with the long form at 320 kHz within 0.012 dB of gain and 0.065 dB of LO feedthrough (doc/mixer.rst, Long form), and the conversion, feedthrough and compression benches use it since that comparison. A 20 MHz short-form run took 101 CPU seconds against 148 for the 10 MHz one, a ratio of 0.69 and not 0.58, because the 20 ns of settling and the operating point do not shrink.
 - ngspice's KLU solver took 112 CPU seconds against 133 for its default solver on the typical feedthrough run, with every printed figure equal, on the schematic of commit 58cce06. The kit's own ngspice settings warn that KLU does not work for every simulation. It is used since commit 9d6e492, with the start values described above.
@@ -692,5 +692,5 @@ The three decks of bench/timing were run at typical on the flat schematic netlis
 sets, and the post step and its tests were run on this machine. The mixer
 testbenches were run on the schematic at the four corners and over 40
 mismatch samples in ``make check`` up to commit 3c9daa0, and on the extracted
-mixer since. The noise study was not run. The two-core figures are those that the project's CI
+mixer since. The noise bench (Gilbert up-conversion mixer, Noise figure) joined the sign-off after these runs; its 16 operating points and noise analyses took about 10 s a corner on the extracted block, so it is left out of the transient count. The two-core figures are those that the project's CI
 printed for commits b37a762 and c3b2446, and the run of commit 0b10057 under ``taskset -c 0,1`` above.

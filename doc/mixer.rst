@@ -363,7 +363,7 @@ The design review of the revised bias plan (findings B1, B2 and S1) names three 
 - **cross_s1**: everything fast (ff, bcs), 125 C, 3.6 V (S1). supply_ma is 5.73 mA with every bias branch, under the 6 mA row; the tail is 5.14 mA. Conversion gain 10.01 dB at its least, quad V_CE 1.256 V at rated drive. With the tail mirror of commit 0b10057 the conversion bench there gives 5.78 mA and 10.03 dB (schematic of commit 87b7487).
 - **cross_b2**: MOS ss, HBT wcs, resistors and capacitors bcs, -40 C, 3.0 V (B2), the pass device's case. The pass_device bench (bench/study/pass_device.cir) reads one of the 40 pass devices at the operating point: a V_DS of 0.707 V in magnitude against a saturation voltage of 0.216 V, 0.49 V of margin, at 2.39 mA through the 40. The amplifier device that pulls the pass gate down (XMLNY) has 1.74 V of V_DS against 0.088 V of saturation voltage, so its output reaches the 1.02 V of V_SG that the pass devices need. The load node sits at 2.29 V there, and rises 0.18 V per volt of supply over the last 0.3 V below 3.0 V. It follows the quad emitter node, and the core that sets that node has no cascode against the supply; how the 0.18 V/V divides between them was not measured. Since commit 0b10057 the pass device is 20 devices of 40 um in place of 40 of 20 um, and the same bench on that schematic (``signoff sim signoff/mixer_crossings.toml pass_device --schematic --corner cross_b2 --samples 0``) reads 0.703 V against 0.218 V, 0.485 V of margin, at 2.43 mA through the 20, with the amplifier device at 1.74 V against 0.088 V.
 
-The start-up and stability benches were run at these three as well (same command form). The phase margin is 84.1 to 85.2 degrees at all three. Every start-up row holds at cross_b1. At cross_s1 the tail ends at 5.14 mA, above the 4.4 mA of the start-up window, which spans the four locked corners; the supply row holds there, and every other start-up row does too. At cross_b2 the load node ends at 2.29 V, under the 2.3 V of its window, and the largest V_CE during the ramp is 1.407 V, over 1.4 V, in the IF pair. These crossings are not locked corners, and the misses stay under ``crossing:*`` in signoff/pending, with the crossings that have not been run.
+The start-up and stability benches were run at these three as well (same command form). The phase margin is 84.1 to 85.2 degrees at all three. Every start-up row holds at cross_b1. At cross_s1 the tail ends at 5.14 mA, above the 4.4 mA of the start-up window, which spans the four locked corners; the supply row holds there, and every other start-up row does too. At cross_b2 the load node ends at 2.29 V, under the 2.3 V of its window, and the largest V_CE during the ramp is 1.407 V, over 1.4 V, in the IF pair. Those runs are of the schematic of commit 60638ed. The extracted block of the present tree runs at these and the other crossings in Crossings below, where the start-up at cross_b2 ends with the load node at 2.336 V and puts 1.140 V across an HBT at most.
 
 Start-up
 --------
@@ -641,10 +641,39 @@ Transconductor candidates after the group runs
 The group runs put the worst samples at slow on the pair's offset, with the quad second. The candidates of design review L3 were weighed against them.
 
 - **The layout's imbalance trimmed.** Done in the layout (above); with no device's mismatch the block gives -75.06 dBc at slow. It does not touch the offset path, and the worst of the 40 samples at slow is -29.05 dBc (sample 17) in the draw of the present block.
-- **npn13G2 pairs of 128 and 256 units a side, the collector window recentred.** Not rerun. The pair is eight rows of 16 units on a pitch of 6.7 by 7.11 um and sets the core's width, so 128 units a side take eight more rows, 56.9 um over the 127.26 um core, about 7,240 um2, which puts the block near 46,300 um2 against the 40,000 um2 of area_um2; 256 units take four times that. On the schematic they gave -27.82 (192 units) and -30.48 dBc (256 units) at slow, with the quad partly saturated (IF transconductor study).
+- **npn13G2 pairs of 128 and 256 units a side, the collector window recentred.** Not rerun. The pair is eight rows of 16 units on a pitch of 6.7 by 7.11 um and sets the core's width, so 128 units a side take eight more rows, 56.9 um over the 127.26 um core, about 7,240 um2, which puts the block near 46,300 um2 against the 40,000 um2 of area_um2; 256 units a side take 24 more rows, about 21,700 um2. On the schematic they gave -27.82 (192 units) and -30.48 dBc (256 units) at slow, with the quad partly saturated (IF transconductor study).
 - **An sg13_lv_nmos pair with its V_DS raised.** A longer channel at the same W/L puts more drain capacitance on the quad emitter nodes, already 833 fF for nmos400 at l=0.3 um, and the quad's V_BC rises by about 0.04 V for every 100 fF (IF transconductor study). A higher quad emitter node is bound by Revised bias of the plan (near 1.0 V, for the pass device's saturation at ss, -40 C and 3.0 V). A cascode was run instead: nmos400 with an sg13_lv_nmos cascode of w=330u, l=0.3u on each drain, the gates on CASC, one core current through an rppd of w=1u, l=100u above a diode-connected npn13G2, decoupled by a cap_cmim (``signoff sim signoff/mixer.toml candidate_offset --schematic --corner CORNER --samples 40 --at cascode=100``, bench/study/transconductor.tcl). Between the pair's sources, one V_GS under the 1.2 V IF common mode, and the quad emitter node there are only 0.26 to 0.35 V for both devices. CASC moves from 1.29 V at -40 C to 1.47 V at 125 C, and the pair sits at 0.045 to 0.14 V of V_DS, in triode, with 15.8 to 19.4 mS of G_m against 23 mS. The cascode's own threshold mismatch then reaches the current: the offset sigma over the 40 samples is 0.80, 0.74 and 0.96 mV at typical, slow and cold_high (0.28 mV by hand for the pair's threshold alone), against 0.47, 0.64 and 0.37 mV for the present pair, and the worst predicted LO is -29.93, -30.09 and -28.54 dBc. Its feedthrough, conversion and compression benches were not run, because its offsets alone are worse than those of the present pair.
 - **Less emitter-node capacitance per unit of offset.** The pair's capacitance path stays 17 dB under its offset path in every sample, so it can move a worst sample by about 1 dB at most.
 - **The quad.** Twice the quad units would lower the quad's own path by about 3 dB and add their junction capacitance to the emitter nodes. In sample 11, where both paths add, that moves the figure by about 0.5 dB. Not run.
+
+.. list-table:: Transconductor candidates against the choice (-32 dBc at worst of 40 at typical, slow and cold_high)
+   :header-rows: 1
+
+   * - Candidate
+     - Offset sigma, mV, typical / slow / cold_high
+     - Worst LO at slow, dBc
+     - Block area, um2
+     - Run
+   * - npn13G2, 64 units a side (present), trimmed
+     - 0.474 / 0.640 / 0.369
+     - -29.05 (extracted, sample 17)
+     - 39,090
+     - feedthrough --samples 40 on this block; offsets: candidate_offset on the schematic of commit 87b7487
+   * - npn13G2, 256 units a side
+     - 0.250 / 0.337 / 0.191
+     - -30.48 (schematic)
+     - about 60,800 (24 more rows of 16 units)
+     - candidate_feedthrough on the schematic of commit 87b7487; area from the pair's pitch
+   * - sg13_lv_nmos, 400 um2 a side
+     - 0.558 / 0.545 / 0.641
+     - -29.82 (predicted from the offsets)
+     - not drawn
+     - candidate_offset on the schematic of commit 87b7487
+   * - sg13_lv_nmos, 400 um2 a side, cascoded
+     - 0.802 / 0.741 / 0.955
+     - -30.09 (predicted from the offsets)
+     - not drawn
+     - candidate_offset --at cascode=100 on the schematic of the tree committed with this section
 
 No candidate inside the area row and the bias of the plan reaches -32 dBc at slow, so the present 64-unit pair stays. study:mismatch_extremes in signoff/pending keeps the figures, with three recorded attempts: the layout's imbalance trimmed (-29.05 dBc at slow, this block), the larger npn13G2 pairs (-30.48 dBc at slow for 256 units on the schematic, and out of the area row), and the sg13_lv_nmos pairs plain and cascoded (-29.82 and -30.09 dBc predicted from their offsets at slow).
 
@@ -1300,10 +1329,69 @@ The 20 MHz form differs from the long form by 0.012 dB of gain and 0.065 dB of L
 
 On the schematic of commit 0b10057, with the tail mirror and the pass device redrawn, the same runs gave 9.4954 dB and -30.402 dBc for the long form in 1,276 CPU s, 9.4836 dB and -30.338 dBc at 20 MHz, and 9.4859 dB and -30.468 dBc with the short form at 40 MHz (short_form_40m). The 40 MHz form agrees with the long form as well, but it reads the largest V_CE 13 mV lower on the extracted block, so the row benches stay at 20 MHz (CI time budget, Bench levers).
 
+On the extracted block of the tree committed with the noise bench, ``signoff sim signoff/mixer.toml long_form --corner typical --samples 0`` gave 8.4955 dB of gain and -30.419 dBc of LO feedthrough in 1,403 s of user CPU time (1,395 s of ngspice analysis, 23 minutes 28 seconds on one core of its own), and short_form_20m 8.4822 dB and -30.330 dBc in 25.3 s of analysis. The short form lies 0.013 dB under the long form's gain and 0.089 dB over its LO feedthrough, inside the 0.2 dB and 1 dB held, so the 20 MHz benches stand after extraction as well.
+
+Noise figure
+------------
+
+ngspice has no periodic noise analysis, so bench/mixer/noise.cir freezes the LO. A floating source between the quad bases (LOBP and LOBN) holds their difference at the LO's instantaneous value, V_b cos(phi), at 16 phases over half an LO period (the other half mirrors it), and at each phase the operating point is found and ``.noise`` gives the differential output noise density at 1 MHz, inside the IF band, with each device's share. V_b is the peak difference that the 0 dBm LO source puts on the bases, read at 2.4225 GHz by a small-signal run of the same deck before the source is closed. The source carries a 1e12 ohm resistor in series during that run and 1 mOhm after it. Averaged over the phases, a white noise source's output density is its time average, which by Parseval folds in every sideband of the LO, so the ratio of the total to the two 50 ohm IF source resistors' share is a double-sideband noise figure in which the source and every other device fold alike. The bench prints it as nf_db.
+
+The method leaves three things out. The frozen circuit does not see the LO network's own noise, which the floating source shorts; in the block the 1 pF coupling capacitors and the 21 ohm terminations shunt it at the LO frequency. It has no memory, so the emitter-node capacitance's part in the switching is missed. And flicker noise at 1 MHz is counted but not that at the 320 kHz of the thesis's IF. The bench runs with ngspice's own sparse solver, because its noise analysis does not run with KLU.
+
+.. list-table:: Noise figure of the extracted block, ``signoff sim signoff/mixer.toml noise --corner typical,slow,fast,cold_high --samples 0``
+   :header-rows: 1
+
+   * - Corner
+     - nf_db (dB)
+     - Output noise (nV/sqrt(Hz), differential)
+     - LO peak difference at the bases, small signal (V)
+   * - typical
+     - 3.91
+     - 10.82
+     - 0.236
+   * - slow
+     - 4.72
+     - 12.99
+     - 0.253
+   * - fast
+     - 3.36
+     - 9.26
+     - 0.220
+   * - cold_high
+     - 3.86
+     - 9.58
+     - 0.252
+
+The small-signal LO at the bases is within 0.4 % of the 0.237 V that the conversion bench reads at typical in its transient. On the schematic of the same tree the bench gives 3.84 dB at typical. The stretch row noise_figure_db (at most 10 dB) is met at every corner. The thesis's mixer reached 15.8 dB (Bluetooth Transmitter Design for IoT Nodes), a reference only, since its definition and source are not those of this bench.
+
+The hand value (hand::noise in bench/mixer/hand.tcl) adds the parts below as differential output current densities, each over the source's. The IF side reaches the output through the pair's transconductance 1 / (R_E + r_e' + r_e) times the time average of tanh^2(v / 2 V_T) over the LO; the quad adds the partition noise of each switching pair, 2 q I_e sech^2(v / 2 V_T), and its base resistance through the pair's slope I_e / 2 V_T sech^2(v / 2 V_T), each averaged over the LO. The device values are the kit's VBIC parameters at typical: per npn13G2 unit of Nx=1, 108 ohm of base resistance (rbx + rbi), 28.5 ohm of emitter resistance and beta 253 (is over ibei), and 28 ohm of base resistance per quad transistor of two Nx=2 units. ``make mixer-hand`` compares it with the sign-off's typical run (Hand checks): 3.63 dB by hand against 3.91 dB simulated, within the 1.5 dB held.
+
+.. list-table:: Noise budget by hand at typical, each part over the IF source's
+   :header-rows: 1
+
+   * - Part
+     - Share
+   * - IF source, 2 x 50 ohm
+     - 1.000
+   * - degeneration, 2 x 26.3 ohm
+     - 0.526
+   * - quad base resistance
+     - 0.218
+   * - IF pair: base and emitter resistance, shot noise of collector and base
+     - 0.209
+   * - quad partition noise
+     - 0.190
+   * - loads, 2 x 263 ohm
+     - 0.162
+   * - total, 3.63 dB
+     - 2.306
+
+The degeneration is the largest part after the source. It sets the gain's tracking over temperature and the 1-dB point, so it stays.
+
 Hand checks
 -----------
 
-``make mixer-hand`` (bench/mixer/hand_check.tcl) compares three typical figures of the sign-off run with hand values taken from the schematic's sizes. The core current is V_T ln 8 over the rppd hand value of XRCORE (260 ohm per square, 12 nm of width offset and 35 ohm um at each end), the tail is 140 core currents, R_L and R_E are the hand values of the leaf arrays, and the output pole comes from the output_pole bench, which ``make mixer-hand`` runs with signoff sim on the extracted block, as the sign-off now runs the other benches. The procedures and their tests are bench/mixer/hand.tcl and tests/mixer_hand.test. The figures below are from ``make mixer-hand`` after the sign-off run of Rows after extraction (below), on the same tree. The schematic's figures of the make check of commit e2cec75, with the degeneration units of 2 x 4 um, were 9.917 dB against 10.443, 1.930 dBm against 2.405 and 3.6131 mA against 3.6032, with the pole at 4.58 GHz.
+``make mixer-hand`` (bench/mixer/hand_check.tcl) compares four typical figures of the sign-off run with hand values taken from the schematic's sizes. The core current is V_T ln 8 over the rppd hand value of XRCORE (260 ohm per square, 12 nm of width offset and 35 ohm um at each end), the tail is 140 core currents, R_L and R_E are the hand values of the leaf arrays, and the output pole comes from the output_pole bench, which ``make mixer-hand`` runs with signoff sim on the extracted block, as the sign-off now runs the other benches. The procedures and their tests are bench/mixer/hand.tcl and tests/mixer_hand.test. The figures below are from ``make mixer-hand`` after the sign-off run of Rows after extraction (below), on the same tree. The schematic's figures of the make check of commit e2cec75, with the degeneration units of 2 x 4 um, were 9.917 dB against 10.443, 1.930 dBm against 2.405 and 3.6131 mA against 3.6032, with the pole at 4.58 GHz.
 
 .. list-table:: Typical figures after extraction against hand values
    :header-rows: 1
@@ -1324,9 +1412,14 @@ Hand checks
      - 3.6202
      - 3.6032
      - ratio 1.0047
+   * - nf_db (dB)
+     - 3.914
+     - 3.628
+     - +0.287 dB
 
 - The gain is (2/pi) R_L / (R_E + r_e), with r_e = V_T / (I_tail / 2), times the fundamental of a tanh pair at the measured LO amplitude on the bases (0.237 V peak after extraction) over that of hard switching, times a single pole (3.231 GHz from the output_pole bench on the extracted block, 259.5 ohm and 189.8 fF). Its limit is 1.5 dB. The gain at 2.4425 GHz lost 1.19 dB on extraction (10.182 dB on the schematic of the same tree, Rows after extraction), and the hand value gives 0.90 dB of that from the lower pole and the smaller LO swing alone, with the schematic's pole of 4.58 GHz and its 0.254 V of LO.
 - The 1-dB point is that of the degenerated pair alone, v = 2 V_T atanh(d / I_tail) + R_E d, where the fundamental of d falls 1 dB, taken to the output at the hand gain less 1 dB. Its limit is 1.5 dB.
+- The noise figure is hand::noise of Noise figure above, at the LO amplitude that the noise bench reads itself. Its limit is 1.5 dB.
 - The supply current is the core current times the PMOS mirror branches (among them the three LOBIAS sources), the tail and the two amplifier tails, plus the output sense divider at an output common mode of 2.0 V. Its limit is 5 %.
 
 Three figures of the studies have hand checks of their own, outside ``make mixer-hand``.
@@ -1632,7 +1725,159 @@ Against the plan's area budget, the core with the loads, the LO coupling and the
 Crossings
 ---------
 
-Besides the four locked corners, the block is to be run at the crossings of the operating range: slow and cold (ss, wcs, 3.0 V, -40 C), fast and hot at both supplies (ff, bcs, 3.0 V and 3.6 V, 125 C), and resistors and capacitors at wcs against HBT and MOS at bcs and ff, and the reverse, each at 3.0 V and 3.6 V and at both -40 C and 125 C. Every crossing runs the conversion, feedthrough and compression benches and the start-up ramp, and is held to every binding electrical row. A crossing that fails is mended and kept as a corner, or listed in signoff/pending. Of these, only the three of Bias across corners have been run, and not with the compression bench.
+Besides the four locked corners, the block runs at the crossings of the operating range that signoff/mixer_crossings.toml adds as corners: the transistors slow against the passives fast and the reverse, each at 3.0 and 3.6 V and at -40 and 125 C, everything fast and hot at both supplies, and everything slow and cold at 3.0 V. The figures are from ``signoff sim signoff/mixer_crossings.toml BENCH --corner CROSSINGS --samples 0`` for the conversion, feedthrough, start-up and compression benches on the extracted block, on the tree committed with this section, outside make check.
+
+.. list-table:: The extracted block at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Conditions
+     - Least gain, dB (at least 8)
+     - Flatness, dB (at most 1)
+     - Supply, mA (at most 6)
+     - LO feedthrough without mismatch, dBc (at most -30)
+     - V_CE at rated drive, V (at most 1.4)
+     - Quad V_BC, V
+     - Output P1dB, dBm (at least -12)
+     - V_CE over the compression sweep, V (stretch, at most 1.4)
+     - Tail after the ramp, mA (1.9 to 4.4)
+     - V_CE during the ramp, V
+   * - cross_b1
+     - ss, wcs HBT, bcs R and C, 3.6 V, -40 C
+     - 9.02
+     - 0.110
+     - 2.95
+     - -75.2
+     - 1.320
+     - 0.245
+     - -0.88
+     - 1.333
+     - 2.61
+     - 1.004
+   * - cross_b2
+     - ss, wcs HBT, bcs R and C, 3.0 V, -40 C
+     - 8.89
+     - 0.110
+     - 2.84
+     - -75.0
+     - 1.304
+     - 0.249
+     - -1.18
+     - 1.315
+     - 2.52
+     - 1.140
+   * - cross_b3
+     - ss, wcs HBT, bcs R and C, 3.0 V, 125 C
+     - 8.41
+     - 0.113
+     - 5.18
+     - -80.5
+     - 1.232
+     - 0.199
+     - 2.95
+     - 1.385
+     - **4.66**
+     - 1.019
+   * - cross_b4
+     - ss, wcs HBT, bcs R and C, 3.6 V, 125 C
+     - 8.49
+     - 0.113
+     - 5.32
+     - -77.5
+     - 1.245
+     - 0.190
+     - 3.18
+     - *1.406*
+     - **4.79**
+     - 1.088
+   * - cross_r1
+     - ff, bcs HBT, wcs R and C, 3.0 V, -40 C
+     - 8.84
+     - 0.131
+     - 2.54
+     - -74.7
+     - 1.320
+     - 0.272
+     - -0.42
+     - 1.341
+     - 2.26
+     - 1.005
+   * - cross_r2
+     - ff, bcs HBT, wcs R and C, 3.6 V, -40 C
+     - 8.95
+     - 0.132
+     - 2.62
+     - -74.9
+     - 1.335
+     - 0.267
+     - -0.19
+     - 1.359
+     - 2.33
+     - 1.012
+   * - cross_r3
+     - ff, bcs HBT, wcs R and C, 3.0 V, 125 C
+     - 8.71
+     - 0.136
+     - 4.61
+     - -79.2
+     - 1.261
+     - 0.223
+     - 3.86
+     - *1.438*
+     - 4.16
+     - 1.031
+   * - cross_r4
+     - ff, bcs HBT, wcs R and C, 3.6 V, 125 C
+     - 8.78
+     - 0.136
+     - 4.70
+     - -78.3
+     - 1.274
+     - 0.216
+     - 4.03
+     - *1.459*
+     - 4.24
+     - 1.097
+   * - cross_s1
+     - ff, bcs, 3.6 V, 125 C
+     - 9.10
+     - 0.108
+     - 5.62
+     - -73.4
+     - 1.249
+     - 0.200
+     - 4.00
+     - *1.432*
+     - **5.05**
+     - 1.053
+   * - cross_s2
+     - ff, bcs, 3.0 V, 125 C
+     - 9.03
+     - 0.108
+     - 5.50
+     - -75.2
+     - 1.238
+     - 0.208
+     - 3.80
+     - *1.413*
+     - **4.94**
+     - 0.987
+   * - cross_s3
+     - ss, wcs, 3.0 V, -40 C
+     - 8.41
+     - 0.119
+     - 2.37
+     - -78.0
+     - 1.299
+     - 0.275
+     - -0.85
+     - 1.318
+     - 2.09
+     - 1.022
+
+Every binding electrical row holds at every crossing: the least gain is 8.41 dB (cross_b3 and cross_s3), the supply current 5.62 mA at most (cross_s1), the LO feedthrough without mismatch -73.4 dBc at worst, the largest V_CE at rated drive 1.335 V (cross_r2) and the 1-dB output power -1.18 dBm at least (cross_b2). The quad's V_BC stays at 0.275 V or less, the IF pair's at 0.256 V or less, and every MOS voltage row of the conversion and start-up benches holds. Every start-up ramp ends at its operating point, within 4.6 uV.
+
+Two rows that are not binding miss. The start-up bench's window for the tail current, 1.9 to 4.4 mA, spans the four locked corners; the tail follows T/R, and at the four hot crossings with fast resistors (cross_b3, cross_b4, cross_s1 and cross_s2) it ends at 4.66 to 5.05 mA, in bold above, with the supply row holding there. The stretch row hbt_vce_sweep_v, which misses at slow among the locked corners, misses at five hot crossings as well, up to 1.459 V at cross_r4 (in italics): the compression sweep drives the outputs to their 1-dB point, harder than the rated IF. signoff/pending lists the tail window's miss under crossing:startup_tail.
 
 Headroom at rest
 ----------------

@@ -174,6 +174,37 @@ test judge-kind "an unknown kind fails" -body {
     hand::judge 1.0 1.0 0.05 percent {}
 } -returnCodes error -result "kind must be difference or ratio, got 'percent'"
 
+# the noise figure: with the LO switching hard (1e6 V at the bases), no
+# load noise (1e12 ohm) and no base current (beta 1e12), the quad's terms
+# vanish and only the input side is left, 1 + (2 r_b + 2 r_e' + 2 R_E +
+# r_e) / R_s with r_e = V_T / (I_tail / 2) and the unit values over 64
+set noiseValues [dict create source 100.0 load 1e12 degeneration 26.3 tail 3.2e-3 amplitude 1e6 \
+    temperature 27 pair_rb 108.0 pair_re 28.5 pair_units 64 beta 1e12 quad_rb 28.0]
+
+test noise-1.input_side "the input side alone by hand" -body {
+    set emitter [expr {1.380649e-23 * 300.15 / 1.602176634e-19 / 1.6e-3}]
+    set expected [expr {10.0 * log10(1.0 + (2.0 * 108.0 / 64 + 2.0 * 28.5 / 64 + 2.0 * 26.3 + $emitter) / 100.0)}]
+    off [hand::noise $noiseValues] $expected 1e-4
+} -result {}
+
+# at the block's values each output term adds noise
+test noise-1.terms "loads, base current and quad each raise the figure" -body {
+    set block [dict merge $noiseValues {load 263.0 amplitude 0.2523 beta 253.0}]
+    set all [hand::noise $block]
+    list [expr {$all > [hand::noise [dict merge $block {load 1e12}]]}] \
+        [expr {$all > [hand::noise [dict merge $block {beta 1e12}]]}] \
+        [expr {$all > [hand::noise [dict merge $block {quad_rb 1e-9}]]}] \
+        [expr {$all > [hand::noise $noiseValues]}]
+} -result {1 1 1 1}
+
+test noise-1.missing "a missing value fails" -body {
+    hand::noise [dict remove $noiseValues quad_rb]
+} -returnCodes error -result {noise: no value for quad_rb}
+
+test noise-1.garbled "a garbled value fails" -body {
+    hand::noise [dict merge $noiseValues {tail 3.2mA}]
+} -returnCodes error -result {tail must be a positive number, got '3.2mA'}
+
 # the driver on missing inputs
 
 set driver [file join $root bench mixer hand_check.tcl]

@@ -152,3 +152,73 @@ proc hand::judge {simulated expected limit kind unit} {
 }
 
 package provide mixhand 0.1
+
+# output noise of the frozen-LO average by part, as a dict of differential
+# output current densities in A^2/Hz: source, pair, degeneration, loads,
+# partition and quad_bases. VALUES is a dict of: source (differential,
+# ohm), load and degeneration (a side, ohm), tail (A), amplitude (LO peak
+# difference at the quad bases, V), temperature (C), pair_rb and pair_re
+# (one pair unit's base and emitter resistance, ohm), pair_units (a side),
+# beta, quad_rb (one quad transistor's base resistance, ohm). The IF side
+# reaches the output through the pair's transconductance times the
+# switching; the loads directly; the quad as its partition noise 2 q I_e
+# sech^2 and its base resistance through the switching pairs' slope.
+proc hand::noiseTerms {values} {
+    variable boltzmann
+    variable charge
+    variable pi
+    foreach name {source load degeneration tail amplitude temperature pair_rb pair_re pair_units beta quad_rb} {
+        if {![dict exists $values $name]} {
+            error "noise: no value for $name"
+        }
+    }
+    dict with values {}
+    foreach name {source load degeneration tail amplitude pair_rb pair_re pair_units beta quad_rb} {
+        Positive $name [set $name]
+    }
+    set thermal [thermal $temperature]
+    set kt4 [expr {4.0 * $boltzmann * ($temperature + 273.15)}]
+    set side [expr {$tail / 2.0}]
+    set emitter [expr {$thermal / $side}]
+    set rb [expr {$pair_rb / $pair_units}]
+    set re [expr {$pair_re / $pair_units}]
+    set transconductance [expr {1.0 / ($degeneration + $re + $emitter)}]
+
+    # averages over the LO period of tanh^2, sech^2 and sech^4 of v / 2 V_T
+    set x [expr {$amplitude / (2.0 * $thermal)}]
+    set points 4096
+    set square 0.0
+    set slope 0.0
+    set slope2 0.0
+    for {set k 0} {$k < $points} {incr k} {
+        set t [expr {tanh($x * cos(2.0 * $pi * ($k + 0.5) / $points))}]
+        set square [expr {$square + $t * $t}]
+        set slope [expr {$slope + 1.0 - $t * $t}]
+        set slope2 [expr {$slope2 + (1.0 - $t * $t) ** 2}]
+    }
+    set square [expr {$square / $points}]
+    set slope [expr {$slope / $points}]
+    set slope2 [expr {$slope2 / $points}]
+
+    # input-referred differential densities in V^2/Hz, both sides
+    set base [expr {2.0 * 2.0 * $charge * $side / $beta * ($source / 2.0 + $rb) ** 2}]
+    set pair [expr {$kt4 * (2.0 * $rb + 2.0 * $re + $emitter) + $base}]
+    set gain [expr {$transconductance ** 2 * $square}]
+    dict create \
+        source [expr {$kt4 * $source * $gain}] \
+        pair [expr {$pair * $gain}] \
+        degeneration [expr {$kt4 * 2.0 * $degeneration * $gain}] \
+        loads [expr {2.0 * $kt4 / $load}] \
+        partition [expr {2.0 * $charge * $tail * $slope}] \
+        quad_bases [expr {4.0 * $kt4 * $quad_rb * ($side / (2.0 * $thermal)) ** 2 * $slope2}]
+}
+
+# double-sideband noise figure in dB of the same terms
+proc hand::noise {values} {
+    set terms [noiseTerms $values]
+    set total 0.0
+    foreach value [dict values $terms] {
+        set total [expr {$total + $value}]
+    }
+    expr {10.0 * log10($total / [dict get $terms source])}
+}

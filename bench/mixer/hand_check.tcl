@@ -19,11 +19,20 @@ set poles [expr {$argc > 2 ? [lindex $argv 2] : $runs}]
 set gainLimit 1.5
 set compressionLimit 1.5
 set supplyLimit 0.05
+set noiseLimit 1.5
 set temperature 27
 set frequency 2.4425
 
 # output common mode taken for the sense divider's current
 set outputCommon 2.0
+
+# npn13G2 of the kit's VBIC model at typical: rbx + rbi and re scale as
+# (4/Nx)^0.95 and 4/Nx from 6.93 + 22.0 ohm and 7.13 ohm, beta is is/ibei
+proc base_resistance {nx} {
+    expr {(6.93 + 22.0) * pow(4.0 / $nx, 0.95)}
+}
+set emitterResistance [expr {7.13 * 4.0}]
+set beta [expr {4.81e-17 / 1.9e-19}]
 
 proc lines_of {path} {
     if {[catch {open $path} channel]} {
@@ -75,6 +84,13 @@ proc array_resistance {path} {
     expr {$unit / [llength $lines]}
 }
 
+proc parameter_plain {line name} {
+    if {![regexp "\\m$name=(\[0-9\]+)\\M" $line -> value]} {
+        error "no $name in '$line'"
+    }
+    return $value
+}
+
 proc figure_of {path name} {
     foreach line [lines_of $path] {
         if {[regexp "^$name = (\\S+)\$" $line -> value] && [string is double -strict $value]} {
@@ -116,6 +132,16 @@ if {[catch {
 
     set gainHand [hand::gain $load $degeneration $tail $amplitude $temperature $pole $frequency]
     lassign [hand::p1db $degeneration $tail $temperature $gainHand] - compressionHand
+
+    # noise figure, at the LO amplitude that the noise bench reads itself
+    set noiseLog [file join $runs noise typical run.log]
+    set noise [figure_of $noiseLog nf_db]
+    set pairUnits [count [file join $schematics hbt_pair.spice] {^XQA_[0-9]+ }]
+    set quadUnits [count [file join $schematics gilbert_quad.spice] {^XQ1_[0-9]+ }]
+    set quadNx [parameter_plain [lindex [lsearch -all -inline -regexp [lines_of [file join $schematics gilbert_quad.spice]] {^XQ1_}] 0] Nx]
+    set noiseHand [hand::noise [dict create source 100.0 load $load degeneration $degeneration tail $tail \
+        amplitude [figure_of $noiseLog lo_base_peak_v] temperature $temperature pair_rb [base_resistance 1] \
+        pair_re $emitterResistance pair_units $pairUnits beta $beta quad_rb [expr {[base_resistance $quadNx] / $quadUnits}]]]
 } message]} {
     puts stderr "hand_check: $message"
     exit 1
@@ -129,7 +155,8 @@ set failed 0
 foreach {name simulated expected limit unit kind} [list \
     gain_2442_db $gain $gainHand $gainLimit dB difference \
     op1db_dbm $outputCompression $compressionHand $compressionLimit dB difference \
-    supply_ma $supply $supplyHand $supplyLimit {} ratio] {
+    supply_ma $supply $supplyHand $supplyLimit {} ratio \
+    nf_db $noise $noiseHand $noiseLimit dB difference] {
     lassign [hand::judge $simulated $expected $limit $kind $unit] good text
     if {!$good} {
         puts "$name: FAIL ($text, limit $limit)"

@@ -1,0 +1,1 @@
+* stands in for the kit file in the runner tests

@@ -1,0 +1,3 @@
+study deck without its end
+vvcc vcc 0 {vdd}
+r1 vcc 0 1k
