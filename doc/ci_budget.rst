@@ -685,6 +685,42 @@ The whole run of commit 0b10057 took 80.9 CPU minutes and 56 minutes 49 seconds 
 
 Commit 70d58d7, the third floorplan of the mixer (doc/mixer.rst, Area), took 18 minutes 1 second on 8 cores on a clean clone with ``HOME`` empty, 69.1 minutes of user and 1.4 of system CPU time, with 371 s for the spec check and 350 s for the faults check; it exited 0 with 751 checks passed and SIGNOFF OPEN. For part of it nine transients of the LO feedthrough path study (doc/mixer.rst, LO feedthrough paths) ran beside it at low priority, which lengthened its wall time but not its own CPU time. One typical feedthrough transient of the extracted mixer, run alone on the same machine right after (``signoff sim signoff/mixer.toml feedthrough --corner typical --samples 0``), took 34.0 CPU seconds, 27.7 s of them ngspice's analysis, so the whole run cost about 124 such transients, as 395d1c1 did, against the budget of 80 (Gilbert up-conversion mixer and SG13G2 RF cell library, section Budgets, CI time). The floorplan moved no device in or out of the benches, so the count of 120 transients is unchanged. The two-core time of this tree was not measured. A clean clone of commit dbfba0c, which adds the trim of the quad emitter nodes and a study bench that CI does not run, exited 0 with 785 checks passed and SIGNOFF OPEN in 25 minutes 29 seconds and 79.2 minutes of user CPU time on 8 cores, while 120 feedthrough transients of the mismatch study ran beside it for most of its length; that run's times are the machine's load and not the tree's.
 
+Commit ea9c545, with the degeneration units of 2 x 3.8 um and the study benches of the LO feedthrough paths (doc/mixer.rst, Rows after extraction and Mismatch of one group at a time), ran on a clean clone with ``HOME`` empty under ``taskset -c 0,1``: 53 minutes 18 seconds of wall time, 75.9 minutes of user and 1.4 of system CPU time (``/usr/bin/time -v``), with 1410 s for the spec check and 1387 s for the faults check; it exited 0 with 831 checks passed and SIGNOFF OPEN. Simulations of the crossings, the long form and a second sign-off ran on cores 2 to 7 during it. One typical feedthrough transient of the extracted mixer, run alone right after on one core (``taskset -c 3 signoff sim signoff/mixer.toml feedthrough --corner typical --samples 0``), took 33.6 CPU seconds, 28.4 s of them ngspice's analysis, so the whole run cost about 138 such transients against the budget of 80. The count of transients is still 120.
+
+.. list-table:: ngspice analysis time of the two-core run of ea9c545, from each run's log
+   :header-rows: 1
+
+   * - Bench
+     - Transients
+     - Mean analysis s
+     - CPU minutes
+   * - conversion, 3 band points at 4 corners
+     - 12
+     - 33.2
+     - 6.6
+   * - feedthrough, 4 corners and 40 samples
+     - 44
+     - 33.7
+     - 24.7
+   * - compression, 4 sweep runs and a confirming run at 4 corners
+     - 20
+     - 35.9
+     - 12.0
+   * - startup, a 30 us ramp at 4 corners
+     - 4
+     - 6.6
+     - 0.4
+   * - quad_emitter_shrunk, the feedthrough row's 40 samples on the patched copy
+     - 40
+     - 32.5
+     - 21.7
+   * - Total
+     - 120
+     -
+     - 65.5
+
+The transients take 65.5 of the 77.3 CPU minutes, and the rest goes to the test suites, the kit's LVS deck on every cell, the ring check, the leaf values and signoff's DRC, LVS and extraction. The run meets the 60 minutes of CI on two cores of this machine, by 6.7 minutes, and misses the budget of 80 transients, which keeps 60 minutes on two cores of the slower machine. The noise bench of the next commit adds 16 operating points and noise analyses a corner, about 10 s a corner.
+
 Scope
 -----
 
@@ -693,4 +729,4 @@ sets, and the post step and its tests were run on this machine. The mixer
 testbenches were run on the schematic at the four corners and over 40
 mismatch samples in ``make check`` up to commit 3c9daa0, and on the extracted
 mixer since. The noise bench (Gilbert up-conversion mixer, Noise figure) joined the sign-off after these runs; its 16 operating points and noise analyses took about 10 s a corner on the extracted block, so it is left out of the transient count. The two-core figures are those that the project's CI
-printed for commits b37a762 and c3b2446, and the run of commit 0b10057 under ``taskset -c 0,1`` above.
+printed for commits b37a762 and c3b2446, and the runs of commits 0b10057, d1fcf11, 554c7ca and ea9c545 under ``taskset -c 0,1`` above.
