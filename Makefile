@@ -47,7 +47,7 @@ build/gds/%.gds: layout/cells/%.tcl $(LIBRARY) $(DEVICES)
 
 # schematics are committed; this writes them again from their generator
 
-SCHEMATIC_GENERATORS := schematic/leaves.tcl schematic/rppd_array.tcl schematic/cmim_bank.tcl schematic/mixer.tcl
+SCHEMATIC_GENERATORS := schematic/leaves.tcl schematic/rppd_array.tcl schematic/cmim_bank.tcl schematic/mixer.tcl schematic/lna.tcl
 
 schematics:
 	for generator in $(SCHEMATIC_GENERATORS); do tclsh $$generator schematic || exit 1; done

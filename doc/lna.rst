@@ -123,3 +123,179 @@ The following elements of the deck are ideal:
 The loads, sink, divider, replicas, coupling, padding and decoupling capacitors are kit devices (rppd, cap_cmim, npn13G2).
 
 The following were not run in this step: compression (input_p1db_dbm, and hbt_vce_max_v under drive), start-up (hbt_vce_startup_v), the 40 mismatch samples of the imbalance and phase rows, the fast and cold_high corners, the layout, and with it area_um2 and the extracted nets. The regulated load node, the PTAT core, start-up and decoupling of the plan are not in the deck.
+
+Schematic
+---------
+
+schematic/lna.spice is written by ``tclsh schematic/lna.tcl`` and holds ``.subckt lna VCC VSS IN OUTP OUTN``, drawn from kit devices alone (npn13G2, rppd, cap_cmim, sg13_hv_nmos and sg13_hv_pmos), with one instance a unit and no multiplier. It holds no sg13_lv_nmos, because the amplifier's tail node follows inputs near 2 V. The currents below are those of the typical operating point.
+
+.. list-table:: Circuit
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Size
+     - Value at typical
+   * - Common-base stage (XQCB)
+     - npn13G2
+     - 1 x Nx=4
+     - 0.617 mA
+   * - Sink (XRSINK)
+     - rppd
+     - w=2u, l=5.9u
+     - 800 ohm
+   * - Common-base replica and cascode-base diode
+     - npn13G2, rppd, sg13_hv_pmos
+     - 2 x Nx=1, emitter rppd of 3.2 kohm, base rppd of 20 kohm, 3 core-current sources
+     - 0.156 mA
+   * - Common-base base feed and decoupling
+     - rppd, cap_cmim
+     - 5 kohm, 40 x 40 um
+     - 2.4 pF
+   * - Common-emitter stage (XQCE)
+     - npn13G2
+     - 32 x Nx=1
+     - 2.288 mA
+   * - Coupling capacitor (XCC)
+     - cap_cmim
+     - 50 x 50 um
+     - 3.8 pF
+   * - Common-emitter mirror reference
+     - npn13G2, rppd, sg13_hv_pmos
+     - 8 x Nx=1, base rppd of 20 kohm, 11 core-current sources, stage base fed through 5 kohm
+     - 0.576 mA, ratio 3.97
+   * - Common-emitter cascode base
+     - npn13G2, rppd, sg13_hv_pmos, cap_cmim
+     - 2 x Nx=1 with 1.41 kohm between them, 1 core-current source, 40 x 40 um
+     - 52 uA, TCE at 1.61 V
+   * - Cascodes (XQCBC, XQCEC)
+     - npn13G2
+     - 1 x Nx=4 each
+     -
+   * - Loads (XRLCB, XRLCE)
+     - rppd
+     - w=2u, l=1.66u and w=8u, l=1.68u
+     - 250 ohm and 63.3 ohm
+   * - Padding on OUTN (XCPAD)
+     - cap_cmim
+     - 14 x 14 um
+     - 296 fF
+   * - PTAT core
+     - npn13G2, rppd, sg13_hv_nmos, sg13_hv_pmos
+     - 4 and 32 x Nx=1, XRCORE w=1u, l=3.9u, NMOS w=40u, l=4u, PMOS w=20u, l=2u, 20 x 20 um from CORE_P to VCC
+     - 52 uA a leg, 1.08 kohm
+   * - Start-up
+     - sg13_hv_nmos, sg13_hv_pmos
+     - as the mixer's, pull-up gates on CE_D
+     - 1 uA
+   * - Load node target
+     - npn13G2, rppd, sg13_hv_pmos
+     - 2 x Nx=1 over 8.6 kohm, 1 core-current source
+     - 52 uA, 1.989 V
+   * - Load node regulator
+     - sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim
+     - pair w=20u, l=1u, tail w=4u, l=2u, mirror w=5u, l=2u, 77.6 kohm from each output to OUT_SENSE, 6 pass units of w=40u, l=0.5u, 20 x 20 um gate to LOAD
+     - 78 uA with its bias, LOAD at 2.139 V
+   * - Load node decoupling
+     - cap_cmim
+     - 4 x 40 x 40 um
+     - 9.6 pF
+
+Every bias current is a copy of the core current from a PMOS source on CORE_P, so it is proportional to T/R. The common-base stage carries four times its replica's current, because the replica has a quarter of the stage's emitter area, four times its sink and four times its base resistance. The diode above the replica runs at the cascode's density, so the stage sits at the replica's V_CE (0.807 V at typical).
+
+The common-emitter stage is mirrored from 8 units of the same size, so the ratio has a sigma of 0.1 sqrt(1/32 + 1/8), 3.95 %. In the study the stage ran 17 % over its mirror ratio because it sat at 1.52 V of V_CE against the replica's V_BE, and the npn13G2 current rises with V_CE through the Early effect and avalanche. Here the cascode base is one unit at the stage's density plus one V_BE at the cascode's density (an Nx=1 diode and 1.41 kohm, whose drop of 73 mV at typical is proportional to T, as is the V_BE difference that it stands for), so the stage rests within 35 mV of the reference's V_CE at typical and 108 mV at slow. The ratio stays between 3.93 and 3.99 at every corner.
+
+The regulator holds the mean of OUTP and OUTN at TARGET, a replica of the sink's drop and two V_BE at a third of the common-base density. The output common mode is then 0.11 V under the common-base cascode's base at typical, so that cascode rests with about 0.1 V of forward V_BC, and the largest V_CE, which is in the common-emitter cascode, stays under 1.4 V from -40 to 125 C.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+The operating points are the ``op`` of bench/lna/op.cir, made with ``tclsh bench/lna/op.tcl FOLDER``, which writes one deck a corner with the specification's source and loads, runs ngspice on it and prints one line a corner. The corner hot_fast is MOS ff, HBT, resistors and capacitors bcs, 3.6 V and 125 C, where the supply current is at its highest. The branches from VCC add up to the supply current, with 1 uA in the start-up pull-up.
+
+.. list-table:: Operating point at rest
+   :header-rows: 1
+
+   * - Quantity
+     - typical
+     - slow
+     - fast
+     - cold_high
+     - hot_fast
+   * - Supply current (mA)
+     - 3.922
+     - 4.618
+     - 3.438
+     - 2.816
+     - 5.836
+   * - Load node current, through the pass device (mA)
+     - 2.901
+     - 3.402
+     - 2.546
+     - 2.083
+     - 4.319
+   * - Common-base stage (mA)
+     - 0.617
+     - 0.721
+     - 0.541
+     - 0.443
+     - 0.919
+   * - Common-emitter stage (mA)
+     - 2.288
+     - 2.697
+     - 2.006
+     - 1.642
+     - 3.405
+   * - Common-base replica (mA)
+     - 0.156
+     - 0.186
+     - 0.137
+     - 0.112
+     - 0.233
+   * - Common-emitter reference (mA)
+     - 0.576
+     - 0.687
+     - 0.503
+     - 0.413
+     - 0.857
+   * - Core, both legs (mA)
+     - 0.104
+     - 0.125
+     - 0.091
+     - 0.075
+     - 0.155
+   * - Cascode base, target and amplifier (mA)
+     - 0.182
+     - 0.217
+     - 0.161
+     - 0.130
+     - 0.272
+   * - Load node (V)
+     - 2.139
+     - 2.151
+     - 2.129
+     - 2.141
+     - 2.156
+   * - OUTP, OUTN (V)
+     - 1.985, 1.994
+     - 1.956, 1.966
+     - 2.006, 2.013
+     - 2.021, 2.029
+     - 1.946, 1.959
+   * - Largest V_CE, in XQCEC (V)
+     - 1.233
+     - 1.324
+     - 1.183
+     - 1.200
+     - 1.295
+   * - Largest abs(V_GS), abs(V_DS) of a MOS device (V)
+     - 2.53, 2.91
+     - 2.33, 2.65
+     - 2.77, 3.15
+     - 2.76, 3.19
+     - 2.93, 3.09
+
+At rest every HBT stays under 1.4 V of V_CE, and the supply current stays under 6 mA at hot_fast, with 0.16 mA to spare. The largest MOS voltages are in the start-up pull-up, as in the mixer.
+
+From the start values of bench/lna/nodeset.spice the typical and cold_high points are found directly, and the other three by gmin stepping.
+
+The AC, noise, compression, start-up and mismatch benches of the LNA are not built yet, so the gain, match, noise figure, isolation, balance, compression and start-up rows have not been run on this schematic, nor has the stability of the load node regulator. The padding capacitor is sized from the design values of the study (R_CB / R_CE = 250 / 63.3) and has not been checked against the balance. The layout does not exist yet.

@@ -20,8 +20,11 @@ namespace eval feasibility {
     }
 }
 
-proc feasibility::cornerLines {name} {
-    variable corners
+# a corner of CORNERS, the table above when it is not given
+proc feasibility::cornerLines {name {corners {}}} {
+    if {$corners eq {}} {
+        set corners $feasibility::corners
+    }
     if {![dict exists $corners $name]} {
         error "unknown corner '$name', not one of [join [dict keys $corners] {, }]"
     }
@@ -37,29 +40,33 @@ proc feasibility::cornerLines {name} {
 }
 
 # the corner's lines go straight after the title line
-proc feasibility::deck {text name} {
+proc feasibility::deck {text name {corners {}}} {
     set lines [split [string trimright $text \n] \n]
     set last [string tolower [string trim [lindex $lines end]]]
     if {[llength $lines] < 2 || [string trim [lindex $lines 0]] eq "" || $last ne ".end"} {
         error "the study deck has no title line or no .end"
     }
-    join [concat [lrange $lines 0 0] [cornerLines $name] [lrange $lines 1 end]] \n
+    join [concat [lrange $lines 0 0] [cornerLines $name $corners] [lrange $lines 1 end]] \n
 }
 
 proc feasibility::simulate {folder name template} {
-    variable kit
     variable names
-    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set simulator [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
-
     set channel [open $template r]
     set text [chan read $channel]
     close $channel
+    mismatch::figures [run $folder $name [deck $text $name]] $names
+}
+
+# runs one deck in FOLDER/NAME with the kit's .spiceinit, and gives its log
+proc feasibility::run {folder name text} {
+    variable kit
+    set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set simulator [expr {[info exists ::env(NGSPICE)] ? $::env(NGSPICE) : "ngspice"}]
 
     set run [file join $folder $name]
     file mkdir $run
     set channel [open [file join $run deck.cir] w]
-    puts $channel [deck $text $name]
+    puts $channel $text
     close $channel
     file copy -force [file join $root $kit libs.tech ngspice .spiceinit] $run
 
@@ -68,7 +75,7 @@ proc feasibility::simulate {folder name template} {
     if {[catch {exec sh -c "cd [list $run] && $simulator -b deck.cir > run.log 2>&1"}]} {
         error "ngspice failed at $name, see $log"
     }
-    mismatch::figures $log $names
+    return $log
 }
 
 proc feasibility::line {name figures} {
@@ -76,18 +83,23 @@ proc feasibility::line {name figures} {
     format "%-8s %s" $name [join $values " "]
 }
 
-proc feasibility::main {arguments} {
-    variable corners
-    variable names
+# the run folder from the command line, build/lna/NAME by default
+proc feasibility::folder {arguments name} {
     if {[llength $arguments] > 1} {
-        error "usage: tclsh bench/lna/feasibility.tcl \[folder\]"
+        error "usage: tclsh bench/lna/$name.tcl \[folder\]"
     }
     set root [file normalize [file join [file dirname [info script]] .. ..]]
-    set folder [file join $root build lna feasibility]
+    set folder [file join $root build lna $name]
     if {[llength $arguments] == 1} {
         set folder [lindex $arguments 0]
     }
-    set folder [file normalize $folder]
+    list $root [file normalize $folder]
+}
+
+proc feasibility::main {arguments} {
+    variable corners
+    variable names
+    lassign [folder $arguments feasibility] root folder
     set template [file join $root bench lna feasibility.cir]
 
     puts [format "%-8s %s" corner [join $names " "]]

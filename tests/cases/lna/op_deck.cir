@@ -1,0 +1,7 @@
+operating-point deck for the runner tests
+.include $ROOT/schematic/lna.spice
+.control
+op
+* probes
+.endc
+.end

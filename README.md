@@ -28,7 +28,7 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Nothing from t
 
 `make mixer-caps` extracts the mixer and prints the capacitance of its differential nets, the coupling within each pair and the cross terms between the base, emitter and output pairs (doc/mixer.rst, Net budgets).
 
-`tclsh bench/lna/feasibility.tcl [FOLDER]` runs the LNA's planned circuit before sizing at typical and slow, outside `make check` (doc/lna.rst).
+`tclsh bench/lna/feasibility.tcl [FOLDER]` runs the LNA's planned circuit before sizing at typical and slow, and `tclsh bench/lna/op.tcl [FOLDER]` the operating point of schematic/lna.spice at typical, slow, fast, cold_high and ff, bcs, 3.6 V, 125 C, both outside `make check` (doc/lna.rst).
 
 `make timing` runs the three transients of the CI time study (doc/ci_budget.rst), one at a time with one ngspice thread. It takes a few minutes and is not part of `make check`.
 
