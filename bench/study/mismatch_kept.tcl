@@ -326,8 +326,9 @@ proc mismatchkept::Samples {folder} {
 
 # the hand model against the runs of the pair alone, at the sample where
 # each path leads the other by the most: {path sample lead hand run
-# difference}, the lead in dB; a path whose lead is not positive leads no
-# sample and is not judged
+# difference} with the lead in dB. A path whose lead is never positive
+# leads no sample, so it has no sample to be compared at, and the table
+# prints that in place of a verdict
 proc mismatchkept::model {lines} {
     if {[llength $lines] < 2} {
         error "the hand model needs at least 2 samples"
