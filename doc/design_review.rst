@@ -207,3 +207,9 @@ The findings F1 to F5 come from the review of the first extracted block (Design 
      - Each path is measured on the extracted block before a transconductor lever is chosen; more LO is a cost; the wiring's own imbalance of the two nodes is trimmed.
      - bench/study/paths.tcl on the extracted block of commit 70d58d7 at slow without mismatch (doc/mixer.rst, LO feedthrough paths): 2 to 10 fF on QEP and on QEN follow a linear model within 0.32 dB, with the null at 5.85 fF on QEP and -65.1 dBc a femtofarad; 1 and 2 mV in series with one quad base move the LO by 0.13 dB at most; 0.3 and 0.45 V of LO at the bases raise it by 1.4 and 3.1 dB as drawn and by 6.2 and 17.8 dB at the null. The layout's trim of 5.89 fF on QEP gives -79.3, -75.4, -71.1 and -78.8 dBc without mismatch at the four corners on the present block. bench/study/mismatch_kept.tcl ran the 8 worst samples at slow with one group's mismatch at a time, every device keeping its draw behind twins (Mismatch of one group at a time): the pair leads seven of them (-29.50 dBc alone at worst), the quad's own mismatch is a second path (-36.63 dBc alone in sample 30, mechanism not traced), every other group stays at the -75 dBc of no mismatch, and the pair's capacitance path stays 17 dB under its offset path, whose hand value lies 1.9 dB under the pair's runs (within the 3 dB of the model). No transconductor candidate fits the area row and the bias: 128 to 256 npn13G2 units a side add about 7,240 to 21,700 um2 to a block of 39,090 um2 against the 40,000 um2 of the area row, and the cascoded sg13_lv_nmos pair has 0.74 to 0.96 mV of offset sigma against 0.37 to 0.64 mV for the present pair (Transconductor candidates after the group runs). The present block's worst of the 40 samples is -29.05 dBc at slow, -34.02 dBc at cold_high and -31.92 and -31.70 dBc over samples 1 to 40 and 41 to 80 at typical, so -32 dBc is met at cold_high only and the miss stands under study:mismatch_extremes with three recorded attempts.
      - open
+   * - P1
+     - A 1 us VCC ramp, or the IF ahead of VCC, puts over 1.4 V across an HBT at power-up.
+     - high
+     - Supported power-up stated (doc/mixer.rst, Ports, Start-up).
+     - startup bench, supported ramp only
+     - open

@@ -16,13 +16,13 @@ Ports
      - Description
    * - VCC
      - supply
-     - 3.0 to 3.6 V
+     - 3.0 to 3.6 V, rising from 0 V in 10 us or more
    * - VSS
      - ground
      - ground and substrate
    * - IFP, IFN
      - input
-     - baseband IF, DC-coupled, common mode 1.2 V, rated up to -10 dBm (100 mV peak differential)
+     - baseband IF, DC-coupled, common mode 1.2 V, rated up to -10 dBm (100 mV peak differential). The common mode rises with VCC at power-up and does not lead it
    * - LOP, LON
      - input
      - LO, 0 dBm available from a 100 ohm differential source, AC-coupled and terminated on chip
@@ -173,7 +173,7 @@ Every row is judged by signoff's ROW/schematic item on schematic/mixer.spice and
      - 4.18
      - 3.31
      - 2.53
-   * - lo_feedthrough_dbc (dBc), no mismatch
+   * - lo_feedthrough_dbc (dBc), no mismatch, ideal IF drive
      - at most -30
      - -76.0
      - -70.2
@@ -370,6 +370,8 @@ Start-up
 
 bench/mixer/startup.cir ramps VCC from 0 V to the corner's supply in 10 us, with the IF common mode coming up with it and the LO at rest, and holds it for 20 us. The transient starts from an operating point with VCC and the IF at 0 V, where every node is at 0 V; the post script (bench/mixer/startup.tcl) checks that the quad emitter node, the load node and LOBIAS are within 1 mV of 0 V at the first time point. The same deck first finds the settled operating point at the full supply, and the post script compares the mean of the last 1 us of the ramp with it (startup_settle_v). The tail current is the drop across the degeneration, V(EP) + V(EN) - 2 V(TAIL), over R_E, which the deck reads from a replica of the degeneration array carrying 1 mA at the same corner. The largest V_CE of every HBT and the largest magnitudes of V_GS, V_GD and V_DS of every MOS are read over the whole ramp, from the probe lists of bench/mixer/probes.spice. The deck uses gear integration; with the trapezoidal rule the ramp at cold_high stopped at 4.9 us with "timestep too small".
 
+A supply ramp of 10 us or longer from 0 V, with the IF common mode rising with VCC, is the supported power-up of the block (Ports). Faster ramps, and an IF that leads the supply, are not supported: with a 1 us ramp, or with the IF at 1.2 V before a 10 us ramp, an HBT's V_CE exceeds 1.4 V while the bias comes up, because the load node follows VCC through the pass devices before the V_T ln 8 core has started (runs of this deck with the ramp or the IF source changed, outside make check).
+
 The windows of the start-up rows are the spread of the four corners with room on each side: tail current 1.9 to 4.4 mA, load node 2.3 to 2.65 V, LOBIAS 1.75 to 2.05 V. The ramp reaches the operating point of its corner within 1 uV at all four (table above), so the reference leaves its zero-current state at every corner.
 
 The tail figure is checked against a second simulation: bench/study/tail_current.cir sums the drain currents of the 40 output units of the tail mirror at the operating point (``signoff sim signoff/mixer.toml tail_current --schematic --samples 0``, schematic of commit ef2f490, which is that of 60638ed). It gives 3.2211, 3.7617, 2.9392 and 2.2306 mA at typical, slow, fast and cold_high, the start-up bench's figures to every printed digit. The same deck gives V_DS of XMAMP as 2.9099 V at typical and 3.2441 V at fast, against the start-up bench's largest thick-oxide V_DS of 2.910 and 3.244 V. With the tail mirror redrawn as 20 output units of one 10 um finger (commit 0b10057), the same deck gives 3.2678, 3.8112, 2.9817 and 2.2685 mA, 1.3 to 1.7 % more than with two 2.5 um fingers a unit. Both forms draw the ratio 20 exactly, so the difference is the unit's own, most likely its sensitivity to the 0.1 V between the reference's and the output's V_DS at l=0.3u, which was not separated. The start-up bench of that commit was not compared with it.
@@ -433,7 +435,7 @@ The table below is written by ``tclsh bench/study/mismatch.tcl feedthrough pair_
 
 .. include:: mixer_mismatch_samples.rst
 
-The same 40 seeds were run at slow and at cold_high outside make check, with ``signoff sim signoff/mixer.toml feedthrough --schematic --samples 40 --corner slow`` and then ``--corner cold_high`` on the tree of commit e2cec75. The row's samples are at typical only, so neither run is a row of the specification, but both show where the margin goes:
+The same 40 seeds were run at slow and at cold_high outside make check, with ``signoff sim signoff/mixer.toml feedthrough --schematic --samples 40 --corner slow`` and then ``--corner cold_high`` on the tree of commit e2cec75. The row binds at both corners as well:
 
 - At slow the LO feedthrough of the 40 samples runs from -54.37 to -27.35 dBc, -39.78 dBc on average, with a standard deviation of 5.45 dB. Samples 6 (-27.35 dBc) and 19 (-29.34 dBc) are over -30 dBc. The largest V_CE is 1.309 V, and the largest IF pair V_BC is 0.306 V, in sample 22.
 - At cold_high it runs from -56.57 to -32.08 dBc (sample 6), -44.18 dBc on average, with a standard deviation of 5.36 dB. Samples 7, 14 and 20 exceed 1.4 V of V_CE, up to 1.419 V in sample 14, and the largest quad V_BC is 0.306 V, in sample 24.
@@ -716,7 +718,7 @@ With the pair unchanged, the block with the shorter degeneration units of Rows a
      - 0
      - 0
 
-Sample 22 at slow found no operating point with KLU in the feedthrough bench, and found it with ngspice's own sparse solver in its run of mismatch_kept: -38.84 dBc with every device's mismatch, which the slow row of the table leaves out. Every other sample found its operating point with KLU. At cold_high the largest V_CE over the samples is 1.3358 V (sample 15), 64 mV inside 1.4 V, and the largest quad V_BC 0.2860 V, 14 mV inside 0.3 V against the 30 mV sought; at slow they are 1.2797 V and 0.2381 V, and at typical over samples 1 to 80 1.3406 V and 0.2630 V. The -32 dBc asked of the transconductor is met at cold_high only, and lo_feedthrough_dbc itself, at typical, holds over all 80 samples.
+Sample 22 at slow found no operating point with KLU in the feedthrough bench, and found it with ngspice's own sparse solver in its run of mismatch_kept: -38.84 dBc with every device's mismatch, which the slow row of the table leaves out. Every other sample found its operating point with KLU. At cold_high the largest V_CE over the samples is 1.3358 V (sample 15), 64 mV inside 1.4 V, and the largest quad V_BC 0.2860 V, 14 mV inside 0.3 V against the 30 mV sought; at slow they are 1.2797 V and 0.2381 V, and at typical over samples 1 to 80 1.3406 V and 0.2630 V. The -32 dBc asked of the transconductor is met at cold_high only. lo_feedthrough_dbc holds at typical over all 80 samples and at cold_high, and misses at slow, where 3 of the 40 samples exceed -30 dBc.
 
 IF transconductor study
 -----------------------
@@ -1630,7 +1632,7 @@ signoff judges every row on the netlist it extracts from build/gds/mixer.gds, wi
      - 4.35 / 4.35
      - 3.15 / 3.15
      - 2.45 / 2.45
-   * - lo_feedthrough_dbc (dBc), no mismatch
+   * - lo_feedthrough_dbc (dBc), no mismatch, ideal IF drive
      - at most -30
      - -75.2 / -79.3
      - -71.8 / -75.4
@@ -1661,7 +1663,7 @@ signoff judges every row on the netlist it extracts from build/gds/mixer.gds, wi
      - 0.238 / 0.220
      - 0.269 / 0.253
 
-Every binding row is met after extraction at every corner. Over the 40 mismatch samples at typical the LO feedthrough is -31.92 dBc at worst (sample 17), -42.04 dBc on average with a standard deviation of 7.07 dB, so lo_feedthrough_dbc is met, by 1.92 dB, and both faults fail their rows. The extracted block loses 1.07 to 1.38 dB of gain against the schematic, most of it at slow. The output pole accounts for most of that: each output carries 59 to 64 fF of wiring besides the 100 fF load (Net budgets), and the output pole falls to 3.23 GHz at typical and 2.86 GHz at slow (3.13 GHz by hand from R_L and the extracted output capacitance, Hand checks); each LO port drives its wiring besides the quad bases, which lowers the LO there by 6 to 8 %. The stretch row hbt_vce_sweep_v misses at slow, by 15 mV after extraction and 33 mV on the schematic, because the compression sweep drives the outputs harder than the rated IF. The LO feedthrough without mismatch is the layout's imbalance alone after the trim of LO feedthrough paths, -71.1 dBc at worst, well inside the -45 dBc that the team aims for.
+Every binding row is met after extraction at every corner except lo_feedthrough_dbc at slow, where 3 of the 40 samples exceed -30 dBc and the worst is -29.05 dBc (LO feedthrough of the present block). signoff runs the row's samples at typical only. There the LO feedthrough of the 40 samples is -31.92 dBc at worst (sample 17), -42.04 dBc on average with a standard deviation of 7.07 dB, so the row holds at typical by 1.92 dB, and both faults fail their rows. The extracted block loses 1.07 to 1.38 dB of gain against the schematic, most of it at slow. The output pole accounts for most of that: each output carries 59 to 64 fF of wiring besides the 100 fF load (Net budgets), and the output pole falls to 3.23 GHz at typical and 2.86 GHz at slow (3.13 GHz by hand from R_L and the extracted output capacitance, Hand checks); each LO port drives its wiring besides the quad bases, which lowers the LO there by 6 to 8 %. The stretch row hbt_vce_sweep_v misses at slow, by 15 mV after extraction and 33 mV on the schematic, because the compression sweep drives the outputs harder than the rated IF. With the benches' ideal IF drive, the LO feedthrough without mismatch is the layout's imbalance alone after the trim of LO feedthrough paths, -71.1 dBc at worst. A resistive IF source adds a path of its own: the quad emitter nodes carry 2 f_LO, the IF pins couple unequally to those nodes, and the source resistance lets the difference onto the IF pins, from where the quad mixes it back to f_LO.
 
 conversion_gain_db was met at slow on the third attempt, each the least gain of the four corners' sign-off runs:
 
@@ -1735,7 +1737,7 @@ Besides the four locked corners, the block runs at the crossings of the operatin
      - Least gain, dB (at least 8)
      - Flatness, dB (at most 1)
      - Supply, mA (at most 6)
-     - LO feedthrough without mismatch, dBc (at most -30)
+     - LO feedthrough without mismatch, ideal IF drive, dBc (at most -30)
      - V_CE at rated drive, V (at most 1.4)
      - Quad V_BC, V
      - Output P1dB, dBm (at least -12)

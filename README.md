@@ -2,7 +2,7 @@
 
 A Magic layout library for the IHP SG13G2 BiCMOS process and the RF blocks built from it. The leaf cells are drawn by Tcl generators from parameters: an npn13G2 differential pair, a cross-coupled Gilbert quad, an sg13_lv_nmos common-centroid mirror with dummies, an rppd resistor array, a cap_cmim bank and a substrate guard ring. A seventh generator, device_rows, places thick- and thin-oxide MOS, rppd, npn13G2 units and finished cells in rows and wires them by net, for bias circuits and whole blocks. Matched devices are placed in two-dimensional common-centroid orders, and every unit is its own instance in layout and schematic, so that the kit's mismatch models draw each unit separately.
 
-The first block is the up-conversion Gilbert mixer of the Bluetooth transmitter described in Bluetooth Transmitter Design for IoT Nodes (sections 3.2 and 5.1). It moves the baseband IF to the 2.400 to 2.485 GHz band from a 3.3 V supply, and is signed off over four corners and mismatch after extraction against the specification in signoff/mixer.limits.toml. An LNA and a class-E driver follow.
+The first block is the up-conversion Gilbert mixer of the Bluetooth transmitter described in Bluetooth Transmitter Design for IoT Nodes (sections 3.2 and 5.1). It moves the baseband IF to the 2.400 to 2.485 GHz band from a 3.3 V supply, and is checked over four corners and mismatch after extraction against the specification in signoff/mixer.limits.toml. It meets every row except LO feedthrough under mismatch at slow, which stands unmet in signoff/pending. An LNA and a class-E driver follow.
 
 ## Tools
 
